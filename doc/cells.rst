@@ -1,0 +1,251 @@
+=====================================
+picotau translinear cells, data sheet
+=====================================
+
+1 Conventions
+=============
+
+Every translinear device is an array of repeated npn13G2 units with
+Nx = 1, written by cells/unit_array.tcl as the subcircuit tl_npn_array. The
+unit count is set once in cells/units.tcl (4 units a device in this
+release) and read by the netlist generator and the layout scripts. The
+hv MOS devices are sg13_hv_nmos and sg13_hv_pmos. Currents that a port
+sinks flow into the cell.
+
+The headroom tables were made by the decks benches/tl_splitter_headroom.sp
+and benches/tl_lossy_headroom.sp on the schematic at ss, -20 C and 1.62 V
+(MOS ss, res, cap and hbt wcs), run with
+
+    tclsh benches/run.tcl benches/CELL_headroom.sp --include build/cells/CELL.spice \
+        --process ss --hbt wcs --res wcs --cap wcs --temp -20 --vdd 1.62
+
+The hand column uses V_BE = 0.659 V at 30 nA, the probe value of the plan
+at ss and -20 C, and V_SG = 0.678 V for the 20/2 um PMOS mirror diode at
+63 nA, measured at the same corner.
+
+2 tl_splitter
+=============
+
+2.1 Operation
+-------------
+
+Q1 and Q2 form a diode stack that I_splitter holds at two V_BE (node
+isplit). Q3 takes its base from that node and its emitter from the input
+node iin, where the diode Q4 sums the input and the current of Q3. The loop
+Q1, Q2, Q3, Q4 gives I_Q3 x I_Q4 = I_splitter^2, and Q5 copies Q4 to the
+positive output, so
+
+    I_in,p - I_in,n = I_in,     I_in,p x I_in,n = I_splitter^2
+
+The cell is the loop of Q1 to Q4 of Fig. 3 of "An Ultra-Low-Power,
+Low-Voltage Electronic Audio Delay Line for Use in Hearing Aids" (Section
+II-B), with the output copy Q5 in place of its bias transistor.
+
+The ports are listed below.
+
+=========  ==========================================================
+Port       Function
+=========  ==========================================================
+iin        input current into the cell, either sign, at one V_BE
+inp        sinks I_in,p (cascoded)
+inn        sinks I_in,n, the collector of Q3
+isplit     I_splitter sourced into the cell, node at two V_BE
+vdd        supply, no device in this cell
+vss        ground and substrate
+=========  ==========================================================
+
+The devices are listed below.
+
+======  =====================  ===================================
+Device  Size                   Connection (C B E or D G S)
+======  =====================  ===================================
+Q1      4 units                base1 base1 vss
+Q2      4 units                isplit isplit base1
+Q3      4 units                inn isplit iin
+Q4      4 units                iin iin vss
+Q5      4 units                collector5 iin vss
+M5      hv NMOS 10/1 um        inp isplit collector5
+======  =====================  ===================================
+
+2.2 Collector protection
+------------------------
+
+Q5 has its emitter on vss and drives a load that does not bound its
+collector, so M5 cascodes it with the gate on the two-V_BE node isplit. The
+collector of Q5 then stays below that node at any current, including while
+I_splitter is absent. Q3 has no cascode. Its emitter sits one V_BE up, and a
+cascode under the next stage's mirror diode would need V_SG + V_DS + V_CE +
+V_BE, which does not fit 1.62 V at ss and -20 C. With a mirror diode load
+V_CE of Q3 is vdd - V_SG(I_Q3) - V_BE(I_Q4), and because I_Q3 x I_Q4 is
+fixed the two terms move against each other, so it stays near 1.2 V at 2.0
+V and 85 C over the input sweep. With I_splitter at zero it rises to
+1.89 V at ff_hot and 2.0 V (design review finding 16).
+
+2.3 Headroom at ss and -20 C
+----------------------------
+
+The stacks between the rails are listed below, at an input of -10, 0 and
++10 times I_splitter (63 nA).
+
+=================================  =========  ===================================
+Stack, element                     Hand (V)   Simulated (V), -630 / 0 / +630 nA
+=================================  =========  ===================================
+I_splitter source, vdd - 2 V_BE    0.302      0.331 / 0.330 / 0.330
+negative output, V_CE of Q3        0.283      0.257 / 0.298 / 0.325
+positive output, V_DS of M5                   0.429 / 0.401 / 0.365
+positive output, V_CE of Q5                   0.594 / 0.542 / 0.485
+=================================  =========  ===================================
+
+3 tl_lossy
+==========
+
+3.1 Operation
+-------------
+
+I_0 is sourced into the loop top (port i0), the collector of Q2. The
+follower Q1 closes the loop onto the base of Q2 and supplies the input
+current that the next stage draws out of port in, so the loop top sits at
+V_BE(I_0) + V_BE(I_in). The follower Q3 charges the external capacitor at
+port cap, where Q5, a copy of Q2, sinks I_0, and Q4 turns the capacitor
+voltage into the output current. The loop Q2, Q1, Q3, Q4 gives
+
+    I_in x I_0 = I_out x (I_0 + C dV(cap)/dt),     tau = C n_F V_T / I_0
+
+which is equation (9) of the reference (Section II-B) with n_F = 1.018.
+
+The ports are listed below.
+
+=========  ==========================================================
+Port       Function
+=========  ==========================================================
+in         input current drawn out of the cell, emitter node at one V_BE
+out        sinks the output current (cascoded)
+i0         I_0 sourced into the cell, loop top at two V_BE
+cap        integrating capacitor to vss, outside the cell
+vdd        supply, through the rail diode Q6
+vss        ground and substrate
+=========  ==========================================================
+
+The plan named two capacitor ports (cap_a and cap_b). The capacitor returns
+to vss, the emitter node of Q4 and Q5, so the cell has one capacitor port
+and the other plate is joined to vss where the capacitor array is placed.
+
+The devices are listed below.
+
+======  =====================  ===================================
+Device  Size                   Connection (C B E or D G S)
+======  =====================  ===================================
+Q1      4 units                rail i0 in
+Q2      4 units                i0 in vss
+Q3      4 units                rail i0 cap
+Q4      4 units                collector4 cap vss
+Q5      4 units                cap in vss
+Q6      1 unit                 vdd vdd rail
+M4      hv NMOS 10/1 um        out i0 collector4
+======  =====================  ===================================
+
+3.2 Collector protection
+------------------------
+
+Q4 drives the output load, so M4 cascodes it with the gate on the loop top,
+a two-V_BE node. The collectors of Q2 and Q5 are the loop top and the
+capacitor node, both bounded by the loop. The followers Q1 and Q3 have
+their emitters one V_BE up and their bases at two V_BE. A cascode with its
+gate at 1.3 V or less would hold their collectors near 0.7 V, below their
+emitters plus a saturation voltage at ss and -20 C. Their collectors
+therefore go to a rail one V_BE below vdd, set by the diode Q6. Because Q3
+carries I_0 in steady state, the rail current never falls below I_0 while
+the bias is present, and at 2.0 V and 85 C V_CE stays below 1.3 V with the
+input at zero. With I_0 absent the rail rises towards vdd and V_CE of Q3
+reaches 1.62 V at ff_hot and 2.0 V (design review finding 16).
+
+3.3 Headroom at ss and -20 C
+----------------------------
+
+The stacks between the rails are listed below, at an input of 0, 1 and 10
+times I_0 (27 nA).
+
+=================================  =========  ===================================
+Stack, element                     Hand (V)   Simulated (V), 0 / 27 / 270 nA
+=================================  =========  ===================================
+I_0 source, vdd - loop top         0.302      0.485 / 0.368 / 0.317
+follower rail, V_CE of Q1          0.302      0.337 / 0.322 / 0.285
+follower rail, V_CE of Q3          0.302      0.454 / 0.322 / 0.233
+output, V_DS of M4                            0.594 / 0.441 / 0.370
+output, V_CE of Q4                            0.553 / 0.531 / 0.519
+=================================  =========  ===================================
+
+The hand value of each stack is 1.62 V less two V_BE at 30 nA. For the
+followers these are the rail diode and the emitter node.
+
+4 Testbench figures after extraction
+====================================
+
+Each cell is measured by its own testbench on the netlist that signoff
+extracts from its layout (wiring capacitance included), at every locked
+corner. The benches are benches/tl_splitter.sp and benches/tl_lossy.sp.
+
+The splitter bench drives I_splitter = 63 nA and sweeps the input from -10
+to +10 times I_splitter into 20/2 um PMOS mirror diodes. The lossy bench
+drives I_0 = 27 nA, takes a cap_cmim of 112 x 112 um (18.83 pF, the right
+integrator's capacitor of the 110 us line), and loads the output with a
+20/2 um PMOS mirror diode. Its time constant is read from the phase at the
+ideal pole frequency and compared with C n_F V_T / I_0, where C is
+measured on a copy of the capacitor at the corner. Its V_CE figure covers
+the operating point, a DC sweep of the input from zero to 10 I_0, and a
+transient in which the input steps from I_0 to 10 I_0 and then falls to
+zero for 400 us. Both benches end with the bias currents and the input at
+zero and report the largest V_CE there as vce_unbiased_v.
+
+The figures below are from `signoff run signoff/delay_line.toml` of the CI
+run named in doc/ci_times.rst. The 2.0 V columns are the rows with
+vdd = 2.0 V at tt and ff_hot.
+
+==========================  =======  =======  =======  ===========  =============  ========  ==========  ======
+Figure (row limit)          tt       ss_cold  ff_hot   ff_hot_lowv  ss_cold_highv  tt 2.0 V  ff_hot 2.0  Status
+==========================  =======  =======  =======  ===========  =============  ========  ==========  ======
+product error, % (+/-10)    -3.66    -4.72    -2.03    -2.52        -4.50                                met
+difference gain, % (+/-2)   -0.43    -0.50    -0.36    -0.36        -0.50                                met
+splitter V_CE, V (1.5)      0.721    0.696    1.168    0.808        0.696          0.921     1.188       met
+splitter V_CE unbiased, V   1.333    1.105    1.875    1.547        1.396                                missed
+lossy tau error, % (+/-5)   2.18     1.39     3.06     2.90         1.65                                 met
+lossy DC gain (0.97-1.03)   1.002    1.002    1.001    1.001        1.002                                met
+lossy V_CE, V (1.5)         1.126    1.303    1.280    0.920        1.303          1.126     1.300       met
+lossy V_CE unbiased, V      1.145    0.898    1.598    1.257        1.148                                missed
+==========================  =======  =======  =======  ===========  =============  ========  ==========  ======
+
+The time constant runs 1.4 to 3.1 % long. Most of it is the base current
+of the followers Q1 and Q3, which is taken from the loop top, so Q2 and its
+copy Q5 carry I_0 (1 - 2/beta). The rest is the cell's own capacitance on
+the cap node (about 45 fF of wiring in the extraction). Both terms are the
+same in every integrator of the line, so Q is kept and the delay trim
+absorbs the offset.
+
+The two unbiased rows miss at the hot corners and stay in signoff/pending.
+They hold only if ptat_bias raises the bias before vdd passes about 1.5 V
+(design review finding 16).
+
+5 Layout
+========
+
+Both layouts are Magic Tcl scripts (layout/tl_splitter.tcl and
+layout/tl_lossy.tcl) built on the procedures of layout/lib/devices.tcl.
+The npn13G2 units are the kit's cell from sg13g2_pr.gds, read after
+`gds readonly true`, and the NMOS cascodes come from Magic's device
+generator. The five translinear devices of a cell share one
+common-centroid array of 4 x 5 units, with rows generated from the unit
+count (ABCDE, BCDEA, AEDCB, EDCBA for 4 units), one ring of dummy units on
+vss and a closed p+ guard ring tied to vss. Every unit ring is tied, and
+the MOS body rings join the guard ring. Nets run on Metal2 straps to
+Metal3 buses between the unit rows. The internal nets probed by the
+benches (base1 and collector5, rail and collector4) are labelled in the top
+cell.
+
+The layout figures of the same run are listed below.
+
+===========  ==============  ===========  ========  ========  ========
+Cell         Size (um)       Area (um2)   drc       lvs       pex
+===========  ==============  ===========  ========  ========  ========
+tl_splitter  57.81 x 45.74   2644.2       pass      pass      171.6 fF
+tl_lossy     62.33 x 46.09   2872.8       pass      pass      176.6 fF
+===========  ==============  ===========  ========  ========  ========

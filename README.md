@@ -1,0 +1,54 @@
+# picotau
+
+picotau sizes class-AB log-domain translinear all-pass filters and builds
+them on IHP SG13G2. The first product is a 110 us audio delay line for
+hearing-aid front ends, at 1.8 V and below 1.5 uA. This release holds the
+first translinear leaf cells, the current splitter (tl_splitter) and the
+lossy integrator (tl_lossy), from SPICE through Magic layout, extraction
+and their unit testbenches.
+
+## 1 Set-up and use
+
+Two commands set up and run everything on a fresh machine, from the
+repository root.
+
+    .ci/run      # installs what is missing, builds every netlist and layout, signs off and runs the tests
+    make test    # builds, runs signoff run on what it built, prints signoff/pending and runs the tests
+
+`make` alone builds the netlists and layouts into build/, and `make signoff`
+builds and signs off. The test command ends with a line "N passed, N failed".
+
+## 2 Tools
+
+The project needs the tools below. .ci/run installs the Debian packages
+that are missing and stops with a message naming any other tool that is
+absent.
+
+| Tool | Use | Source |
+|---|---|---|
+| signoff | sign-off: DRC and LVS with the kit's decks, extraction, testbenches at the locked corners | installed on the machine |
+| IHP SG13G2 PDK | models, device cells, Magic and KLayout set-up | `$PDK_ROOT/ihp-sg13g2` |
+| Magic | layout scripts in Tcl | on PATH |
+| ngspice | testbenches | on PATH |
+| KLayout, Netgen | used by signoff | on PATH |
+| tclsh 8.6, tcllib | netlist generator, deck runner, tests | Debian packages tcl and tcllib |
+| make, patch, rsync | build and faults | Debian packages |
+
+Only a run of `signoff run signoff/delay_line.toml` whose last line reads
+SIGNOFF PASS is signed off. Until every part of the specification is built,
+the run ends in SIGNOFF OPEN and every open item has a row in
+signoff/pending with its reason.
+
+## 3 Layout of the repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| cells/ | hand-written leaf subcircuits and the unit-array generator |
+| benches/ | cell testbenches and the deck runner used while designing |
+| layout/ | Magic Tcl layout scripts and their device library |
+| signoff/ | sign-off configuration, copy of the locked limits, pending list |
+| doc/ | cell data, design review, CI times |
+| tests/ | tcltest files, tests/cases (own inputs), tests/fixtures, tests/faults |
+| build/ | everything generated, never committed |
