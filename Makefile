@@ -11,6 +11,7 @@ CELLS      := tl_splitter tl_lossy
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 LAYOUTS    := $(CELLS:%=build/layout/%.gds)
 TIMEFORMAT := time %R s wall, %U s user, %S s system
+export TIMEFORMAT
 
 .PHONY: all netlists layouts signoff unit-tests test clean
 .DELETE_ON_ERROR:
@@ -54,9 +55,12 @@ signoff: all
 	@echo "== signoff run"
 	@time signoff run signoff/delay_line.toml
 
+# The summary line is repeated after the time so that it stays last.
 unit-tests:
 	@echo "== unit tests"
-	@time tclsh tests/all.tcl
+	@mkdir -p build
+	@status=0; time tclsh tests/all.tcl > build/unit-tests.txt 2>&1 || status=1; \
+	head -n -1 build/unit-tests.txt; tail -n 1 build/unit-tests.txt; exit $$status
 
 # The test summary is printed last, after sign-off and the pending list.
 test: all
