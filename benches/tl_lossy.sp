@@ -33,10 +33,13 @@ Vprobe      probe       0           dc 0 ac 1
 XCprobe     probe       0           cap_cmim    w={cap_side} l={cap_side}
 
 .control
+* collector-emitter voltage of every npn13G2 of the cell
+set collector_emitter_list = ( v(i0) v(xdut.rail)-v(input) v(xdut.rail)-v(cap) v(xdut.collector4) v(cap) v(vdd)-v(xdut.rail) )
+
 op
 let dc_gain = i(voutput)/i0_value
 let vce_op = 0
-foreach collector_emitter v(i0) v(xdut.rail)-v(input) v(xdut.rail)-v(cap) v(xdut.collector4) v(cap) v(vdd)-v(xdut.rail)
+foreach collector_emitter $collector_emitter_list
   let candidate = $collector_emitter
   if candidate > vce_op
     let vce_op = candidate
@@ -70,7 +73,7 @@ let sweep_top = 10*op1.i0_value
 let sweep_step = op1.i0_value/27
 dc Iinput 0 $&sweep_top $&sweep_step
 let vce_dc = 0
-foreach collector_emitter v(i0) v(xdut.rail)-v(input) v(xdut.rail)-v(cap) v(xdut.collector4) v(cap) v(vdd)-v(xdut.rail)
+foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_dc
     let vce_dc = candidate
@@ -80,7 +83,7 @@ end
 * class-AB swing with the input falling to zero
 tran 1u 1000u
 let vce_max_v = 0
-foreach collector_emitter v(i0) v(xdut.rail)-v(input) v(xdut.rail)-v(cap) v(xdut.collector4) v(cap) v(vdd)-v(xdut.rail)
+foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
     let vce_max_v = candidate
@@ -98,7 +101,7 @@ alter Inormal dc = 0
 alter Iinput dc = 0
 op
 let vce_unbiased_v = 0
-foreach collector_emitter v(i0) v(xdut.rail)-v(input) v(xdut.rail)-v(cap) v(xdut.collector4) v(cap) v(vdd)-v(xdut.rail)
+foreach collector_emitter $collector_emitter_list
   let candidate = $collector_emitter
   if candidate > vce_unbiased_v
     let vce_unbiased_v = candidate

@@ -22,6 +22,9 @@ XMloadp     loadp       loadp       vdd         vdd         sg13_hv_pmos w=20u l
 XMloadn     loadn       loadn       vdd         vdd         sg13_hv_pmos w=20u l=2u
 
 .control
+* collector-emitter voltage of every npn13G2 of the cell
+set collector_emitter_list = ( v(xdut.base1) v(isplit)-v(xdut.base1) v(outn)-v(input) v(input) v(xdut.collector5) )
+
 op
 let span = 10*v(split_value)
 let step = span/100
@@ -51,7 +54,7 @@ end
 
 * largest V_CE of any npn13G2, operating point and sweep
 let vce_max_v = 0
-foreach collector_emitter v(xdut.base1) v(isplit)-v(xdut.base1) v(outn)-v(input) v(input) v(xdut.collector5)
+foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
     let vce_max_v = candidate
@@ -63,7 +66,7 @@ alter Isplit dc = 0
 alter Iinput dc = 0
 op
 let vce_unbiased_v = 0
-foreach collector_emitter v(xdut.base1) v(isplit)-v(xdut.base1) v(outn)-v(input) v(input) v(xdut.collector5)
+foreach collector_emitter $collector_emitter_list
   let candidate = $collector_emitter
   if candidate > vce_unbiased_v
     let vce_unbiased_v = candidate
