@@ -13,7 +13,7 @@ LAYOUTS    := $(CELLS:%=build/layout/%.gds)
 TIMEFORMAT := time %R s wall, %U s user, %S s system
 export TIMEFORMAT
 
-.PHONY: all netlists layouts signoff unit-tests test clean
+.PHONY: all netlists layouts signoff unit-tests test crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -69,6 +69,38 @@ test: all
 	echo "== signoff/pending"; cat signoff/pending; \
 	$(MAKE) --no-print-directory unit-tests || status=1; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings, run once outside CI
+# ----------------------------------------------------------------------------
+
+# name   MOS  hbt  res  cap  temperature  supply
+CROSSINGS := \
+    slow_cold_1v5       ss  wcs  wcs  wcs  -20  1.5   \
+    slow_hot            ss  wcs  wcs  wcs   85  1.62  \
+    fast_cold_2v0       ff  bcs  bcs  bcs  -20  2.0   \
+    fast_hot_1v5        ff  bcs  bcs  bcs   85  1.5   \
+    fast_hot_2v0        ff  bcs  bcs  bcs   85  2.0   \
+    mos_sf              sf  typ  typ  typ   27  1.8   \
+    mos_fs              fs  typ  typ  typ   27  1.8   \
+    slow_mos_fast_rest  ss  bcs  bcs  bcs   85  1.5   \
+    fast_mos_slow_rest  ff  wcs  wcs  wcs  -20  1.5   \
+    typical_cold_1v5    tt  typ  typ  typ  -20  1.5   \
+    typical_hot_2v0     tt  typ  typ  typ   85  2.0
+
+crossings: all
+	signoff extract signoff/delay_line.toml $(CELLS)
+	@set -- $(CROSSINGS); status=0; \
+	while [ $$# -gt 0 ]; do \
+	    for pair in splitter:tl_splitter lossy:tl_lossy; do \
+	        bench=$${pair%%:*}; cell=$${pair##*:}; \
+	        echo "== $$1 $$bench"; \
+	        tclsh benches/run.tcl benches/$$cell.sp --include build/extracted/$$cell.spice \
+	            --folder build/crossings/$$1/$$bench --process $$2 --hbt $$3 --res $$4 \
+	            --cap $$5 --temp $$6 --vdd $$7 || status=1; \
+	    done; \
+	    shift 7; \
+	done; exit $$status
 
 clean:
 	rm -rf build

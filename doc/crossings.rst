@@ -1,0 +1,72 @@
+=====================================
+picotau crossings of the leaf cells
+=====================================
+
+1 Crossings run
+===============
+
+The cell testbenches were run once outside CI at the crossings that the
+specification's ranges allow beyond the locked corners: slow and cold at
+the 1.5 V end of the supply range, fast and hot at low supply, MOS skew,
+passives and npn13G2 against the MOS, and the 1.5 V and 2.0 V supplies at
+both temperature ends. The runs took the netlists that signoff extracts
+from the layouts, and were made by `make crossings` on the cells and layouts
+of commit ee6637a (the target and this file came in the next commit). The
+target lists each crossing with its MOS, hbt, res and cap models,
+temperature and supply.
+
+The crossings are listed below.
+
+===================  ===  ===  ===  ===  ======  ======
+Crossing             MOS  hbt  res  cap  T (C)   V
+===================  ===  ===  ===  ===  ======  ======
+slow_cold_1v5        ss   wcs  wcs  wcs  -20     1.5
+slow_hot             ss   wcs  wcs  wcs  85      1.62
+fast_cold_2v0        ff   bcs  bcs  bcs  -20     2.0
+fast_hot_1v5         ff   bcs  bcs  bcs  85      1.5
+fast_hot_2v0         ff   bcs  bcs  bcs  85      2.0
+mos_sf               sf   typ  typ  typ  27      1.8
+mos_fs               fs   typ  typ  typ  27      1.8
+slow_mos_fast_rest   ss   bcs  bcs  bcs  85      1.5
+fast_mos_slow_rest   ff   wcs  wcs  wcs  -20     1.5
+typical_cold_1v5     tt   typ  typ  typ  -20     1.5
+typical_hot_2v0      tt   typ  typ  typ  85      2.0
+===================  ===  ===  ===  ===  ======  ======
+
+2 Results
+=========
+
+Every biased figure holds the limit of its row in the sign-off
+configuration at every crossing. The results are listed below, with the
+row limits in the header (V_CE in volts, errors in percent).
+
+===================  =========  ========  =========  =========  ========  =========  =========
+Crossing             product    gain      splitter   splitter   tau       lossy      lossy
+                     (+/-10)    (+/-2)    V_CE       unbiased   (+/-5)    V_CE       unbiased
+===================  =========  ========  =========  =========  ========  =========  =========
+slow_cold_1v5        -5.41      -0.50     0.696      1.003      1.43      1.303      0.809
+slow_hot             -8.24      -0.95     0.696      1.482      3.01      0.936      1.230
+fast_cold_2v0        -1.39      -0.20     0.816      1.466      1.49      1.280      1.161
+fast_hot_1v5         -2.58      -0.36     0.688      1.434      3.17      0.903      1.145
+fast_hot_2v0         -1.95      -0.36     1.188      1.893      3.04      1.300      1.617
+mos_sf               -3.66      -0.44     0.745      1.353      2.18      1.126      1.146
+mos_fs               -3.66      -0.42     0.696      1.313      2.17      1.126      1.145
+slow_mos_fast_rest   -2.69      -0.48     0.593      1.368      3.14      0.903      1.146
+fast_mos_slow_rest   -4.69      -0.46     0.696      1.071      1.41      1.303      0.794
+typical_cold_1v5     -2.95      -0.32     0.689      1.038      1.47      1.290      0.807
+typical_hot_2v0      -4.31      -0.59     1.133      1.863      2.97      1.272      1.604
+===================  =========  ========  =========  =========  ========  =========  =========
+
+The DC gain of tl_lossy lies between 1.0005 and 1.0035 at every crossing.
+The splitter's product error is largest at slow_hot (-8.2 %), where the
+wcs npn13G2 has the lowest current gain and Q3 draws the most base current
+from the two-V_BE node. The unbiased V_CE exceeds 1.5 V at both 2.0 V hot
+crossings, as at the ff_hot corner (design review finding 16). No crossing
+was added as a corner, because no biased figure missed its row.
+
+3 Not run
+=========
+
+The delay_line benches, ptat_bias and the mismatch runs are not built, so
+the crossings of the line and its bias are still open (signoff/pending row
+picotau:crossings).

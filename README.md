@@ -16,7 +16,8 @@ repository root.
     make test    # builds, runs signoff run on what it built, prints signoff/pending and runs the tests
 
 `make` alone builds the netlists and layouts into build/, and `make signoff`
-builds and signs off. The test command ends with a line "N passed, N failed".
+builds and signs off. `make crossings` runs the cell testbenches once at
+the crossings of doc/crossings.rst, outside CI. The test command ends with a line "N passed, N failed".
 
 ## 2 Tools
 
