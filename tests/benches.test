@@ -37,6 +37,16 @@ test lossy-past-low "a time constant 6 % short reads past -5 %" -body {
     near [dict get $figures tau_error_pct] -6 0.2
 } -result 1
 
+test lossy-gain-low "a DC gain of 0.96 reads below 0.97" -body {
+    set cell [stand_in lossy_ideal.spice lossy_gain_low {gain 0.96}]
+    near [dict get [run_bench tl_lossy.sp lossy_gain_low --include $cell] dc_gain] 0.96 0.0005
+} -result 1
+
+test lossy-gain-high "a DC gain of 1.04 reads above 1.03" -body {
+    set cell [stand_in lossy_ideal.spice lossy_gain_high {gain 1.04}]
+    near [dict get [run_bench tl_lossy.sp lossy_gain_high --include $cell] dc_gain] 1.04 0.0005
+} -result 1
+
 test lossy-vce-collector "vce_max_v takes the output collector when it is highest" -body {
     set cell [stand_in lossy_ideal.spice lossy_collector {rail_level 1.0 collector_level 1.51}]
     dict get [run_bench tl_lossy.sp lossy_collector --include $cell] vce_max_v
@@ -88,9 +98,14 @@ test splitter-product-low "a product 11 % low reads past -10 %" -body {
     near [dict get [run_bench tl_splitter.sp splitter_low --include $cell] product_error_pct] -11 0.5
 } -result 1
 
-test splitter-gain "a difference gain 3 % low reads past -2 %" -body {
-    set cell [stand_in splitter_ideal.spice splitter_gain {gain 0.97}]
-    near [dict get [run_bench tl_splitter.sp splitter_gain --include $cell] gain_error_pct] -3 0.05
+test splitter-gain-low "a difference gain 3 % low reads past -2 %" -body {
+    set cell [stand_in splitter_ideal.spice splitter_gain_low {gain 0.97}]
+    near [dict get [run_bench tl_splitter.sp splitter_gain_low --include $cell] gain_error_pct] -3 0.05
+} -result 1
+
+test splitter-gain-high "a difference gain 3 % high reads past +2 %" -body {
+    set cell [stand_in splitter_ideal.spice splitter_gain_high {gain 1.03}]
+    near [dict get [run_bench tl_splitter.sp splitter_gain_high --include $cell] gain_error_pct] 3 0.05
 } -result 1
 
 test splitter-vce-base "vce_max_v takes the reference stack when it is highest" -body {
