@@ -92,11 +92,10 @@ crossings: all
 	signoff extract signoff/delay_line.toml $(CELLS)
 	@set -- $(CROSSINGS); status=0; \
 	while [ $$# -gt 0 ]; do \
-	    for pair in splitter:tl_splitter lossy:tl_lossy; do \
-	        bench=$${pair%%:*}; cell=$${pair##*:}; \
-	        echo "== $$1 $$bench"; \
+	    for cell in $(CELLS); do \
+	        echo "== $$1 $$cell"; \
 	        tclsh benches/run.tcl benches/$$cell.sp --include build/extracted/$$cell.spice \
-	            --folder build/crossings/$$1/$$bench --process $$2 --hbt $$3 --res $$4 \
+	            --folder build/crossings/$$1/$$cell --process $$2 --hbt $$3 --res $$4 \
 	            --cap $$5 --temp $$6 --vdd $$7 || status=1; \
 	    done; \
 	    shift 7; \

@@ -17,7 +17,8 @@ repository root.
 
 `make` alone builds the netlists and layouts into build/, and `make signoff`
 builds and signs off. `make crossings` runs the cell testbenches once at
-the crossings of doc/crossings.rst, outside CI. The test command ends with a line "N passed, N failed".
+the crossings of doc/crossings.rst, outside CI. The test command ends with
+a line "N passed, N failed".
 
 ## 2 Tools
 
