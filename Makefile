@@ -7,7 +7,7 @@ PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS      := tl_splitter tl_lossy
+CELLS      := tl_splitter tl_lossy tl_lossless
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 LAYOUTS    := $(CELLS:%=build/layout/%.gds)
 TIMEFORMAT := time %R s wall, %U s user, %S s system
