@@ -178,7 +178,91 @@ output, V_CE of Q4                            0.553 / 0.531 / 0.519
 The hand value of each stack is 1.62 V less two V_BE at 30 nA. For the
 followers these are the rail diode and the emitter node.
 
-4 Testbench figures after extraction
+4 tl_lossless
+=============
+
+4.1 Operation
+-------------
+
+tl_lossless is tl_lossy with the positive feedback of Fig. 4 of the
+reference restored. Q7, a copy of Q4, draws the output current out of the
+input node, so the follower Q1 carries I_in + I_out and the loop Q2, Q1,
+Q3, Q4 gives
+
+    (I_in + I_out) x I_0 = I_out x (I_0 + C dV(cap)/dt),     I_out = (1/tau) x integral of I_in dt
+
+which is equations (5) and (8) of the reference (Section II-B), with
+tau = C n_F V_T / I_0. The reference closes the feedback with the pair Q5
+and Q6. Here the input current is drawn out of the cell, so one npn13G2
+whose collector sits on the input node does the same.
+
+The ports are those of tl_lossy and are listed below.
+
+=========  ==========================================================
+Port       Function
+=========  ==========================================================
+in         input current drawn out of the cell, emitter node at one V_BE
+out        sinks the output current (cascoded)
+i0         I_0 sourced into the cell, loop top at two V_BE
+cap        integrating capacitor to vss, outside the cell
+vdd        supply, through the rail diode Q6
+vss        ground and substrate
+=========  ==========================================================
+
+The devices are listed below. Q1 to Q6 and M4 are those of tl_lossy.
+
+======  =====================  ===================================
+Device  Size                   Connection (C B E or D G S)
+======  =====================  ===================================
+Q1      4 units                rail i0 in
+Q2      4 units                i0 in vss
+Q3      4 units                rail i0 cap
+Q4      4 units                collector4 cap vss
+Q5      4 units                cap in vss
+Q6      1 unit                 vdd vdd rail
+Q7      4 units                in cap vss
+M4      hv NMOS 10/1 um        out i0 collector4
+======  =====================  ===================================
+
+4.2 Loss term
+-------------
+
+The follower Q3 also supplies the base currents of Q4 and Q7, 2 I_out/beta,
+so the capacitor current is short of its ideal value by a term that grows
+with the output. Linearised at an output of I_out the integrator becomes
+
+    I_in = tau dI_out/dt + epsilon x I_out,     epsilon = 4 I_out / (beta I_0)
+
+With beta near 450 at these currents, epsilon is about 0.9 % at I_out =
+I_0 and about 9 % at 10 I_0. The collector currents of Q1 and Q3 enter the
+loop alike, so their own base currents cancel, and the base currents of Q2
+and Q5 add a constant to the follower current, which is an offset and no
+loss. The small-signal loss at rest is held by the row lossless_leak. A
+2 % loss moves the all-pass gain at low frequency by 0.35 dB
+(|H(0)| = 1 - 2 epsilon / (1 + epsilon)). The growth with the signal is a
+distortion term of the left integrator, which the dr bench will measure
+once it exists.
+
+4.3 Collector protection and headroom
+-------------------------------------
+
+The stacks are those of tl_lossy (Section 3.2). The collector of Q7 is the
+input node, one V_BE above vss, so Q7 needs no cascode. The headroom at
+ss, -20 C and 1.62 V is listed below, at an input of 0, 1 and 10 times
+I_0 (27 nA), with the output fed back into the input as in the testbench.
+
+=================================  =========  ===================================
+Stack, element                     Hand (V)   Simulated (V), 0 / 27 / 270 nA
+=================================  =========  ===================================
+I_0 source, vdd - loop top         0.302      0.485 / 0.368 / 0.317
+follower rail, V_CE of Q1          0.302      0.337 / 0.322 / 0.285
+follower rail, V_CE of Q3          0.302      0.454 / 0.322 / 0.234
+output, V_DS of M4                            0.594 / 0.441 / 0.370
+output, V_CE of Q4                            0.553 / 0.531 / 0.519
+feedback copy, V_CE of Q7                     0.626 / 0.626 / 0.626
+=================================  =========  ===================================
+
+5 Testbench figures after extraction
 ====================================
 
 Each cell is measured by its own testbench on the netlist that signoff
@@ -225,7 +309,7 @@ The two unbiased rows miss at the hot corners and stay in signoff/pending.
 They hold only if ptat_bias raises the bias before vdd passes about 1.5 V
 (design review finding 16).
 
-5 Layout
+6 Layout
 ========
 
 Both layouts are Magic Tcl scripts (layout/tl_splitter.tcl and

@@ -78,6 +78,70 @@ test lossy-garbled-cell "a garbled cell voids the run" -body {
 } -returnCodes error -match glob -result *
 
 # ----------------------------------------------------------------------------
+# tl_lossless testbench
+# ----------------------------------------------------------------------------
+
+# Hand value at tt and 27 C: C = 1.5 fF/um2 x 37636 um2 + 40 aF/um x 776 um
+# = 56.485 pF, V_T = 25.865 mV, tau = C x 1.018 x V_T / 27 nA = 55.084 us.
+
+test lossless-ideal "an exact integrator gives the hand time constant and no leak" -body {
+    set cell [stand_in lossless_ideal.spice lossless_ideal {}]
+    set figures [run_bench tl_lossless.sp lossless_ideal --include $cell]
+    list [near [dict get $figures tau_ideal_us] 55.084 0.02] \
+         [near [dict get $figures tau_error_pct] 0 0.01] \
+         [near [dict get $figures leak_pct] 0 0.01]
+} -result {1 1 1}
+
+test lossless-past-high "a time constant 6 % long reads past +5 %" -body {
+    set cell [stand_in lossless_ideal.spice lossless_long {stretch 1.06}]
+    near [dict get [run_bench tl_lossless.sp lossless_long --include $cell] tau_error_pct] 6 0.05
+} -result 1
+
+test lossless-past-low "a time constant 6 % short reads past -5 %" -body {
+    set cell [stand_in lossless_ideal.spice lossless_short {stretch 0.94}]
+    near [dict get [run_bench tl_lossless.sp lossless_short --include $cell] tau_error_pct] -6 0.05
+} -result 1
+
+test lossless-leak-high "a loss of 2.1 % of the output reads past +2 %" -body {
+    set cell [stand_in lossless_ideal.spice lossless_leak_high {leak 0.021}]
+    near [dict get [run_bench tl_lossless.sp lossless_leak_high --include $cell] leak_pct] 2.1 0.01
+} -result 1
+
+test lossless-leak-low "a gain of 2.1 % of the output reads past -2 %" -body {
+    set cell [stand_in lossless_ideal.spice lossless_leak_low {leak -0.021}]
+    near [dict get [run_bench tl_lossless.sp lossless_leak_low --include $cell] leak_pct] -2.1 0.01
+} -result 1
+
+test lossless-vce-input "vce_max_v takes the feedback copy Q7 when it is highest" -body {
+    set cell [stand_in lossless_ideal.spice lossless_input {input_level 1.55 rail_level 1.0 collector_level 0.3}]
+    near [dict get [run_bench tl_lossless.sp lossless_input --include $cell] vce_max_v] 1.55 0.001
+} -result 1
+
+test lossless-vce-collector "vce_max_v takes the output collector when it is highest" -body {
+    set cell [stand_in lossless_ideal.spice lossless_collector {input_level 0.5 rail_level 1.0 collector_level 1.51}]
+    near [dict get [run_bench tl_lossless.sp lossless_collector --include $cell] vce_max_v] 1.51 0.001
+} -result 1
+
+test lossless-unbiased-orders "vce_unbiased_v takes the highest device in either order" -body {
+    set first [stand_in lossless_ideal.spice lossless_unbiased_a {input_level 0.5 collector_level 1.6}]
+    set second [stand_in lossless_ideal.spice lossless_unbiased_b {input_level 1.7 collector_level 0.3}]
+    list [near [dict get [run_bench tl_lossless.sp lossless_unbiased_a --include $first] vce_unbiased_v] 1.6 0.001] \
+         [near [dict get [run_bench tl_lossless.sp lossless_unbiased_b --include $second] vce_unbiased_v] 1.7 0.001]
+} -result {1 1}
+
+test lossless-missing-cell "a missing cell voids the run" -body {
+    run_bench tl_lossless.sp lossless_missing
+} -returnCodes error -match glob -result *
+
+test lossless-garbled-cell "a garbled cell voids the run" -body {
+    set path [file join $scratch lossless_garbled.spice]
+    set handle [open $path w]
+    puts $handle ".subckt tl_lossless in out i0 cap vdd vss\nBbroken cap vss i=((\n.ends"
+    close $handle
+    run_bench tl_lossless.sp lossless_garbled --include $path
+} -returnCodes error -match glob -result *
+
+# ----------------------------------------------------------------------------
 # tl_splitter testbench
 # ----------------------------------------------------------------------------
 

@@ -3,9 +3,10 @@
 picotau sizes class-AB log-domain translinear all-pass filters and builds
 them on IHP SG13G2. The first product is a 110 us audio delay line for
 hearing-aid front ends, at 1.8 V and below 1.5 uA. This release holds the
-first translinear leaf cells, the current splitter (tl_splitter) and the
-lossy integrator (tl_lossy), from SPICE through Magic layout, extraction
-and their unit testbenches.
+translinear leaf cells, the current splitter (tl_splitter), the lossy
+integrator (tl_lossy) and the lossless integrator (tl_lossless), from SPICE
+through Magic layout, extraction and their unit testbenches, with the
+project's guard-ring check and the layout faults that guard them.
 
 ## 1 Set-up and use
 
@@ -16,7 +17,9 @@ repository root.
     make test    # builds, runs signoff run on what it built, prints signoff/pending and runs the tests
 
 `make` alone builds the netlists and layouts into build/, and `make signoff`
-builds and signs off. `make crossings` runs the cell testbenches once at
+builds and signs off. `make check-guard` reads every written GDS and fails
+unless each npn13G2 unit array lies inside a closed p+ guard ring tied to
+vss. `make crossings` runs the cell testbenches once at
 the crossings of doc/crossings.rst, outside CI. The test command ends with
 a line "N passed, N failed".
 
