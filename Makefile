@@ -39,7 +39,7 @@ layouts: $(LAYOUTS)
 
 # Magic exits with status 0 after a Tcl error, so the old GDS is removed
 # first and an empty or missing result fails the rule.
-build/layout/%.gds: layout/%.tcl layout/lib/devices.tcl cells/units.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) cells/units.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
