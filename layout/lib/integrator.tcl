@@ -17,7 +17,6 @@ proc integrator::draw {cell devices nets units} {
     devices::begin $cell
 
     # common-centroid array
-
     set pitch_x  6.7
     set pitch_y  7.11
 
@@ -38,7 +37,6 @@ proc integrator::draw {cell devices nets units} {
     set columns   [devices::route_buses $array $nets -bottom $port_y]
 
     # rail follower and output cascode
-
     # XQ6 and XM4 stand left of the join columns. Their wires to the columns
     # must run inside a unit row, clear of the channel buses, so XQ6 sits on
     # row 0 and XM4 0.4 um above row 2, which puts its gate 1.49 um under row 3.
@@ -70,7 +68,6 @@ proc integrator::draw {cell devices nets units} {
     integrator::to_column [lindex [dict get $cascode G] 0] [dict get $columns i0]
 
     # guard ring and substrate ties
-
     set side_boxes   [list [dict get $follower outline] [dict get $cascode outline]]
     set ring_left    [expr {[tcl::mathfunc::min {*}[lmap box $side_boxes {lindex $box 0}]] - $ring_gap}]
     set ring_bottom  [expr {[tcl::mathfunc::min $array_bottom {*}[lmap box $side_boxes {lindex $box 1}]] - $ring_gap}]
@@ -103,7 +100,6 @@ proc integrator::draw {cell devices nets units} {
     devices::rect metal1  $ring_left  [expr {$cascode_y - 0.15}]  $body_left  [expr {$cascode_y + 0.15}]
 
     # ports and probe labels
-
     foreach net {in cap i0 vss} {
         devices::pin $net [lindex [dict get $columns $net] 0] [expr {$port_y + 0.15}] metal2 0.3
     }
