@@ -91,6 +91,7 @@ close $handle
 set figures {}
 foreach line [split $text \n] {
     if {[regexp -nocase {^\s*(error|fatal)} $line]} { fail "ngspice: [string trim $line]" }
+    if {[regexp {is not available or has zero length} $line]} { fail "ngspice: [string trim $line]" }
     if {[regexp {^([a-z_][a-z0-9_]*) = (\S+)$} $line -> name value]} {
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             fail "figure $name has value '$value'"

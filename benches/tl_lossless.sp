@@ -91,11 +91,13 @@ foreach collector_emitter $collector_emitter_list
     let vce_max_v = candidate
   end
 end
-if {$op_plot}.vce_op > vce_max_v
-  let vce_max_v = {$op_plot}.vce_op
+let vce_op = {$op_plot}.vce_op
+let vce_dc = {$sweep_plot}.vce_dc
+if vce_op > vce_max_v
+  let vce_max_v = vce_op
 end
-if {$sweep_plot}.vce_dc > vce_max_v
-  let vce_max_v = {$sweep_plot}.vce_dc
+if vce_dc > vce_max_v
+  let vce_max_v = vce_dc
 end
 
 * bias absent with the supply up

@@ -44,4 +44,12 @@ test run-bad-figure "a figure that is not a number fails" -body {
     lindex [run_program tclsh $runner $path --folder [file join $scratch nan]] 0
 } -result 1
 
+test run-missing-vector "a vector that ngspice cannot find voids the run" -body {
+    set path [file join $scratch missing_vector.sp]
+    set handle [open $path w]
+    puts $handle "missing vector deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nlet gain = 1\nif {absent}.gain > 0\n  let gain = 2\nend\nprint gain\n.endc\n.end"
+    close $handle
+    lindex [run_program tclsh $runner $path --folder [file join $scratch missing_vector]] 0
+} -result 1
+
 cleanupTests
