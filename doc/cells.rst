@@ -12,8 +12,8 @@ release) and read by the netlist generator and the layout scripts. The
 hv MOS devices are sg13_hv_nmos and sg13_hv_pmos. Currents that a port
 sinks flow into the cell.
 
-The headroom tables were made by the decks benches/tl_splitter_headroom.sp
-and benches/tl_lossy_headroom.sp on the schematic at ss, -20 C and 1.62 V
+The headroom tables were made by the decks benches/CELL_headroom.sp of
+tl_splitter, tl_lossy and tl_lossless on the schematic at ss, -20 C and 1.62 V
 (MOS ss, res, cap and hbt wcs), run with
 
     tclsh benches/run.tcl benches/CELL_headroom.sp --include build/cells/CELL.spice \
@@ -233,15 +233,27 @@ with the output. Linearised at an output of I_out the integrator becomes
 
     I_in = tau dI_out/dt + epsilon x I_out,     epsilon = 4 I_out / (beta I_0)
 
-With beta near 450 at these currents, epsilon is about 0.9 % at I_out =
-I_0 and about 9 % at 10 I_0. The collector currents of Q1 and Q3 enter the
-loop alike, so their own base currents cancel, and the base currents of Q2
-and Q5 add a constant to the follower current, which is an offset and no
-loss. The small-signal loss at rest is held by the row lossless_leak. A
-2 % loss moves the all-pass gain at low frequency by 0.35 dB
-(|H(0)| = 1 - 2 epsilon / (1 + epsilon)). The growth with the signal is a
-distortion term of the left integrator, which the dr bench will measure
-once it exists.
+The current gain of one npn13G2 unit at 27 nA, from the probe deck
+benches/npn_beta.sp run with benches/run.tcl, and the loss that follows
+from it at I_out = I_0 are compared below with the leak_pct figure of the
+testbench on the extracted cell (signoff run named in Section 5).
+
+==============================  ======  ==============  ==============
+Corner (hbt, temperature)       beta    4/beta (%)      leak_pct (%)
+==============================  ======  ==============  ==============
+tt (typ, 27 C)                  519     0.771           0.762
+ss_cold (wcs, -20 C)            434     0.923           0.925
+ff_hot (bcs, 85 C)              676     0.592           0.612
+==============================  ======  ==============  ==============
+
+The collector currents of Q1 and Q3 enter the loop alike, so their own
+base currents cancel, and the base currents of Q2 and Q5 add a constant to
+the follower current, which is an offset and no loss. The small-signal
+loss at rest is held by the row lossless_leak at 2 %. A loss epsilon moves
+the all-pass gain at low frequency to 1 - 2 epsilon / (1 + epsilon), so
+2 % costs 0.35 dB of the 1 dB flatness row. The loss grows with the
+output, to about 8 % at 10 I_0 at tt, which is a distortion term of the
+left integrator. The dr bench will measure it once it exists.
 
 4.3 Collector protection and headroom
 -------------------------------------
