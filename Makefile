@@ -13,7 +13,7 @@ LAYOUTS    := $(CELLS:%=build/layout/%.gds)
 TIMEFORMAT := time %R s wall, %U s user, %S s system
 export TIMEFORMAT
 
-.PHONY: all netlists layouts signoff unit-tests test crossings clean
+.PHONY: all netlists layouts check-guard signoff unit-tests test crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -50,6 +50,9 @@ build/layout/%.gds: layout/%.tcl layout/lib/devices.tcl cells/units.tcl
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
+
+check-guard: layouts
+	tclsh layout/check_guard.tcl $(LAYOUTS)
 
 signoff: all
 	@echo "== signoff run"
