@@ -52,7 +52,8 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) cells/units.tcl
 # ----------------------------------------------------------------------------
 
 check-guard: layouts
-	tclsh layout/check_guard.tcl $(LAYOUTS)
+	@echo "== check-guard"
+	@tclsh layout/check_guard.tcl $(LAYOUTS)
 
 signoff: all
 	@echo "== signoff run"
@@ -69,6 +70,7 @@ unit-tests:
 test: all
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory check-guard || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	$(MAKE) --no-print-directory unit-tests || status=1; \
 	exit $$status

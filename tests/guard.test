@@ -278,12 +278,12 @@ test guard-absent-cell "a reference to a cell not in the file fails" -body {
 # Project cells
 # ----------------------------------------------------------------------------
 
-test guard-cells "tl_splitter and tl_lossy pass" -body {
-    set cells [lmap cell {tl_splitter tl_lossy} {file join build layout $cell.gds}]
+test guard-cells "every project cell passes" -body {
+    set cells [lmap cell {tl_splitter tl_lossy tl_lossless} {file join build layout $cell.gds}]
     set made [run_program make -s -C $root {*}$cells]
     lassign [check {*}[lmap cell $cells {file join $root $cell}]] status output
     list [lindex $made 0] $status \
         [regexp -all -line {: \d+ arrays?, \d+ units, each inside a closed guard ring on vss$} $output]
-} -result {0 0 2}
+} -result {0 0 3}
 
 cleanupTests
