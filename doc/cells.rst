@@ -279,7 +279,8 @@ feedback copy, V_CE of Q7                     0.626 / 0.626 / 0.626
 
 Each cell is measured by its own testbench on the netlist that signoff
 extracts from its layout (wiring capacitance included), at every locked
-corner. The benches are benches/tl_splitter.sp and benches/tl_lossy.sp.
+corner. The benches are benches/tl_splitter.sp, benches/tl_lossy.sp and
+benches/tl_lossless.sp.
 
 The splitter bench drives I_splitter = 63 nA and sweeps the input from -10
 to +10 times I_splitter into 20/2 um PMOS mirror diodes. The lossy bench
@@ -290,8 +291,16 @@ ideal pole frequency and compared with C n_F V_T / I_0, where C is
 measured on a copy of the capacitor at the corner. Its V_CE figure covers
 the operating point, a DC sweep of the input from zero to 10 I_0, and a
 transient in which the input steps from I_0 to 10 I_0 and then falls to
-zero for 400 us. Both benches end with the bias currents and the input at
-zero and report the largest V_CE there as vce_unbiased_v.
+zero for 400 us. The lossless bench is built the same way with a cap_cmim
+of 194 x 194 um (56.49 pF, the left integrator's capacitor), and an ideal
+current-controlled source feeds the output current back into the input
+node. The loop sets the operating point and makes the integrator a
+first-order lowpass with 1/H = 1 + epsilon + j omega tau, so one .ac
+point at the ideal pole gives tau from the imaginary part and the loss
+epsilon (leak_pct) from the real part. Its step and fall last 400 us and
+800 us, scaled with the longer time constant. Every bench ends with the
+bias currents and the input at zero and reports the largest V_CE there as
+vce_unbiased_v.
 
 The figures below are from `signoff run signoff/delay_line.toml` of the CI
 run named in doc/ci_times.rst. The 2.0 V columns are the rows with
@@ -308,31 +317,38 @@ lossy tau error, % (+/-5)   2.18     1.39     3.06     2.90         1.65        
 lossy DC gain (0.97-1.03)   1.002    1.002    1.001    1.001        1.002                                met
 lossy V_CE, V (1.5)         1.126    1.303    1.280    0.920        1.303          1.126     1.300       met
 lossy V_CE unbiased, V      1.145    0.898    1.598    1.257        1.148                                missed
+lossless tau, % (+/-5)      1.65     1.02     2.38     2.42         1.06                                 met
+lossless leak, % (+/-2)     0.762    0.925    0.612    0.637        0.901                                met
+lossless V_CE, V (1.5)      1.126    1.303    1.293    0.931        1.303          1.126     1.313       met
+lossless V_CE unbiased, V   1.153    0.940    1.602    1.261        1.178                                missed
 ==========================  =======  =======  =======  ===========  =============  ========  ==========  ======
 
-The time constant runs 1.4 to 3.1 % long. Most of it is the base current
+The time constants run 1.0 to 3.1 % long. Most of it is the base current
 of the followers Q1 and Q3, which is taken from the loop top, so Q2 and its
 copy Q5 carry I_0 (1 - 2/beta). The rest is the cell's own capacitance on
-the cap node (about 45 fF of wiring in the extraction). Both terms are the
-same in every integrator of the line, so Q is kept and the delay trim
-absorbs the offset.
+the cap node (about 45 fF of wiring in the extraction). The two
+integrators run long by nearly the same share (2.18 and 1.65 % at tt), so
+their ratio and with it Q move by about 0.5 %, and the delay trim absorbs
+the common offset.
 
-The two unbiased rows miss at the hot corners and stay in signoff/pending.
+The three unbiased rows miss at the hot corners and stay in signoff/pending.
 They hold only if ptat_bias raises the bias before vdd passes about 1.5 V
 (design review finding 16).
 
 6 Layout
 ========
 
-Both layouts are Magic Tcl scripts (layout/tl_splitter.tcl and
-layout/tl_lossy.tcl) built on the procedures of layout/lib/devices.tcl.
-The npn13G2 units are the kit's cell from sg13g2_pr.gds, read after
+The layouts are Magic Tcl scripts built on the procedures of
+layout/lib/devices.tcl. layout/tl_splitter.tcl draws the splitter, and
+layout/tl_lossy.tcl and layout/tl_lossless.tcl each call the shared
+integrator procedure of layout/lib/integrator.tcl with their own device
+list. The npn13G2 units are the kit's cell from sg13g2_pr.gds, read after
 `gds readonly true`, and the NMOS cascodes come from Magic's device
-generator. The five translinear devices of a cell share one
-common-centroid array of 4 x 5 units, with rows generated from the unit
-count (ABCDE, BCDEA, AEDCB, EDCBA for 4 units), one ring of dummy units on
-vss and a closed p+ guard ring tied to vss. Every unit ring is tied, and
-the MOS body rings join the guard ring. Nets run on Metal2 straps to
+generator. The translinear devices of a cell share one common-centroid
+array of 4 units a device, with rows generated from the unit count (ABCDE,
+BCDEA, AEDCB, EDCBA for five devices and 4 units), one ring of dummy units
+on vss and a closed p+ guard ring tied to vss. Every unit ring is tied,
+and the MOS body rings join the guard ring. Nets run on Metal2 straps to
 Metal3 buses between the unit rows. The internal nets probed by the
 benches (base1 and collector5, rail and collector4) are labelled in the top
 cell.
@@ -344,4 +360,54 @@ Cell         Size (um)       Area (um2)   drc       lvs       pex
 ===========  ==============  ===========  ========  ========  ========
 tl_splitter  57.81 x 45.74   2644.2       pass      pass      171.6 fF
 tl_lossy     62.33 x 46.09   2872.8       pass      pass      176.6 fF
+tl_lossless  69.03 x 46.09   3181.6       pass      pass      204.7 fF
 ===========  ==============  ===========  ========  ========  ========
+
+7 Guard-ring check
+==================
+
+`make check-guard` runs layout/check_guard.tcl on every written GDS. The
+script reads the GDS itself, takes every instance of the kit cell npn13G2
+as a translinear unit and groups units whose boxes, grown by 1 um, overlap
+into arrays. Guard-ring material is Activ and pSD outside NWell, from
+every cell but npn13G2, whose own bare p+ ring is not a guard ring. An
+array passes when a flood from outside the layout, stepping to the eight
+neighbours on a grid built from the shape edges, cannot reach its box, and
+when a piece of ring material that closes it alone is contacted to a metal
+net carrying the label vss. A file that cannot be read, an unknown record,
+a non-Manhattan shape on a layer that the check reads or a cell without
+any npn13G2 unit fails. The tests in tests/guard.test draw their cases
+with tests/cases/guard_cases.tcl (Magic) and tests/cases/guard_gds.tcl (a
+small GDS writer for rotated, reflected and malformed files).
+
+The results of the three cells are listed below. The second array of each
+integrator is the rail diode Q6, inside the same ring.
+
+===========  ======  =====  =========================================
+Cell         Arrays  Units  Result
+===========  ======  =====  =========================================
+tl_splitter  1       42     inside a closed guard ring on vss
+tl_lossy     2       43     inside a closed guard ring on vss
+tl_lossless  2       49     inside a closed guard ring on vss
+===========  ======  =====  =========================================
+
+8 Layout faults
+===============
+
+Each fault below is a patch in tests/faults/ that signoff applies to a copy
+of the project on every run, followed by `make layouts`. The three patches
+of the shared integrator procedure plant the bug in both integrators, and
+the entries name the tl_lossless item. The results are from the same run.
+
+==================  ======================================================  ===================  ========
+Fault               Planted as                                              Must fail            Result
+==================  ======================================================  ===================  ========
+metal_short         Metal3 from the drain of XM4 (out) to its source        lvs:tl_lossless      caught
+                    (collector4)
+emitter_strap_open  the Metal3 strap from the emitter of the single unit    lvs:tl_lossless      caught
+                    Q6 to the rail column left out
+spacing_cut         Metal2 base pad of Q6 (vdd) grown to 0.10 um from its   drc:tl_lossless      caught
+                    emitter Metal2 (rail), rule M2.b at 0.21 um
+guard_ring_removed  tl_lossless replaces the guard-ring procedure by one    make check-guard     caught
+                    that draws nothing
+==================  ======================================================  ===================  ========

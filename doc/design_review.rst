@@ -35,10 +35,11 @@ is not built yet say so, and the part has a row in signoff/pending.
        directly, because a cascode does not fit under a mirror diode at
        1.62 V (Section 2 of the cell data). The collectors of diodes and of
        the loop's own two-V_BE node are bounded by the loop.
-     - Rows splitter_vce, splitter_vce_2v, lossy_vce and lossy_vce_2v on the
-       extracted cells at every corner, with the tl_lossy input falling to
-       zero at 1.98 V (ff_hot) and 2.0 V. The rows splitter_vce_unbiased
-       and lossy_vce_unbiased hold the same limit with the bias currents at
+     - Rows splitter_vce, splitter_vce_2v, lossy_vce, lossy_vce_2v,
+       lossless_vce and lossless_vce_2v on the extracted cells at every
+       corner, with the integrator inputs falling to zero at 1.98 V
+       (ff_hot) and 2.0 V. The rows splitter_vce_unbiased,
+       lossy_vce_unbiased and lossless_vce_unbiased hold the same limit with the bias currents at
        zero and fail at the hot corners (listed in signoff/pending). The
        delay_line benches and the start-up fault are not built yet.
    * - 2
@@ -49,8 +50,8 @@ is not built yet say so, and the part has a row in signoff/pending.
        no m=. The count is one parameter (cells/units.tcl, 4 for now) read
        by the netlist generator and the layout scripts, and the units of a
        cell's loop devices share one common-centroid array.
-     - tests/cells.test checks the repeated units. LVS of both cells holds
-       the unit count. The mismatch rows and the hand calculation of the
+     - tests/cells.test checks the repeated units. LVS of the three leaf
+       cells holds the unit count. The mismatch rows and the hand calculation of the
        counts are not built yet.
    * - 3
      - major
@@ -177,10 +178,40 @@ simulated.
    * - 16
      - major
      - With the bias currents at zero and the supply up, the followers of
-       tl_lossy reach V_CE = 1.62 V and tl_splitter Q3 reaches 1.89 V at
-       ff_hot and 2.0 V, because their collector loads are referred to vdd.
+       tl_lossy and tl_lossless reach V_CE = 1.60 to 1.62 V and
+       tl_splitter Q3 reaches 1.89 V at ff_hot and 2.0 V, because their
+       collector loads are referred to vdd.
      - None in the cells yet: a vss-referenced limit saturates the
        followers at ss and -20 C. ptat_bias must bring the bias up before
        vdd passes about 1.5 V, which its start-up bench will show.
-     - Rows splitter_vce_unbiased and lossy_vce_unbiased, listed in
-       signoff/pending; the startup bench is not built yet.
+     - Rows splitter_vce_unbiased, lossy_vce_unbiased and
+       lossless_vce_unbiased, listed in signoff/pending; the startup bench
+       is not built yet.
+   * - 17
+     - minor
+     - In tl_lossless the follower Q3 supplies the base currents of Q4
+       and Q7, so the integrator loses epsilon = 4 I_out / (beta I_0) of
+       its output: 0.6 to 0.9 % at rest over the corners and about 8 % at
+       an output of 10 I_0 at tt. At rest this moves the all-pass gain at
+       low frequency by 2 epsilon, and with the signal it is a distortion
+       term of the left integrator.
+     - None in the cell: the term is that of the reference's integrator
+       with npn13G2 current gain. The row lossless_leak holds the loss at
+       rest within 2 % (0.35 dB of the flatness row), and the testbench
+       figure is compared with 4/beta from a current-gain probe (cell
+       data, Section 4.2).
+     - Row lossless_leak at every corner; the dr bench will show the large
+       signal effect (not built yet).
+   * - 18
+     - minor
+     - ngspice only warns when a control script names a vector that it
+       cannot find. In the first lossless testbench the V_CE maxima of the
+       operating point and the DC sweep were read through a plot name in
+       an if condition, which ngspice does not expand, so vce_max_v left
+       them out while the design deck runner reported a value. Signoff
+       refused the run.
+     - The testbench reads each figure of an earlier plot into a plain
+       vector before comparing it, and benches/run.tcl fails a run whose
+       log has that warning.
+     - Test run-missing-vector in tests/run.test; the lossless rows in
+       signoff run.
