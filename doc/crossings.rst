@@ -11,7 +11,8 @@ the 1.5 V end of the supply range, fast and hot at low supply, MOS skew,
 passives and npn13G2 against the MOS, and the 1.5 V and 2.0 V supplies at
 both temperature ends. The runs took the netlists that signoff extracts
 from the layouts, and were made by `make crossings` on the cells and layouts
-of commit ee6637a (the target and this file came in the next commit). The
+of commit ee6637a (the target and this file came in the next commit) for
+tl_splitter and tl_lossy, and of commit c744061 for tl_lossless. The
 target lists each crossing with its MOS, hbt, res and cap models,
 temperature and supply.
 
@@ -63,6 +64,32 @@ wcs npn13G2 has the lowest current gain and Q3 draws the most base current
 from the two-V_BE node. The unbiased V_CE exceeds 1.5 V at both 2.0 V hot
 crossings, as at the ff_hot corner (design review finding 16). No crossing
 was added as a corner, because no biased figure missed its row.
+
+The figures of tl_lossless are listed below.
+
+===================  ========  ========  =========  =========
+Crossing             tau       leak      lossless   lossless
+                     (+/-5)    (+/-2)    V_CE       unbiased
+===================  ========  ========  =========  =========
+slow_cold_1v5        1.06      0.94      1.303      0.848
+slow_hot             3.15      1.83      0.936      1.228
+fast_cold_2v0        0.64      0.28      1.280      1.185
+fast_hot_1v5         2.49      0.61      0.903      1.149
+fast_hot_2v0         2.37      0.61      1.313      1.621
+mos_sf               1.66      0.76      1.126      1.152
+mos_fs               1.64      0.76      1.126      1.155
+slow_mos_fast_rest   2.55      0.65      0.903      1.144
+fast_mos_slow_rest   1.02      0.94      1.303      0.831
+typical_cold_1v5     0.83      0.53      1.290      0.845
+typical_hot_2v0      2.63      1.07      1.278      1.605
+===================  ========  ========  =========  =========
+
+The loss of tl_lossless is largest at slow_hot (1.83 %, against 2 %),
+where the wcs npn13G2 at 85 C has the lowest current gain, and it follows
+4/beta as in the cell data (Section 4.2). It holds its row at every
+crossing but with little margin there, so slow_hot is the crossing to
+rerun when the unit size or the bias changes. The unbiased V_CE of
+tl_lossless exceeds 1.5 V at both 2.0 V hot crossings, as for tl_lossy.
 
 3 Not run
 =========
