@@ -8,28 +8,37 @@ export PDK_ROOT
 
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS      := tl_splitter tl_lossy tl_lossless
-NETLISTS   := $(CELLS:%=build/cells/%.spice)
-LAYOUTS    := $(CELLS:%=build/layout/%.gds)
 TIMEFORMAT := time %R s wall, %U s user, %S s system
 export TIMEFORMAT
 
-.PHONY: all netlists layouts check-guard signoff unit-tests test crossings clean
+# product plan
+DELAY      := 110u
+BUDGET     := 1.5u
+PLAN       := --delay $(DELAY) --budget $(BUDGET)
+EMIT       := build/delay_line
+TOOL       := tool/picotau.tcl tool/pkgIndex.tcl $(wildcard tool/picotau/*.tcl)
+TEMPLATES  := $(wildcard templates/*/*)
+
+NETLISTS   := $(CELLS:%=$(EMIT)/cells/%.spice)
+LAYOUTS    := $(CELLS:%=build/layout/%.gds)
+
+.PHONY: all emit netlists layouts check-tool check-guard signoff unit-tests test crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
 
 # ----------------------------------------------------------------------------
-# Netlists
+# Netlists and layout parameters from the sizing tool
 # ----------------------------------------------------------------------------
 
-netlists: $(NETLISTS)
+emit: $(EMIT)/files.txt
 
-build/cells/tl_npn_array.spice: cells/unit_array.tcl cells/units.tcl
+$(EMIT)/files.txt: $(TOOL) $(TEMPLATES)
 	@mkdir -p $(@D)
-	tclsh cells/unit_array.tcl > $@
+	tclsh tool/picotau.tcl emit $(PLAN) --out $(EMIT) > $@
 
-build/cells/%.spice: cells/%.spice build/cells/tl_npn_array.spice
-	cat build/cells/tl_npn_array.spice $< > $@
+netlists: $(EMIT)/files.txt
+	@for file in $(NETLISTS); do test -s $$file || { echo "emit wrote no $$file"; exit 1; }; done
 
 # ----------------------------------------------------------------------------
 # Layouts
@@ -39,7 +48,7 @@ layouts: $(LAYOUTS)
 
 # Magic exits with status 0 after a Tcl error, so the old GDS is removed
 # first and an empty or missing result fails the rule.
-build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) cells/units.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) $(EMIT)/files.txt
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
@@ -50,6 +59,21 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) cells/units.tcl
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
+
+# The check sizes and emits into its own folder, so that it always judges
+# the tool as it stands, also in a patched copy with an old build/.
+check-tool:
+	@echo "== check-tool"
+	@rm -rf build/check_tool && mkdir -p build/check_tool
+	@tclsh tool/picotau.tcl size $(PLAN) > build/check_tool/size.txt \
+	    || { echo "check-tool: FAIL: the tool refused the plan"; exit 1; }
+	@tclsh tool/picotau.tcl emit $(PLAN) --out build/check_tool/emit > build/check_tool/files.txt \
+	    || { echo "check-tool: FAIL: the tool could not emit the plan"; exit 1; }
+	@cd build/check_tool && ngspice -b emit/check/allpass_ideal.sp > ngspice.log 2>&1 \
+	    || { tail -20 ngspice.log; echo "check-tool: FAIL: ngspice stopped"; exit 1; }
+	@! grep -i '^error' build/check_tool/ngspice.log || { echo "check-tool: FAIL: ngspice reported an error"; exit 1; }
+	@tclsh tool/check_tool.tcl --delay $(DELAY) --prediction build/check_tool/size.txt \
+	    --ac build/check_tool/ac.txt
 
 check-guard: layouts
 	@echo "== check-guard"
@@ -70,6 +94,7 @@ unit-tests:
 test: all
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory check-tool || status=1; \
 	$(MAKE) --no-print-directory check-guard || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	$(MAKE) --no-print-directory unit-tests || status=1; \

@@ -6,9 +6,11 @@ picotau translinear cells, data sheet
 =============
 
 Every translinear device is an array of repeated npn13G2 units with
-Nx = 1, written by cells/unit_array.tcl as the subcircuit tl_npn_array. The
-unit count is set once in cells/units.tcl (4 units a device in this
-release) and read by the netlist generator and the layout scripts. The
+Nx = 1, written by the sizing tool as the subcircuit tl_npn_arrayN for N
+units. The cell netlists are templates (templates/cells/) that the tool
+fills, and the layout scripts read the unit counts from the parameter
+file that it writes (4 units a device in all three cells of this release,
+see the tool data sheet, Section 4). The
 hv MOS devices are sg13_hv_nmos and sg13_hv_pmos. Currents that a port
 sinks flow into the cell.
 
@@ -16,7 +18,7 @@ The headroom tables were made by the decks benches/CELL_headroom.sp of
 tl_splitter, tl_lossy and tl_lossless on the schematic at ss, -20 C and 1.62 V
 (MOS ss, res, cap and hbt wcs), run with
 
-    tclsh benches/run.tcl benches/CELL_headroom.sp --include build/cells/CELL.spice \
+    tclsh benches/run.tcl benches/CELL_headroom.sp --include build/delay_line/cells/CELL.spice \
         --process ss --hbt wcs --res wcs --cap wcs --temp -20 --vdd 1.62
 
 The hand column uses V_BE = 0.659 V at 30 nA, the probe value of the plan

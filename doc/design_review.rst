@@ -47,12 +47,17 @@ is not built yet say so, and the part has a row in signoff/pending.
      - Each npn13G2 instance has its own 10 % area sigma, so single-device
        loops give a 20 % gain sigma and a 5.1 % sigma on I_0.
      - Every translinear device is an array of repeated Nx = 1 units with
-       no m=. The count is one parameter (cells/units.tcl, 4 for now) read
-       by the netlist generator and the layout scripts, and the units of a
-       cell's loop devices share one common-centroid array.
-     - tests/cells.test checks the repeated units. LVS of the three leaf
-       cells holds the unit count. The mismatch rows and the hand calculation of the
-       counts are not built yet.
+       no m=. The sizing tool sets the counts from the mismatch budget (78
+       a right-loop device, 4 for the left loops, the PTAT pair and the
+       splitter) and writes them into the netlists and the layout
+       parameters. The units of a cell's loop devices share one
+       common-centroid array. tl_lossy keeps 4 units as a leaf cell until
+       the tool takes the device capacitance of 78 units into C_r (finding
+       20).
+     - Test template-array in tests/tool.test checks the repeated units,
+       and test model-units the counts against the hand calculation of the
+       tool data sheet, Section 4. LVS of the three leaf cells holds the
+       unit count. The mismatch rows are not built yet.
    * - 3
      - major
      - THD computed only after the run could not steer the search, and THD
@@ -63,8 +68,15 @@ is not built yet say so, and the part has a row in signoff/pending.
    * - 4
      - major
      - The 220 us line at halved I_0 loses about 6 dB of dynamic range.
-     - The tool predicts dynamic range and raises I_bias/I_0.
-     - Not built yet (sizing tool, 220 us line).
+     - The tool predicts dynamic range from I_bias and the section count,
+       raises I_bias/I_0 in sixths of I_0 until the prediction reaches
+       58 dB, and refuses a plan under 56 dB. At 220 us and 1.5 uA it
+       raises I_bias/I_0 to 7/6 and predicts 58.2 dB.
+     - Tests model-range, model-bias-raised and bad-dynamic-range in
+       tests/tool.test. The model is scaled from the reference's simulated
+       62 dB and not yet calibrated against a dr bench (row
+       picotau:dr-clip-model). The 220 us plan is refused on area first
+       (finding 19).
    * - 5
      - major
      - A capacitor fault of C_r x 3 moves no row, and a splitter device at
@@ -83,8 +95,15 @@ is not built yet say so, and the part has a row in signoff/pending.
      - major
      - With unit arrays and the real capacitance the area reaches 0.27 to
        0.35 mm^2, and MIM.gR flags more than 174,800 um^2 of MIM.
-     - Area model in the tool and the MIM limit.
-     - Not built yet (sizing tool, cap_array).
+     - The tool's area model counts the capacitor array with its dummy
+       ring, the folded unit arrays with dummies, side devices and guard
+       rings, the MOS and the PTAT resistor, and refuses a plan over
+       300,000 um^2 or over 174,800 um^2 of MIM. The 110 us plan at 1.5 uA
+       comes to 294,689 um^2 with 116,989 um^2 of MIM.
+     - Tests bad-area, bad-area-just-past, bad-mim-area, model-mim and
+       model-area-layout (the leaf cells against the areas signoff
+       measures) in tests/tool.test. The drc check of cap_array and the
+       area row of delay_line are not built yet.
    * - 8
      - major
      - CI came to 60 to 80 minutes on 2 cores.
@@ -105,7 +124,8 @@ is not built yet say so, and the part has a row in signoff/pending.
      - minor
      - Trim code 8 of a 0.75 + code/30 ladder gave 1.017 times nominal.
      - Code 8 nominal, step 3.45 %, range 0.724 to 1.241.
-     - Not built yet (sizing tool tests).
+     - Tests trim-ends, trim-step and trim-bad-* in tests/tool.test. The
+       trim emulation of the benches needs ptat_bias (not built yet).
 
 2 Second review of the plan
 ===========================
@@ -133,7 +153,9 @@ is written into the description of its row in signoff/pending.
      - The dynamic-range model takes the clip level as the lower of the X
        and Y limits, and I_splitter rises with I_bias, charged to the
        budget.
-     - Not built yet (sizing tool tests; row picotau:dr-clip-model).
+     - In part: the tool sets I_splitter = 2 I_bias + I_0 and charges it
+       to the budget (test model-bias-raised). The lower of the X and Y
+       limits is not modelled yet (row picotau:dr-clip-model).
    * - 13
      - major
      - At ss_cold_highv I_0 is 0.76 of nominal, so the 7 % point lies about
@@ -215,3 +237,53 @@ simulated.
        log has that warning.
      - Test run-missing-vector in tests/run.test; the lossless rows in
        signoff run.
+
+4 Findings from the sizing tool
+===============================
+
+The cases below were found while the sizing tool was written and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 19
+     - major
+     - With the right loops at 78 units a device, each section carries
+       about 83,000 um^2 of unit arrays. The 220 us line has two sections
+       and comes to 378,817 um^2 at 1.5 uA against the 300,000 um^2 row,
+       and no budget brings it under, because the arrays alone exceed the
+       row after wiring. The plan of the second product holds only the
+       current and the MIM area at those of one section.
+     - None yet. The tool refuses the plan. Fewer right-loop units a
+       section would miss the flatness budget, which two sections in
+       cascade tighten further. The 220 us configuration and its locked
+       limits are not written yet.
+     - Test sections-220-area in tests/tool.test; row picotau:line-220us.
+   * - 20
+     - major
+     - tl_lossy with 78 units a device, as the flatness budget asks, has a
+       time-constant error of +9.7 % at tt in a schematic run of its
+       testbench (+1.5 % at 4 units), because three loop arrays add
+       device capacitance at the integrating node. The lossy_tau row
+       holds 5 %.
+     - tl_lossy stays at 4 units as a leaf cell. The tool must subtract
+       the device capacitance from C_r before the right loops take 78
+       units.
+     - Row picotau:units-right-loop in signoff/pending; the lossy rows at
+       4 units in signoff run.
+   * - 21
+     - minor
+     - The Q = sqrt(3) fault triples C_r against C_l, so the tool refuses
+       the product plan on area and make check-tool fails before it
+       compares a curve. The fault is caught, but not by the comparison
+       with equation (2) that it was planned for.
+     - None in the check. The comparison of a self-consistent Q = sqrt(3)
+       curve with equation (2) is tested on written curves.
+     - Fault q_sqrt3 in signoff's faults check; test wrong-quality in
+       tests/check_tool.test.

@@ -5,7 +5,7 @@
 set here [file dirname [info script]]
 source [file join $here lib devices.tcl]
 source [file join $here lib integrator.tcl]
-source [file join $here .. cells units.tcl]
+source [file join build delay_line layout params.tcl]
 
 # XQ2, XQ1, XQ3, XQ4, XQ5 and XQ7 in letter order
 integrator::draw tl_lossless ABCDEF [dict create \
@@ -14,6 +14,6 @@ integrator::draw tl_lossless ABCDEF [dict create \
     C  {C rail        B i0    E cap} \
     D  {C collector4  B cap   E vss} \
     E  {C cap         B in    E vss} \
-    F  {C in          B cap   E vss}] $units
+    F  {C in          B cap   E vss}] $units(tl_lossless)
 
 quit -noprompt

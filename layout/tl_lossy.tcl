@@ -5,7 +5,7 @@
 set here [file dirname [info script]]
 source [file join $here lib devices.tcl]
 source [file join $here lib integrator.tcl]
-source [file join $here .. cells units.tcl]
+source [file join build delay_line layout params.tcl]
 
 # XQ2, XQ1, XQ3, XQ4 and XQ5 in letter order
 integrator::draw tl_lossy ABCDE [dict create \
@@ -13,6 +13,6 @@ integrator::draw tl_lossy ABCDE [dict create \
     B  {C rail        B i0    E in} \
     C  {C rail        B i0    E cap} \
     D  {C collector4  B cap   E vss} \
-    E  {C cap         B in    E vss}] $units
+    E  {C cap         B in    E vss}] $units(tl_lossy)
 
 quit -noprompt

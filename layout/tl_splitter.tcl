@@ -5,12 +5,12 @@
 set here   [file dirname [info script]]
 set output [file join build layout tl_splitter.gds]
 source [file join $here lib devices.tcl]
-source [file join $here .. cells units.tcl]
+source [file join build delay_line layout params.tcl]
 
 # Magic stays at its prompt after a script error, so a bad unit count
 # ends the run with a status instead.
 set devices ABCDE
-if {[catch {devices::centroid_rows $devices $units} rows]} {
+if {[catch {devices::centroid_rows $devices $units(tl_splitter)} rows]} {
     puts stderr "tl_splitter.tcl: $rows"
     exit 1
 }

@@ -5,13 +5,13 @@
 .subckt tl_lossy in out i0 cap vdd vss
 
 * translinear loop
-XQ2     i0      in      vss     vss     tl_npn_array
-XQ1     rail    i0      in      vss     tl_npn_array
-XQ3     rail    i0      cap     vss     tl_npn_array
-XQ4     collector4  cap  vss    vss     tl_npn_array
+XQ2     i0      in      vss     vss     {{array}}
+XQ1     rail    i0      in      vss     {{array}}
+XQ3     rail    i0      cap     vss     {{array}}
+XQ4     collector4  cap  vss    vss     {{array}}
 
 * I_0 sink on the capacitor, a copy of Q2
-XQ5     cap     in      vss     vss     tl_npn_array
+XQ5     cap     in      vss     vss     {{array}}
 
 * follower collector rail
 * The followers Q1 and Q3 sit one V_BE up with their bases at two V_BE, so a

@@ -5,18 +5,18 @@
 .subckt tl_lossless in out i0 cap vdd vss
 
 * translinear loop
-XQ2     i0      in      vss     vss     tl_npn_array
-XQ1     rail    i0      in      vss     tl_npn_array
-XQ3     rail    i0      cap     vss     tl_npn_array
-XQ4     collector4  cap  vss    vss     tl_npn_array
+XQ2     i0      in      vss     vss     {{array}}
+XQ1     rail    i0      in      vss     {{array}}
+XQ3     rail    i0      cap     vss     {{array}}
+XQ4     collector4  cap  vss    vss     {{array}}
 
 * I_0 sink on the capacitor, a copy of Q2
-XQ5     cap     in      vss     vss     tl_npn_array
+XQ5     cap     in      vss     vss     {{array}}
 
 * output copy drawn from the input node
 * Q7 adds I_out to the follower current of Q1, which cancels the loss term
 * of the loop. Its collector sits on the one-V_BE input node.
-XQ7     in      cap     vss     vss     tl_npn_array
+XQ7     in      cap     vss     vss     {{array}}
 
 * follower collector rail, one V_BE below vdd
 XQ6     vdd     vdd     rail    vss     npn13G2 Nx=1

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# constants.tcl    Model constants of the sizing tool
+# ----------------------------------------------------------------------------
+
+namespace eval picotau {
+    variable constants [dict create]
+}
+
+# Every constant of the models, with the run or calculation that set it.
+# Runs are named by the commit whose CI run made the figure.
+foreach {name value source} {
+
+    q                     0.5773502692  {maximally flat delay, Q = 1/sqrt(3) (reference Section III-A, equation (12))}
+    ratio_floor           0.75          {fewest equal sections whose 4 kHz to 200 Hz delay ratio stays at least this (architecture Section 1.1)}
+    sections_max          8             {largest section count the tool will plan}
+    band_low_hz           200           {lower band edge of the delay rows}
+    band_high_hz          4000          {upper band edge of the delay rows}
+    points_per_decade     40            {grid of the predicted curve and of the ac benches}
+
+    n_f                   1.018         {npn13G2 forward emission coefficient (kit model card, architecture Section 1.2)}
+    boltzmann             1.380649e-23  {SI}
+    charge                1.602176634e-19 {SI}
+
+    ptat_ratio            8             {emitter ratio N of the PTAT pair}
+    trim_bits             4             {trim[3:0]}
+    trim_nominal_code     8             {code 8 is the nominal resistor (architecture Section 1.3)}
+    trim_step             0.0345        {3.45 % of the nominal resistor a code, range 0.724 to 1.241}
+
+    ibias_default         0.6666666667  {I_bias/I_0 of the reference, 20 nA over 30 nA (reference Section III-C)}
+    ibias_step            0.1666666667  {I_bias/I_0 is raised in sixths of I_0, one mirror unit}
+    ibias_max             2.0           {above 2 I_0 the combiner and splitter currents dominate the budget}
+    current_splitter      3.0           {splitter quiescent inputs and own bias, three branches of I_splitter, 189 nA at 27 nA (architecture Section 3)}
+    current_combiner      2.0           {output combiner, the two unipolar sums 2 X + I_in, 198 nA at 27 nA (architecture Section 3)}
+    current_tails         8.0           {integrator tails 2 I_or and 2 I_ol in both halves, 216 nA at 27 nA (architecture Section 3)}
+    current_bias_branches 8.0           {I_bias branches of both halves per unit I_bias/I_0, 144 nA at 27 nA and 2/3 (architecture Section 3)}
+    current_ptat          2.2222222222  {PTAT core and start-up, 60 nA at 27 nA (architecture Section 3)}
+    current_distribution  5.0           {bias distribution reference branches, 135 nA at 27 nA (architecture Section 3)}
+
+    corner_cap_spread     1.10          {cap_cmim wcs, trim follows C (cornerCAP)}
+    corner_trim_step      1.017         {half a trim step of residual after trim (architecture Section 3)}
+    corner_hot_celsius    85            {hottest corner}
+    rppd_tc               170e-6        {rppd temperature coefficient per kelvin (architecture Section 1.2)}
+    current_margin        1.10          {margin on the worst-corner current (architecture Section 3)}
+    i0_min                5e-9          {least I_0 a section: C_r falls to 3.5 pF at 110 us, near 20 times the device capacitance of a 4-unit loop}
+
+    dr_reference_db       62            {simulated dynamic range of the reference, one section (reference Table I)}
+    dr_reference_ibias    20e-9         {I_bias of that simulation (reference Section III-C)}
+    dr_reference_i0       30e-9         {I_ol = I_or of that simulation (reference Section III-C)}
+    dr_goal_db            58            {I_bias/I_0 is raised until the prediction reaches this, 2 dB over the row}
+    dr_floor_db           56            {dynamic range row of the specification}
+
+    stack_v               1.485         {one V_SG and one V_BE at ss and -20 C, 30 nA (architecture Section 4)}
+    supply_low_share      0.90          {corner supply over nominal, 1.62 V at 1.8 V}
+    vdd_max               2.0           {top of the supply range of the V_CE rows}
+    temp_min              -20           {specification temperature range}
+    temp_max              85            {specification temperature range}
+
+    npn_sigma             0.10          {area sigma of every npn13G2 instance whatever its Nx (kit mismatch models)}
+    sigma_right           0.018         {right-integrator gain sigma for the flatness rows (architecture Section 7.2)}
+    sigma_left            0.075         {left-loop share of the 8 % untrimmed delay sigma that keeps samples in the trim range}
+    sigma_ptat            0.030         {PTAT-pair share of that 8 %, the rest left to C_l and the mirrors}
+    devices_right         5             {tl_lossy loop and sink devices Q1 to Q5}
+    devices_left          4             {tl_lossless translinear loop Q1 to Q4}
+    halves                2             {class-AB halves averaged in the flatness}
+    units_min             4             {smallest even count of the common-centroid rows}
+    units_leaf_lossy      4             {tl_lossy as a leaf cell keeps 4 units until the core takes its device capacitance into C_r}
+
+    cap_area_density      1.5e-15       {cap_cmim F/um2, cap_carea of cornerCAP typ}
+    cap_perimeter_density 40e-18        {cap_cmim F/um, CJSW of cmim_core}
+    cap_side_max          60.0          {largest unit side, fewer and larger units extract faster}
+    cap_grid              0.01          {unit side grid in um}
+    cap_gap               2.0           {space between units for the plate wiring}
+    cap_ring_width        5.0           {dummy MIM ring around the array}
+    cap_margin            5.0           {array edge to the next block}
+    mim_limit             174800        {MIM.gR, largest MIM area of the kit's deck in um2}
+
+    npn_pitch_x           6.7           {unit column pitch of the common-centroid arrays (layout/lib/integrator.tcl)}
+    npn_pitch_y           7.11          {unit row pitch of the common-centroid arrays}
+    npn_height_extra      3.43          {tl_lossy height 46.09 um less six rows (layout at 9f51ed9)}
+    npn_side_integrator   15.43         {tl_lossy width 62.33 um less seven columns: rail diode, cascode, ring}
+    npn_side_single       10.91         {tl_splitter width 57.81 um less seven columns: cascode, ring}
+    devices_splitter      5             {tl_splitter Q1 to Q5}
+    devices_lossy         5             {tl_lossy Q1 to Q5}
+    devices_lossless      6             {tl_lossless Q1 to Q5 and Q7}
+    devices_copies        2             {the 2 X copy of a half, one device at twice the right-loop units}
+    devices_ptat          9             {PTAT pair, one unit device and eight}
+
+    rppd_sheet            260           {rppd ohm/sq typ (cornerRES)}
+    rppd_width            0.5           {resistor width in um}
+    rppd_pitch            1.0           {segment pitch in um}
+    rppd_segment          20.0          {straight segment length in um}
+    rppd_head             2.0           {contact head at each segment end in um}
+
+    mos_section           15000         {hv MOS mirrors and cascodes of one section in um2, 20,000 um2 plan less the bias (architecture Section 14)}
+    mos_bias              5000          {PTAT mirrors, start-up and bias distribution in um2}
+    wiring                1.20          {wiring share on top of the blocks (architecture Section 14)}
+    area_limit            300000        {layout area row of the specification in um2}
+
+} {
+    dict set picotau::constants $name [list $value $source]
+}
+unset name value source
+
+proc picotau::constant {name} {
+    variable constants
+    if {![dict exists $constants $name]} {
+        error "no constant '$name'"
+    }
+    lindex [dict get $constants $name] 0
+}

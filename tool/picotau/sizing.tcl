@@ -1,0 +1,389 @@
+# ----------------------------------------------------------------------------
+# sizing.tcl    All-pass sizing, current, area and range models
+# ----------------------------------------------------------------------------
+
+namespace eval picotau {}
+
+proc picotau::refuse {message} {
+    return -code error -errorcode {PICOTAU PLAN} $message
+}
+
+# ----------------------------------------------------------------------------
+# Transfer function
+# ----------------------------------------------------------------------------
+
+# Time constants of one ideal section of low-frequency delay D
+proc picotau::ideal_taus {delay} {
+    set q      [constant q]
+    set omega0 [expr {2.0 / ($q * $delay)}]
+    list [expr {1.0 / ($q * $omega0)}] [expr {$q / $omega0}]
+}
+
+# Group delay of one section, equation (2) of the reference
+proc picotau::group_delay {tau_l tau_r frequency} {
+    set omega0 [expr {1.0 / sqrt($tau_l * $tau_r)}]
+    set q      [expr {$omega0 * $tau_r}]
+    set omega  [expr {2.0 * acos(-1) * $frequency}]
+    set square [expr {$omega * $omega}]
+    set pole   [expr {$omega0 * $omega0}]
+    expr {2.0 * $q * $omega0 * ($square + $pole)
+          / ($q * $q * ($square - $pole) ** 2 + $square * $pole)}
+}
+
+proc picotau::band_ratio {tau_l tau_r} {
+    expr {[group_delay $tau_l $tau_r [constant band_high_hz]]
+          / [group_delay $tau_l $tau_r [constant band_low_hz]]}
+}
+
+# Fewest equal sections whose band ratio stays at the floor
+proc picotau::sections {delay} {
+    for {set count 1} {$count <= [constant sections_max]} {incr count} {
+        if {[band_ratio {*}[ideal_taus [expr {$delay / $count}]]] >= [constant ratio_floor]} {
+            return $count
+        }
+    }
+    refuse "delay [number $delay] s needs more than [constant sections_max] sections"
+}
+
+# Grid of the predicted curve, 40 points a decade from 200 Hz up to 4 kHz
+proc picotau::curve_grid {} {
+    set low    [constant band_low_hz]
+    set high   [constant band_high_hz]
+    set points [constant points_per_decade]
+    set grid {}
+    for {set index 0} {1} {incr index} {
+        set frequency [expr {$low * 10.0 ** ($index / double($points))}]
+        if {$frequency > $high} {
+            return $grid
+        }
+        lappend grid $frequency
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Trim, current and dynamic range
+# ----------------------------------------------------------------------------
+
+# Resistor over its nominal value at a trim code
+proc picotau::trim_factor {code} {
+    set top [expr {2 ** [constant trim_bits] - 1}]
+    if {![string is integer -strict $code] || $code < 0 || $code > $top} {
+        return -code error -errorcode {PICOTAU INPUT} "trim code '$code' is not an integer from 0 to $top"
+    }
+    expr {1.0 + [constant trim_step] * ($code - [constant trim_nominal_code])}
+}
+
+# I_splitter over I_0. The rest state 2 I_bias - I_splitter = -I_0 of each
+# half is kept, so the splitter current rises with I_bias.
+proc picotau::splitter_ratio {bias_ratio} {
+    expr {2.0 * $bias_ratio + 1.0}
+}
+
+# Supply current of the line per unit I_0 of all sections together
+proc picotau::current_coefficient {bias_ratio} {
+    set splitter [splitter_ratio $bias_ratio]
+    expr {[constant current_splitter] * $splitter
+          + [constant current_tails]
+          + [constant current_bias_branches] * $bias_ratio
+          + [constant current_combiner] * (2.0 * $bias_ratio + $splitter)
+          + [constant current_ptat]
+          + [constant current_distribution]}
+}
+
+# Worst-corner current over the current at the design temperature
+proc picotau::corner_factor {temperature} {
+    set hot [constant corner_hot_celsius]
+    expr {[constant corner_cap_spread] * [constant corner_trim_step]
+          * ($hot + 273.15) / ($temperature + 273.15)
+          / (1.0 + [constant rppd_tc] * ($hot - $temperature))}
+}
+
+# Shot noise of the quiescent branches in units of I_0: the splitter input
+# pair, the input branches and the I_0 sinks of both lossy integrators
+proc picotau::noise_weight {bias_ratio} {
+    expr {2.0 * [splitter_ratio $bias_ratio] + 2.0 * $bias_ratio + 2.0}
+}
+
+# Clip level follows I_bias, noise power follows the summed shot noise of
+# all sections, scaled from the reference's simulated figure
+proc picotau::dynamic_range {bias_ratio current sections} {
+    set reference_ratio [expr {[constant dr_reference_ibias] / [constant dr_reference_i0]}]
+    expr {[constant dr_reference_db]
+          + 20.0 * log10($bias_ratio * $current / [constant dr_reference_ibias])
+          - 10.0 * log10($sections * $current * [noise_weight $bias_ratio]
+                         / ([constant dr_reference_i0] * [noise_weight $reference_ratio]))}
+}
+
+# ----------------------------------------------------------------------------
+# Unit counts
+# ----------------------------------------------------------------------------
+
+# Smallest even count of at least units_min whose sigma meets the target
+proc picotau::units_for {single target} {
+    set count [expr {int(ceil(($single / $target) ** 2 - 1e-9))}]
+    set count [expr {max($count, [constant units_min])}]
+    expr {$count + $count % 2}
+}
+
+proc picotau::unit_counts {} {
+    set sigma [constant npn_sigma]
+    set ratio [constant ptat_ratio]
+    set right [expr {$sigma * sqrt([constant devices_right] / double([constant halves]))}]
+    set left  [expr {$sigma * sqrt([constant devices_left] / double([constant halves]))}]
+    set ptat  [expr {$sigma * sqrt(1.0 + 1.0 / $ratio) / log($ratio)}]
+    dict create \
+        units_splitter   [constant units_min] \
+        units_left       [units_for $left  [constant sigma_left]] \
+        units_right      [units_for $right [constant sigma_right]] \
+        units_ptat       [units_for $ptat  [constant sigma_ptat]] \
+        units_leaf_lossy [constant units_leaf_lossy]
+}
+
+# ----------------------------------------------------------------------------
+# Capacitors and area
+# ----------------------------------------------------------------------------
+
+proc picotau::unit_capacitance {side} {
+    expr {[constant cap_area_density] * $side * $side
+          + 4.0 * [constant cap_perimeter_density] * $side}
+}
+
+# Unit side whose capacitance is the target, on the layout grid
+proc picotau::unit_side {capacitance} {
+    set area      [constant cap_area_density]
+    set perimeter [expr {4.0 * [constant cap_perimeter_density]}]
+    set side [expr {(-$perimeter + sqrt($perimeter ** 2 + 4.0 * $area * $capacitance)) / (2.0 * $area)}]
+    set grid [constant cap_grid]
+    expr {round($side / $grid) * $grid}
+}
+
+# Columns and rows holding count units, rows <= columns <= 2 rows, fewest
+# spare places first
+proc picotau::cap_grid {count} {
+    set best {}
+    for {set rows 1} {$rows <= $count} {incr rows} {
+        for {set columns $rows} {$columns <= 2 * $rows} {incr columns} {
+            if {$columns * $rows < $count} {
+                continue
+            }
+            set key [list [expr {$columns * $rows - $count}] [expr {$columns - $rows}]]
+            if {$best eq "" || [lindex $key 0] < [lindex $best 0]
+                    || ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] < [lindex $best 1])} {
+                set best [concat $key $columns $rows]
+            }
+            break
+        }
+    }
+    lrange $best 2 3
+}
+
+# Drawn MIM and footprint of the capacitor array
+proc picotau::cap_array {count side} {
+    lassign [cap_grid $count] columns rows
+    set gap    [constant cap_gap]
+    set ring   [constant cap_ring_width]
+    set margin [constant cap_margin]
+    set width  [expr {$columns * $side + ($columns - 1) * $gap}]
+    set height [expr {$rows * $side + ($rows - 1) * $gap}]
+    set inner  [expr {($width + 2 * $gap) * ($height + 2 * $gap)}]
+    set outer  [expr {($width + 2 * $gap + 2 * $ring) * ($height + 2 * $gap + 2 * $ring)}]
+    set mim    [expr {$columns * $rows * $side * $side + $outer - $inner}]
+    set footprint [expr {($width + 2 * ($gap + $ring + $margin)) * ($height + 2 * ($gap + $ring + $margin))}]
+    dict create columns $columns rows $rows mim $mim footprint $footprint
+}
+
+# Area of one common-centroid npn13G2 array with its dummy ring, side
+# devices and guard ring, folded to the smallest area
+proc picotau::npn_array_area {devices units side} {
+    set best {}
+    for {set fold 1} {$fold <= $units} {incr fold} {
+        if {$units % $fold} {
+            continue
+        }
+        set width  [expr {[constant npn_pitch_x] * ($devices * $fold + 2) + $side}]
+        set height [expr {[constant npn_pitch_y] * ($units / $fold + 2) + [constant npn_height_extra]}]
+        set area   [expr {$width * $height}]
+        if {$best eq "" || $area < $best} {
+            set best $area
+        }
+    }
+    return $best
+}
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+proc picotau::plan {delay budget vdd temperature} {
+
+    # operating range
+    if {$temperature < [constant temp_min] || $temperature > [constant temp_max]} {
+        return -code error -errorcode {PICOTAU INPUT} \
+            "temperature [number $temperature] C is outside [constant temp_min] to [constant temp_max] C"
+    }
+    set headroom [expr {[constant supply_low_share] * $vdd - [constant stack_v]}]
+    if {$headroom < 0} {
+        refuse "supply [number $vdd] V leaves [format %.3f $headroom] V for one V_SG and one V_BE at its low corner"
+    }
+    if {$vdd > [constant vdd_max]} {
+        refuse "supply [number $vdd] V is above the [constant vdd_max] V top of the V_CE rows"
+    }
+
+    # sections and time constants
+    set sections      [sections $delay]
+    set section_delay [expr {$delay / $sections}]
+    set q             [constant q]
+    set omega0        [expr {2.0 / ($q * $section_delay)}]
+    lassign [ideal_taus $section_delay] tau_l tau_r
+
+    # current budget and I_bias/I_0
+    set corner  [corner_factor $temperature]
+    set floor   [constant i0_min]
+    set shares  [expr {[constant current_margin] * $corner}]
+    set bias_ratio [constant ibias_default]
+    set current [expr {$budget / ($shares * [current_coefficient $bias_ratio] * $sections)}]
+    if {$current < $floor} {
+        refuse "budget [number $budget] A gives I_0 = [number $current] A a section,\
+            under the [number $floor] A floor"
+    }
+    set steps  [expr {int(round(([constant ibias_max] - $bias_ratio) / [constant ibias_step]))}]
+    set chosen {}
+    for {set step 0} {$step <= $steps} {incr step} {
+        set bias_ratio [expr {[constant ibias_default] + $step * [constant ibias_step]}]
+        set current [expr {$budget / ($shares * [current_coefficient $bias_ratio] * $sections)}]
+        if {$current < $floor} {
+            break
+        }
+        set range [dynamic_range $bias_ratio $current $sections]
+        if {$chosen eq "" || $range > [lindex $chosen 2]} {
+            set chosen [list $bias_ratio $current $range]
+        }
+        if {$range >= [constant dr_goal_db]} {
+            set chosen [list $bias_ratio $current $range]
+            break
+        }
+    }
+    lassign $chosen bias_ratio current range
+    if {$range < [constant dr_floor_db]} {
+        refuse "predicted dynamic range [format %.1f $range] dB is under [constant dr_floor_db] dB\
+            at I_bias/I_0 = [format %.3f $bias_ratio]"
+    }
+    set splitter  [splitter_ratio $bias_ratio]
+    set iq        [expr {[current_coefficient $bias_ratio] * $current * $sections}]
+
+    # capacitors on whole units, C_l/C_r = 3 I_ol/I_or with I_ol = I_or
+    set thermal   [expr {[constant boltzmann] * ($temperature + 273.15) / [constant charge]}]
+    set gm        [expr {$current / ([constant n_f] * $thermal)}]
+    set c_l_ideal [expr {$tau_l * $gm}]
+    set c_r_ideal [expr {$tau_r * $gm}]
+    set units_r   [expr {int(ceil($c_r_ideal / [unit_capacitance [constant cap_side_max]] - 1e-9))}]
+    set side      [unit_side [expr {$c_r_ideal / $units_r}]]
+    set c_unit    [unit_capacitance $side]
+    set units_l   [expr {int(round($units_r * $c_l_ideal / $c_r_ideal))}]
+    set c_r       [expr {$units_r * $c_unit}]
+    set c_l       [expr {$units_l * $c_unit}]
+    set tau_l_drawn [expr {$c_l / $gm}]
+    set tau_r_drawn [expr {$c_r / $gm}]
+    set cap_units [expr {($units_l + $units_r) * [constant halves] * $sections}]
+    set array     [cap_array $cap_units $side]
+    if {[dict get $array mim] > [constant mim_limit]} {
+        refuse "MIM area [format %.0f [dict get $array mim]] um2 is over the\
+            [constant mim_limit] um2 limit of MIM.gR"
+    }
+
+    # PTAT resistor, one reference for all sections
+    set ptat_current [expr {$current * $sections}]
+    set resistor     [expr {[constant n_f] * $thermal * log([constant ptat_ratio]) / $ptat_current}]
+    set top          [expr {2 ** [constant trim_bits] - 1}]
+    set squares      [expr {$resistor * [trim_factor $top] / [constant rppd_sheet]}]
+    set per_segment  [expr {[constant rppd_segment] / [constant rppd_width]}]
+    set segments     [expr {int(ceil($squares / $per_segment))}]
+
+    # unit counts and area
+    set units [unit_counts]
+    set single      [constant npn_side_single]
+    set integrator  [constant npn_side_integrator]
+    set area_splitter [npn_array_area [constant devices_splitter] [dict get $units units_splitter] $single]
+    set area_right    [npn_array_area [constant devices_lossy] [dict get $units units_right] $integrator]
+    set area_left     [npn_array_area [constant devices_lossless] [dict get $units units_left] $integrator]
+    set area_copies   [npn_array_area [constant devices_copies] [dict get $units units_right] $single]
+    set area_ptat     [npn_array_area [constant devices_ptat] [dict get $units units_ptat] $single]
+    set arrays [expr {$sections * ($area_splitter
+                      + [constant halves] * ($area_right + $area_left + $area_copies)) + $area_ptat}]
+    set mos      [expr {$sections * [constant mos_section] + [constant mos_bias]}]
+    set resistor_area [expr {$segments * ([constant rppd_segment] + 2 * [constant rppd_head]) * [constant rppd_pitch]}]
+    set area [expr {[constant wiring] * ([dict get $array footprint] + $arrays + $mos + $resistor_area)}]
+    if {$area > [constant area_limit]} {
+        refuse "predicted area [format %.0f $area] um2 is over the [constant area_limit] um2 limit"
+    }
+
+    # predicted curve from the drawn capacitors
+    set delay_dc [expr {$sections * 2.0 * $tau_l_drawn}]
+    set low      [expr {$sections * [group_delay $tau_l_drawn $tau_r_drawn [constant band_low_hz]]}]
+    set high     [expr {$sections * [group_delay $tau_l_drawn $tau_r_drawn [constant band_high_hz]]}]
+    set curve {}
+    foreach frequency [curve_grid] {
+        lappend curve [list $frequency \
+            [expr {$sections * [group_delay $tau_l_drawn $tau_r_drawn $frequency]}] 1.0]
+    }
+
+    dict create \
+        delay_s          $delay \
+        budget_a         $budget \
+        vdd_v            $vdd \
+        temp_c           $temperature \
+        sections         $sections \
+        delay_section_s  $section_delay \
+        q                $q \
+        f0_hz            [expr {$omega0 / (2.0 * acos(-1))}] \
+        omega0           $omega0 \
+        tau_l_s          $tau_l \
+        tau_r_s          $tau_r \
+        i0_a             $current \
+        i_ol_a           $current \
+        i_or_a           $current \
+        iol_over_ior     1 \
+        i_splitter_a     [expr {$splitter * $current}] \
+        i_bias_a         [expr {$bias_ratio * $current}] \
+        ibias_over_i0    $bias_ratio \
+        gm_s             $gm \
+        c_l_f            $c_l \
+        c_r_f            $c_r \
+        cl_over_cr       [expr {$c_l / $c_r}] \
+        cap_unit_side_um $side \
+        cap_unit_f       $c_unit \
+        cap_units_l      $units_l \
+        cap_units_r      $units_r \
+        cap_units        $cap_units \
+        cap_columns      [dict get $array columns] \
+        cap_rows         [dict get $array rows] \
+        ptat_current_a   $ptat_current \
+        ptat_mirror      [expr {1.0 / $sections}] \
+        r_ptat_ohm       $resistor \
+        trim_code        [constant trim_nominal_code] \
+        trim_step        [constant trim_step] \
+        trim_min         [trim_factor 0] \
+        trim_max         [trim_factor $top] \
+        r_trim_lsb_ohm   [expr {$resistor * [constant trim_step]}] \
+        r_squares        $squares \
+        r_segments       $segments \
+        {*}$units \
+        iq_a_tt          $iq \
+        corner_factor    $corner \
+        iq_a_worst       [expr {$iq * $corner}] \
+        headroom_v       $headroom \
+        area_tl_splitter_um2 [npn_array_area [constant devices_splitter] [dict get $units units_splitter] $single] \
+        area_tl_lossy_um2    [npn_array_area [constant devices_lossy] [dict get $units units_leaf_lossy] $integrator] \
+        area_tl_lossless_um2 [npn_array_area [constant devices_lossless] [dict get $units units_left] $integrator] \
+        array_area_um2   $arrays \
+        mim_area_um2     [dict get $array mim] \
+        cap_footprint_um2 [dict get $array footprint] \
+        area_um2         $area \
+        dr_db            $range \
+        delay_dc_s       $delay_dc \
+        delay_200hz_s    $low \
+        delay_4k_s       $high \
+        ratio_4k_dc      [expr {$high / $delay_dc}] \
+        ratio_4k_200     [expr {$high / $low}] \
+        curve            $curve
+}

@@ -3,10 +3,13 @@
 picotau sizes class-AB log-domain translinear all-pass filters and builds
 them on IHP SG13G2. The first product is a 110 us audio delay line for
 hearing-aid front ends, at 1.8 V and below 1.5 uA. This release holds the
-translinear leaf cells, the current splitter (tl_splitter), the lossy
-integrator (tl_lossy) and the lossless integrator (tl_lossless), from SPICE
-through Magic layout, extraction and their unit testbenches, with the
-project's guard-ring check and the layout faults that guard them.
+sizing tool (tool/picotau.tcl), which derives the all-pass section, its
+currents, capacitors, unit counts, area and dynamic range from a delay and
+a current budget and fills the templates, and the translinear leaf cells
+it fills, the current splitter (tl_splitter), the lossy integrator
+(tl_lossy) and the lossless integrator (tl_lossless), from SPICE through
+Magic layout, extraction and their unit testbenches, with the project's
+own checks and the faults that guard them.
 
 ## 1 Set-up and use
 
@@ -14,10 +17,15 @@ Two commands set up and run everything on a fresh machine, from the
 repository root.
 
     .ci/run      # installs what is missing, builds every netlist and layout, signs off and runs the tests
-    make test    # builds, runs signoff run on what it built, prints signoff/pending and runs the tests
+    make test    # builds, runs signoff run on what it built and the own checks, prints signoff/pending and runs the tests
 
-`make` alone builds the netlists and layouts into build/, and `make signoff`
-builds and signs off. `make check-guard` reads every written GDS and fails
+`make` alone sizes the 110 us line with `tclsh tool/picotau.tcl emit
+--delay 110u --budget 1.5u --out build/delay_line` and builds the netlists
+and layouts into build/, and `make signoff` builds and signs off.
+`tclsh tool/picotau.tcl size --delay 110u --budget 1.5u` prints the plan
+and its predicted curve. `make check-tool` compares the tool's predicted
+delay and magnitude with ngspice .ac of the emitted behavioural all-pass
+and with equation (2). `make check-guard` reads every written GDS and fails
 unless each npn13G2 unit array lies inside a closed p+ guard ring tied to
 vss. `make crossings` runs the cell testbenches once at
 the crossings of doc/crossings.rst, outside CI. The test command ends with
@@ -36,7 +44,7 @@ absent.
 | Magic | layout scripts in Tcl | on PATH |
 | ngspice | testbenches | on PATH |
 | KLayout, Netgen | used by signoff | on PATH |
-| tclsh 8.6, tcllib | netlist generator, deck runner, tests | Debian packages tcl and tcllib |
+| tclsh 8.6, tcllib | sizing tool, deck runner, own checks, tests | Debian packages tcl and tcllib |
 | make, patch, rsync | build and faults | Debian packages |
 
 Only a run of `signoff run signoff/delay_line.toml` whose last line reads
@@ -50,10 +58,11 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| cells/ | hand-written leaf subcircuits and the unit-array generator |
+| tool/ | sizing tool package, its front end and make check-tool's comparison |
+| templates/ | cell netlist, layout-parameter and check templates filled by the tool |
 | benches/ | cell testbenches and the deck runner used while designing |
 | layout/ | Magic Tcl layout scripts and their device library |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | cell data, design review, CI times |
+| doc/ | tool and cell data sheets, design review, crossings, CI times |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures, tests/faults |
 | build/ | everything generated, never committed |
