@@ -1,0 +1,219 @@
+===================================
+picotau sizing tool, data sheet
+===================================
+
+1 Operation
+===========
+
+picotau sizes a class-AB log-domain second-order all-pass delay line from a
+target low-frequency group delay and a supply-current budget, predicts its
+group delay and magnitude from 200 Hz to 4 kHz, and fills the netlist,
+testbench and layout-parameter templates. It is a Tcl 8.6 package
+(tool/picotau/) with a front end.
+
+    tclsh tool/picotau.tcl size --delay 110u --budget 1.5u [--vdd 1.8] [--temp 27]
+    tclsh tool/picotau.tcl emit --delay 110u --budget 1.5u --out build/delay_line
+
+size prints every derived value as a ``name = value`` line in SI units and
+then the predicted curve as a table with the columns frequency_hz, delay_s,
+magnitude and magnitude_db, 40 points a decade from 200 Hz to 3990.5 Hz.
+emit fills every file under templates/ into the output folder. The Makefile
+builds the cell netlists and the layout parameters with emit, so no cell
+netlist and no unit count is edited by hand.
+
+A plan that the tool refuses ends with one line on stderr that names the
+limit, a non-zero status and no output. The refusals are listed below.
+
+=============================================  ==========================================
+Input                                          Refusal
+=============================================  ==========================================
+delay or budget absent, zero, negative,        not a number, or must be above zero
+garbled (110us, 1,5u, nan, 0x10)
+budget giving I_0 under 5 nA a section         under the 5e-09 A floor
+dynamic range under 56 dB at every I_bias/I_0  predicted dynamic range under 56 dB
+MIM area over 174,800 um2                      over the limit of MIM.gR
+predicted area over 300,000 um2                predicted area over the limit
+supply whose low corner (0.9 vdd) is under     leaves less than nothing for one V_SG and
+1.485 V, or supply above 2.0 V                 one V_BE, or above the top of the V_CE rows
+temperature outside -20 to 85 C                outside -20 to 85 C
+more than 8 sections needed                    needs more than 8 sections
+=============================================  ==========================================
+
+emit also stops, and writes no file, when a template holds a malformed
+placeholder, names a value that the tool does not give it, or leaves one of
+its values unused, and when a file under templates/ has no value set in
+the tool.
+
+2 Sizing equations
+==================
+
+The all-pass is H = 1 - 2 H_BP of a band-pass built from a lossy right
+integrator, which takes the input, and a lossless left integrator, which
+closes the loop ("An Ultra-Low-Power, Low-Voltage Electronic Audio Delay
+Line for Use in Hearing Aids", Section III-A, equations (1), (2), (11) and
+(12)). With Q = 1/sqrt(3) for maximally flat delay and a section delay D,
+the tool sets
+
+    omega_0 = 2/(Q D),   tau_l = 1/(Q omega_0) = D/2,   tau_r = Q/omega_0 = D/6
+
+and C_l/C_r = 3 I_ol/I_or with I_ol = I_or = I_0. The line is split into
+the fewest equal sections whose delay at 4 kHz over the delay at 200 Hz
+stays at least 0.75. One section serves up to 120.7 us (ratio 0.7503), and
+120.8 us needs two (ratio 0.7498 for one).
+
+3 Current model
+===============
+
+All currents are ratios of I_0. I_bias/I_0 starts at 2/3 (20 nA over 30 nA
+in the reference) and I_splitter = 2 I_bias + I_0, which keeps each half's
+rest state 2 X - I_in,x = -I_0. The supply current of the line is
+
+    I_q = n I_0 (3 s + 8 + 8 b + 2 (2 b + s) + 2.22 + 5),   s = 2 b + 1
+
+for n sections, b = I_bias/I_0 and s = I_splitter/I_0. The terms are the
+splitter's three branches, the integrator tails, the I_bias branches, the
+two unipolar sums of the combiner, the PTAT core with its start-up, and
+the bias distribution. At b = 2/3 the coefficient is 34.89, which is the
+942 nA at 27 nA of the plan's budget table. I_0 is set so that the
+worst-corner current with a 10 % margin fills the budget. The corner
+factor is 1.10 (cap_cmim wcs, followed by the trim) x 1.017 (half a trim
+step) x 358.15 K / 300.15 K / (1 + 170 ppm/K x 58 K) = 1.322 at a design
+temperature of 27 C.
+
+4 Unit counts
+=============
+
+Every translinear device is a common-centroid array of repeated npn13G2
+units (Nx = 1), because the kit gives each instance a 10 % area sigma. The
+unit count of a group is the smallest even count of at least 4 that meets
+its share of the mismatch budget, as set out below.
+
+=================  ==========================================  ========  =====
+Group              Sigma for one unit a device                  Target    Units
+=================  ==========================================  ========  =====
+right loops        10 % x sqrt(5 devices / 2 halves) = 15.8 %   1.8 %     78
+left loops         10 % x sqrt(4 devices / 2 halves) = 14.1 %   7.5 %     4
+PTAT pair          10 % x sqrt(1 + 1/8) / ln 8 = 5.1 %          3.0 %     4
+splitter           no mismatch row rests on it alone            none      4
+=================  ==========================================  ========  =====
+
+The right-loop target is the flatness budget of the plan (Section 7.2).
+The left loops and the PTAT pair share the 8 % untrimmed delay sigma that
+keeps 40 samples inside the trim range (7.07 % and 2.55 % at 4 units, 7.5 %
+together). tl_lossy is built as a leaf cell with 4 units a device, not 78.
+A schematic run of its testbench with 78 units gave a time-constant error
+of +9.7 % at tt against +1.5 % at 4 units, because the loop arrays add
+device capacitance at the integrating node. The right loops take 78 units
+once the tool subtracts that capacitance from C_r, which is listed in
+signoff/pending.
+
+5 Capacitors, resistor and area
+===============================
+
+C_r of one half is split into the fewest cap_cmim units of at most 60 um
+a side, and the unit side is solved from the kit's 1.5 fF/um2 and
+40 aF/um on a 0.01 um grid. C_l is three times as many units of the same
+size, so C_l/C_r is exactly 3 and the predicted curve is computed from the
+drawn values. The array is the smallest grid with no more than twice as
+many columns as rows, with a 5 um dummy MIM ring at 2 um.
+
+The PTAT resistor is R = n_F V_T ln 8 / (n I_0), one reference for all
+sections with a 1/n mirror to each. It is drawn in rppd at 0.5 um width
+and 260 ohm/sq, in 20 um segments, for the top trim code (1.2415 R).
+
+The area is 1.2 times the sum of the capacitor array's footprint, the npn13G2
+arrays, 15,000 um2 of hv MOS a section, 5,000 um2 for the bias MOS and the
+resistor. An npn13G2 array of d devices and u units is folded to the least
+area over the divisors of u, with one dummy ring, at the pitch of the
+layout scripts (6.7 um x 7.11 um). Its side devices and guard ring add
+15.43 um of width for an integrator and 10.91 um for a cell with one side
+device, and the bus rows 3.43 um of height, taken from the layouts of
+tl_lossy and tl_splitter at commit 9f51ed9. The three leaf cells are
+compared with the areas that signoff measures on the layouts of the same
+run (test model-area-layout, 5 %). The model reproduces those three
+within 0.8 %, which shows no more than the fit, because the constants came
+from the same layouts. The arrays of 78 units and the capacitor array are
+extrapolations until those layouts exist.
+
+6 Dynamic range
+===============
+
+The clip level is taken to follow I_bias and the noise power to follow
+the shot noise of the quiescent branches of all sections. The figure is
+scaled from the reference's simulated 62 dB (Table I) at I_bias = 20 nA
+and I_ol = I_or = 30 nA, one section.
+
+    DR = 62 dB + 20 log10(b I_0 / 20 nA) - 10 log10(n I_0 w(b) / (30 nA w(2/3)))
+
+The noise weight w(b) = 2 s + 2 b + 2 counts the splitter input pair and
+the input branches and I_0 sinks of both lossy integrators. The tool
+raises I_bias/I_0 in sixths of I_0, up to 2, until the prediction reaches
+58 dB, keeps the best value when it cannot, and refuses a plan under
+56 dB. The model has not been calibrated against a dr bench, and the clip
+level does not yet take the lower of the X and Y limits (second review,
+case 12). Both are listed in signoff/pending.
+
+7 Trim
+======
+
+The PTAT resistor carries a 4-bit binary trim. Code 8 is the nominal
+resistor and each code moves it by 3.45 % of nominal, so the codes span
+0.724 (code 0) to 1.2415 (code 15) times nominal. The delay follows the
+resistor.
+
+8 Plans of the two products
+===========================
+
+The figures below were printed by ``tclsh tool/picotau.tcl size --delay
+110u --budget 1.5u`` and by the package at 220 us, at commit ebd2191, at
+1.8 V and 27 C.
+
+======================  ===============  ===============
+Value                   110 us, 1.5 uA   220 us, 1.5 uA
+======================  ===============  ===============
+sections                1                2
+f0                      5012.08 Hz       5012.08 Hz
+tau_l, tau_r            55.0, 18.33 us   55.0, 18.33 us
+I_0 a section           29.57 nA         11.24 nA
+I_bias/I_0              2/3              7/6
+C_l, C_r a half         61.76, 20.59 pF  23.48, 7.83 pF
+capacitor units         32 of 58.52 um   32 of 51.02 um
+PTAT resistor           1.852 Mohm       2.436 Mohm
+I_q at tt, worst        1.032, 1.364 uA  1.032, 1.364 uA
+MIM area                116,989 um2      89,800 um2
+npn13G2 arrays          86,580 um2       169,260 um2
+predicted area          294,689 um2      378,817 um2
+predicted DR            61.9 dB          58.2 dB
+delay at DC             109.98 us        219.97 us
+4 kHz over DC           0.8015           0.8015
+======================  ===============  ===============
+
+The 110 us plan lies 1.8 % under the area row, so the unit arrays and the
+capacitor footprint are the levers if the layout comes out larger. The
+220 us plan is refused on area, because every section carries its own
+78-unit right loops and 2 X copies. The pending row of the 220 us line
+holds this.
+
+9 Cross-check with ngspice
+==========================
+
+make check-tool sizes and emits the product plan into its own folder and
+runs ngspice on the emitted behavioural all-pass, where each integrator is
+a transconductance I_0/(n_F V_T) into its capacitor and the output is
+in - 2 X. tool/check_tool.tcl takes the group delay from the unwrapped
+phase by central differences on the 40-point-a-decade grid of the .ac and
+holds the delay and the magnitude at every grid point from 200 Hz to
+3990.5 Hz within 5 % of the tool's printed curve and of equation (2) with
+Q = 1/sqrt(3), computed in the check from the requested delay. In the CI
+run of commit ebd2191 the worst delay error was -0.13 % at 3990.5 Hz
+against both, the central difference of a curve that bends down, and the
+magnitude agreed to better than 0.01 %.
+
+The two tool faults of the specification run in signoff's faults check.
+The patch that swaps C_l and C_r fails the check on equation (2) at all
+53 points (+97 % at 3990.5 Hz), while the tool's own prediction follows
+the swapped capacitors. The patch that sets Q = sqrt(3) triples C_r
+against C_l, and the tool then refuses the product plan on area, so the
+check fails before any curve is compared. That a self-consistent Q =
+sqrt(3) design fails against equation (2) alone is shown by the check's
+own test wrong-quality on written curves.
