@@ -337,6 +337,17 @@ test template-emit-stray "a template the tool has no values for is an error" -bo
     list $status [file exists $out]
 } -result {1 0}
 
+test template-emit-top "a file at the top of the template folder is an error too" -body {
+    set templates [copy_templates top]
+    set handle [open [file join $templates notes.txt] w]
+    puts $handle "no values"
+    close $handle
+    set out [file join $folder top_out]
+    file delete -force $out
+    lassign [tool emit --delay 110u --budget 1.5u --out $out --templates $templates] status output error
+    list $status [file exists $out] [string match "*notes.txt has no values*" $error]
+} -result {1 0 1}
+
 test template-emit "emit fills every template and leaves no placeholder" -body {
     set out [file join $folder emitted]
     file delete -force $out

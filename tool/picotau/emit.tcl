@@ -65,10 +65,16 @@ proc picotau::read_file {path} {
 # Fills every template into memory first, so that one error writes nothing.
 proc picotau::emit {plan templates out} {
     lassign [template_values $plan] values prefixes
-    set found {}
-    foreach folder [glob -nocomplain -type d -directory $templates *] {
-        foreach path [glob -nocomplain -type f -directory $folder *] {
-            lappend found [file join [file tail $folder] [file tail $path]]
+    set found   {}
+    set folders [list {}]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        set here [file join $templates $folder]
+        foreach path [glob -nocomplain -type f -directory $here *] {
+            lappend found [file join $folder [file tail $path]]
+        }
+        foreach path [glob -nocomplain -type d -directory $here *] {
+            lappend folders [file join $folder [file tail $path]]
         }
     }
     set problems {}

@@ -372,9 +372,9 @@ proc picotau::plan {delay budget vdd temperature} {
         corner_factor    $corner \
         iq_a_worst       [expr {$iq * $corner}] \
         headroom_v       $headroom \
-        area_tl_splitter_um2 [npn_array_area [constant devices_splitter] [dict get $units units_splitter] $single] \
+        area_tl_splitter_um2 $area_splitter \
         area_tl_lossy_um2    [npn_array_area [constant devices_lossy] [dict get $units units_leaf_lossy] $integrator] \
-        area_tl_lossless_um2 [npn_array_area [constant devices_lossless] [dict get $units units_left] $integrator] \
+        area_tl_lossless_um2 $area_left \
         array_area_um2   $arrays \
         mim_area_um2     [dict get $array mim] \
         cap_footprint_um2 [dict get $array footprint] \
