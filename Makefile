@@ -8,6 +8,7 @@ export PDK_ROOT
 
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS      := tl_splitter tl_lossy tl_lossless
+CORE_CELLS := tl_splitter tl_lossy_right tl_lossless ap_half allpass_core
 TIMEFORMAT := time %R s wall, %U s user, %S s system
 export TIMEFORMAT
 
@@ -19,7 +20,7 @@ EMIT       := build/delay_line
 TOOL       := tool/picotau.tcl tool/pkgIndex.tcl $(wildcard tool/picotau/*.tcl)
 TEMPLATES  := $(wildcard templates/*/*)
 
-NETLISTS   := $(CELLS:%=$(EMIT)/cells/%.spice)
+NETLISTS   := $(sort $(CELLS:%=$(EMIT)/cells/%.spice) $(CORE_CELLS:%=$(EMIT)/cells/%.spice))
 LAYOUTS    := $(CELLS:%=build/layout/%.gds)
 
 .PHONY: all emit netlists layouts check-tool check-guard signoff unit-tests test crossings clean
@@ -72,8 +73,15 @@ check-tool:
 	@cd build/check_tool && ngspice -b emit/check/allpass_ideal.sp > ngspice.log 2>&1 \
 	    || { tail -20 ngspice.log; echo "check-tool: FAIL: ngspice stopped"; exit 1; }
 	@! grep -i '^error' build/check_tool/ngspice.log || { echo "check-tool: FAIL: ngspice reported an error"; exit 1; }
+	@echo "check-tool: behavioural all-pass"
 	@tclsh tool/check_tool.tcl --delay $(DELAY) --prediction build/check_tool/size.txt \
 	    --ac build/check_tool/ac.txt
+	@echo "check-tool: transistor core with ideal bias, tt"
+	@tclsh benches/run.tcl build/check_tool/emit/benches/ac_core.sp --folder build/check_tool/core \
+	    $(CORE_CELLS:%=--include build/check_tool/emit/cells/%.spice) > build/check_tool/core.txt \
+	    || { echo "check-tool: FAIL: the core's ac run stopped"; exit 1; }
+	@tclsh tool/check_tool.tcl --delay $(DELAY) --prediction build/check_tool/size.txt \
+	    --ac build/check_tool/core/ac_core.txt
 
 check-guard: layouts
 	@echo "== check-guard"

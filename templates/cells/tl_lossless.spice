@@ -19,7 +19,7 @@ XQ5     cap     in      vss     vss     {{array}}
 XQ7     in      cap     vss     vss     {{array}}
 
 * follower collector rail, one V_BE below vdd
-XQ6     vdd     vdd     rail    vss     npn13G2 Nx=1
+XQ6     vdd     vdd     rail    vss     npn13G2 Nx=1 selft=0
 
 * output cascode on the loop top
 XM4     out     i0      collector4  vss  sg13_hv_nmos w=10u l=1u ng=1

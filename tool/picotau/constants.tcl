@@ -29,10 +29,12 @@ foreach {name value source} {
     ibias_default         0.6666666667  {I_bias/I_0 of the reference, 20 nA over 30 nA (reference Section III-C)}
     ibias_step            0.1666666667  {I_bias/I_0 is raised in sixths of I_0, one mirror unit}
     ibias_max             2.0           {above 2 I_0 the combiner and splitter currents dominate the budget}
-    current_splitter      3.0           {splitter quiescent inputs and own bias, three branches of I_splitter, 189 nA at 27 nA (architecture Section 3)}
-    current_combiner      2.0           {output combiner, the two unipolar sums 2 X + I_in, 198 nA at 27 nA (architecture Section 3)}
-    current_tails         8.0           {integrator tails 2 I_or and 2 I_ol in both halves, 216 nA at 27 nA (architecture Section 3)}
-    current_bias_branches 8.0           {I_bias branches of both halves per unit I_bias/I_0, 144 nA at 27 nA and 2/3 (architecture Section 3)}
+    current_splitter      3.0           {I_splitter into the splitter and into both input mirror diodes (ap_half and allpass_core netlists)}
+    current_input_copies  2.0           {PMOS copy of I_splitter into the NMOS input mirror, one a half}
+    current_feedback      6.0           {Y = I_splitter - I_bias in the lossless follower, the Y mirror diode and its copy, both halves}
+    current_integrators   4.0           {I_0 into the loop top and through the follower Q3, per I_or and per I_ol, both halves}
+    current_bias_branches 4.0           {I_bias into each lossless input and X = I_bias through each lossy follower}
+    current_combiner      2.0           {output combiner, the two unipolar sums 2 X + I_in (allpass_core netlist)}
     current_ptat          2.2222222222  {PTAT core and start-up, 60 nA at 27 nA (architecture Section 3)}
     current_distribution  5.0           {bias distribution reference branches, 135 nA at 27 nA (architecture Section 3)}
 
@@ -64,6 +66,10 @@ foreach {name value source} {
     halves                2             {class-AB halves averaged in the flatness}
     units_min             4             {smallest even count of the common-centroid rows}
     units_leaf_lossy      4             {tl_lossy as a leaf cell keeps 4 units until the core takes its device capacitance into C_r}
+    devices_node_right    5             {npn13G2 devices on the right capacitor node: Q3, Q4, Q5 of the lossy loop, Q_double and Q_copy of ap_half}
+    devices_node_left     4             {npn13G2 devices on the left capacitor node: Q3, Q4, Q5, Q7 of tl_lossless}
+    cap_device_unit       7.58e-15      {device capacitance a unit on a capacitor node, tau_r fit of ac_core at tt on the 110 us plan: 2.96 pF over 390 units (allpass data sheet, Section 5)}
+    cap_node_delay        1.56e-12      {capacitance of the one-V_BE nodes of a 78-unit loop, from the 1.90 us delay beyond equation (2) in the same fit, delay = C n_F V_T / I_0}
 
     cap_area_density      1.5e-15       {cap_cmim F/um2, cap_carea of cornerCAP typ}
     cap_perimeter_density 40e-18        {cap_cmim F/um, CJSW of cmim_core}

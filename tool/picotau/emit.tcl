@@ -6,10 +6,13 @@ namespace eval picotau {}
 
 # npn13G2 unit array. The kit gives each instance its own area mismatch,
 # so a device is repeated Nx = 1 instances, never m= or a larger Nx.
+# Self-heating is off: a unit dissipates at most about 20 nW, under 1 mK,
+# and its thermal node made the operating point of the core fail at
+# ff_hot and at 2.0 V.
 proc picotau::npn_array {units} {
     set lines [list ".subckt tl_npn_array$units c b e bn"]
     for {set index 1} {$index <= $units} {incr index} {
-        lappend lines "XU$index c b e bn npn13G2 Nx=1"
+        lappend lines "XU$index c b e bn npn13G2 Nx=1 selft=0"
     }
     lappend lines ".ends tl_npn_array$units"
     join $lines \n
@@ -26,14 +29,58 @@ proc picotau::section_chain {sections} {
     join $lines \n
 }
 
-# Values each template takes, and the unit array a netlist needs
+# Integrating capacitors of both halves, one cap_cmim instance a unit
+proc picotau::capacitor_lines {plan} {
+    set side [number [dict get $plan cap_unit_side_um]]
+    set lines {}
+    foreach half {p n} {
+        foreach {name count} [list r [dict get $plan cap_units_r] l [dict get $plan cap_units_l]] {
+            if {![string is integer -strict $count] || $count < 1} {
+                return -code error -errorcode {PICOTAU PLAN} "capacitor count '$count' is not a whole number of units"
+            }
+            for {set index 1} {$index <= $count} {incr index} {
+                lappend lines [format "%-12s %-10s vss  cap_cmim w=%su l=%su" \
+                    XC${name}_$half$index cap_${name}_$half $side $side]
+            }
+        }
+    }
+    join $lines \n
+}
+
+# Values each output takes, its template, and the unit array it needs
 proc picotau::template_values {plan} {
     set values [dict create]
-    foreach {cell count} {tl_splitter units_splitter tl_lossy units_leaf_lossy tl_lossless units_left} {
+    set prefix [dict create]
+    set source [dict create]
+    foreach {cell count} {tl_splitter units_splitter tl_lossless units_left} {
         set units [dict get $plan $count]
         dict set values cells/$cell.spice [dict create array tl_npn_array$units]
         dict set prefix cells/$cell.spice [npn_array $units]
     }
+
+    # the leaf lossy cell and the right integrator of the core
+    foreach {cell count} {tl_lossy units_leaf_lossy tl_lossy_right units_right} {
+        set units [dict get $plan $count]
+        dict set values cells/$cell.spice [dict create cell $cell array tl_npn_array$units]
+        dict set prefix cells/$cell.spice [npn_array $units]
+        dict set source cells/$cell.spice cells/tl_lossy.spice
+    }
+
+    set units [dict get $plan units_right]
+    dict set values cells/ap_half.spice [dict create array tl_npn_array$units]
+    dict set prefix cells/ap_half.spice [npn_array $units]
+    dict set values cells/allpass_core.spice [dict create capacitors [capacitor_lines $plan]]
+    dict set prefix cells/allpass_core.spice {}
+
+    # ideal-bias benches of the core
+    set bench [dict create]
+    foreach {name key} {i_ol i_ol_a  i_or i_or_a  i_bias i_bias_a  i_splitter i_splitter_a
+                        cap_unit cap_unit_f  temp_plan temp_c} {
+        dict set bench $name [number [dict get $plan $key]]
+    }
+    dict set bench cap_side [number [dict get $plan cap_unit_side_um]]
+    dict set values benches/ac_core.sp $bench
+    dict set prefix benches/ac_core.sp {}
 
     set layout [dict create]
     foreach name {units_splitter units_leaf_lossy units_left units_right units_ptat
@@ -52,7 +99,13 @@ proc picotau::template_values {plan} {
     dict set prefix check/allpass_ideal.sp {}
     dict set prefix layout/params.tcl {}
 
-    list $values $prefix
+    # every other output has the template of its own name
+    foreach name [dict keys $values] {
+        if {![dict exists $source $name]} {
+            dict set source $name $name
+        }
+    }
+    list $values $prefix $source
 }
 
 proc picotau::read_file {path} {
@@ -64,7 +117,7 @@ proc picotau::read_file {path} {
 
 # Fills every template into memory first, so that one error writes nothing.
 proc picotau::emit {plan templates out} {
-    lassign [template_values $plan] values prefixes
+    lassign [template_values $plan] values prefixes sources
     set found   {}
     set folders [list {}]
     while {[llength $folders]} {
@@ -78,26 +131,30 @@ proc picotau::emit {plan templates out} {
         }
     }
     set problems {}
+    set used [lsort -unique [dict values $sources]]
     foreach name [lsort $found] {
-        if {![dict exists $values $name]} {
+        if {$name ni $used} {
             lappend problems "template $name has no values in the tool"
         }
     }
     set files {}
     foreach name [lsort [dict keys $values]] {
-        set path [file join $templates $name]
+        set template [dict get $sources $name]
+        set path [file join $templates $template]
         if {![file readable $path]} {
-            lappend problems "template $name is missing"
+            lappend problems "template $template is missing"
             continue
         }
-        if {[catch {fill [read_file $path] [dict get $values $name] $name} text]} {
+        if {[catch {fill [read_file $path] [dict get $values $name] $template} text]} {
             lappend problems $text
             continue
         }
         set comment [expr {[file extension $name] eq ".tcl" ? "#" : "*"}]
         set lines   [split $text \n]
-        set banner  [lsearch -not -regexp $lines "^\\$comment"]
-        set insert  [list "$comment generated by tool/picotau.tcl emit from templates/$name, do not edit"]
+        # after the banner, and after the title line of a deck
+        set first   [expr {[string index [lindex $lines 0] 0] eq $comment ? 0 : 1}]
+        set banner  [expr {$first + [lsearch -not -regexp [lrange $lines $first end] "^\\$comment"]}]
+        set insert  [list "$comment generated by tool/picotau.tcl emit from templates/$template, do not edit"]
         set prefix  [dict get $prefixes $name]
         if {$prefix ne ""} {
             lappend insert "" $prefix

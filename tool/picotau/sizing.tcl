@@ -79,11 +79,13 @@ proc picotau::splitter_ratio {bias_ratio} {
     expr {2.0 * $bias_ratio + 1.0}
 }
 
-# Supply current of the line per unit I_0 of all sections together
-proc picotau::current_coefficient {bias_ratio} {
+# Supply current of the line per unit I_0 of all sections together, with
+# I_or = right_ratio I_0 and I_ol = I_0
+proc picotau::current_coefficient {bias_ratio {right_ratio 1.0}} {
     set splitter [splitter_ratio $bias_ratio]
-    expr {[constant current_splitter] * $splitter
-          + [constant current_tails]
+    expr {([constant current_splitter] + [constant current_input_copies]) * $splitter
+          + [constant current_feedback] * ($splitter - $bias_ratio)
+          + [constant current_integrators] * ($right_ratio + 1.0)
           + [constant current_bias_branches] * $bias_ratio
           + [constant current_combiner] * (2.0 * $bias_ratio + $splitter)
           + [constant current_ptat]
@@ -236,54 +238,77 @@ proc picotau::plan {delay budget vdd temperature} {
     set omega0        [expr {2.0 / ($q * $section_delay)}]
     lassign [ideal_taus $section_delay] tau_l tau_r
 
-    # current budget and I_bias/I_0
-    set corner  [corner_factor $temperature]
-    set floor   [constant i0_min]
-    set shares  [expr {[constant current_margin] * $corner}]
-    set bias_ratio [constant ibias_default]
-    set current [expr {$budget / ($shares * [current_coefficient $bias_ratio] * $sections)}]
-    if {$current < $floor} {
-        refuse "budget [number $budget] A gives I_0 = [number $current] A a section,\
-            under the [number $floor] A floor"
-    }
-    set steps  [expr {int(round(([constant ibias_max] - $bias_ratio) / [constant ibias_step]))}]
-    set chosen {}
-    for {set step 0} {$step <= $steps} {incr step} {
-        set bias_ratio [expr {[constant ibias_default] + $step * [constant ibias_step]}]
-        set current [expr {$budget / ($shares * [current_coefficient $bias_ratio] * $sections)}]
+    # device capacitance on the capacitor nodes
+    set units [unit_counts]
+    set c_device_r [expr {[constant cap_device_unit] * [constant devices_node_right] * [dict get $units units_right]}]
+    set c_device_l [expr {[constant cap_device_unit] * [constant devices_node_left] * [dict get $units units_left]}]
+    set thermal    [expr {[constant boltzmann] * ($temperature + 273.15) / [constant charge]}]
+
+    # I_or is raised over I_0 until the right capacitor with its device
+    # capacitance gives tau_l/3, which moves I_0 through the budget
+    set corner      [corner_factor $temperature]
+    set floor       [constant i0_min]
+    set shares      [expr {[constant current_margin] * $corner}]
+    set right_ratio 1.0
+    set settled     0
+    for {set pass 0} {$pass < 20 && !$settled} {incr pass} {
+
+        # current budget and I_bias/I_0
+        set bias_ratio [constant ibias_default]
+        set current [expr {$budget / ($shares * [current_coefficient $bias_ratio $right_ratio] * $sections)}]
         if {$current < $floor} {
-            break
+            refuse "budget [number $budget] A gives I_0 = [number $current] A a section,\
+                under the [number $floor] A floor"
         }
-        set range [dynamic_range $bias_ratio $current $sections]
-        if {$chosen eq "" || $range > [lindex $chosen 2]} {
-            set chosen [list $bias_ratio $current $range]
+        set steps  [expr {int(round(([constant ibias_max] - $bias_ratio) / [constant ibias_step]))}]
+        set chosen {}
+        for {set step 0} {$step <= $steps} {incr step} {
+            set bias_ratio [expr {[constant ibias_default] + $step * [constant ibias_step]}]
+            set current [expr {$budget / ($shares * [current_coefficient $bias_ratio $right_ratio] * $sections)}]
+            if {$current < $floor} {
+                break
+            }
+            set range [dynamic_range $bias_ratio $current $sections]
+            if {$chosen eq "" || $range > [lindex $chosen 2]} {
+                set chosen [list $bias_ratio $current $range]
+            }
+            if {$range >= [constant dr_goal_db]} {
+                set chosen [list $bias_ratio $current $range]
+                break
+            }
         }
-        if {$range >= [constant dr_goal_db]} {
-            set chosen [list $bias_ratio $current $range]
-            break
-        }
+        lassign $chosen bias_ratio current range
+
+        # capacitors on whole units, C_l/C_r = 3, sized for the section
+        # delay less the delay of the one-V_BE nodes
+        set gm        [expr {$current / ([constant n_f] * $thermal)}]
+        set excess    [expr {[constant cap_node_delay] / $gm}]
+        set sized     [lindex [ideal_taus [expr {$section_delay - $excess}]] 0]
+        set c_l_ideal [expr {$sized * $gm - $c_device_l}]
+        set c_r_ideal [expr {$c_l_ideal * $q * $q}]
+        set units_r   [expr {int(ceil($c_r_ideal / [unit_capacitance [constant cap_side_max]] - 1e-9))}]
+        set side      [unit_side [expr {$c_r_ideal / $units_r}]]
+        set c_unit    [unit_capacitance $side]
+        set units_l   [expr {int(round($units_r * $c_l_ideal / $c_r_ideal))}]
+        set c_r       [expr {$units_r * $c_unit}]
+        set c_l       [expr {$units_l * $c_unit}]
+
+        # I_or/I_0 that makes tau_r = tau_l/3 with the device capacitance
+        set ratio [expr {(1.0 / $q / $q) * ($c_r + $c_device_r) / ($c_l + $c_device_l)}]
+        set settled [expr {abs($ratio - $right_ratio) < 1e-9}]
+        set right_ratio $ratio
     }
-    lassign $chosen bias_ratio current range
+    if {!$settled} {
+        refuse "I_or/I_0 did not settle in 20 passes"
+    }
     if {$range < [constant dr_floor_db]} {
         refuse "predicted dynamic range [format %.1f $range] dB is under [constant dr_floor_db] dB\
             at I_bias/I_0 = [format %.3f $bias_ratio]"
     }
-    set splitter  [splitter_ratio $bias_ratio]
-    set iq        [expr {[current_coefficient $bias_ratio] * $current * $sections}]
-
-    # capacitors on whole units, C_l/C_r = 3 I_ol/I_or with I_ol = I_or
-    set thermal   [expr {[constant boltzmann] * ($temperature + 273.15) / [constant charge]}]
-    set gm        [expr {$current / ([constant n_f] * $thermal)}]
-    set c_l_ideal [expr {$tau_l * $gm}]
-    set c_r_ideal [expr {$tau_r * $gm}]
-    set units_r   [expr {int(ceil($c_r_ideal / [unit_capacitance [constant cap_side_max]] - 1e-9))}]
-    set side      [unit_side [expr {$c_r_ideal / $units_r}]]
-    set c_unit    [unit_capacitance $side]
-    set units_l   [expr {int(round($units_r * $c_l_ideal / $c_r_ideal))}]
-    set c_r       [expr {$units_r * $c_unit}]
-    set c_l       [expr {$units_l * $c_unit}]
-    set tau_l_drawn [expr {$c_l / $gm}]
-    set tau_r_drawn [expr {$c_r / $gm}]
+    set splitter    [splitter_ratio $bias_ratio]
+    set iq          [expr {[current_coefficient $bias_ratio $right_ratio] * $current * $sections}]
+    set tau_l_drawn [expr {($c_l + $c_device_l) / $gm}]
+    set tau_r_drawn [expr {($c_r + $c_device_r) / ($gm * $right_ratio)}]
     set cap_units [expr {($units_l + $units_r) * [constant halves] * $sections}]
     set array     [cap_array $cap_units $side]
     if {[dict get $array mim] > [constant mim_limit]} {
@@ -300,7 +325,6 @@ proc picotau::plan {delay budget vdd temperature} {
     set segments     [expr {int(ceil($squares / $per_segment))}]
 
     # unit counts and area
-    set units [unit_counts]
     set single      [constant npn_side_single]
     set integrator  [constant npn_side_integrator]
     set area_splitter [npn_array_area [constant devices_splitter] [dict get $units units_splitter] $single]
@@ -318,13 +342,13 @@ proc picotau::plan {delay budget vdd temperature} {
     }
 
     # predicted curve from the drawn capacitors
-    set delay_dc [expr {$sections * 2.0 * $tau_l_drawn}]
-    set low      [expr {$sections * [group_delay $tau_l_drawn $tau_r_drawn [constant band_low_hz]]}]
-    set high     [expr {$sections * [group_delay $tau_l_drawn $tau_r_drawn [constant band_high_hz]]}]
+    set delay_dc [expr {$sections * (2.0 * $tau_l_drawn + $excess)}]
+    set low      [expr {$sections * ([group_delay $tau_l_drawn $tau_r_drawn [constant band_low_hz]] + $excess)}]
+    set high     [expr {$sections * ([group_delay $tau_l_drawn $tau_r_drawn [constant band_high_hz]] + $excess)}]
     set curve {}
     foreach frequency [curve_grid] {
         lappend curve [list $frequency \
-            [expr {$sections * [group_delay $tau_l_drawn $tau_r_drawn $frequency]}] 1.0]
+            [expr {$sections * ([group_delay $tau_l_drawn $tau_r_drawn $frequency] + $excess)}] 1.0]
     }
 
     dict create \
@@ -341,8 +365,13 @@ proc picotau::plan {delay budget vdd temperature} {
         tau_r_s          $tau_r \
         i0_a             $current \
         i_ol_a           $current \
-        i_or_a           $current \
-        iol_over_ior     1 \
+        i_or_a           [expr {$right_ratio * $current}] \
+        iol_over_ior     [expr {1.0 / $right_ratio}] \
+        c_device_r_f     $c_device_r \
+        c_device_l_f     $c_device_l \
+        tau_l_drawn_s    $tau_l_drawn \
+        tau_r_drawn_s    $tau_r_drawn \
+        excess_delay_s   $excess \
         i_splitter_a     [expr {$splitter * $current}] \
         i_bias_a         [expr {$bias_ratio * $current}] \
         ibias_over_i0    $bias_ratio \

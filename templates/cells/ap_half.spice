@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* ap_half.spice    One signal-processing half of the all-pass
+* ----------------------------------------------------------------------------
+
+.subckt ap_half in out2x outin ior iol ibias cap_r cap_l vdd vss
+
+* input copies
+* The splitter output sinks I_in,x at in. The NMOS mirror draws one copy
+* out of the right integrator's input and one out of outin.
+XMinput     in      in      vdd     vdd     sg13_hv_pmos w=20u l=2u ng=1
+XMfeed      feed    in      vdd     vdd     sg13_hv_pmos w=20u l=2u ng=1
+XMdiode     feed    feed    vss     vss     sg13_hv_nmos w=40u l=10u ng=1
+XMright     right   feed    vss     vss     sg13_hv_nmos w=40u l=10u ng=1
+XMcopy      outin   feed    vss     vss     sg13_hv_nmos w=40u l=10u ng=1
+
+* right integrator, lossy
+Xright      right   out2x   ior     cap_r   vdd     vss     tl_lossy_right
+
+* second X copy, joins the integrator output to make 2 X
+XQdouble    collector2x  cap_r  vss  vss    {{array}}
+XMdouble    out2x   ior     collector2x  vss  sg13_hv_nmos w=10u l=1u ng=1
+
+* left integrator, lossless
+* Q_copy draws X out of its input, where the bias pin sources I_bias.
+XQcopy      ibias   cap_r   vss     vss     {{array}}
+Xleft       ibias   loop    iol     cap_l   vdd     vss     tl_lossless
+
+* Y feedback into the right integrator
+XMloop      loop    loop    vdd     vdd     sg13_hv_pmos w=20u l=10u ng=1
+XMfeedback  right   loop    vdd     vdd     sg13_hv_pmos w=20u l=10u ng=1
+
+.ends ap_half
