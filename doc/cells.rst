@@ -9,10 +9,12 @@ Every translinear device is an array of repeated npn13G2 units with
 Nx = 1, written by the sizing tool as the subcircuit tl_npn_arrayN for N
 units. The cell netlists are templates (templates/cells/) that the tool
 fills, and the layout scripts read the unit counts from the parameter
-file that it writes (4 units a device in all three cells of this release,
-see the tool data sheet, Section 4). The
-hv MOS devices are sg13_hv_nmos and sg13_hv_pmos. Currents that a port
-sinks flow into the cell.
+file that it writes (4 units a device in all three leaf cells, see the
+tool data sheet, Section 4). The all-pass core uses the same tl_lossy
+template at 78 units as tl_lossy_right (all-pass data sheet). The units
+are written with the npn13G2 self-heating off (selft=0). The hv MOS
+devices are sg13_hv_nmos and sg13_hv_pmos. Currents that a port sinks
+flow into the cell.
 
 The headroom tables were made by the decks benches/CELL_headroom.sp of
 tl_splitter, tl_lossy and tl_lossless on the schematic at ss, -20 C and 1.62 V

@@ -51,13 +51,19 @@ is not built yet say so, and the part has a row in signoff/pending.
        a right-loop device, 4 for the left loops, the PTAT pair and the
        splitter) and writes them into the netlists and the layout
        parameters. The units of a cell's loop devices share one
-       common-centroid array. tl_lossy keeps 4 units as a leaf cell until
-       the tool takes the device capacitance of 78 units into C_r (finding
-       20).
-     - Test template-array in tests/tool.test checks the repeated units,
-       and test model-units the counts against the hand calculation of the
-       tool data sheet, Section 4. LVS of the three leaf cells holds the
-       unit count. The mismatch rows are not built yet.
+       common-centroid array. In allpass_core the right loops, the second
+       X copy and the X copy of the left loop have 78 units a device and
+       the left loops 4. The input copies are hv NMOS mirrors of 400 um^2,
+       whose threshold sigma gives about 1 % of current mismatch on less
+       area than 78 npn13G2 units. The hand calculation of the counts is
+       in the all-pass data sheet, Section 4. tl_lossy stays at 4 units
+       as a leaf cell (finding 20).
+     - Test template-array and template-lossy-right in tests/tool.test
+       check the repeated units, and test model-units the counts against
+       the hand calculation of the tool data sheet, Section 4. LVS of the
+       three leaf cells holds the unit count. The 40-sample mismatch rows
+       are not built yet (rows delay_500hz_mismatch and flatness_mismatch
+       in signoff/pending).
    * - 3
      - major
      - THD computed only after the run could not steer the search, and THD
@@ -81,9 +87,21 @@ is not built yet say so, and the part has a row in signoff/pending.
      - major
      - A capacitor fault of C_r x 3 moves no row, and a splitter device at
        twice its area moves neither delay nor, reliably, the 7 % point.
-     - The capacitor patch divides C_r by 3. The splitter fault is aimed by
-       hand analysis and listed as a miss if not caught.
-     - Not built yet (faults need the tool and the ac and dr benches).
+     - The capacitor patches divide C_r by 3, in both halves and in one
+       half. By hand, both halves give a delay ratio of 0.48 on ideal
+       integrators and 0.54 with the 2.96 pF of device capacitance on the
+       right node (which the patch does not divide) and the 1.90 us node
+       delay. One half gives abs(H) = abs(cos(dphi/2)) of two unequal
+       all-passes, 0.30 dB at 3990.5 Hz on ideal integrators and 0.21 dB
+       with the device capacitance, under the 1 dB row. The one-half
+       entry is therefore a listed miss, although its delay ratio (0.64
+       and 0.67 by hand) is under 0.70. The splitter fault is
+       aimed by hand analysis with the dr bench and listed as a miss if
+       not caught.
+     - Faults cap_ratio_both (on core_delay_ratio) and cap_ratio_one_half
+       (on core_flatness, listed in signoff/pending) in signoff's faults
+       check, on the schematic of allpass_core; all-pass data sheet,
+       Section 7. The splitter fault is not built yet (dr bench).
    * - 6
      - major
      - A PTAT stuck at zero passed a start-up bench that compared iq with
@@ -118,8 +136,14 @@ is not built yet say so, and the part has a row in signoff/pending.
      - minor
      - A per-half one-quadrant output mirror distorts as 2 X - I_in,x
        changes sign.
-     - The combiner forms two unipolar sums and subtracts once.
-     - Not built yet (allpass_core, op bench).
+     - The combiner forms two unipolar sums and subtracts once. The p
+       half's 2 X and the n half's input copy are drawn out of iout, the
+       other two out of one PMOS mirror that sources into iout, so the
+       combiner draws 2 (2 I_bias + I_splitter) at rest.
+     - allpass_core netlist and the ac_core rows at every corner (all-pass
+       data sheet, Sections 1 and 6). The current against the op bench
+       and the THD at large input need the op and dr benches (not built
+       yet).
    * - 11
      - minor
      - Trim code 8 of a 0.75 + code/30 ladder gave 1.017 times nominal.
@@ -170,17 +194,21 @@ is written into the description of its row in signoff/pending.
      - With 6 units a loop device, sigma of H(f0) is about 11 %, so more
        than a quarter of the parts miss +/-1 dB while every binding row
        passes.
-     - Flatness in every mismatch sample becomes a binding project row,
-       kept in signoff/pending until met.
-     - Not built yet (mismatch runs; row picotau:flatness-mismatch-binding).
+     - flatness_mismatch is a binding row of the locked specification. The
+       right loops and their 2 X copies have 78 units a device (all-pass
+       data sheet, Section 4).
+     - Not built yet (mismatch runs; row delay_line:spec:flatness_mismatch
+       in signoff/pending).
    * - 15
      - major
      - At low frequency I_out = 2 X - I_in tends to -I_in, so the one-section
        line inverts and the two-section line does not. No row sees the sign.
-     - Current directions at iin and iout are defined, one polarity holds
-       for every section count, and a signed low-frequency gain row is
-       added to the ac bench.
-     - Not built yet (combiner, ac bench; row picotau:polarity).
+     - allpass_core delivers I_out = I_in - 2 (X_p - X_n) = (1 - 2 H_BP)
+       I_in out of iout, +1 at DC, with positive I_in into iin. A line of
+       such sections is non-inverting for every section count. The
+       ac_core bench prints lf_gain, the signed real part of H at 20 Hz.
+     - Row core_lf_gain (0.89 to 1.12) at every corner on the schematic
+       of allpass_core. The line's own ac bench is not built yet.
 
 3 Findings from the cell design
 ===============================
@@ -272,11 +300,12 @@ The cases below were found while the sizing tool was written and run.
        testbench (+1.5 % at 4 units), because three loop arrays add
        device capacitance at the integrating node. The lossy_tau row
        holds 5 %.
-     - tl_lossy stays at 4 units as a leaf cell. The tool must subtract
-       the device capacitance from C_r before the right loops take 78
-       units.
-     - Row picotau:units-right-loop in signoff/pending; the lossy rows at
-       4 units in signoff run.
+     - tl_lossy stays at 4 units as a leaf cell with its own rows. The
+       core uses tl_lossy_right, the same template filled with 78 units,
+       and the tool takes the device capacitance of the right node into
+       I_or (finding 23).
+     - The lossy rows at 4 units in signoff run; make check-tool on the
+       transistor core.
    * - 21
      - minor
      - The Q = sqrt(3) fault triples C_r against C_l, so the tool refuses
@@ -287,3 +316,82 @@ The cases below were found while the sizing tool was written and run.
        curve with equation (2) is tested on written curves.
      - Fault q_sqrt3 in signoff's faults check; test wrong-quality in
        tests/check_tool.test.
+
+5 Findings from the all-pass core
+=================================
+
+The cases below were found while allpass_core and its ac_core bench were
+designed and simulated with ideal bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 22
+     - major
+     - The branches of the core draw 13 I_splitter + 2 I_bias + 4 I_or +
+       4 I_ol at rest, 39.7 I_0 at the default ratios, against the 27.7
+       I_0 of the plan's estimate. The input copies cost one more
+       I_splitter a half, and Y = I_splitter - I_bias flows three times a
+       half (lossless follower, mirror diode and mirror copy). Sized on
+       the old estimate the line would draw 1.24 times the budget at its
+       worst corner.
+     - The tool's current model counts these branches (constants of the
+       tool, all-pass data sheet Section 4). I_0 of the 110 us plan falls
+       from 29.6 to 21.6 nA and the predicted dynamic range from 61.9 to
+       60.6 dB. A feedback path that takes Y out of the input mirror
+       would save about 6.7 I_0 but needs Y copies of 78 units on the left
+       capacitor node, and was not taken.
+     - Tests model-current and model-current-default in tests/tool.test.
+       The op bench that measures the current is not built yet (row
+       picotau:bench:op).
+   * - 23
+     - major
+     - 390 npn13G2 units on the right capacitor node add 2.96 pF to C_r,
+       so tau_r ran 14.6 % high and the 4 kHz delay 10 % over equation
+       (2) in the first core run. The one-V_BE nodes of the 78-unit loop
+       add a further 1.90 us of delay at every frequency.
+     - The tool raises I_or over I_0 until the right node with its device
+       capacitance gives tau_l/3 (I_or/I_0 = 1.197), and sizes C_l for
+       the section delay less the node delay. Both constants come from a
+       fit of the ac_core response at tt.
+     - make check-tool on the transistor core: delay within 0.20 % of the
+       tool's curve and within 1.41 % of equation (2). Tests
+       size-right-ratio, model-excess and model-capacitor in
+       tests/tool.test.
+   * - 24
+     - minor
+     - The operating point of the core (about 1,000 npn13G2 instances)
+       took 139 s with ngspice's default solver, and at ff_hot and at
+       2.0 V it failed every gmin and source stepping and fell back to a
+       transient start that ran for more than 15 minutes. The npn13G2
+       thermal node gave NaN in the temperature limiting function.
+     - The ac_core bench uses KLU (6 s for the operating point), and the
+       unit arrays switch the npn13G2 self-heating off (selft=0). A unit
+       dissipates at most about 20 nW, under 1 mK of heating.
+     - ac_core at all five corners and at 2.0 V in signoff run; doc/ci_times.rst.
+   * - 25
+     - minor
+     - C_r divided by 3 in one half only averages two unequal all-passes,
+       whose magnitude is abs(cos(dphi/2)), 0.21 dB at 3990.5 Hz by hand
+       with the device capacitance. It cannot reach the 1 dB flatness
+       row, although the delay ratio falls to 0.67.
+     - None. The design is not changed to catch a fault. The entry stays
+       on the flatness row as a listed miss.
+     - Fault cap_ratio_one_half in signoff's faults check; row
+       delay_line:faults:cap_ratio_one_half in signoff/pending.
+   * - 26
+     - minor
+     - With the device capacitance taken into I_or, a tool that swaps
+       C_l and C_r in its sizing raises I_or about ninefold to restore
+       tau_l/3, and its iteration does not settle, so the fault is caught
+       by a refusal and never reaches the comparison with equation (2).
+     - The swap fault is planted where the tool writes the capacitors of
+       the core, which the sizing cannot correct.
+     - Fault swap_cl_cr in signoff's faults check: make check-tool on the
+       transistor core fails with the delay 65 % off equation (2).

@@ -66,15 +66,19 @@ stays at least 0.75. One section serves up to 120.7 us (ratio 0.7503), and
 
 All currents are ratios of I_0. I_bias/I_0 starts at 2/3 (20 nA over 30 nA
 in the reference) and I_splitter = 2 I_bias + I_0, which keeps each half's
-rest state 2 X - I_in,x = -I_0. The supply current of the line is
+rest state 2 X - I_in,x = -I_0. I_ol = I_0, and I_or = r I_0 carries the
+device capacitance of the right node (Section 5). The supply current of
+the line is
 
-    I_q = n I_0 (3 s + 8 + 8 b + 2 (2 b + s) + 2.22 + 5),   s = 2 b + 1
+    I_q = n I_0 (5 s + 6 (s - b) + 4 (r + 1) + 4 b + 2 (2 b + s) + 2.22 + 5),   s = 2 b + 1
 
 for n sections, b = I_bias/I_0 and s = I_splitter/I_0. The terms are the
-splitter's three branches, the integrator tails, the I_bias branches, the
-two unipolar sums of the combiner, the PTAT core with its start-up, and
-the bias distribution. At b = 2/3 the coefficient is 34.89, which is the
-942 nA at 27 nA of the plan's budget table. I_0 is set so that the
+branches of allpass_core counted from its netlist (all-pass data sheet,
+Section 4.2), the PTAT core with its start-up, and the bias distribution.
+At b = 2/3 and r = 1.197 the coefficient is 47.67. The first estimate of
+the plan, 34.89 or 942 nA at 27 nA, left out the input copies and two of
+the three Y branches of each half (design review finding 22). The op
+bench that will measure the current is not built yet. I_0 is set so that the
 worst-corner current with a 10 % margin fills the budget. The corner
 factor is 1.10 (cap_cmim wcs, followed by the trim) x 1.017 (half a trim
 step) x 358.15 K / 300.15 K / (1 + 170 ppm/K x 58 K) = 1.322 at a design
@@ -100,12 +104,13 @@ splitter           no mismatch row rests on it alone            none      4
 The right-loop target is the flatness budget of the plan (Section 7.2).
 The left loops and the PTAT pair share the 8 % untrimmed delay sigma that
 keeps 40 samples inside the trim range (7.07 % and 2.55 % at 4 units, 7.5 %
-together). tl_lossy is built as a leaf cell with 4 units a device, not 78.
-A schematic run of its testbench with 78 units gave a time-constant error
-of +9.7 % at tt against +1.5 % at 4 units, because the loop arrays add
-device capacitance at the integrating node. The right loops take 78 units
-once the tool subtracts that capacitance from C_r, which is listed in
-signoff/pending.
+together). The right loops of allpass_core and the two X copies of each
+half take 78 units (tl_lossy_right, filled from the tl_lossy template).
+The leaf cell tl_lossy keeps 4 units a device with its own rows, because
+its testbench measures the time constant against the external capacitor
+alone, and 78 units add device capacitance at the integrating node (+9.7 %
+at tt in a schematic run). The all-pass data sheet, Section 4.1, works the
+count of the core out with the MOS input copies included.
 
 5 Capacitors, resistor and area
 ===============================
@@ -116,6 +121,18 @@ a side, and the unit side is solved from the kit's 1.5 fF/um2 and
 size, so C_l/C_r is exactly 3 and the predicted curve is computed from the
 drawn values. The array is the smallest grid with no more than twice as
 many columns as rows, with a 5 um dummy MIM ring at 2 um.
+
+The npn13G2 units on a capacitor node add 7.58 fF each (390 units, 2.96 pF
+on the right node of the 110 us plan, and 0.12 pF on the left node), and
+the one-V_BE nodes of the 78-unit loops add a delay of 1.56 pF n_F V_T /
+I_0 at every frequency. Both constants come from a fit of the transistor
+core at tt (all-pass data sheet, Section 5.1). C_l is sized for the section
+delay less that node delay, less the device capacitance of its node, and
+I_or/I_0 = 3 (C_r + C_dev,r) / (C_l + C_dev,l) restores tau_r = tau_l/3.
+Because I_or enters the current model, I_0 and the ratio are solved
+together in at most 20 passes, and a plan whose ratio does not settle is
+refused. The predicted curve is equation (2) with the drawn time constants
+plus the node delay.
 
 The PTAT resistor is R = n_F V_T ln 8 / (n I_0), one reference for all
 sections with a 1/n mirror to each. It is drawn in rppd at 0.5 um width
@@ -165,8 +182,9 @@ resistor.
 ===========================
 
 The figures below were printed by ``tclsh tool/picotau.tcl size --delay
-110u --budget 1.5u`` and by the package at 220 us, at commit ebd2191, at
-1.8 V and 27 C.
+110u --budget 1.5u`` at commit a156293, at 1.8 V and 27 C. The 220 us
+column comes from the package's plan with the area limit lifted, because
+the tool refuses that plan.
 
 ======================  ===============  ===============
 Value                   110 us, 1.5 uA   220 us, 1.5 uA
@@ -174,25 +192,28 @@ Value                   110 us, 1.5 uA   220 us, 1.5 uA
 sections                1                2
 f0                      5012.08 Hz       5012.08 Hz
 tau_l, tau_r            55.0, 18.33 us   55.0, 18.33 us
-I_0 a section           29.57 nA         11.24 nA
-I_bias/I_0              2/3              7/6
-C_l, C_r a half         61.76, 20.59 pF  23.48, 7.83 pF
-capacitor units         32 of 58.52 um   32 of 51.02 um
-PTAT resistor           1.852 Mohm       2.436 Mohm
+I_0 a section           21.64 nA         6.26 nA
+I_or/I_0                1.197            1.711
+I_bias/I_0              2/3              11/6
+C_l, C_r a half         44.30, 14.77 pF  12.17, 4.06 pF
+capacitor units         24 of 57.23 um   16 of 51.96 um
+PTAT resistor           2.530 Mohm       4.373 Mohm
 I_q at tt, worst        1.032, 1.364 uA  1.032, 1.364 uA
-MIM area                116,989 um2      89,800 um2
+MIM area                84,670 um2       47,654 um2
 npn13G2 arrays          86,580 um2       169,260 um2
-predicted area          294,689 um2      378,817 um2
-predicted DR            61.9 dB          58.2 dB
-delay at DC             109.98 us        219.97 us
-4 kHz over DC           0.8015           0.8015
+predicted area          253,875 um2      328,055 um2
+predicted DR            60.6 dB          58.2 dB
+node delay a section    1.90 us          6.56 us
+delay at DC             110.00 us        220.00 us
+4 kHz over DC           0.8134           0.8414
 ======================  ===============  ===============
 
-The 110 us plan lies 1.8 % under the area row, so the unit arrays and the
-capacitor footprint are the levers if the layout comes out larger. The
-220 us plan is refused on area, because every section carries its own
-78-unit right loops and 2 X copies. The pending row of the 220 us line
-holds this.
+The 110 us plan lies 15 % under the area row. The 220 us plan is refused
+on area, because every section carries its own 78-unit right loops and X
+copies. Its I_0 of 6.26 nA makes the device capacitance of the right node
+(2.96 pF) nearly as large as C_r, and its node delay of 6.56 us a section
+is extrapolated far from the 110 us run that set the constant. The
+pending row of the 220 us line holds this.
 
 9 Cross-check with ngspice
 ==========================
@@ -204,15 +225,20 @@ in - 2 X. tool/check_tool.tcl takes the group delay from the unwrapped
 phase by central differences on the 40-point-a-decade grid of the .ac and
 holds the delay and the magnitude at every grid point from 200 Hz to
 3990.5 Hz within 5 % of the tool's printed curve and of equation (2) with
-Q = 1/sqrt(3), computed in the check from the requested delay. In the CI
-run of commit ebd2191 the worst delay error was -0.13 % at 3990.5 Hz
-against both, the central difference of a curve that bends down, and the
-magnitude agreed to better than 0.01 %.
+Q = 1/sqrt(3), computed in the check from the requested delay. Its second
+form runs the deck ac_core on the transistor netlist of allpass_core with
+ideal bias at tt and holds it to the same two curves. In the run of
+commit a156293 the behavioural all-pass was within 1.62 % of the tool's
+curve, which now holds the node delay of the transistor core, and within
+0.13 % of equation (2). The transistor core was within +0.20 % of the
+tool's delay and +1.41 % of equation (2), and its magnitude within
+-2.69 % of one (all-pass data sheet, Section 5).
 
 The two tool faults of the specification run in signoff's faults check.
-The patch that swaps C_l and C_r fails the check on equation (2) at all
-53 points (+97 % at 3990.5 Hz), while the tool's own prediction follows
-the swapped capacitors. The patch that sets Q = sqrt(3) triples C_r
+The patch that swaps C_l and C_r where the tool writes the capacitors of
+the core fails the transistor form on equation (2) at 52 of 53 points
+(-65 % at 200 Hz). A swap inside the sizing is corrected by the raised
+I_or and never settles (design review finding 26). The patch that sets Q = sqrt(3) triples C_r
 against C_l, and the tool then refuses the product plan on area, so the
 check fails before any curve is compared. That a self-consistent Q =
 sqrt(3) design fails against equation (2) alone is shown by the check's

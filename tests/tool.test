@@ -280,6 +280,14 @@ foreach {name arguments} {
     } -result {1 0 1 1}
 }
 
+# A section shorter than its node delay, or whose C_l would go to the
+# device capacitance, is refused; 8 us is planned.
+test bad-short-delay "a delay too short for the node delay and device capacitance is refused" -body {
+    list [string match "*not above the node delay*" [lindex [tool size --delay 1u --budget 1.5u] 2]] \
+         [string match "*leaves no C_l*" [lindex [tool size --delay 5u --budget 1.5u] 2]] \
+         [lindex [tool size --delay 8u --budget 1.5u] 0]
+} -result {1 1 0}
+
 test bad-messages "each limit names itself" -body {
     lmap arguments {
         {--delay 110u --budget 0.2u} {--delay 110u --budget 2.2u}

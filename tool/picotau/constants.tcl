@@ -68,7 +68,7 @@ foreach {name value source} {
     units_leaf_lossy      4             {tl_lossy as a leaf cell keeps 4 units until the core takes its device capacitance into C_r}
     devices_node_right    5             {npn13G2 devices on the right capacitor node: Q3, Q4, Q5 of the lossy loop, Q_double and Q_copy of ap_half}
     devices_node_left     4             {npn13G2 devices on the left capacitor node: Q3, Q4, Q5, Q7 of tl_lossless}
-    cap_device_unit       7.58e-15      {device capacitance a unit on a capacitor node, tau_r fit of ac_core at tt on the 110 us plan: 2.96 pF over 390 units (allpass data sheet, Section 5)}
+    cap_device_unit       7.58e-15      {device capacitance a unit on a capacitor node, tau_r fit of ac_core at tt on the 110 us plan: 2.96 pF over 390 units (all-pass data sheet, Section 5.1)}
     cap_node_delay        1.56e-12      {capacitance of the one-V_BE nodes of a 78-unit loop, from the 1.90 us delay beyond equation (2) in the same fit, delay = C n_F V_T / I_0}
 
     cap_area_density      1.5e-15       {cap_cmim F/um2, cap_carea of cornerCAP typ}

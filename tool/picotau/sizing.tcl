@@ -283,8 +283,14 @@ proc picotau::plan {delay budget vdd temperature} {
         # delay less the delay of the one-V_BE nodes
         set gm        [expr {$current / ([constant n_f] * $thermal)}]
         set excess    [expr {[constant cap_node_delay] / $gm}]
+        if {$section_delay <= $excess} {
+            refuse "section delay [number $section_delay] s is not above the node delay [number $excess] s"
+        }
         set sized     [lindex [ideal_taus [expr {$section_delay - $excess}]] 0]
         set c_l_ideal [expr {$sized * $gm - $c_device_l}]
+        if {$c_l_ideal <= 0} {
+            refuse "section delay [number $section_delay] s leaves no C_l beside the device capacitance"
+        }
         set c_r_ideal [expr {$c_l_ideal * $q * $q}]
         set units_r   [expr {int(ceil($c_r_ideal / [unit_capacitance [constant cap_side_max]] - 1e-9))}]
         set side      [unit_side [expr {$c_r_ideal / $units_r}]]

@@ -9,7 +9,10 @@ a current budget and fills the templates, and the translinear leaf cells
 it fills, the current splitter (tl_splitter), the lossy integrator
 (tl_lossy) and the lossless integrator (tl_lossless), from SPICE through
 Magic layout, extraction and their unit testbenches, with the project's
-own checks and the faults that guard them.
+own checks and the faults that guard them. The all-pass core
+(allpass_core, with two ap_half halves) is built as a netlist with ideal
+bias and its ac_core bench runs at every corner on the schematic; its
+layout, the PTAT bias and the delay_line top are not built yet.
 
 ## 1 Set-up and use
 
@@ -25,7 +28,7 @@ and layouts into build/, and `make signoff` builds and signs off.
 `tclsh tool/picotau.tcl size --delay 110u --budget 1.5u` prints the plan
 and its predicted curve. `make check-tool` compares the tool's predicted
 delay and magnitude with ngspice .ac of the emitted behavioural all-pass
-and with equation (2). `make check-guard` reads every written GDS and fails
+and of the transistor core with ideal bias at tt, and with equation (2). `make check-guard` reads every written GDS and fails
 unless each npn13G2 unit array lies inside a closed p+ guard ring tied to
 vss. `make crossings` runs the cell testbenches once at
 the crossings of doc/crossings.rst, outside CI. The test command ends with
@@ -59,10 +62,10 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | tool/ | sizing tool package, its front end and make check-tool's comparison |
-| templates/ | cell netlist, layout-parameter and check templates filled by the tool |
+| templates/ | cell netlist, bench, layout-parameter and check templates filled by the tool |
 | benches/ | cell testbenches and the deck runner used while designing |
 | layout/ | Magic Tcl layout scripts and their device library |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | tool and cell data sheets, design review, crossings, CI times |
+| doc/ | tool, cell and all-pass data sheets, design review, crossings, CI times |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures, tests/faults |
 | build/ | everything generated, never committed |
