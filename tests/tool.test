@@ -94,12 +94,20 @@ test size-shape "the 4 kHz delay is 0.8135 of DC with the node delay" -body {
          [near [dict get $plan delay_dc_s] 110e-6 0.05e-6]
 } -result {1 1}
 
-test size-curve "the table holds 53 points, 200 Hz to 4 kHz, unity magnitude" -body {
+test size-curve "the table holds 53 points, 200 Hz to 4 kHz, the core's gain of 0.977" -body {
     set rows [table_rows [lindex $product 1]]
     list [llength $rows] [lindex $rows 0 0] [expr {[lindex $rows end 0] < 4000}] \
          [expr {[lindex $rows end 1] > [dict get $plan delay_4k_s]}] \
          [lsort -unique [lmap row $rows {lindex $row 2}]]
-} -result {53 200 1 1 1.000000}
+} -result {53 200 1 1 0.977000}
+
+test size-curve-sections "two sections give the core gain squared" -body {
+    set saved [dict get $picotau::constants area_limit]
+    dict set picotau::constants area_limit [list 1e9 {}]
+    set two [picotau::plan 220e-6 1.5e-6 1.8 27]
+    dict set picotau::constants area_limit $saved
+    list [dict get $two sections] [near [lindex [dict get $two curve] 0 2] [expr {0.977 ** 2}] 1e-12]
+} -result {2 1}
 
 test size-names "every value the plan must print is there" -body {
     set missing {}

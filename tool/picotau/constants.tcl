@@ -70,6 +70,7 @@ foreach {name value source} {
     devices_node_left     4             {npn13G2 devices on the left capacitor node: Q3, Q4, Q5, Q7 of tl_lossless}
     cap_device_unit       7.58e-15      {device capacitance a unit on a capacitor node, tau_r fit of ac_core at tt on the 110 us plan: 2.96 pF over 390 units (all-pass data sheet, Section 5.1)}
     cap_node_delay        1.56e-12      {capacitance of the one-V_BE nodes of a 78-unit loop, from the 1.90 us delay beyond equation (2) in the same fit, delay = C n_F V_T / I_0}
+    core_gain             0.977         {magnitude of one transistor section over the band, base currents of the loops and the mirror gains: 0.973 to 0.981 in ac_core at tt on commit a156293}
 
     cap_area_density      1.5e-15       {cap_cmim F/um2, cap_carea of cornerCAP typ}
     cap_perimeter_density 40e-18        {cap_cmim F/um, CJSW of cmim_core}

@@ -351,10 +351,11 @@ proc picotau::plan {delay budget vdd temperature} {
     set delay_dc [expr {$sections * (2.0 * $tau_l_drawn + $excess)}]
     set low      [expr {$sections * ([group_delay $tau_l_drawn $tau_r_drawn [constant band_low_hz]] + $excess)}]
     set high     [expr {$sections * ([group_delay $tau_l_drawn $tau_r_drawn [constant band_high_hz]] + $excess)}]
+    set gain     [expr {[constant core_gain] ** $sections}]
     set curve {}
     foreach frequency [curve_grid] {
         lappend curve [list $frequency \
-            [expr {$sections * ([group_delay $tau_l_drawn $tau_r_drawn $frequency] + $excess)}] 1.0]
+            [expr {$sections * ([group_delay $tau_l_drawn $tau_r_drawn $frequency] + $excess)}] $gain]
     }
 
     dict create \
