@@ -193,4 +193,128 @@ test splitter-missing-cell "a missing cell voids the run" -body {
     run_bench tl_splitter.sp splitter_missing
 } -returnCodes error -match glob -result *
 
+# ----------------------------------------------------------------------------
+# ac_core testbench
+# ----------------------------------------------------------------------------
+
+# Hand values from equation (2) of the reference,
+#   tau_gd = 2 Q w0 (w^2 + w0^2) / (Q^2 (w^2 - w0^2)^2 + w^2 w0^2),
+#   w0 = 1/sqrt(tau_l tau_r), Q = w0 tau_r.
+#
+#   tau_l    tau_r       200 Hz     500 Hz     4 kHz      4 kHz / 200 Hz
+#   55 us    tau_l/3     110.00 us  109.99 us  88.15 us   0.8014
+#   55 us    tau_l/3.9                                    0.6871
+#   55 us    tau_l/9                                      0.4805
+#   71 us    tau_l/3                141.96 us
+#   42 us    tau_l/3                 84.00 us
+#
+# Central differences on the 40 a decade grid read 4 kHz about 0.14 % short,
+# so delays are held to 0.3 % and the ratio to 0.003. At 20 Hz the all-pass
+# has turned 14 mrad, so lf_gain reads 0.9999 x gain. Flatness is 20 log10
+# gain, and the shelf values are listed in the stand-in.
+
+set core_plan [file join $scratch ac_core_plan]
+file delete -force $core_plan
+run_program tclsh [file join $root tool picotau.tcl] emit --delay 110u --budget 1.5u --out $core_plan
+set core_deck [file join $core_plan benches ac_core.sp]
+
+proc core_figures {folder changes} {
+    set cell [stand_in allpass_core_ideal.spice $folder $changes]
+    run_bench $::core_deck $folder --include $cell
+}
+
+test core-ideal "an exact all-pass gives the hand delays, flat and non-inverting" -body {
+    set figures [core_figures core_ideal {}]
+    list [near [dict get $figures delay_200hz_us] 110.00 0.33] \
+         [near [dict get $figures delay_500hz_us] 109.99 0.33] \
+         [near [dict get $figures delay_4k_us] 88.15 0.26] \
+         [near [dict get $figures delay_ratio_4k_200] 0.8014 0.003] \
+         [expr {[dict get $figures mag_dev_db] < 0.01}] \
+         [near [dict get $figures lf_gain] 1 0.001]
+} -result {1 1 1 1 1 1}
+
+test core-ratio-past "tau_r at tau_l/3.9 reads a ratio past 0.70" -body {
+    near [dict get [core_figures core_ratio_past {tau_r {{tau_l/3.9}}}] delay_ratio_4k_200] 0.6871 0.003
+} -result 1
+
+test core-capacitor-fault "tau_r at tau_l/9 (Q = 1/3) reads a ratio near 0.48" -body {
+    near [dict get [core_figures core_capacitor_fault {tau_r {{tau_l/9}}}] delay_ratio_4k_200] 0.4805 0.003
+} -result 1
+
+test core-delay-long "tau_l of 71 us reads past 140 us at 500 Hz" -body {
+    near [dict get [core_figures core_delay_long {tau_l 71u}] delay_500hz_us] 141.96 0.3
+} -result 1
+
+test core-delay-short "tau_l of 42 us reads past 85 us at 500 Hz" -body {
+    near [dict get [core_figures core_delay_short {tau_l 42u}] delay_500hz_us] 84.00 0.3
+} -result 1
+
+test core-flatness-low "a gain of 0.89 reads 1.012 dB, past 1 dB" -body {
+    set figures [core_figures core_flatness_low {gain 0.89}]
+    list [near [dict get $figures mag_dev_db] 1.0122 0.001] \
+         [near [dict get $figures lf_gain] 0.8899 0.001]
+} -result {1 1}
+
+test core-gain-low "a gain of 0.88 reads past 0.89" -body {
+    near [dict get [core_figures core_gain_low {gain 0.88}] lf_gain] 0.8799 0.001
+} -result 1
+
+test core-gain-high "a gain of 1.13 reads past 1.12 and 1.062 dB" -body {
+    set figures [core_figures core_gain_high {gain 1.13}]
+    list [near [dict get $figures lf_gain] 1.1299 0.001] \
+         [near [dict get $figures mag_dev_db] 1.0616 0.001]
+} -result {1 1}
+
+test core-inverted "an inverted all-pass reads a negative lf_gain" -body {
+    near [dict get [core_figures core_inverted {sign -1}] lf_gain] -0.9999 0.001
+} -result 1
+
+test core-flatness-orders "mag_dev_db takes the larger band edge in either order" -body {
+    set low [core_figures core_flatness_200 {gain 1.2 tilt -0.25}]
+    set high [core_figures core_flatness_4k {tilt 0.25}]
+    list [near [dict get $low mag_dev_db] 1.5099 0.001] \
+         [near [dict get $high mag_dev_db] 1.8448 0.001]
+} -result {1 1}
+
+test core-vce-rail "vce_max_v takes the n half's lossless rail when it is highest" -body {
+    near [dict get [core_figures core_vce_rail {rail_n_level 1.81}] vce_max_v] 1.51 0.005
+} -result 1
+
+test core-vce-collector "vce_max_v takes the splitter's collector5 when it is highest" -body {
+    near [dict get [core_figures core_vce_collector {collector_level 1.49}] vce_max_v] 1.49 0.005
+} -result 1
+
+test core-missing-node "a stand-in without cap_l_n voids the run" -body {
+    set cell [stand_in allpass_core_ideal.spice core_missing_node {}]
+    set handle [open $cell]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line {^Vcap_l_n .*$} $text {} text]} {
+        error "no Vcap_l_n in the stand-in"
+    }
+    set handle [open $cell w]
+    puts -nonewline $handle $text
+    close $handle
+    run_bench $core_deck core_missing_node --include $cell
+} -returnCodes error -match glob -result {*xdut.cap_l_n*}
+
+# A steep rising shelf gives a negative group delay near its corner, which
+# must be printed as such and not as a grid problem.
+test core-negative-delay "a negative delay is printed, not refused as off the grid" -body {
+    set figures [core_figures core_negative {tilt 5}]
+    list [expr {[dict get $figures delay_200hz_us] < 0}] [expr {[dict get $figures delay_ratio_4k_200] < 0}]
+} -result {1 1}
+
+test core-zero-response "a response of zero voids the run" -body {
+    core_figures core_zero {gain 0}
+} -returnCodes error -match glob -result *
+
+test core-nan-cell "a stand-in with a NaN voids the run" -body {
+    core_figures core_nan {tilt {{sqrt(-1)}}}
+} -returnCodes error -match glob -result *
+
+test core-missing-cell "a missing cell voids the run" -body {
+    run_bench $core_deck core_missing
+} -returnCodes error -match glob -result *
+
 cleanupTests

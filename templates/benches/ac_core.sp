@@ -74,15 +74,17 @@ let targets[0] = 200
 let targets[1] = 500
 let targets[2] = 4000
 let found = vector(3)
+let bracketed = vector(3)
 let slot = 0
 while slot < 3
   let index = 1
-  let found[slot] = -1
+  let bracketed[slot] = 0
   while index < count - 2
     if hertz[index] <= targets[slot]*1.000001
       if hertz[index+1] > targets[slot]*1.000001
         let share = log(targets[slot]/hertz[index])/log(hertz[index+1]/hertz[index])
         let found[slot] = delay[index] + share*(delay[index+1] - delay[index])
+        let bracketed[slot] = 1
       end
     end
     let index = index + 1
@@ -92,7 +94,7 @@ end
 * a target outside the grid voids the run
 let slot = 0
 while slot < 3
-  if found[slot] < 0
+  if bracketed[slot] < 0.5
     print no_grid_bracket_for_target
   end
   let slot = slot + 1

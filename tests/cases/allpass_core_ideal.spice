@@ -1,0 +1,78 @@
+* ----------------------------------------------------------------------------
+* allpass_core_ideal.spice    Behavioural stand-in for allpass_core
+* ----------------------------------------------------------------------------
+
+* Ideal second-order all-pass from iin to iout,
+*   H = sign x gain x (1 - 2 H_BP) x (1 + tilt (s/w_t)/(1 + s/w_t)),
+*   H_BP = s tau_l/(s^2 tau_l tau_r + s tau_l + 1), w_t = 2 pi 1 kHz,
+* so the delay is 2 tau_l at DC and |H| = gain where tilt is 0. The input
+* current is read in Vinput and one ohm turns it into volts. Each integrator
+* is a capacitor of tau farads charged through one siemens.
+*
+* Hand values of |H| from the shelf alone, at 200 Hz and at 3990.5 Hz (the
+* last grid point under 4 kHz):
+*   gain 1,   tilt  0.25    0.0930 dB    1.8448 dB
+*   gain 1.2, tilt -0.25    1.5099 dB   -0.7200 dB
+*
+* Every node of the bench's V_CE list is held by a source. By default the
+* largest entry is vdd - rail = 0.8 V at 1.8 V. rail_n_level raises the left
+* rail of the n half, so rail - ibias_n reads rail_n_level - 0.3 V, and
+* collector_level sets collector5 of the splitter.
+
+.param tau_l=55u tau_r={tau_l/3} gain=1 sign=1 tilt=0 shelf_tau=159.155u
+.param input_level=0.3 bias_level=0.3 rail_n_level=1.0 collector_level=0.5
+
+* rail and collector4 of one integrator
+.subckt ideal_integrator vss params: rail=1.0
+Vrail       rail        vss         {rail}
+Vcollector  collector4  vss         0.4
+.ends ideal_integrator
+
+* one half, left integrator lossless
+.subckt ideal_half vss params: left_rail=1.0
+Vright      right       vss         0.5
+Vcollector  collector2x vss         0.4
+Xright      vss         ideal_integrator
+Xleft       vss         ideal_integrator rail={left_rail}
+.ends ideal_half
+
+* splitter base1 and collector5
+.subckt ideal_splitter vss
+Vbase       base1       vss         0.6
+Vcollector  collector5  vss         {collector_level}
+.ends ideal_splitter
+
+.subckt allpass_core iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd vss
+
+* input and bias pins
+Vinput      iin         vss         {input_level}
+Vsplit      isplit      vss         1.0
+Vor_p       ior_p       vss         {bias_level}
+Vol_p       iol_p       vss         {bias_level}
+Vbias_p     ibias_p     vss         {bias_level}
+Vor_n       ior_n       vss         {bias_level}
+Vol_n       iol_n       vss         {bias_level}
+Vbias_n     ibias_n     vss         {bias_level}
+
+* nodes of the V_CE list
+Vinn        inn         vss         0.8
+Vcap_r_p    cap_r_p     vss         0.6
+Vcap_l_p    cap_l_p     vss         0.6
+Vcap_r_n    cap_r_n     vss         0.6
+Vcap_l_n    cap_l_n     vss         0.6
+Xsplitter   vss         ideal_splitter
+Xhalf_p     vss         ideal_half
+Xhalf_n     vss         ideal_half left_rail={rail_n_level}
+
+* band-pass by two integrators
+Cleft       lowpass     vss         {tau_l}
+Bleft       vss         lowpass     i=v(bandpass,vss)
+Cright      bandpass    vss         {tau_r}
+Bright      vss         bandpass    i=i(Vinput)-v(lowpass,vss)-v(bandpass,vss)
+
+* shelf and output
+Cshelf      shelf       vss         {shelf_tau}
+Bshelf      vss         shelf       i=i(Vinput)-2*v(bandpass,vss)-v(shelf,vss)
+Boutput     vss         iout        i={sign*gain}*((1+{tilt})*(i(Vinput)-2*v(bandpass,vss))-{tilt}*v(shelf,vss))
+
+.ends allpass_core
