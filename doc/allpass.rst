@@ -194,7 +194,11 @@ core total                                         13 s + 2 b + 4 r + 4  875.3
 =================================================  ====================  ======
 
 The tool adds the PTAT core with its start-up (2.22 I_0) and the bias
-distribution (5 I_0), which brings the 110 us plan to 1.032 uA at tt.
+distribution (5 I_0), which brings the 110 us plan to 1.032 uA at tt. A
+copy of the ac_core deck of commit 1c0d00e with the supply current printed
+after its operating point, run once at tt outside CI, drew 877.1 nA from
+vdd including the ideal bias sources, against the 875.3 nA counted
+(+0.2 %). The op bench of the line will hold this comparison.
 
 5 Transistor core against equation (2)
 ======================================
@@ -224,9 +228,9 @@ predicted curve, so the 110 us plan predicts 110.00 us at DC.
 
 The magnitude of the core is 0.981 at 20 Hz and dips to 0.973 near 3 kHz,
 from the base currents of the loops (the loss term of the lossless
-integrator, cell data Section 4.2) and the mirrors. The tool predicts a
-magnitude of one, and this departure of up to 2.7 % is not taken into its
-model.
+integrator, cell data Section 4.2) and the mirror gains. The tool takes a
+flat gain of 0.977 a section into its predicted curve, the middle of that
+range, and leaves the dip of 0.4 % either side unmodelled.
 
 The loops run at V_BE of 0.45 to 0.60 V, below the range of 0.65 to
 0.96 V to which the npn13G2 model is fitted (design review, first round,
@@ -257,10 +261,18 @@ Frequency   Equation (2)  Tool (us)   ac_core tt (us)  ac_core against
 ==========  ============  ==========  ===============  ===============
 
 Over all 53 points the worst delay error is +0.20 % against the tool
-(200 Hz) and +1.41 % against equation (2) (3990.5 Hz), and the worst
-magnitude error is -2.69 % (2992.5 Hz). The behavioural all-pass of the
-first form of the check stays within 1.62 % of the tool, whose curve now
-holds the node delay, and within 0.13 % of equation (2).
+(200 Hz) and +1.41 % against equation (2) (3990.5 Hz). The worst
+magnitude error is -2.69 % against unity (2992.5 Hz) and, after the
+core gain of 0.977 was taken into the tool on commit 1c0d00e,
++0.40 % against the tool (200 Hz). The behavioural all-pass of the first
+form of the check stays within 1.62 % of the tool's delay, whose curve
+holds the node delay, within 2.35 % of its magnitude, and within 0.13 %
+of equation (2).
+
+The bench's own delay measurement was compared once with the second
+computation of tool/check_tool.tcl on the response that the same run
+wrote. At 200 Hz both give 110.22 us, and the largest magnitude deviation
+of 0.237 dB (mag_dev_db) is the -2.69 % of the check.
 
 6 ac_core figures at every corner
 =================================

@@ -232,7 +232,9 @@ commit a156293 the behavioural all-pass was within 1.62 % of the tool's
 curve, which now holds the node delay of the transistor core, and within
 0.13 % of equation (2). The transistor core was within +0.20 % of the
 tool's delay and +1.41 % of equation (2), and its magnitude within
--2.69 % of one (all-pass data sheet, Section 5).
+-2.69 % of one. The tool's curve then took in the core's magnitude as a
+flat 0.977 a section (constant core_gain), which brings the magnitude
+within +0.40 % of the tool (all-pass data sheet, Section 5).
 
 The two tool faults of the specification run in signoff's faults check.
 The patch that swaps C_l and C_r where the tool writes the capacitors of
