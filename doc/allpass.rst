@@ -306,7 +306,13 @@ vce_max_v           largest V_CE of 35 npn13G2 devices              1.5 V or les
 ==================  ==============================================  =================
 
 The .ac run is small-signal, so vce_max_v is taken at the operating
-point, which is the whole DC state of the run.
+point, which is the whole DC state of the run. The measurement is tested
+on a behavioural all-pass stand-in in place of the core, with cases just
+past each row, the worst magnitude at either band edge, the largest V_CE
+in two places, a negative delay, and a missing node or cell, which void
+the run (tests/benches.test). Where the response is zero or a listed node
+is missing, the deck itself still prints figures, and only the error
+lines of the run void it, as both benches/run.tcl and signoff do.
 
 6.2 Results
 -----------
