@@ -374,7 +374,8 @@ designed and simulated with ideal bias.
      - The ac_core bench uses KLU (6 s for the operating point), and the
        unit arrays switch the npn13G2 self-heating off (selft=0). A unit
        dissipates at most about 20 nW, under 1 mK of heating.
-     - ac_core at all five corners and at 2.0 V in signoff run; doc/ci_times.rst.
+     - ac_core at all five corners and at 2.0 V in signoff run; the CI
+       times record, Section 1.
    * - 25
      - minor
      - C_r divided by 3 in one half only averages two unequal all-passes,
