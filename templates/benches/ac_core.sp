@@ -5,13 +5,13 @@ ac_core bench of the ideal-bias all-pass core
 
 .options klu
 .param i_ol={{i_ol}} i_or={{i_or}} i_bias={{i_bias}} i_splitter={{i_splitter}}
-.param cap_unit={{cap_unit}} cap_side_um={{cap_side}} temp_plan={{temp_plan}}
+.param cap_unit={{cap_unit}} cap_side_um={{cap_side}} cap_perimeter={{cap_perimeter}} temp_plan={{temp_plan}}
 
 * ideal trimmed PTAT bias
 * Every bias current follows absolute temperature, as the PTAT reference
 * does, and the unit capacitance of the corner (cap_carea and cap_cpara of
 * the kit's capacitor corners), as the delay trim does.
-.param share_cap={(cap_carea*cap_side_um*cap_side_um + cap_cpara*160e-18*cap_side_um)/cap_unit}
+.param share_cap={(cap_carea*cap_side_um*cap_side_um + cap_cpara*4*cap_perimeter*cap_side_um)/cap_unit}
 Vsupply     vdd         0           {vdd}
 Bsplit      vdd         isplit      i={i_splitter*share_cap}*(temper+273.15)/({temp_plan}+273.15)
 Bor_p       vdd         ior_p       i={i_or*share_cap}*(temper+273.15)/({temp_plan}+273.15)

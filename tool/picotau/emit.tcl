@@ -70,7 +70,6 @@ proc picotau::template_values {plan} {
     dict set values cells/ap_half.spice [dict create array tl_npn_array$units]
     dict set prefix cells/ap_half.spice [npn_array $units]
     dict set values cells/allpass_core.spice [dict create capacitors [capacitor_lines $plan]]
-    dict set prefix cells/allpass_core.spice {}
 
     # ideal-bias benches of the core
     set bench [dict create]
@@ -79,8 +78,8 @@ proc picotau::template_values {plan} {
         dict set bench $name [number [dict get $plan $key]]
     }
     dict set bench cap_side [number [dict get $plan cap_unit_side_um]]
+    dict set bench cap_perimeter [number [constant cap_perimeter_density]]
     dict set values benches/ac_core.sp $bench
-    dict set prefix benches/ac_core.sp {}
 
     set layout [dict create]
     foreach name {units_splitter units_leaf_lossy units_left units_right units_ptat
@@ -96,13 +95,14 @@ proc picotau::template_values {plan} {
         c_l_f         [number [dict get $plan c_l_f]] \
         c_r_f         [number [dict get $plan c_r_f]] \
         section_chain [section_chain [dict get $plan sections]]]
-    dict set prefix check/allpass_ideal.sp {}
-    dict set prefix layout/params.tcl {}
 
-    # every other output has the template of its own name
+    # every other output has the template of its own name and no prefix
     foreach name [dict keys $values] {
         if {![dict exists $source $name]} {
             dict set source $name $name
+        }
+        if {![dict exists $prefix $name]} {
+            dict set prefix $name {}
         }
     }
     list $values $prefix $source
