@@ -265,9 +265,10 @@ Over all 53 points the worst delay error is +0.20 % against the tool
 magnitude error is -2.69 % against unity (2992.5 Hz) and, after the
 core gain of 0.977 was taken into the tool on commit 1c0d00e,
 +0.40 % against the tool (200 Hz). The behavioural all-pass of the first
-form of the check stays within 1.62 % of the tool's delay, whose curve
-holds the node delay, within 2.35 % of its magnitude, and within 0.13 %
-of equation (2).
+form of the check has neither the node delay nor the core gain, and C_l is
+sized for the section delay less the node delay, so in the run of commit
+b4c7f3b its delay lies -1.99 % off equation (2) (200 Hz) and -2.35 % off the
+tool (3990.5 Hz), and its magnitude +2.35 % off the tool.
 
 The bench's own delay measurement was compared once with the second
 computation of tool/check_tool.tcl on the response that the same run

@@ -228,9 +228,9 @@ holds the delay and the magnitude at every grid point from 200 Hz to
 Q = 1/sqrt(3), computed in the check from the requested delay. Its second
 form runs the deck ac_core on the transistor netlist of allpass_core with
 ideal bias at tt and holds it to the same two curves. In the run of
-commit a156293 the behavioural all-pass was within 1.62 % of the tool's
-curve, which now holds the node delay of the transistor core, and within
-0.13 % of equation (2). The transistor core was within +0.20 % of the
+commit b4c7f3b the behavioural all-pass, which has no node delay while C_l is
+sized for the section delay less it, was within -2.35 % of the tool's
+curve and -1.99 % of equation (2). The transistor core was within +0.20 % of the
 tool's delay and +1.41 % of equation (2), and its magnitude within
 -2.69 % of one. The tool's curve then took in the core's magnitude as a
 flat 0.977 a section (constant core_gain), which brings the magnitude
