@@ -72,6 +72,11 @@ file mkdir $option(folder)
 set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 if {![file readable $kit_init]} { fail "cannot read the kit's .spiceinit" }
 file copy -force $kit_init [file join $option(folder) .spiceinit]
+
+# one thread a run, as sign-off runs it
+set handle [open [file join $option(folder) .spiceinit] a]
+puts $handle "set num_threads=1"
+close $handle
 set run_deck [file join $option(folder) [file tail $option(deck)]]
 set handle [open $run_deck w]
 puts $handle [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]

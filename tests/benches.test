@@ -317,4 +317,91 @@ test core-missing-cell "a missing cell voids the run" -body {
     run_bench $core_deck core_missing
 } -returnCodes error -match glob -result *
 
+# ----------------------------------------------------------------------------
+# dr_core testbench
+# ----------------------------------------------------------------------------
+
+# The stand-in bends its output by the static curve of
+# tests/cases/allpass_core_ideal.spice. Its scale is set against the start
+# of the THD grid of the emitted deck, so that the cases hold whatever the
+# tool predicts. With cubic 0.8 and quintic -0.25 THD passes 7 % at
+# u = -2.291 dB, so a scale 10 dB over the start puts the lower crossing at
+# 7.709 dB over the start, between grid points 7 and 8. THD falls back under
+# 7 % from 12.9 to 14.1 dB over the start. linearize interpolates between
+# the transient's own time points, which reads the harmonics about 1 % low,
+# so the simulated crossing lies about 0.12 dB over the hand one; the bracket
+# adds up to 0.125 dB more.
+#
+# Hand noise of Rnoise = 10 Mohm at 300.15 K: 4 k T / R = 1.65762e-27 A^2/Hz,
+# times the A-weighted bandwidth of 12,467.86 Hz (partial fractions of the
+# squared weighting, 20 Hz to 20 kHz) gives 4.5461 pA. The deck integrates
+# the 20 points a decade by trapezoids in f, which reads the bandwidth
+# 0.12 % high, 4.5488 pA.
+
+set dr_deck [file join $core_plan benches dr_core.sp]
+
+proc dr_start {} {
+    set handle [open $::dr_deck]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^let start = (\S+)$} $text -> start]} {
+        error "no start level in $::dr_deck"
+    }
+    return $start
+}
+
+# scale of the stand-in, peak, at a level over the start of the grid
+proc dr_scale {decibels} {
+    expr {[dr_start] * sqrt(2.0) * 10.0 ** ($decibels / 20.0)}
+}
+
+proc dr_figures {folder changes} {
+    set cell [stand_in allpass_core_ideal.spice $folder $changes]
+    run_bench $::dr_deck $folder --include $cell
+}
+
+set bent [list cubic 0.8 quintic -0.25 scale [dr_scale 10]]
+
+test dr-lower-crossing "a THD curve that dips again gives its lower crossing" -body {
+    set figures [dr_figures dr_lower $bent]
+    set over [expr {20 * log10([dict get $figures iin_7pct_na] * 1e-9 / [dr_start])}]
+    list [expr {$over >= 7.709 - 0.05 && $over <= 7.709 + 0.3}] \
+         [expr {[dict get $figures thd_pct] >= 7 && [dict get $figures thd_pct] <= 8}]
+} -result {1 1}
+
+# figures.py fails on its own when its THD is more than 0.2 % off the deck's
+test dr-lower-spec-script "the spec script agrees with the deck on the lower crossing's record" -body {
+    lassign [run_program python3 [file join $root spec figures.py] [file join $scratch dr_lower]] status output
+    list $status [regexp -line {^spec_thd_pct = \S+$} $output]
+} -result {0 1}
+
+test dr-noise-white "white noise of 10 Mohm reads its hand value and the range by hand" -body {
+    set figures [dr_figures dr_noise [concat $bent rnoise 1e7]]
+    set noise [dict get $figures noise_a_pa]
+    set hand [expr {20 * log10([dict get $figures iin_7pct_na] * 1e-9 / ($noise * 1e-12))}]
+    list [near $noise 4.5488 0.01] [near [dict get $figures dr_db] $hand 0.01]
+} -result {1 1}
+
+test dr-first-above "a first grid point over 7 % voids the run" -body {
+    dr_figures dr_first_above [list cubic 0.8 quintic -0.25 scale [dr_scale -14]]
+} -returnCodes error -match glob -result {*first_grid_point_already_above_7_percent*}
+
+test dr-no-crossing "a linear core that never reaches 7 % voids the run" -body {
+    dr_figures dr_linear {}
+} -returnCodes error -match glob -result {*no_grid_point_reached_7_percent*}
+
+test dr-jump "THD that leaps past 8 % inside the last bracket voids the run" -body {
+    dr_figures dr_jump [list jump 0.3 scale [dr_scale 8]]
+} -returnCodes error -match glob -result {*final_thd_not_within_1_percent_of_7*}
+
+test dr-vce-orders "vce_max_v takes the highest device in either order" -body {
+    set rail [dr_figures dr_vce_rail [concat $bent rail_n_level 1.81]]
+    set collector [dr_figures dr_vce_collector [concat $bent collector_level 1.49]]
+    list [near [dict get $rail vce_max_v] 1.51 0.005] [near [dict get $collector vce_max_v] 1.49 0.005]
+} -result {1 1}
+
+test dr-missing-cell "a missing cell voids the run" -body {
+    run_bench $dr_deck dr_missing
+} -returnCodes error -match glob -result *
+
 cleanupTests

@@ -49,6 +49,44 @@ proc refused {result} {
         [string match "picotau: *" $error]
 }
 
+# Constants replaced for one script
+proc with_constants {changes script} {
+    set saved $picotau::constants
+    foreach {name value} $changes {
+        # an unknown name is an error, not a new constant
+        picotau::constant $name
+        dict set picotau::constants $name [list $value {}]
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        set picotau::constants $saved
+    }
+}
+
+# Plan with the limit rows lifted
+proc relaxed_plan {delay budget} {
+    with_constants {dr_floor_db -1000 mim_limit 1e12 area_limit 1e12} {
+        picotau::plan $delay $budget 1.8 27
+    }
+}
+
+# Splitter rule by hand: Y limit dr_y_margin over the X limit
+proc hand_splitter {bias} {
+    expr {$bias * (1.0 + [picotau::constant dr_y_margin]
+                   * [picotau::constant dr_clip_x] / [picotau::constant dr_clip_y])}
+}
+
+# Range by hand from the constants
+proc hand_range {bias current sections} {
+    set splitter [hand_splitter $bias]
+    set x        [expr {[picotau::constant dr_clip_x] * $bias * $current}]
+    set y        [expr {[picotau::constant dr_clip_y] * ($splitter - $bias) * $current}]
+    set weight   [expr {[picotau::constant dr_noise_share] * $splitter ** [picotau::constant dr_noise_power]}]
+    set noise    [expr {sqrt(2.0 * 1.602176634e-19 * $current * $weight * $sections * 12467.86)}]
+    expr {20.0 * log10(min($x, $y) / sqrt(2.0) / $noise)}
+}
+
 set product [tool size --delay 110u --budget 1.5u]
 set plan    [figures [lindex $product 1]]
 
@@ -87,10 +125,13 @@ test size-right-ratio "I_or/I_0 gives (C_r + C_device_r) I_ol/I_or = (C_l + C_de
     list [near [expr {$right / $left}] 1.0 1e-9] [near [expr {$taus / 3.0}] 1.0 1e-9]
 } -result {1 1}
 
-# By hand: equation (2) for 110 - 1.898 us, plus 1.898 us at every point,
-# gives (86.07 + 1.898) / 110 = 0.8135 at 4 kHz.
-test size-shape "the 4 kHz delay is 0.8135 of DC with the node delay" -body {
-    list [near [dict get $plan ratio_4k_dc] 0.8135 0.001] \
+# By hand: equation (2) for 110 - 1.625 us, plus 1.625 us at every point,
+# gives (87.67 + 1.625) / 110.01 = 0.8117 at 4 kHz over the drawn DC
+# delay. The node delay fell from 2.654 us with I_0 = 15.47 nA to 1.625 us
+# with 25.28 nA, as the smaller splitter current lets I_bias/I_0 = 2/3
+# reach 58 dB.
+test size-shape "the 4 kHz delay is 0.8117 of DC with the node delay" -body {
+    list [near [dict get $plan ratio_4k_dc] 0.8117 0.001] \
          [near [dict get $plan delay_dc_s] 110e-6 0.05e-6]
 } -result {1 1}
 
@@ -101,11 +142,12 @@ test size-curve "the table holds 53 points, 200 Hz to 4 kHz, the core's gain of 
          [lsort -unique [lmap row $rows {lindex $row 2}]]
 } -result {53 200 1 1 0.977000}
 
+# The 220 us plan at 1.5 uA misses the area row and the 56 dB floor, at
+# 52.29 dB, so both are moved.
 test size-curve-sections "two sections give the core gain squared" -body {
-    set saved [dict get $picotau::constants area_limit]
-    dict set picotau::constants area_limit [list 1e9 {}]
-    set two [picotau::plan 220e-6 1.5e-6 1.8 27]
-    dict set picotau::constants area_limit $saved
+    with_constants {area_limit 1e9 dr_floor_db 50} {
+        set two [picotau::plan 220e-6 1.5e-6 1.8 27]
+    }
     list [dict get $two sections] [near [lindex [dict get $two curve] 0 2] [expr {0.977 ** 2}] 1e-12]
 } -result {2 1}
 
@@ -127,21 +169,33 @@ test size-names "every value the plan must print is there" -body {
 # Models against hand calculations
 # ----------------------------------------------------------------------------
 
-# 13 s + 2 b + 4 r + 4 + PTAT + distribution, s = 2 b + 1
-# At b = 2/3: 30.333 + 1.333 + 4 r + 4 + 2.222 + 5
+# s = b (1 + 1.10 x 6.10 / 3.90) = 2.7205 b, 1.8137 at b = 2/3
+# s - b = 1.7205 b, so the Y limit 3.90 (s - b) is 1.10 x 6.10 b
+test model-splitter "splitter ratio by hand at I_bias = 2/3 I_0, Y limit 10 % over X" -body {
+    set bias     [expr {2.0 / 3.0}]
+    set splitter [picotau::splitter_ratio $bias]
+    set margin   [expr {[picotau::constant dr_y_margin]
+                        * [picotau::constant dr_clip_x] / [picotau::constant dr_clip_y]}]
+    list [near $splitter 1.814 1e-3] [near [expr {($splitter - $bias) / $bias}] $margin 1e-9]
+} -result {1 1}
+
+# 13 s + 2 b + 4 r + 4 + PTAT + distribution, s = 2.7205 b
+# At b = 2/3: 23.578 + 1.333 + 4 r + 4 + 2.222 + 5
 test model-current "current coefficient by hand at I_bias = 2/3 I_0, I_or = I_0 and 1.5 I_0" -body {
     set bias     [expr {2.0 / 3.0}]
-    set splitter [expr {2.0 * $bias + 1.0}]
+    set splitter [hand_splitter $bias]
     lmap right {1.0 1.5} {
         set hand [expr {13.0 * $splitter + 2.0 * $bias + 4.0 * $right + 4.0 + 2.2222222222 + 5.0}]
         near [picotau::current_coefficient $bias $right] $hand 1e-9
     }
 } -result {1 1}
 
-test model-current-default "I_or = I_0 unless given, 46.889 at b = 2/3" -body {
+# Same sum at r = 1: 23.578 + 1.333 + 4 + 4 + 2.222 + 5 = 40.133
+test model-current-default "I_or = I_0 unless given, 40.133 at b = 2/3" -body {
     set bias [expr {2.0 / 3.0}]
+    set hand [expr {13.0 * [hand_splitter $bias] + 2.0 * $bias + 4.0 + 4.0 + 2.2222222222 + 5.0}]
     list [expr {[picotau::current_coefficient $bias] == [picotau::current_coefficient $bias 1.0]}] \
-         [near [picotau::current_coefficient $bias] 46.8888888889 1e-9]
+         [near [picotau::current_coefficient $bias] $hand 1e-9]
 } -result {1 1}
 
 test model-budget "worst-corner current with margin uses the budget" -body {
@@ -158,13 +212,25 @@ test model-capacitor "C_l by hand from tau_l, I_0, n_F and V_T at 27 C" -body {
     near [dict get $plan c_l_f] $hand [expr {0.001 * $hand}]
 } -result 1
 
-# (3 right + 9 left) units a half, 2 halves
+# (4 right + 12 left) units a half, 2 halves, on an 8 by 4 grid
+# Plates: 32 x 53.65^2 = 92,106.3 um2
+# Array: 8 x 53.65 + 7 x 2 = 443.2 um by 4 x 53.65 + 3 x 2 = 220.6 um
+# Dummy ring: 5 um wide outside the 2 um gap,
+# 457.2 x 234.6 - 447.2 x 224.6 = 6,818.0 um2
+# The ring is 7.4 % of the plates; it is taken by hand too: 98,924.3 um2,
+# to the 0.1 um2 of the printed figure.
 test model-mim "MIM area by hand from the unit side and count" -body {
-    set side [dict get $plan cap_unit_side_um]
-    set hand [expr {24 * $side ** 2}]
+    set side   [dict get $plan cap_unit_side_um]
+    set plates [expr {32 * $side ** 2}]
+    set width  [expr {8 * $side + 7 * 2.0}]
+    set height [expr {4 * $side + 3 * 2.0}]
+    set inner  [expr {($width + 2 * 2.0) * ($height + 2 * 2.0)}]
+    set outer  [expr {($width + 2 * 2.0 + 2 * 5.0) * ($height + 2 * 2.0 + 2 * 5.0)}]
+    set hand   [expr {$plates + $outer - $inner}]
     list [dict get $plan cap_units_r] [dict get $plan cap_units_l] [dict get $plan cap_units] \
-         [expr {[dict get $plan mim_area_um2] > $hand}] [expr {[dict get $plan mim_area_um2] < 1.08 * $hand}]
-} -result {3 9 24 1 1}
+         [dict get $plan cap_columns] [dict get $plan cap_rows] \
+         [expr {[dict get $plan mim_area_um2] > $plates}] [near [dict get $plan mim_area_um2] $hand 0.1]
+} -result {4 12 32 8 4 1 1}
 
 # 1.56 pF of one-V_BE nodes over g_m, on top of equation (2)
 test model-excess "excess delay by hand, C n_F V_T / I_0, in the DC delay" -body {
@@ -175,11 +241,91 @@ test model-excess "excess delay by hand, C n_F V_T / I_0, in the DC delay" -body
          [near [dict get $exact delay_dc_s] $dc [expr {1e-9 * $dc}]]
 } -result {1 1}
 
-test model-range "dynamic range by hand from the reference's 62 dB" -body {
-    set current [dict get $plan i0_a]
-    set hand [expr {62 + 20 * log10(2.0 / 3 * $current / 20e-9) - 10 * log10($current / 30e-9)}]
+# b = 2/3, s = 2.7205 b = 1.814, I_0 = 25.28 nA, one section
+# X limit: 6.10 b I_0 = 102.81 nA peak
+# Y limit: 3.90 (s - b) I_0 = 113.09 nA peak, 1.10 times X
+# Noise: 2 q I_0 x 36.9 s^1.26 x 12467.86 Hz = (88.83 pA)^2
+# Range: 20 log10(102.81 nA / sqrt(2) / 88.83 pA) = 58.26 dB
+test model-range "dynamic range by hand from the clip limits and the noise fit" -body {
+    set hand [hand_range [dict get $plan ibias_over_i0] [dict get $plan i0_a] 1]
     near [dict get $plan dr_db] $hand 0.01
 } -result 1
+
+# The splitter rule puts the Y limit dr_y_margin times the X limit at
+# every b, so at the product's 1.10 the Y limit is never the lower one.
+# The margin is set under 1 for the second case, with round stand-ins
+# 6 and 4 for the clip constants; s - b = margin x 1.5 b.
+# Margin 1.5, b = 1, 10 nA: X 6 x 1 x 10 = 60 nA, Y 4 x 2.25 x 10 = 90 nA
+# Margin 0.5, b = 1, 10 nA: X 60 nA, Y 4 x 0.75 x 10 = 30 nA
+test model-clip "the clip level is the lower of the X and Y limits" -body {
+    with_constants {dr_clip_x 6.0 dr_clip_y 4.0 dr_y_margin 1.5} {
+        set x_lower [picotau::clip_level 1.0 10e-9]
+    }
+    with_constants {dr_clip_x 6.0 dr_clip_y 4.0 dr_y_margin 0.5} {
+        set y_lower [picotau::clip_level 1.0 10e-9]
+    }
+    list [near $x_lower 60e-9 1e-18] [near $y_lower 30e-9 1e-18]
+} -result {1 1}
+
+# b = 2/3, s = 1.814, I_0 = 20 nA, one section
+# Weight: 36.9 x 1.814^1.26 = 36.9 x 2.117 = 78.13
+# Noise: sqrt(2 x 1.602e-19 x 20 nA x 78.13 x 12467.86 Hz) = 79.01 pA rms
+test model-noise "A-weighted input noise by hand" -body {
+    set bias     [expr {2.0 / 3.0}]
+    set splitter [hand_splitter $bias]
+    set weight   [expr {[picotau::constant dr_noise_share] * $splitter ** [picotau::constant dr_noise_power]}]
+    set hand     [expr {sqrt(2.0 * 1.602176634e-19 * 20e-9 * $weight * 12467.86)}]
+    near [picotau::input_noise $bias 20e-9 1] $hand [expr {1e-9 * $hand}]
+} -result 1
+
+# Same case: X limit 6.10 x 2/3 x 20 nA = 81.33 nA peak, under the Y limit
+# 89.47 nA; 20 log10(81.33 nA / sqrt(2) / 79.01 pA) = 57.24 dB
+# Two sections add their noise powers: 57.24 - 10 log10 2 = 54.23 dB
+test model-range-sections "range from the clip level and noise, 3.01 dB less for two sections" -body {
+    set bias [expr {2.0 / 3.0}]
+    set hand [expr {20.0 * log10([picotau::clip_level $bias 20e-9] / sqrt(2.0)
+                                 / [picotau::input_noise $bias 20e-9 1])}]
+    set one  [picotau::dynamic_range $bias 20e-9 1]
+    set two  [picotau::dynamic_range $bias 20e-9 2]
+    list [near $one $hand 1e-9] [near [expr {$one - $two}] [expr {10.0 * log10(2.0)}] 1e-9]
+} -result {1 1}
+
+# 102.81 nA peak / sqrt(2) = 72.70 nA rms
+# Coldest, least-current corner: 253.15 / 300.15 / 1.10 = 0.7667
+# 12 dB under: 72.70 nA x 0.7667 x 0.2512 = 14.00 nA
+test model-thd-start "the THD grid starts 12 dB under the cold corner's 7 % point" -body {
+    set hand [expr {[dict get $exact clip_peak_a] / sqrt(2.0) * (253.15 / 300.15 / 1.10) * 10.0 ** (-12.0 / 20.0)}]
+    near [dict get $exact thd_start_a] $hand [expr {1e-9 * $hand}]
+} -result 1
+
+# The 1.5 uA plan reaches 58 dB at the first sixth, so the rule is shown at
+# 1.38 uA, where the third sixth is the first to reach it.
+# I_0 = budget / (1.10 corner_factor x coefficient(b, I_or/I_0) x sections),
+# with the settled I_or/I_0 = 1.241 of the 1.38 uA plan
+# b = 2/3: 23.09 nA, 57.87 dB
+# b = 5/6: 20.05 nA, 57.97 dB
+# b = 1:   17.72 nA, 58.02 dB, the first sixth at 58 dB
+test model-bias-first "I_bias/I_0 is the first sixth whose range reaches 58 dB" -body {
+    set budget 1.38e-6
+    set raised [picotau::plan 110e-6 $budget 1.8 27]
+    set goal   [picotau::constant dr_goal_db]
+    set step   [picotau::constant ibias_step]
+    set chosen [dict get $raised ibias_over_i0]
+    set right  [expr {1.0 / [dict get $raised iol_over_ior]}]
+    set shares [expr {[picotau::constant current_margin] * [picotau::corner_factor 27]}]
+    set below  {}
+    for {set index 0} {1} {incr index} {
+        set bias    [expr {[picotau::constant ibias_default] + $index * $step}]
+        set current [expr {$budget / ($shares * [picotau::current_coefficient $bias $right])}]
+        set range   [picotau::dynamic_range $bias $current 1]
+        if {$bias > $chosen - $step / 2} {
+            break
+        }
+        lappend below [expr {$range < $goal}]
+    }
+    list [expr {[llength $below] > 0}] [lsort -unique $below] \
+         [near $current [dict get $raised i0_a] [expr {1e-9 * $current}]] [expr {$range >= $goal}]
+} -result {1 1 1 1}
 
 test model-resistor "PTAT resistor by hand, n_F V_T ln 8 / I_0" -body {
     set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
@@ -191,11 +337,16 @@ test model-units "right loops get 78 units from the 1.8 % flatness sigma" -body 
     list [dict get $plan units_right] [dict get $plan units_left] [dict get $plan units_splitter]
 } -result {78 4 4}
 
+# At 1.4 uA b = 2/3 gives 57.94 dB and 5/6 gives 58.05 dB, over the 2/3 of
+# the 1.5 uA plan; I_splitter = 2.7205 x 5/6 x 20.40 nA = 46.25 nA.
+# The range flattens over the sixths, so only 1.38 to 1.41 uA raise b and
+# reach 58 dB: under 1.38 uA no sixth reaches it and the best is taken,
+# 57.76 dB at 4/3 at 1.3 uA. The plan is taken unrounded.
 test model-bias-raised "a small budget raises I_bias/I_0 until the range reaches 58 dB" -body {
-    set small [figures [lindex [tool size --delay 110u --budget 0.55u] 1]]
-    list [expr {[dict get $small ibias_over_i0] > 0.7}] [expr {[dict get $small dr_db] >= 58}] \
+    set small [picotau::plan 110e-6 1.4e-6 1.8 27]
+    list [expr {[dict get $small ibias_over_i0] > [dict get $exact ibias_over_i0]}] [expr {[dict get $small dr_db] >= 58}] \
          [near [dict get $small i_splitter_a] \
-              [expr {(2 * [dict get $small ibias_over_i0] + 1) * [dict get $small i0_a]}] 1e-13]
+              [expr {[hand_splitter [dict get $small ibias_over_i0]] * [dict get $small i0_a]}] 1e-13]
 } -result {1 1 1}
 
 # Cell areas of the layout as measured by signoff in this run
@@ -248,10 +399,25 @@ test sections-too-long "a delay that needs more than 8 sections is refused" -bod
     refused [tool size --delay 1m --budget 1.5u]
 } -result {1 0 1 1}
 
-# The plan of the second product misses the area row with 78-unit right
-# loops in each section, listed in signoff/pending.
-test sections-220-area "the 220 us plan is refused on area" -body {
+# The second product at 1.5 uA stops on the range row, which comes before
+# area. Best sixth b = 4/3, s = 3.627, I_0 = 7.66 nA a section:
+# X limit: 6.10 b I_0 = 62.30 nA peak, under the Y limit 68.53 nA
+# Noise of two sections: 2 q I_0 x 36.9 s^1.26 x 2 x 12467.86 Hz = (107.0 pA)^2
+# Range: 20 log10(62.30 nA / sqrt(2) / 107.0 pA) = 52.29 dB
+test sections-220-range "the 220 us plan at 1.5 uA is refused on dynamic range, 52.29 dB" -body {
+    set relaxed [relaxed_plan 220e-6 1.5e-6]
+    set hand    [hand_range [dict get $relaxed ibias_over_i0] [dict get $relaxed i0_a] 2]
     lassign [tool size --delay 220u --budget 1.5u] status output error
+    list $status [dict get $relaxed sections] \
+         [string match "*predicted dynamic range [format %.2f $hand] dB is under 56 dB*" $error]
+} -result {1 2 1}
+
+# The range passes from 3.45 uA and MIM.gR refuses from 4 uA. At 3.7 uA
+# the range is 56.31 dB at b = 7/6 and I_0 = 21.34 nA, and the plan of the
+# second product still misses the area row with 78-unit right loops in
+# each section, 471,223 um2.
+test sections-220-area "the 220 us plan is refused on area once its range passes" -body {
+    lassign [tool size --delay 220u --budget 3.7u] status output error
     list $status [string match "*predicted area * over the 300000 um2 limit" $error]
 } -result {1 1}
 
@@ -270,7 +436,7 @@ foreach {name arguments} {
     zero-budget       {size --delay 110u --budget 0u}
     garbled-budget    {size --delay 110u --budget 1,5u}
     small-budget      {size --delay 110u --budget 0.2u}
-    area              {size --delay 110u --budget 2.2u}
+    area              {size --delay 110u --budget 2.6u}
     mim-area          {size --delay 110u --budget 3.2u}
     dynamic-range     {size --delay 440u --budget 1.9u}
     low-supply        {size --delay 110u --budget 1.5u --vdd 1.6}
@@ -289,30 +455,61 @@ foreach {name arguments} {
 }
 
 # A section shorter than its node delay, or whose C_l would go to the
-# device capacitance, is refused; 8 us is planned.
+# device capacitance, is refused. Near the edge the device capacitance
+# drives I_or/I_0 up and I_0 down: at 10 us it reaches 51.9 in twelve
+# passes and the next takes I_0 to 4.23 nA, under the floor. 11 us is
+# planned at b = 2, I_or/I_0 = 10.9 and I_0 = 7.96 nA. 10.2 us is the last
+# on the floor and 10.6 us the first planned; between them I_or/I_0 still
+# creeps after 20 passes and the plan is refused as unsettled, so the edge
+# is taken at whole microseconds either side.
 test bad-short-delay "a delay too short for the node delay and device capacitance is refused" -body {
     list [string match "*not above the node delay*" [lindex [tool size --delay 1u --budget 1.5u] 2]] \
          [string match "*leaves no C_l*" [lindex [tool size --delay 5u --budget 1.5u] 2]] \
-         [lindex [tool size --delay 8u --budget 1.5u] 0]
-} -result {1 1 0}
+         [string match "*under the 5e-09 A floor" [lindex [tool size --delay 10u --budget 1.5u] 2]] \
+         [lindex [tool size --delay 11u --budget 1.5u] 0]
+} -result {1 1 1 0}
 
+# 440 us: four sections, and I_bias/I_0 stops at 7/6 where the next sixth
+# takes I_0 to 4.77 nA, under 5 nA. At I_0 = 5.25 nA the X limit 37.35 nA
+# peak over 115.2 pA of noise gives 47.21 dB.
 test bad-messages "each limit names itself" -body {
-    lmap arguments {
-        {--delay 110u --budget 0.2u} {--delay 110u --budget 2.2u}
-        {--delay 110u --budget 3.2u} {--delay 440u --budget 1.9u}
-    } {
-        lindex [tool size {*}$arguments] 2
+    set relaxed [relaxed_plan 440e-6 1.9e-6]
+    set range   [format %.2f [hand_range [dict get $relaxed ibias_over_i0] [dict get $relaxed i0_a] 4]]
+    set checks  {}
+    foreach {arguments pattern} [list \
+        {--delay 110u --budget 0.2u} {*under the 5e-09 A floor} \
+        {--delay 110u --budget 2.6u} {*predicted area*} \
+        {--delay 110u --budget 3.2u} {*MIM.gR} \
+        {--delay 440u --budget 1.9u} "*dynamic range $range dB is under 56 dB*"] {
+        lappend checks [string match $pattern [lindex [tool size {*}$arguments] 2]]
     }
-} -match glob -result {{*under the 5e-09 A floor} {*predicted area*} {*MIM.gR} {*dynamic range 51.7 dB is under 56 dB*}}
+    return $checks
+} -result {1 1 1 1}
 
-# 299,512 um2 at 2.11 uA, 300,190 um2 at 2.12 uA
-test bad-area-just-past "2.14 uA passes the area row and 2.15 uA does not" -body {
-    list [lindex [tool size --delay 110u --budget 2.14u] 0] [lindex [tool size --delay 110u --budget 2.15u] 0]
-} -result {0 1}
+# At 110 us I_bias/I_0 stays at 2/3 on 32 units from 1.42 uA up, so the
+# area no longer steps at the edge and it is taken at the product's delay:
+# 299,830 um2 at 1.84 uA and 300,631 um2 at 1.85 uA.
+test bad-area-just-past "at 110 us 1.84 uA passes the area row and 1.85 uA does not" -body {
+    lassign [tool size --delay 110u --budget 1.85u] status output error
+    list [lindex [tool size --delay 110u --budget 1.84u] 0] $status [string match "*predicted area*" $error]
+} -result {0 1 1}
 
-# 3.08 uA stops on the area row, 3.1 uA on MIM.gR at 175,884 um2
-test bad-mim-just-past "3.1 uA passes the MIM row and 3.12 uA does not" -body {
-    lmap budget {3.1u 3.12u} {
+# At 110 us and b = 4/3, the best sixth of both, the X limit over the noise:
+# 0.87 uA, I_0 = 8.93 nA: 20 log10(72.63 nA / sqrt(2) / 81.71 pA) = 55.97 dB
+# 0.88 uA, I_0 = 9.04 nA: 20 log10(73.49 nA / sqrt(2) / 82.19 pA) = 56.02 dB
+test bad-range-just-past "at 110 us 0.88 uA passes the 56 dB floor and 0.87 uA does not" -body {
+    set relaxed [relaxed_plan 110e-6 0.87e-6]
+    set range   [format %.2f [hand_range [dict get $relaxed ibias_over_i0] [dict get $relaxed i0_a] 1]]
+    lassign [tool size --delay 110u --budget 0.87u] below output error
+    lassign [tool size --delay 110u --budget 0.88u] above output
+    list $below [string match "*dynamic range $range dB is under 56 dB*" $error] \
+         $above [expr {[dict get [figures $output] dr_db] >= 56}]
+} -result {1 1 0 1}
+
+# 2.66 uA stops on the area row with 174,436 um2 of MIM, 2.67 uA on MIM.gR
+# at 175,130 um2, both at b = 2/3 on 48 units
+test bad-mim-just-past "2.66 uA passes the MIM row and 2.67 uA does not" -body {
+    lmap budget {2.66u 2.67u} {
         string match *MIM.gR [lindex [tool size --delay 110u --budget $budget] 2]
     }
 } -result {0 1}
@@ -413,6 +610,8 @@ test template-emit-top "a file at the top of the template folder is an error too
     list $status [file exists $out] [string match "*notes.txt has no values*" $error]
 } -result {1 0 1}
 
+# 6 cells (tl_lossy twice), the ac_core and dr_core benches, the layout
+# parameters and the check deck: 10 outputs of 9 templates
 test template-emit "emit fills every template and leaves no placeholder" -body {
     set out [file join $folder emitted]
     file delete -force $out
@@ -422,7 +621,7 @@ test template-emit "emit fills every template and leaves no placeholder" -body {
         incr left [regexp {\{\{|\}\}} [picotau::read_file $path]]
     }
     list $status [llength [split [string trim $output] \n]] $left
-} -result {0 9 0}
+} -result {0 10 0}
 
 test template-emit-missing "a missing template shared by two outputs fails and writes nothing" -body {
     set templates [copy_templates missing]
@@ -450,6 +649,12 @@ test template-bench-title "ac_core keeps its title first and the generated line 
          [llength [lsearch -all -glob [lrange $lines 1 3] {\**}]]
 } -result {{ac_core bench of the ideal-bias all-pass core} 4 3}
 
+test template-dr-start "dr_core starts its THD grid at the plan's thd_start_a" -body {
+    set lines [split [picotau::read_file [file join $core benches dr_core.sp]] \n]
+    llength [lsearch -all -exact $lines "let start = [picotau::number [dict get $exact thd_start_a]]"]
+} -result 1
+
+# 6 cell netlists, the ac_core and dr_core benches and the check deck
 test template-no-multiplier "no emitted netlist carries m= on a subcircuit instance" -body {
     set paths [glob -directory $core */*.sp */*.spice]
     set found {}
@@ -461,7 +666,7 @@ test template-no-multiplier "no emitted netlist carries m= on a subcircuit insta
         }
     }
     list [llength $paths] $found
-} -result {8 {}}
+} -result {9 {}}
 
 # one cap_cmim a unit: 2 right and 6 left units a half
 test template-capacitors "capacitor lines give 2 (C_r + C_l) units on four nodes" -body {

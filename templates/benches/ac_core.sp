@@ -4,22 +4,9 @@ ac_core bench of the ideal-bias all-pass core
 * ----------------------------------------------------------------------------
 
 .options klu
-.param i_ol={{i_ol}} i_or={{i_or}} i_bias={{i_bias}} i_splitter={{i_splitter}}
-.param cap_unit={{cap_unit}} cap_side_um={{cap_side}} cap_perimeter={{cap_perimeter}} temp_plan={{temp_plan}}
 
 * ideal trimmed PTAT bias
-* Every bias current follows absolute temperature, as the PTAT reference
-* does, and the unit capacitance of the corner (cap_carea and cap_cpara of
-* the kit's capacitor corners), as the delay trim does.
-.param share_cap={(cap_carea*cap_side_um*cap_side_um + cap_cpara*4*cap_perimeter*cap_side_um)/cap_unit}
-Vsupply     vdd         0           {vdd}
-Bsplit      vdd         isplit      i={i_splitter*share_cap}*(temper+273.15)/({temp_plan}+273.15)
-Bor_p       vdd         ior_p       i={i_or*share_cap}*(temper+273.15)/({temp_plan}+273.15)
-Bor_n       vdd         ior_n       i={i_or*share_cap}*(temper+273.15)/({temp_plan}+273.15)
-Bol_p       vdd         iol_p       i={i_ol*share_cap}*(temper+273.15)/({temp_plan}+273.15)
-Bol_n       vdd         iol_n       i={i_ol*share_cap}*(temper+273.15)/({temp_plan}+273.15)
-Bbias_p     vdd         ibias_p     i={i_bias*share_cap}*(temper+273.15)/({temp_plan}+273.15)
-Bbias_n     vdd         ibias_n     i={i_bias*share_cap}*(temper+273.15)/({temp_plan}+273.15)
+{{bias}}
 
 * input into iin
 Iinput      0           iin         dc 0 ac 1
@@ -33,13 +20,7 @@ Vsense      iout        load        0
 
 .control
 * collector-emitter voltage of every npn13G2 of the core
-set collector_emitter_list = ( v(xdut.xsplitter.base1) v(isplit)-v(xdut.xsplitter.base1) v(xdut.inn)-v(iin) v(iin) v(xdut.xsplitter.collector5) )
-set collector_emitter_list = ( $collector_emitter_list v(ior_p) v(xdut.xhalf_p.xright.rail)-v(xdut.xhalf_p.right) v(xdut.xhalf_p.xright.rail)-v(xdut.cap_r_p) v(xdut.xhalf_p.xright.collector4) v(xdut.cap_r_p) v(vdd)-v(xdut.xhalf_p.xright.rail) )
-set collector_emitter_list = ( $collector_emitter_list v(xdut.xhalf_p.collector2x) v(ibias_p) )
-set collector_emitter_list = ( $collector_emitter_list v(iol_p) v(xdut.xhalf_p.xleft.rail)-v(ibias_p) v(xdut.xhalf_p.xleft.rail)-v(xdut.cap_l_p) v(xdut.xhalf_p.xleft.collector4) v(xdut.cap_l_p) v(vdd)-v(xdut.xhalf_p.xleft.rail) )
-set collector_emitter_list = ( $collector_emitter_list v(ior_n) v(xdut.xhalf_n.xright.rail)-v(xdut.xhalf_n.right) v(xdut.xhalf_n.xright.rail)-v(xdut.cap_r_n) v(xdut.xhalf_n.xright.collector4) v(xdut.cap_r_n) v(vdd)-v(xdut.xhalf_n.xright.rail) )
-set collector_emitter_list = ( $collector_emitter_list v(xdut.xhalf_n.collector2x) v(ibias_n) )
-set collector_emitter_list = ( $collector_emitter_list v(iol_n) v(xdut.xhalf_n.xleft.rail)-v(ibias_n) v(xdut.xhalf_n.xleft.rail)-v(xdut.cap_l_n) v(xdut.xhalf_n.xleft.collector4) v(xdut.cap_l_n) v(vdd)-v(xdut.xhalf_n.xleft.rail) )
+{{collector_emitter}}
 
 op
 let vce_max_v = 0

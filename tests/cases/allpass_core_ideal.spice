@@ -14,6 +14,16 @@
 *   gain 1,   tilt  0.25    0.0930 dB    1.8448 dB
 *   gain 1.2, tilt -0.25    1.5099 dB   -0.7200 dB
 *
+* For dr_core the output can be bent by a static curve, with u the linear
+* output over scale,
+*   out = scale x (u + cubic u^3 + quintic u^5 + jump sgn(u) (peak of u > 1)),
+* and Rnoise to vss adds the white current noise 4 k T / rnoise at iout.
+* cubic 0.8 and quintic -0.25 give a THD at 1 kHz that passes 7 % at
+* u = -2.291 dB, falls back under it from +2.9 to +4.1 dB and then rises
+* for good (2 cycles, harmonics 2 to 20, computed on the sampled curve).
+* Once the held peak of u passes 1, jump adds a square wave of jump x scale
+* in phase with the output, so THD leaps from 0 to 12.9 % (jump 0.3).
+*
 * Every node of the bench's V_CE list is held by a source. By default the
 * largest entry is vdd - rail = 0.8 V at 1.8 V. rail_n_level raises the left
 * rail of the n half, so rail - ibias_n reads rail_n_level - 0.3 V, and
@@ -21,6 +31,7 @@
 
 .param tau_l=55u tau_r={tau_l/3} gain=1 sign=1 tilt=0 shelf_tau=159.155u
 .param input_level=0.3 bias_level=0.3 rail_n_level=1.0 collector_level=0.5
+.param scale=100n cubic=0 quintic=0 jump=0 rnoise=1e15
 
 * rail and collector4 of one integrator
 .subckt ideal_integrator vss params: rail=1.0
@@ -73,6 +84,16 @@ Bright      vss         bandpass    i=i(Vinput)-v(lowpass,vss)-v(bandpass,vss)
 * shelf and output
 Cshelf      shelf       vss         {shelf_tau}
 Bshelf      vss         shelf       i=i(Vinput)-2*v(bandpass,vss)-v(shelf,vss)
-Boutput     vss         iout        i={sign*gain}*((1+{tilt})*(i(Vinput)-2*v(bandpass,vss))-{tilt}*v(shelf,vss))
+
+* linear output in nA, then the static curve
+* ngspice's ^ takes the magnitude of a negative base, so powers are products.
+Blinear     linear      vss         v=1e9*{sign*gain}*((1+{tilt})*(i(Vinput)-2*v(bandpass,vss))-{tilt}*v(shelf,vss))
+Bshape      shape       vss         v=v(linear,vss)/(1e9*{scale})
+Boutput     vss         iout        i={scale}*(v(shape,vss) + {cubic}*v(shape,vss)*v(shape,vss)*v(shape,vss) + {quintic}*v(shape,vss)*v(shape,vss)*v(shape,vss)*v(shape,vss)*v(shape,vss) + {jump}*sgn(v(shape,vss))*(v(peak,vss) > 1))
+Rnoise      iout        vss         {rnoise}
+
+* held peak of u
+Bpeak       vss         peak        i=(v(shape,vss) > v(peak,vss))*1e-3*(v(shape,vss) - v(peak,vss))
+Cpeak       peak        vss         1n
 
 .ends allpass_core

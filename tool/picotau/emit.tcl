@@ -47,6 +47,53 @@ proc picotau::capacitor_lines {plan} {
     join $lines \n
 }
 
+# Ideal trimmed PTAT bias of the core benches. Every current follows
+# absolute temperature, as the PTAT reference does, and the unit capacitance
+# of the corner (cap_carea and cap_cpara of the kit's capacitor corners), as
+# the delay trim does. Each source stops at vdd like a PMOS mirror output in
+# weak inversion, I (1 - exp(-V_SD/V_T)), so that a loop top whose sink
+# turns off during clipping stays below the supply.
+proc picotau::core_bias {plan} {
+    set side [number [dict get $plan cap_unit_side_um]]
+    set lines [list \
+        [format ".param cap_unit=%s cap_side_um=%s cap_perimeter=%s temp_plan=%s" \
+            [number [dict get $plan cap_unit_f]] $side \
+            [number [constant cap_perimeter_density]] [number [dict get $plan temp_c]]] \
+        ".param share_cap={(cap_carea*cap_side_um*cap_side_um + cap_cpara*4*cap_perimeter*cap_side_um)/cap_unit}" \
+        [format "%-11s %-11s %-11s %s" Vsupply vdd 0 "{vdd}"]]
+    foreach {name node key} {Bsplit isplit i_splitter_a  Bor_p ior_p i_or_a  Bor_n ior_n i_or_a
+                             Bol_p iol_p i_ol_a  Bol_n iol_n i_ol_a  Bbias_p ibias_p i_bias_a
+                             Bbias_n ibias_n i_bias_a} {
+        set current [number [dict get $plan $key]]
+        lappend lines [format "%-11s %-11s %-11s i={%s*share_cap}*(temper+273.15)/(temp_plan+273.15)*(1-exp(-max(v(vdd,%s),0)/(8.617333e-5*(temper+273.15))))" \
+            $name vdd $node $current $node]
+    }
+    join $lines \n
+}
+
+# Collector-emitter voltage of every npn13G2 device of the core, as the
+# expressions of an ngspice list variable
+proc picotau::collector_emitter_list {} {
+    set groups {
+        {v(xdut.xsplitter.base1) v(isplit)-v(xdut.xsplitter.base1) v(xdut.inn)-v(iin) v(iin) v(xdut.xsplitter.collector5)}
+    }
+    foreach half {p n} {
+        lappend groups \
+            [list v(ior_$half) v(xdut.xhalf_$half.xright.rail)-v(xdut.xhalf_$half.right) \
+                v(xdut.xhalf_$half.xright.rail)-v(xdut.cap_r_$half) v(xdut.xhalf_$half.xright.collector4) \
+                v(xdut.cap_r_$half) v(vdd)-v(xdut.xhalf_$half.xright.rail)] \
+            [list v(xdut.xhalf_$half.collector2x) v(ibias_$half)] \
+            [list v(iol_$half) v(xdut.xhalf_$half.xleft.rail)-v(ibias_$half) \
+                v(xdut.xhalf_$half.xleft.rail)-v(xdut.cap_l_$half) v(xdut.xhalf_$half.xleft.collector4) \
+                v(xdut.cap_l_$half) v(vdd)-v(xdut.xhalf_$half.xleft.rail)]
+    }
+    set lines [list "set collector_emitter_list = ( [join [lindex $groups 0]] )"]
+    foreach group [lrange $groups 1 end] {
+        lappend lines "set collector_emitter_list = ( \$collector_emitter_list [join $group] )"
+    }
+    join $lines \n
+}
+
 # Values each output takes, its template, and the unit array it needs
 proc picotau::template_values {plan} {
     set values [dict create]
@@ -72,14 +119,10 @@ proc picotau::template_values {plan} {
     dict set values cells/allpass_core.spice [dict create capacitors [capacitor_lines $plan]]
 
     # ideal-bias benches of the core
-    set bench [dict create]
-    foreach {name key} {i_ol i_ol_a  i_or i_or_a  i_bias i_bias_a  i_splitter i_splitter_a
-                        cap_unit cap_unit_f  temp_plan temp_c} {
-        dict set bench $name [number [dict get $plan $key]]
-    }
-    dict set bench cap_side [number [dict get $plan cap_unit_side_um]]
-    dict set bench cap_perimeter [number [constant cap_perimeter_density]]
+    set bench [dict create bias [core_bias $plan] collector_emitter [collector_emitter_list]]
     dict set values benches/ac_core.sp $bench
+    dict set values benches/dr_core.sp [dict merge $bench [dict create \
+        thd_start [number [dict get $plan thd_start_a]]]]
 
     set layout [dict create]
     foreach name {units_splitter units_leaf_lossy units_left units_right units_ptat

@@ -73,10 +73,18 @@ proc picotau::trim_factor {code} {
     expr {1.0 + [constant trim_step] * ($code - [constant trim_nominal_code])}
 }
 
-# I_splitter over I_0. The rest state 2 I_bias - I_splitter = -I_0 of each
-# half is kept, so the splitter current rises with I_bias.
+# I_0 at the corner with the smallest currents over I_0 at the design
+# temperature: the least unit capacitance, which the delay trim follows, and
+# the coldest temperature
+proc picotau::cold_share {temperature} {
+    expr {([constant temp_min] + 273.15) / ($temperature + 273.15) / [constant corner_cap_spread]}
+}
+
+# I_splitter over I_0. Y rests at I_splitter - I_bias and X at I_bias, so
+# I_splitter is set where the Y limit lies a margin over the X limit. More
+# splitter current buys no clip level and costs noise and supply current.
 proc picotau::splitter_ratio {bias_ratio} {
-    expr {2.0 * $bias_ratio + 1.0}
+    expr {$bias_ratio * (1.0 + [constant dr_y_margin] * [constant dr_clip_x] / [constant dr_clip_y])}
 }
 
 # Supply current of the line per unit I_0 of all sections together, with
@@ -100,20 +108,31 @@ proc picotau::corner_factor {temperature} {
           / (1.0 + [constant rppd_tc] * ($hot - $temperature))}
 }
 
-# Shot noise of the quiescent branches in units of I_0: the splitter input
-# pair, the input branches and the I_0 sinks of both lossy integrators
+# Input noise power over the shot noise of I_0, a power of I_splitter/I_0
+# fitted to the dr_core runs
 proc picotau::noise_weight {bias_ratio} {
-    expr {2.0 * [splitter_ratio $bias_ratio] + 2.0 * $bias_ratio + 2.0}
+    expr {[constant dr_noise_share] * [splitter_ratio $bias_ratio] ** [constant dr_noise_power]}
 }
 
-# Clip level follows I_bias, noise power follows the summed shot noise of
-# all sections, scaled from the reference's simulated figure
+# Peak input at the 7 % THD point, the lower of the X limit, which follows
+# the rest value I_bias of X, and the Y limit, which follows the rest value
+# I_splitter - I_bias of Y
+proc picotau::clip_level {bias_ratio current} {
+    set x [expr {[constant dr_clip_x] * $bias_ratio * $current}]
+    set y [expr {[constant dr_clip_y] * ([splitter_ratio $bias_ratio] - $bias_ratio) * $current}]
+    expr {min($x, $y)}
+}
+
+# A-weighted rms input noise of the line, the noise of all sections added
+proc picotau::input_noise {bias_ratio current sections} {
+    expr {sqrt(2.0 * [constant charge] * $current * [noise_weight $bias_ratio]
+               * $sections * [constant a_bandwidth_hz])}
+}
+
+# rms input at 7 % THD over the A-weighted rms input noise
 proc picotau::dynamic_range {bias_ratio current sections} {
-    set reference_ratio [expr {[constant dr_reference_ibias] / [constant dr_reference_i0]}]
-    expr {[constant dr_reference_db]
-          + 20.0 * log10($bias_ratio * $current / [constant dr_reference_ibias])
-          - 10.0 * log10($sections * $current * [noise_weight $bias_ratio]
-                         / ([constant dr_reference_i0] * [noise_weight $reference_ratio]))}
+    expr {20.0 * log10([clip_level $bias_ratio $current] / sqrt(2.0)
+                       / [input_noise $bias_ratio $current $sections])}
 }
 
 # ----------------------------------------------------------------------------
@@ -308,7 +327,7 @@ proc picotau::plan {delay budget vdd temperature} {
         refuse "I_or/I_0 did not settle in 20 passes"
     }
     if {$range < [constant dr_floor_db]} {
-        refuse "predicted dynamic range [format %.1f $range] dB is under [constant dr_floor_db] dB\
+        refuse "predicted dynamic range [format %.2f $range] dB is under [constant dr_floor_db] dB\
             at I_bias/I_0 = [format %.3f $bias_ratio]"
     }
     set splitter    [splitter_ratio $bias_ratio]
@@ -415,6 +434,10 @@ proc picotau::plan {delay budget vdd temperature} {
         mim_area_um2     [dict get $array mim] \
         cap_footprint_um2 [dict get $array footprint] \
         area_um2         $area \
+        clip_peak_a      [clip_level $bias_ratio $current] \
+        noise_a_a        [input_noise $bias_ratio $current $sections] \
+        thd_start_a      [expr {[clip_level $bias_ratio $current] / sqrt(2.0) * [cold_share $temperature]
+                                * 10.0 ** (-[constant thd_start_db] / 20.0)}] \
         dr_db            $range \
         delay_dc_s       $delay_dc \
         delay_200hz_s    $low \
