@@ -46,8 +46,8 @@ Positive I_in flows into iin. Positive I_out flows out of iout into the
 load, which holds iout at vdd/2 through a 0 V source.
 
 At rest I_in,p = I_in,n = I_splitter, and in both halves X = I_bias and
-Y = I_splitter - I_bias. With I_splitter = 2 I_bias + I_0 (tool data
-sheet, Section 3) each half's 2 X - I_in,x is -I_0 at rest and changes
+Y = I_splitter - I_bias. With I_splitter = 2.72 I_bias (tool data sheet,
+Section 3) each half's 2 X - I_in,x is -0.72 I_bias at rest and changes
 sign at moderate input. The combiner therefore forms the unipolar sums
 2 X_n + I_in,p and 2 X_p + I_in,n and subtracts them once at iout, and no
 per-half difference is mirrored.
@@ -135,8 +135,8 @@ C_l       cap_units_l x cap_cmim  cap_l_p and cap_l_n to vss
 ========  ======================  ================================================
 
 The capacitors are cap_cmim instances, one a unit, written by the tool for
-each half (3 and 9 units of 57.23 um a side on the 110 us plan, 14.77 pF
-and 44.30 pF). The common-centroid cap_array replaces them with the
+each half (4 and 12 units of 53.65 um a side on the 110 us plan, 17.30 pF
+and 51.91 pF). The common-centroid cap_array replaces them with the
 layout step.
 
 4 Unit counts and current
@@ -178,27 +178,28 @@ over the halves, which brings sigma(e) to about 3.5 %.
 ------------------
 
 The branches of one section at rest are listed below, in units of I_0 with
-b = I_bias/I_0, s = I_splitter/I_0 = 2 b + 1 and r = I_or/I_0, and in nA
-on the 110 us plan (I_0 = 21.64 nA, b = 2/3, r = 1.197).
+b = I_bias/I_0, s = I_splitter/I_0 = 2.72 b and r = I_or/I_0, and in nA
+on the 110 us plan (I_0 = 25.28 nA, b = 2/3, s = 1.814, r = 1.168).
 
 =================================================  ====================  ======
 Branch                                             Current (I_0)         nA
 =================================================  ====================  ======
-splitter and both input diodes M_input             3 s                   151.5
-input copies M_feed into M_diode                   2 s                   101.0
-Y in the lossless follower, M_loop, M_feedback     6 (s - b)             216.4
-loop tops and followers Q3 of the integrators      4 (r + 1)             190.1
-I_bias sources and lossy followers Q1              4 b                   57.7
-combiner, M_sum and M_out                          2 (2 b + s)           158.7
-core total                                         13 s + 2 b + 4 r + 4  875.3
+splitter and both input diodes M_input             3 s                   137.6
+input copies M_feed into M_diode                   2 s                   91.7
+Y in the lossless follower, M_loop, M_feedback     6 (s - b)             174.0
+loop tops and followers Q3 of the integrators      4 (r + 1)             219.2
+I_bias sources and lossy followers Q1              4 b                   67.4
+combiner, M_sum and M_out                          2 (2 b + s)           159.1
+core total                                         13 s + 2 b + 4 r + 4  849.0
 =================================================  ====================  ======
 
 The tool adds the PTAT core with its start-up (2.22 I_0) and the bias
 distribution (5 I_0), which brings the 110 us plan to 1.032 uA at tt. A
 copy of the ac_core deck of commit 1c0d00e with the supply current printed
-after its operating point, run once at tt outside CI, drew 877.1 nA from
-vdd including the ideal bias sources, against the 875.3 nA counted
-(+0.2 %). The op bench of the line will hold this comparison.
+after its operating point, run once at tt outside CI on the plan of that
+commit (I_0 = 21.64 nA, s = 7/3, 875.3 nA counted), drew 877.1 nA from
+vdd including the ideal bias sources (+0.2 %). The op bench of the line
+will hold this comparison.
 
 5 Transistor core against equation (2)
 ======================================
@@ -246,34 +247,41 @@ node made the operating point fail at ff_hot and at 2.0 V.
 make check-tool runs ac_core at tt and holds the delay and magnitude at
 each grid point from 200 Hz to 3990.5 Hz within 5 % of the tool's curve
 and of equation (2) at Q = 1/sqrt(3) and 110 us. The delays of its run on
-commit a156293 are compared below at grid points near the named
-frequencies.
+commit b81ad1a, on the plan with I_splitter = 2.72 I_bias (Section 8.2),
+are compared below at grid points near the named frequencies.
 
 ==========  ============  ==========  ===============  ===============
 Frequency   Equation (2)  Tool (us)   ac_core tt (us)  ac_core against
             (us)                                       tool (%)
 ==========  ============  ==========  ===============  ===============
-200.0 Hz    110.00        110.00      110.22           +0.20
-502.4 Hz    109.99        109.99      110.21           +0.20
-1002.4 Hz   109.83        109.85      110.05           +0.18
-2000.0 Hz   107.65        107.83      107.95           +0.11
-3990.5 Hz   88.29         89.61       89.54            -0.08
+200.0 Hz    110.00        110.01      110.57           +0.51
+502.4 Hz    109.99        110.00      110.56           +0.51
+1002.4 Hz   109.83        109.86      110.41           +0.51
+2000.0 Hz   107.65        107.81      108.35           +0.50
+3990.5 Hz   88.29         89.43       89.83            +0.46
 ==========  ============  ==========  ===============  ===============
 
-Over all 53 points the worst delay error is +0.20 % against the tool
-(200 Hz) and +1.41 % against equation (2) (3990.5 Hz). The worst
-magnitude error is -2.69 % against unity (2992.5 Hz) and, after the
-core gain of 0.977 was taken into the tool on commit 1c0d00e,
-+0.40 % against the tool (200 Hz). The behavioural all-pass of the first
-form of the check has neither the node delay nor the core gain, and C_l is
-sized for the section delay less the node delay, so in the run of commit
-b4c7f3b its delay lies -1.99 % off equation (2) (200 Hz) and -2.35 % off the
-tool (3990.5 Hz), and its magnitude +2.35 % off the tool.
+Over all 53 points the worst delay error is +0.51 % against the tool
+(893.4 Hz) and +1.75 % against equation (2) (3990.5 Hz). The worst
+magnitude error is -1.52 % against unity (2667.0 Hz) and +1.20 % against
+the tool (200 Hz). The core's magnitude at 200 Hz, 0.989, now lies over
+the core gain of 0.977 that the tool took from the run of commit
+a156293 (I_splitter = 7/3 I_0), because the smaller Y of the new plan
+draws less base current from the lossless follower (cell data, Section
+4.2). The constant is left as fitted, and the check holds the difference.
+On the plan of commit a156293 the same comparison read +0.20 % and
++1.41 % for the delay and -2.69 % against unity for the magnitude. The
+behavioural all-pass of the first form of the check has neither the node
+delay nor the core gain, and C_l is sized for the section delay less the
+node delay, so in the run of commit b81ad1a its delay lies -1.70 % off
+equation (2) (200 Hz) and -2.03 % off the tool (3990.5 Hz), and its
+magnitude +2.35 % off the tool.
 
 The bench's own delay measurement was compared once with the second
 computation of tool/check_tool.tcl on the response that the same run
-wrote. At 200 Hz both give 110.22 us, and the largest magnitude deviation
-of 0.237 dB (mag_dev_db) is the -2.69 % of the check.
+wrote, on commit a156293. At 200 Hz both gave 110.22 us, and the largest
+magnitude deviation of 0.237 dB (mag_dev_db) was the -2.69 % of the
+check.
 
 6 ac_core figures at every corner
 =================================

@@ -69,20 +69,28 @@ is not built yet say so, and the part has a row in signoff/pending.
      - THD computed only after the run could not steer the search, and THD
        that dips with amplitude lets a bisection land on an upper crossing.
      - THD in the ngspice control loop, rising 1 dB grid to the first
-       input above 7 %, then bisection inside that bracket.
-     - Not built yet (dr bench, spec script).
+       input above 7 %, then three bisections inside that bracket. The
+       spec script recomputes THD from the final record and fails the run
+       more than 0.2 % off.
+     - dr_core at every corner (rows core_dynamic_range and core_dr_vce);
+       tests dr-lower-crossing, dr-first-above, dr-no-crossing and dr-jump
+       in tests/benches.test on a stand-in whose THD passes 7 %, falls
+       back under it and rises again; tests/figures.test against
+       ngspice's fourier and a synthetic 5 % third harmonic.
    * - 4
      - major
      - The 220 us line at halved I_0 loses about 6 dB of dynamic range.
-     - The tool predicts dynamic range from I_bias and the section count,
-       raises I_bias/I_0 in sixths of I_0 until the prediction reaches
-       58 dB, and refuses a plan under 56 dB. At 220 us and 1.5 uA it
-       raises I_bias/I_0 to 7/6 and predicts 58.2 dB.
-     - Tests model-range, model-bias-raised and bad-dynamic-range in
-       tests/tool.test. The model is scaled from the reference's simulated
-       62 dB and not yet calibrated against a dr bench (row
-       picotau:dr-clip-model). The 220 us plan is refused on area first
-       (finding 19).
+     - The tool predicts dynamic range from the lower of the X and Y
+       clip limits and a noise fit, both calibrated against dr_core
+       (all-pass data sheet, Section 8.2), raises I_bias/I_0 in sixths of
+       I_0 until the prediction reaches 58 dB, and refuses a plan under
+       56 dB. The calibrated model refuses the 220 us line at 1.5 uA
+       (52.29 dB at I_bias/I_0 = 4/3), which confirms the finding.
+     - Tests model-range, model-noise, model-clip, model-bias-raised,
+       sections-220-range and bad-range-just-past in tests/tool.test. The
+       110 us plan predicts 58.26 dB, and dr_core at tt read 57.33 dB
+       (finding 28). The dr bench of the 220 us line is not built (row
+       picotau:line-220us).
    * - 5
      - major
      - A capacitor fault of C_r x 3 moves no row, and a splitter device at
@@ -96,12 +104,14 @@ is not built yet say so, and the part has a row in signoff/pending.
        with the device capacitance, under the 1 dB row. The one-half
        entry is therefore a listed miss, although its delay ratio (0.64
        and 0.67 by hand) is under 0.70. The splitter fault is
-       aimed by hand analysis with the dr bench and listed as a miss if
-       not caught.
+       aimed by hand analysis with the dr bench (all-pass data sheet,
+       Section 8.5) and listed as a miss, because core_dynamic_range fails
+       its own rule at every corner without the fault.
      - Faults cap_ratio_both (on core_delay_ratio) and cap_ratio_one_half
        (on core_flatness, listed in signoff/pending) in signoff's faults
        check, on the schematic of allpass_core; all-pass data sheet,
-       Section 7. The splitter fault is not built yet (dr bench).
+       Section 7. Fault splitter_area on core_dynamic_range, listed
+       in signoff/pending.
    * - 6
      - major
      - A PTAT stuck at zero passed a start-up bench that compared iq with
@@ -130,8 +140,12 @@ is not built yet say so, and the part has a row in signoff/pending.
    * - 9
      - minor
      - .noise with the load node held by an ideal source gave 0/0.
-     - A current-controlled voltage source copies the output current.
-     - Not built yet (dr bench).
+     - A current-controlled voltage source copies the output current. The
+       bench runs .noise with ngspice's default solver, because ngspice
+       refuses .noise under KLU.
+     - Test dr-noise-white in tests/benches.test: 10 Mohm of white noise
+       reads its hand value of 4.549 pA within 0.01 pA; tests/figures.test
+       holds the spec script to the closed-form A-weighted bandwidth.
    * - 10
      - minor
      - A per-half one-quadrant output mirror distorts as 2 X - I_in,x
@@ -177,9 +191,14 @@ is written into the description of its row in signoff/pending.
      - The dynamic-range model takes the clip level as the lower of the X
        and Y limits, and I_splitter rises with I_bias, charged to the
        budget.
-     - In part: the tool sets I_splitter = 2 I_bias + I_0 and charges it
-       to the budget (test model-bias-raised). The lower of the X and Y
-       limits is not modelled yet (row picotau:dr-clip-model).
+     - The clip level is the lower of the X limit (6.10 I_bias peak) and
+       the Y limit (3.90 (I_splitter - I_bias) peak), both from dr_core
+       runs at tt with I_bias and I_splitter set apart (all-pass data
+       sheet, Section 8.2). The tool sets I_splitter = 2.72 I_bias, where
+       the Y limit lies 10 % over the X limit, because more splitter
+       current buys no clip level and costs noise and supply current.
+       Tests model-clip (either limit the lower), model-splitter and
+       model-range in tests/tool.test.
    * - 13
      - major
      - At ss_cold_highv I_0 is 0.76 of nominal, so the 7 % point lies about
@@ -188,7 +207,12 @@ is written into the description of its row in signoff/pending.
      - The THD grid starts at least 12 dB below the lowest corner's
        predicted clip level, and the bench fails when the first point is
        already above 7 % or the final THD is not close to 7 %.
-     - Not built yet (dr bench; row picotau:bench:dr).
+     - dr_core starts its grid at thd_start_a of the plan, 12 dB under
+       the predicted 7 % point times 253.15/300.15/1.10 (test
+       model-thd-start), and tests dr-first-above and dr-jump in
+       tests/benches.test show both failures. At ss_cold_highv the first
+       point read 0.09 % THD (working runs on the 110 us plan of commit
+       b81ad1a).
    * - 14
      - major
      - With 6 units a loop device, sigma of H(f0) is about 11 %, so more
@@ -396,3 +420,216 @@ designed and simulated with ideal bias.
        the core, which the sizing cannot correct.
      - Fault swap_cl_cr in signoff's faults check: make check-tool on the
        transistor core fails with the delay 65 % off equation (2).
+
+6 Review of the mismatch budget and the two-section line
+========================================================
+
+The mismatch budget, the capacitor faults and the phase 2 line of the
+architecture (Sections 7.2, 9 and 12) were reviewed again after the core
+had been simulated. The findings keep the numbers of that review. None of
+the parts that cover them is built yet, and each has its row in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 4.1
+     - critical
+     - With 78 units a right-loop device and the measured systematic
+       magnitude of -0.24 to -0.35 dB, the worst of 40 samples of the
+       110 us line comes to -0.99 to -1.22 dB, and 109 to 171 units would
+       run over the area row.
+     - A gain trim of the section gain (architecture Section 1.4), unit
+       counts from a measured fit of sigma(e)^2 = a/N + b, and a tool
+       that refuses a plan whose predicted worst sample passes 1 dB.
+     - Not built yet: rows delay_line:spec:flatness_mismatch and
+       picotau:bench:mismatch in signoff/pending.
+   * - 4.2
+     - major
+     - The tau_l difference of two halves with 4-unit left loops lowers
+       the magnitude near 3.2 kHz by about 0.27 dB at 2.5 sigma.
+     - A budget line of 0.1 dB of its own, which sizes the left loops.
+     - Not built yet (the unit-count study at two left-loop counts).
+   * - 4.3
+     - major
+     - C_r / 3 in both halves cannot fail flatness and C_r / 3 in one half
+       gives 0.30 dB. Only C_r x 3 in one half reaches the flatness row.
+     - Three capacitor entries: both halves on the delay ratio, C_r x 3 in
+       one half on flatness, C_r / 3 in one half as a listed miss. The
+       tool writes each half's capacitors separately.
+     - Faults cap_ratio_both and cap_ratio_one_half (listed miss) on the
+       core. The C_r x 3 entries come with the gain trim (row
+       picotau:fault:cap_ratio_flatness).
+   * - 4.4
+     - major
+     - The 220 us line adds two sections' systematic and random parts to
+       -1.55 to -1.93 dB at 78 units, and 66 to 95 units cost 303,000 to
+       362,000 um^2.
+     - The gain trim, one code for every section.
+     - Not built yet: row picotau:line-220us.
+   * - 4.5
+     - minor
+     - The plan quoted the unit-array area and the single-instance PTAT
+       sigma wrongly.
+     - Figures corrected in the architecture.
+     - Test model-area-layout in tests/tool.test holds the area model to
+       the leaf layouts.
+
+The same review ran 16 random one-change mutants of the emitted core
+through ac_core at tt and caught 7. Two of the missed ones put about 20 nA
+of offset on the output, which no row measures. The op bench gets an
+output offset figure and row, and is not built yet (row
+picotau:bench:op).
+
+7 Review of the gain trim
+=========================
+
+The gain trim of the architecture (Section 1.4) was reviewed by hand and
+with a behavioural model. The trim is not built yet, so every covering run
+below is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 5.1
+     - critical
+     - C_r x 3 in one half gives -2.79 dB (110 us) and -3.04 dB (220 us)
+       at 4 kHz, and a gain range above about +10 % or +6 % brings the
+       faulted line under 1 dB.
+     - The range is at most 3 sigma of the line's gain error plus its
+       systematic part, a part that ends more than one step from flat is
+       a reject (gtrim_residual_db and its row), and a second fault entry
+       holds that row.
+     - Not built yet: row picotau:fault:cap_ratio_flatness.
+   * - 5.2
+     - major
+     - A delay trim searched first takes a gain error into I_0, and a
+       sample 7.8 % low in gain ends at 117.6 us.
+     - The gain code is searched before the delay code.
+     - Not built yet: row delay_line:spec:delay_500hz_mismatch.
+   * - 5.3
+     - major
+     - Two blind binary searches add 21 to 26 minutes on 2 cores.
+     - Both codes are computed from their slopes and confirmed by one run.
+     - Not built yet; the measured times go to doc/ci_times.rst.
+   * - 5.4
+     - minor
+     - The trim cannot move a flat gain error, which leaves -0.33 to
+       -0.53 dB at 200 Hz on the 220 us line.
+     - The systematic flat loss is removed in the fixed mirror ratios.
+     - Row core_lf_gain at every corner holds the flat gain of one
+       section today; the mirror change is not built yet.
+
+8 Measured after the reviews
+============================
+
+The first 40-sample run of the ideal-bias core found a failure that
+neither review had found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 6.1
+     - critical
+     - At 40 samples, tt, 23 samples miss 1 dB and 8 have one half
+       latched dead. The 4-unit left loops, whose loss is cancelled by the
+       4-unit copy Q7, are the cause: with them free of mismatch every
+       sample passes.
+     - The left loops are mended before the unit counts are measured.
+     - Not built yet: rows delay_line:spec:flatness_mismatch and
+       picotau:bench:mismatch.
+
+9 Findings from the dynamic-range bench
+=======================================
+
+The cases below were found while dr_core was built and run on the
+ideal-bias core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 27
+     - major
+     - ngspice refuses .noise under KLU. Past the clip point the
+       transient stops with "timestep too small" (83 nA peak at tt, trouble
+       in the Q2 array of the lossy loop), because the excess input current
+       drives the Q2 and Q5 arrays into deep saturation. Gear steps alone,
+       trtol = 1, itl4 = 100, rshunt = 1e12 and gmin = 1e-11 did not carry
+       every case.
+     - dr_core keeps ngspice's default solver, whose operating point takes
+       about 3 s with the bias sources' supply compliance, and runs the THD
+       transients with Gear steps, reltol 1e-4, chgtol 1e-18 and abstol
+       1e-15. With these, 16 probe runs from 64 to 190 nA peak at tt,
+       ss_cold, ss_cold_highv and ff_hot all finished.
+     - dr_core at every corner in signoff run.
+   * - 28
+     - major
+     - On the plan of commit adbb123 (I_0 = 21.64 nA, I_bias/I_0 = 2/3,
+       I_splitter/I_0 = 7/3) dr_core read 56.38 dB at tt, where the model
+       scaled from the reference predicted 60.6 dB. The A-weighted input
+       noise is 96 pA, about 37 times the shot noise of I_0 times
+       (I_splitter/I_0)^1.26, so it follows the splitter current, and
+       ss_cold_highv would lie near 55 dB.
+     - The tool's model is calibrated against dr_core, and I_splitter is
+       cut to 2.72 I_bias, where the Y limit lies 10 % over the X limit.
+       The 110 us plan moves to I_0 = 25.28 nA and I_splitter/I_0 = 1.81,
+       with 58.26 dB predicted.
+     - core_dynamic_range at every corner; the tool tests of finding 4.
+       On the new plan dr_core prints 56.1 dB (ss_cold_highv) to 59.6 dB
+       (all-pass data sheet, Section 8.3).
+   * - 29
+     - major
+     - When the lossy input current I_in,x - Y of a half turns negative, the
+       excess flows into the bases of Q2 and Q5. Q5 discharges C_r
+       towards 0 V and Q2 pulls the loop top down, and X comes back only
+       as Q3 recharges C_r at about I_0 (about 0.4 ms for 0.45 V on
+       21 pF at 25 nA). THD then leaps from 4 to 6.5 % to 8.4 to 10.4 %
+       inside the last 1/8 dB bracket at every corner, and every run fails
+       the rule that its final THD lies within 1 % of 7 %. Where Y clips
+       first, as under the splitter fault, THD passes 7 % smoothly.
+     - None in this release. The rule is kept, and a clamp that keeps
+       the lossy loop from being overdriven belongs to the mend of the
+       dead half (finding 6.1), which is the same event.
+     - Row core_dynamic_range, listed in signoff/pending with the figures
+       the bench prints.
+   * - 30
+     - major
+     - In the same clipping C_l is discharged towards 0 V, and the
+       follower Q3 of tl_lossless, whose collector is the rail one V_BE
+       under vdd, reaches 1.60 V (tt), 1.72 V (ff_hot) and 1.57 V
+       (ss_cold_highv) collector to emitter.
+     - None in this release. A cascode on Q3 does not fit at ss_cold
+       (finding 1). The clamp of finding 29 would bound C_l as well.
+     - Row core_dr_vce, listed in signoff/pending.
+   * - 31
+     - minor
+     - The behavioural stand-in raised its output to the third and fifth
+       power with ngspice's ^, which takes the magnitude of a negative
+       base, so its distortion came out as even harmonics and its THD
+       curve was not the hand one.
+     - Powers are written as products in the stand-in.
+     - Test dr-lower-crossing in tests/benches.test.
