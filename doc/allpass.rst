@@ -219,19 +219,22 @@ C_l), keeps the drawn C_l/C_r at 3 and sets
 
     I_or/I_0 = 3 (C_r + C_dev,r) / (C_l + C_dev,l)
 
-so that tau_r = tau_l/3. The ratio is 1.197 on the 110 us plan.
+so that tau_r = tau_l/3. The ratio was 1.197 on the plan of that run and
+is 1.168 on the present 110 us plan.
 
 The one-V_BE nodes of the 78-unit loops add a delay beyond equation (2)
 that is nearly constant over the band. The same fit gave 1.90 us, the
 delay C n_F V_T / I_0 of 1.56 pF at I_0 = 21.64 nA. The tool sizes C_l for
 the section delay less this delay and adds it at every point of its
-predicted curve, so the 110 us plan predicts 110.00 us at DC.
+predicted curve, so the 110 us plan predicts 110.01 us at DC (1.62 us of
+node delay at 25.28 nA).
 
-The magnitude of the core is 0.981 at 20 Hz and dips to 0.973 near 3 kHz,
-from the base currents of the loops (the loss term of the lossless
-integrator, cell data Section 4.2) and the mirror gains. The tool takes a
-flat gain of 0.977 a section into its predicted curve, the middle of that
-range, and leaves the dip of 0.4 % either side unmodelled.
+On that plan the magnitude of the core was 0.981 at 20 Hz and dipped to
+0.973 near 3 kHz, from the base currents of the loops (the loss term of
+the lossless integrator, cell data Section 4.2) and the mirror gains. The
+tool takes a flat gain of 0.977 a section into its predicted curve, the
+middle of that range, and leaves the dip of 0.4 % either side
+unmodelled.
 
 The loops run at V_BE of 0.45 to 0.60 V, below the range of 0.65 to
 0.96 V to which the npn13G2 model is fitted (design review, first round,
@@ -377,3 +380,219 @@ to about 1.9 dB only near 12 kHz. Its delay ratio, 0.64 on ideal
 integrators and 0.67 with the device capacitance by hand, is under 0.70,
 so a delay-ratio entry would catch it. The design is not changed to catch
 the fault on the flatness row.
+
+8 Noise, THD and dynamic range
+==============================
+
+8.1 Bench
+---------
+
+The tool fills the deck dr_core.sp with the same ideal bias as ac_core
+(Section 6.1). Each bias source also stops at vdd as a PMOS mirror output
+in weak inversion would, I (1 - exp(-V_SD/V_T)), which changes no rest
+current and keeps a loop top whose sink turns off during clipping under
+the supply. The bench measures the dynamic range of the core as the rms
+input at 1 kHz whose THD reaches 7 % over the A-weighted rms input noise.
+
+The noise run is a .noise analysis from 20 Hz to 20 kHz at 20 points a
+decade, with the output current copied into a spare node by a
+current-controlled voltage source on the load's 0 V source. The
+input-referred density is weighted by the A curve of IEC 61672-1 (0 dB at
+1 kHz) and integrated by trapezoids in frequency. ngspice runs .noise only
+with its default solver, so this deck does not use KLU.
+
+The THD search runs a transient for each input level, with 3 ms of
+settling and a record of two cycles in 128 points at 15.625 us, which is
+linearized and transformed with a rectangular window. THD is the sum of
+harmonics 2 to 20 over the fundamental, computed in the control loop. The
+levels start at thd_start_a of the plan, 12 dB under the predicted 7 %
+point of the corner with least current, and rise in 1 dB steps, at most
+24, to the first input whose THD reaches 7 %. Three bisections in dB then
+narrow that bracket, and the figure is its upper end. The run fails when
+the first level is already over 7 % or when no level reaches 7 %, because
+it then has no figure. The THD at the figure is printed, and the row
+core_dr_thd holds it within 1 % of 7 %. A failed run is an error to
+signoff that no pending row can hold, while a missed row can be listed
+with its figure. All levels use Gear steps with
+reltol 1e-4, chgtol 1e-18 and abstol 1e-15, because trapezoidal steps
+collapse once the lossy loops clip (design review finding 27). The figures
+are listed below.
+
+==============  ====================================================  ===========
+Figure          Definition                                            Row limit
+==============  ====================================================  ===========
+noise_a_pa      A-weighted rms input noise, 20 Hz to 20 kHz
+iin_7pct_na     rms input at the upper end of the final bracket
+thd_pct         THD at iin_7pct_na                                    6 to 8 %
+dr_db           20 log10 of iin_7pct_na over noise_a_pa               56 dB or more
+iin_below_na    rms input at the lower end of the final bracket
+thd_below_pct   THD at iin_below_na
+vce_max_v       largest V_CE of the 35 devices over every run        1.5 V or less
+==============  ====================================================  ===========
+
+spec/figures.py runs after each run as the bench's post script. It reads
+the record of the final level and the noise spectrum that the deck
+writes, recomputes THD with numpy's FFT, the A-weighted noise by Simpson's
+rule over ln f and the dynamic range, prints them as spec_thd_pct,
+spec_noise_a_pa and spec_dr_db, and fails the run when its THD is more
+than 0.2 % from the deck's.
+
+The measurements are tested on behavioural stand-ins in place of the core
+(tests/benches.test). A stand-in whose THD passes 7 % at 7.71 dB over the
+start, falls back under it from 12.9 to 14.1 dB and rises again gives the
+lower crossing. A first level over 7 %, a linear core that never reaches
+7 % and a missing cell fail the run, and a THD that leaps from 0 to
+12.9 % is printed as a final THD over 8 %.
+10 Mohm of white noise reads 4.549 pA against 4.546 pA by hand (4 k T / R
+over the A-weighted bandwidth of 12,467.86 Hz, and 0.12 % more from the
+trapezoids). The spec script is tested on a synthetic 5 % third harmonic,
+on a record that ngspice's fourier reads within 0.0002 %, on white noise
+against the closed-form bandwidth, and on short, uneven, garbled and
+missing inputs, which fail (tests/figures.test).
+
+8.2 Calibration of the tool's model
+-----------------------------------
+
+The first plan, of commit adbb123, set I_splitter = 2 I_bias + I_0. At tt
+dr_core read 56.38 dB on it, against 60.6 dB from the tool's old model,
+which was scaled from the reference's 62 dB. The runs below were made with
+dr_core of commit b81ad1a through benches/run.tcl at tt on the plan of
+commit adbb123 (I_0 = 21.64 nA), with the I_bias and I_splitter sources
+of the deck set apart by hand.
+
+========  ===========  ============  ===========  ===========  ==========  =======  ==================
+I_bias    I_splitter   Y at rest     iin_7pct     final THD    noise       DR       peak over the rest
+/I_0      /I_0         /I_0          (nA rms)     (%)          (pA)        (dB)     value of the limit
+========  ===========  ============  ===========  ===========  ==========  =======  ==================
+1/3       5/3          4/3           30.47        7.29         78.87       51.74    X 5.97
+2/3       7/3          5/3           63.48        7.20         96.30       56.38    X 6.22
+1         3            2             93.63        9.94         112.27      58.42    X 6.12
+2         5            3             none         (2.5 at      156.95
+                                                  166.5 nA)
+2/3       1.2          0.533         33.22        7.14         63.70       54.35    Y 4.07
+2/3       1.6          0.933         53.41        9.12                              Y 3.74 or less
+========  ===========  ============  ===========  ===========  ==========  =======  ==================
+
+The 7 % point follows I_bias, the rest value of X, while Y rests higher,
+and follows I_splitter - I_bias once that is lower. At I_bias/I_0 = 2 the
+24 levels from the plan's start did not reach 7 %. The last run was
+stopped after its second bisection. The tool takes the peak input at 7 %
+as the lower of 6.10 I_bias and 3.90 (I_splitter - I_bias). The noise
+power of the five finished runs follows (I_splitter/I_0)^1.26 within
+2.5 % and does not depend on I_bias, so the tool takes
+36.9 x 2 q I_0 (I_splitter/I_0)^1.26 over the A-weighted bandwidth, with
+36.9 from the run at the plan's own ratios. Because more splitter current buys no clip
+level while X limits and costs noise and supply current, the tool sets
+I_splitter = 2.72 I_bias, where the Y limit lies 10 % over the X limit.
+With the old rule the tool raised I_bias/I_0 to 4/3 to reach its 58 dB
+goal, which took the core's magnitude 5.6 % under unity at 3990.5 Hz in
+make check-tool, because Y rose to 2.33 I_0 and the lossless follower's
+base-current loss with it. The new rule keeps I_bias/I_0 at 2/3, lowers Y
+to 1.15 I_0 and gives the 110 us plan I_0 = 25.28 nA and a predicted
+58.26 dB.
+
+8.3 Results at every corner
+---------------------------
+
+The figures below are from the dr_core runs of `signoff run
+signoff/delay_line.toml` in the clean clone of the CI run named in the CI
+times record, on the schematic. The dynamic range meets 56 dB at every
+corner. The final THD lies 1.4 to 3.4 % over 7 % at every corner, which
+fails row core_dr_thd (Section 8.4), and the V_CE limit is passed at
+three corners. The last three columns are the spec script's figures.
+
+=============  ========  ===========  =====  ===========  =====  ======  =========  =====  ======  ======
+Corner         noise_a   iin_below    THD    iin_7pct     THD    dr_db   vce_max_v  spec   spec    spec
+               (pA)      (nA)         (%)    (nA)         (%)    (dB)    (V)        THD    noise   dr (dB)
+=============  ========  ===========  =====  ===========  =====  ======  =========  =====  ======  ======
+tt             88.78     64.37        4.59   65.30        10.36  57.33   1.601      10.36  88.70   57.34
+ss_cold        85.70     59.90        4.35   60.77        10.41  57.01   1.383      10.41  85.62   57.02
+ff_hot         92.33     77.61        6.39   78.74        8.43   58.62   1.715      8.43   92.26   58.62
+ff_hot_lowv    102.04    96.31        6.50   97.71        8.62   59.62   1.436      8.62   101.95  59.63
+ss_cold_highv  77.48     48.97        4.94   49.68        10.25  56.14   1.571      10.25  77.41   56.15
+=============  ========  ===========  =====  ===========  =====  ======  =========  =====  ======  ======
+
+The spec script reads the same THD from the same record, and its noise
+lies 0.09 % under the deck's, the error of the deck's trapezoids. A
+two-cycle record of 128 points, used on commit b81ad1a, gave the same
+brackets and the same dr_db at every corner, and THD within 0.02 %.
+
+At tt the tool predicts 58.26 dB, 72.7 nA rms at 7 % and 88.8 pA of
+noise. The bench read 57.33 dB, 65.30 nA and 88.78 pA, so the noise
+agrees within 0.03 % and the 7 % point lies 0.93 dB under the
+prediction, inside the 2 dB that the model is held to.
+
+8.4 Clipping
+------------
+
+The THD of the core rises slowly up to the clip point and then leaps. At
+every corner of Section 8.3 it goes from 4.3 to 6.5 % to 8.4 to 10.4 %
+inside the last bracket of 1/8 dB, so no level near 7 % exists to be
+found. When the lossy input current I_in,x - Y of a half turns negative,
+the excess current flows into the bases of the 156 units of Q2 and Q5.
+Q5 then discharges C_r towards 0 V, Q2 pulls the loop top down, and X
+returns only as Q3 recharges C_r at about I_0, which takes about 0.4 ms
+for 0.45 V on 21 pF at 25 nA. Under the splitter fault of Section 8.5,
+where Y clips first, THD passes 7 % without a leap (6.88 % to 7.02 % at
+tt).
+
+The same event discharges C_l. The follower Q3 of tl_lossless, whose
+collector is the rail one V_BE under vdd, then sees 1.60 V at tt, 1.72 V
+at ff_hot and 1.57 V at ss_cold_highv. Both misses are listed in
+signoff/pending (design review findings 29 and 30). A clamp that keeps
+the lossy input from being overdriven would bound both, and belongs to
+the mend of the dead half of finding 6.1, which is the same event.
+
+8.5 Splitter emitter-area fault
+-------------------------------
+
+The splitter sets I_in,p I_in,n = (A3 A4/(A1 A2)) I_splitter^2 and
+I_in,p = (A5/A4) I_4 for device sizes A. The effect of each device at
+twice its units was worked out by hand on the 110 us plan of commit
+b81ad1a before any was run.
+
+=======  =============================================  ==============================
+Device   Effect                                         Dynamic range by hand
+=======  =============================================  ==============================
+Q1, Q2   product halves, both halves rest at            Y limit 0.59 of the X limit,
+         I_splitter/sqrt(2), Y at 0.62 I_0              noise -1.9 dB: -2.7 dB
+Q3       product doubles, both halves rest at           clip unchanged, noise +1.9 dB:
+         sqrt(2) I_splitter                             -1.9 dB
+Q4       product doubles and Q5 mirrors at 1/2, gain    flatness row (2.5 dB) before
+         0.75                                           the dynamic range
+Q5       p half sees twice its input, gain 1.5          flatness row (3.5 dB) before
+                                                        the dynamic range
+=======  =============================================  ==============================
+
+None moves the delay, because both halves keep their time constants.
+Q1 at twice its units was chosen, as the largest move of the dynamic
+range that does not first fail flatness, and is planted as the fault
+splitter_area. Its row is core_dynamic_range_cold, the range at
+ss_cold_highv, where the nominal core has 0.14 dB of margin, because
+signoff runs a fault's corners one after another and each dr_core run
+takes several minutes. Runs of the faulted core through benches/run.tcl
+are compared below with the nominal runs of Section 8.3. Q3 was run as
+well. The runs at tt and ff_hot used the two-cycle record of commit
+b81ad1a, the others the one-cycle record of this release.
+
+=======  =============  ===========  ==========  =========  =======  ============
+Fault    Corner         iin_7pct     final THD   noise      DR       nominal DR
+                        (nA rms)     (%)         (pA)       (dB)     (dB)
+=======  =============  ===========  ==========  =========  =======  ============
+Q1 x 2   tt             49.68        7.02        71.94      56.78    57.33
+Q1 x 2   ff_hot         59.04        7.04        74.73      57.95    58.62
+Q1 x 2   ss_cold        46.23        7.04        69.51      56.46    57.01
+Q1 x 2   ss_cold_highv  37.25        7.05        62.70      55.48    56.14
+Q3 x 2   tt             77.61        7.39        110.60     56.92    57.33
+Q3 x 2   ss_cold_highv  54.94        7.68        96.65      55.09    56.14
+=======  =============  ===========  ==========  =========  =======  ============
+
+Q1 at twice its units moves the 7 % point 2.4 dB down and the noise
+1.8 dB down at tt, so the range falls 0.55 dB, less than the 2.7 dB by
+hand, because the Y limit at I_splitter - I_bias = 0.62 I_0 lies above
+the fitted 3.90. At ss_cold_highv the range falls 0.66 dB, to 55.48 dB,
+past the 56 dB row, so the fault is caught there. Q3 raises the noise
+1.9 dB as worked out, but also raises the 7 % point 1.5 dB at tt, which
+the X limit of the model does not hold, and reaches 55.09 dB at
+ss_cold_highv. With Q1 or Q3 at twice its units THD passes 7 % without
+the leap of the nominal core.

@@ -257,7 +257,9 @@ loss at rest is held by the row lossless_leak at 2 %. A loss epsilon moves
 the all-pass gain at low frequency to 1 - 2 epsilon / (1 + epsilon), so
 2 % costs 0.35 dB of the 1 dB flatness row. The loss grows with the
 output, to about 8 % at 10 I_0 at tt, which is a distortion term of the
-left integrator. The dr bench will measure it once it exists.
+left integrator. dr_core measures the THD of the whole core, in which
+the clip of the lossy loop dominates (all-pass data sheet, Section 8.4),
+so this term is not measured apart.
 
 4.3 Collector protection and headroom
 -------------------------------------

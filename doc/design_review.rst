@@ -205,14 +205,15 @@ is written into the description of its row in signoff/pending.
        2.4 dB below a nominal prediction. A search that starts at the
        prediction and only steps up reports too much range.
      - The THD grid starts at least 12 dB below the lowest corner's
-       predicted clip level, and the bench fails when the first point is
-       already above 7 % or the final THD is not close to 7 %.
+       predicted clip level. The bench fails when the first point is
+       already above 7 %, and a final THD more than 1 % from 7 % fails
+       the row core_dr_thd.
      - dr_core starts its grid at thd_start_a of the plan, 12 dB under
        the predicted 7 % point times 253.15/300.15/1.10 (test
-       model-thd-start), and tests dr-first-above and dr-jump in
-       tests/benches.test show both failures. At ss_cold_highv the first
-       point read 0.09 % THD (working runs on the 110 us plan of commit
-       b81ad1a).
+       model-thd-start). Test dr-first-above in tests/benches.test voids
+       a run whose first point is over 7 %, and test dr-jump prints a
+       final THD over 8 %. At ss_cold_highv the first point read 0.09 %
+       THD (signoff run of commit 79a3fdf).
    * - 14
      - major
      - With 6 units a loop device, sigma of H(f0) is about 11 %, so more
@@ -608,14 +609,16 @@ ideal-bias core.
        towards 0 V and Q2 pulls the loop top down, and X comes back only
        as Q3 recharges C_r at about I_0 (about 0.4 ms for 0.45 V on
        21 pF at 25 nA). THD then leaps from 4 to 6.5 % to 8.4 to 10.4 %
-       inside the last 1/8 dB bracket at every corner, and every run fails
-       the rule that its final THD lies within 1 % of 7 %. Where Y clips
-       first, as under the splitter fault, THD passes 7 % smoothly.
-     - None in this release. The rule is kept, and a clamp that keeps
-       the lossy loop from being overdriven belongs to the mend of the
-       dead half (finding 6.1), which is the same event.
-     - Row core_dynamic_range, listed in signoff/pending with the figures
-       the bench prints.
+       inside the last 1/8 dB bracket at every corner, so the final THD
+       misses 7 % by more than 1 %. Where Y clips first, as under the
+       splitter fault, THD passes 7 % smoothly. A first form of the bench
+       voided such a run, which signoff counts as an error that no
+       pending row can hold.
+     - None in the circuit in this release. The final THD is printed and
+       held within 1 % of 7 % by its own row, core_dr_thd. A clamp that
+       keeps the lossy loop from being overdriven belongs to the mend of
+       the dead half (finding 6.1), which is the same event.
+     - Row core_dr_thd, listed in signoff/pending with its figures.
    * - 30
      - major
      - In the same clipping C_l is discharged towards 0 V, and the

@@ -65,17 +65,17 @@ stays at least 0.75. One section serves up to 120.7 us (ratio 0.7503), and
 ===============
 
 All currents are ratios of I_0. I_bias/I_0 starts at 2/3 (20 nA over 30 nA
-in the reference) and I_splitter = 2 I_bias + I_0, which keeps each half's
-rest state 2 X - I_in,x = -I_0. I_ol = I_0, and I_or = r I_0 carries the
-device capacitance of the right node (Section 5). The supply current of
-the line is
+in the reference), and I_splitter = 2.72 I_bias places the Y limit of the
+clip level 10 % over the X limit (Section 6). I_ol = I_0, and I_or = r I_0
+carries the device capacitance of the right node (Section 5). The supply
+current of the line is
 
-    I_q = n I_0 (5 s + 6 (s - b) + 4 (r + 1) + 4 b + 2 (2 b + s) + 2.22 + 5),   s = 2 b + 1
+    I_q = n I_0 (5 s + 6 (s - b) + 4 (r + 1) + 4 b + 2 (2 b + s) + 2.22 + 5),   s = 2.72 b
 
 for n sections, b = I_bias/I_0 and s = I_splitter/I_0. The terms are the
 branches of allpass_core counted from its netlist (all-pass data sheet,
 Section 4.2), the PTAT core with its start-up, and the bias distribution.
-At b = 2/3 and r = 1.197 the coefficient is 47.67. The first estimate of
+At b = 2/3 and r = 1.168 the coefficient is 40.81. The first estimate of
 the plan, 34.89 or 942 nA at 27 nA, left out the input copies and two of
 the three Y branches of each half (design review finding 22). The op
 bench that will measure the current is not built yet. I_0 is set so that the
@@ -155,20 +155,36 @@ extrapolations until those layouts exist.
 6 Dynamic range
 ===============
 
-The clip level is taken to follow I_bias and the noise power to follow
-the shot noise of the quiescent branches of all sections. The figure is
-scaled from the reference's simulated 62 dB (Table I) at I_bias = 20 nA
-and I_ol = I_or = 30 nA, one section.
+The dynamic range is the rms input at 1 kHz whose THD reaches 7 % over
+the A-weighted rms input noise, as the bench dr_core measures it. The
+model was calibrated against dr_core at tt (all-pass data sheet, Section
+8.2).
 
-    DR = 62 dB + 20 log10(b I_0 / 20 nA) - 10 log10(n I_0 w(b) / (30 nA w(2/3)))
+    peak input at 7 %  A = I_0 min(6.10 b, 3.90 (s - b))
+    input noise        N^2 = 36.9 x 2 q I_0 s^1.26 x n x 12,467.86 Hz
+    dynamic range      DR = 20 log10(A / sqrt(2) / N)
 
-The noise weight w(b) = 2 s + 2 b + 2 counts the splitter input pair and
-the input branches and I_0 sinks of both lossy integrators. The tool
-raises I_bias/I_0 in sixths of I_0, up to 2, until the prediction reaches
-58 dB, keeps the best value when it cannot, and refuses a plan under
-56 dB. The model has not been calibrated against a dr bench, and the clip
-level does not yet take the lower of the X and Y limits (second review,
-case 12). Both are listed in signoff/pending.
+The clip level is the lower of the X limit, which follows the rest value
+I_bias of X, and the Y limit, which follows the rest value I_splitter -
+I_bias of Y. The noise follows the splitter current and adds over the n
+sections. 12,467.86 Hz is the integral of the squared A weighting (IEC
+61672-1, 0 dB at 1 kHz) from 20 Hz to 20 kHz. I_splitter is set to
+b (1 + 1.10 x 6.10/3.90) = 2.72 b, so the Y limit lies 10 % over the X
+limit, because more splitter current buys no clip level and costs noise
+and current. The tool raises I_bias/I_0 in sixths of I_0, up to 2, until
+the prediction reaches 58 dB, keeps the best value when it cannot, and
+refuses a plan under 56 dB.
+
+The plan also gives thd_start_a, the first level of the THD grid of
+dr_core, 12 dB under the predicted rms input at 7 % scaled to the corner
+with least current (cap_cmim bcs, which the trim follows, and -20 C, a
+factor of 0.767).
+
+The Y constant was measured at I_splitter - I_bias of 0.53 and 0.93 I_0
+and is applied at 1.15 I_0 in the product, where its trend points lower
+(4.07, then 3.74 or less). The X constant was measured with I_splitter =
+2 I_bias + I_0 and sets the 7 % point of the product 1.0 dB high at tt,
+where dr_core read 57.33 dB against 58.26 dB predicted.
 
 7 Trim
 ======
@@ -182,9 +198,9 @@ resistor.
 ===========================
 
 The figures below were printed by ``tclsh tool/picotau.tcl size --delay
-110u --budget 1.5u`` at commit a156293, at 1.8 V and 27 C. The 220 us
-column comes from the package's plan with the area limit lifted, because
-the tool refuses that plan.
+110u --budget 1.5u`` at commit b81ad1a, at 1.8 V and 27 C. The 220 us
+column comes from the package's plan with the dynamic-range floor, the
+MIM limit and the area limit lifted, because the tool refuses that plan.
 
 ======================  ===============  ===============
 Value                   110 us, 1.5 uA   220 us, 1.5 uA
@@ -192,28 +208,31 @@ Value                   110 us, 1.5 uA   220 us, 1.5 uA
 sections                1                2
 f0                      5012.08 Hz       5012.08 Hz
 tau_l, tau_r            55.0, 18.33 us   55.0, 18.33 us
-I_0 a section           21.64 nA         6.26 nA
-I_or/I_0                1.197            1.711
-I_bias/I_0              2/3              11/6
-C_l, C_r a half         44.30, 14.77 pF  12.17, 4.06 pF
-capacitor units         24 of 57.23 um   16 of 51.96 um
-PTAT resistor           2.530 Mohm       4.373 Mohm
+I_0 a section           25.28 nA         7.66 nA
+I_or/I_0                1.168            1.575
+I_bias/I_0              2/3              4/3
+I_splitter              45.85 nA         27.78 nA
+C_l, C_r a half         51.91, 17.30 pF  15.10, 5.03 pF
+capacitor units         32 of 53.65 um   16 of 57.87 um
+PTAT resistor           2.166 Mohm       3.574 Mohm
 I_q at tt, worst        1.032, 1.364 uA  1.032, 1.364 uA
-MIM area                84,670 um2       47,654 um2
+MIM area                98,924 um2       58,513 um2
 npn13G2 arrays          86,580 um2       169,260 um2
-predicted area          253,875 um2      328,055 um2
-predicted DR            60.6 dB          58.2 dB
-node delay a section    1.90 us          6.56 us
-delay at DC             110.00 us        220.00 us
-4 kHz over DC           0.8134           0.8414
+predicted area          272,487 um2      339,455 um2
+predicted DR            58.26 dB         52.29 dB
+node delay a section    1.62 us          5.36 us
+delay at DC             110.01 us        220.00 us
+4 kHz over DC           0.8117           0.8344
 ======================  ===============  ===============
 
-The 110 us plan lies 15 % under the area row. The 220 us plan is refused
-on area, because every section carries its own 78-unit right loops and X
-copies. Its I_0 of 6.26 nA makes the device capacitance of the right node
-(2.96 pF) nearly as large as C_r, and its node delay of 6.56 us a section
-is extrapolated far from the 110 us run that set the constant. The
-pending row of the 220 us line holds this.
+The 110 us plan lies 9 % under the area row. The 220 us plan is refused
+on dynamic range first, because its two sections add their noise at a
+third of the I_0 each, and would be refused on area next, because every
+section carries its own 78-unit right loops and X copies. Its I_0 of
+7.66 nA makes the device capacitance of the right node (2.96 pF) over
+half of C_r, and its node delay of 5.36 us a section is extrapolated far
+from the 110 us run that set the constant. The pending row of the 220 us
+line holds this.
 
 9 Cross-check with ngspice
 ==========================
@@ -228,13 +247,14 @@ holds the delay and the magnitude at every grid point from 200 Hz to
 Q = 1/sqrt(3), computed in the check from the requested delay. Its second
 form runs the deck ac_core on the transistor netlist of allpass_core with
 ideal bias at tt and holds it to the same two curves. In the run of
-commit b4c7f3b the behavioural all-pass, which has no node delay while C_l is
-sized for the section delay less it, was within -2.35 % of the tool's
-curve and -1.99 % of equation (2). The transistor core was within +0.20 % of the
-tool's delay and +1.41 % of equation (2), and its magnitude within
--2.69 % of one. The tool's curve then took in the core's magnitude as a
-flat 0.977 a section (constant core_gain), which brings the magnitude
-within +0.40 % of the tool (all-pass data sheet, Section 5).
+commit b81ad1a the behavioural all-pass, which has no node delay while C_l is
+sized for the section delay less it, was within -2.03 % of the tool's
+curve and -1.70 % of equation (2). The transistor core was within +0.51 % of the
+tool's delay and +1.75 % of equation (2), and its magnitude within
+-1.52 % of one. The tool's curve takes in the core's magnitude as a
+flat 0.977 a section (constant core_gain, fitted on the plan of commit
+a156293), and the core of the present plan lies +1.20 % over it at 200 Hz
+(all-pass data sheet, Section 5).
 
 The two tool faults of the specification run in signoff's faults check.
 The patch that swaps C_l and C_r where the tool writes the capacitors of

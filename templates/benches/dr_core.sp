@@ -72,11 +72,12 @@ let noise_a_pa = 1e12*noise1.noise_rms
 * THD search at 1 kHz
 * ----------------------------------------------------------------------------
 
-* Each run settles for 3 ms and records 2 cycles in 128 points. The grid
+* Each run settles for 3 ms and records one cycle in 64 points. The grid
 * rises in 1 dB steps from the start level, at most 24 of them, to the first
 * input whose THD reaches 7 %. Three bisections in dB then narrow that
 * bracket, so the figure is the lower crossing even where THD dips again
 * at larger inputs.
+*
 * When the loops clip, the excess input current drives the Q2 and Q5 arrays
 * of the lossy loop into deep saturation, where trapezoidal steps collapse
 * (timestep too small at 83 nA peak at tt). Gear steps with tight tolerances
@@ -112,7 +113,7 @@ while iteration < grid_steps + bisections
   alter @iinput[sin] = [ 0 $&peak 1k ]
 
   * transient and V_CE over the run
-  tran 15.625u 4.984375m 3m
+  tran 15.625u 3.984375m 3m
   set run_plot = $curplot
   let run_vce = 0
   foreach collector_emitter $collector_emitter_list
@@ -132,10 +133,10 @@ while iteration < grid_steps + bisections
   let harmonic = 2
   let power = 0
   while harmonic <= 20
-    let power = power + magnitude[2*harmonic]^2
+    let power = power + magnitude[harmonic]^2
     let harmonic = harmonic + 1
   end
-  let run_thd = 100*sqrt(power)/magnitude[2]
+  let run_thd = 100*sqrt(power)/magnitude[1]
 
   * bracket
   setplot $book
@@ -165,11 +166,10 @@ while iteration < grid_steps + bisections
   let iteration = iteration + 1
 end
 
+* A missing crossing leaves no figure, so it voids the run. A final THD more
+* than 1 % from 7 % is printed and held by its own row.
 if found < 0.5
   print no_grid_point_reached_7_percent
-end
-if abs(high_thd - limit_pct) > 1
-  print final_thd_not_within_1_percent_of_7
 end
 
 * record at the figure for the spec script

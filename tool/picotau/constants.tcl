@@ -48,8 +48,8 @@ foreach {name value source} {
     dr_clip_x             6.10          {peak input at 7 % THD over I_bias, X limit: 5.97, 6.22 and 6.12 in dr_core at tt at I_bias/I_0 = 1/3, 2/3 and 1 (all-pass data sheet, Section 8.2)}
     dr_clip_y             3.90          {peak input at 7 % THD over I_splitter - I_bias, Y limit: 4.07 and 3.74 in dr_core at tt with I_splitter/I_0 = 1.2 and 1.6 at I_bias/I_0 = 2/3 (all-pass data sheet, Section 8.2)}
     dr_y_margin           1.10          {Y limit over the X limit at the chosen I_splitter, for the spread of dr_clip_y}
-    dr_noise_share        36.9          {A-weighted input noise power over 2 q I_0 (I_splitter/I_0)^1.26 times the bandwidth, dr_core at tt at the default ratios (all-pass data sheet, Section 8.2)}
-    dr_noise_power        1.26          {power of I_splitter/I_0 in the input noise power, fit of six dr_core runs at tt from 1.2 to 5 (all-pass data sheet, Section 8.2)}
+    dr_noise_share        36.9          {A-weighted input noise power over 2 q I_0 (I_splitter/I_0)^1.26 times the bandwidth, dr_core at tt at I_bias/I_0 = 2/3 and I_splitter/I_0 = 7/3 (all-pass data sheet, Section 8.2)}
+    dr_noise_power        1.26          {power of I_splitter/I_0 in the input noise power, fit of five dr_core runs at tt from 1.2 to 5 (all-pass data sheet, Section 8.2)}
     a_bandwidth_hz        12467.86      {integral of the squared A-weighting, 20 Hz to 20 kHz, normalised to 1 at 1 kHz (IEC 61672-1 poles)}
     thd_start_db          12            {the THD grid starts this far below the predicted 7 % point of the coldest, least-current corner}
     dr_goal_db            58            {I_bias/I_0 is raised until the prediction reaches this, 2 dB over the row}

@@ -11,8 +11,10 @@ it fills, the current splitter (tl_splitter), the lossy integrator
 Magic layout, extraction and their unit testbenches, with the project's
 own checks and the faults that guard them. The all-pass core
 (allpass_core, with two ap_half halves) is built as a netlist with ideal
-bias and its ac_core bench runs at every corner on the schematic; its
-layout, the PTAT bias and the delay_line top are not built yet.
+bias, and its ac_core bench and its dr_core bench (A-weighted noise and the
+input at 7 % THD, with the spec script spec/figures.py as its post script)
+run at every corner on the schematic; its layout, the PTAT bias and the
+delay_line top are not built yet.
 
 ## 1 Set-up and use
 
@@ -37,8 +39,8 @@ a line "N passed, N failed".
 ## 2 Tools
 
 The project needs the tools below. .ci/run installs the Debian packages
-that are missing and stops with a message naming any other tool that is
-absent.
+and the Python packages that are missing and stops with a message naming
+any other tool that is absent.
 
 | Tool | Use | Source |
 |---|---|---|
@@ -48,6 +50,7 @@ absent.
 | ngspice | testbenches | on PATH |
 | KLayout, Netgen | used by signoff | on PATH |
 | tclsh 8.6, tcllib | sizing tool, deck runner, own checks, tests | Debian packages tcl and tcllib |
+| python3, numpy, scipy | spec script of the dr_core bench | Debian package python3; numpy and scipy from PyPI, or python3-numpy and python3-scipy |
 | make, patch, rsync | build and faults | Debian packages |
 
 Only a run of `signoff run signoff/delay_line.toml` whose last line reads
@@ -62,6 +65,7 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | tool/ | sizing tool package, its front end and make check-tool's comparison |
+| spec/ | spec script of the dr_core bench (THD, A-weighted noise, dynamic range) |
 | templates/ | cell netlist, bench, layout-parameter and check templates filled by the tool |
 | benches/ | cell testbenches and the deck runner used while designing |
 | layout/ | Magic Tcl layout scripts and their device library |
