@@ -329,21 +329,26 @@ lines of the run void it, as both benches/run.tcl and signoff do.
 6.2 Results
 -----------
 
-The figures below are from `signoff run signoff/delay_line.toml` on
-commit a156293, on the schematic of allpass_core, which has no layout yet.
+The figures below are from `signoff run signoff/delay_line.toml` in a
+clean clone of commit 4d54bb6, on the schematic of allpass_core, which has
+no layout yet, on the plan with I_splitter = 2.72 I_bias (Section 8.2).
 Every row holds at every corner.
 
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
 Corner         delay_200hz_us  delay_500hz_us  delay_4k_us  delay_ratio_4k_200  mag_dev_db   lf_gain      vce_max_v
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
-tt             110.2           110.2           89.40        0.8111              0.237        0.981        1.068
-ss_cold        109.8           109.8           89.36        0.8140              0.347        0.970        1.250
-ff_hot         110.6           110.6           89.81        0.8120              0.299        0.991        1.202
-ff_hot_lowv    110.6           110.6           88.15        0.7967              0.297        0.988        0.850
-ss_cold_highv  109.7           109.8           91.54        0.8344              0.345        0.975        1.241
-tt 2.0 V       110.0           110.0           89.39        0.8125              0.231        0.984        1.068
-ff_hot 2.0 V   110.6           110.6           89.80        0.8121              0.298        0.991        1.222
+tt             110.6           110.6           89.70        0.8112              0.133        0.989        1.066
+ss_cold        110.1           110.1           89.59        0.8139              0.233        0.979        1.249
+ff_hot         111.1           111.1           90.13        0.8115              0.176        0.997        1.193
+ff_hot_lowv    111.0           111.0           88.60        0.7979              0.188        0.994        0.848
+ss_cold_highv  110.0           110.1           91.58        0.8322              0.217        0.985        1.240
+tt 2.0 V       110.4           110.4           89.69        0.8127              0.126        0.991        1.066
+ff_hot 2.0 V   111.0           111.0           90.11        0.8116              0.175        0.998        1.213
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
+
+On the plan of commit a156293 (I_splitter = 7/3 I_0) the flatness read
+0.237 to 0.347 dB and lf_gain 0.970 to 0.991. The smaller Y of the
+present plan halves the flat loss of the lossless follower.
 
 7 Capacitor-ratio faults
 ========================
@@ -361,24 +366,27 @@ With C_r / 3 in both halves Q falls to 0.38 and f0 rises to 7.5 kHz. Both
 halves remain exact all-passes, so the magnitude does not move, while the
 delay at 4 kHz collapses. With C_r / 3 in one half the output is the mean
 of two unequal all-passes, H = (H_1 + H_2)/2, whose magnitude is
-abs(cos(dphi/2)) for a phase difference dphi. The hand figures and the
-results of the faults check of signoff run on commit a156293 are listed
-below.
+abs(cos(dphi/2)) for a phase difference dphi. The hand figures, worked
+on the plan of commit a156293 (C_r = 14.77 pF), and the results of the
+faults check of signoff run in a clean clone of commit 4d54bb6 (C_r =
+17.30 pF) are listed below.
 
 ==================  ================  ====================  =================  ===============
 Fault               Row under test    Hand, ideal           Hand, with device  signoff run
                                                             capacitance
 ==================  ================  ====================  =================  ===============
-cap_ratio_both      core_delay_ratio  0.48                  0.54               0.524 to 0.558,
+cap_ratio_both      core_delay_ratio  0.48                  0.54               0.519 to 0.550,
                                                                                caught
-cap_ratio_one_half  core_flatness     0.30 dB at 3990.5 Hz  0.21 dB            not caught
+cap_ratio_one_half  core_flatness     0.30 dB at 3990.5 Hz  0.21 dB            0.31 to 0.41 dB,
+                                                                               not caught
 ==================  ================  ====================  =================  ===============
 
 cap_ratio_one_half is a listed miss in signoff/pending. An average of two
 all-passes cannot reach the 1 dB row inside the band, and the dip grows
 to about 1.9 dB only near 12 kHz. Its delay ratio, 0.64 on ideal
-integrators and 0.67 with the device capacitance by hand, is under 0.70,
-so a delay-ratio entry would catch it. The design is not changed to catch
+integrators and 0.67 with the device capacitance by hand, and 0.659 to
+0.692 in the faults check, is under 0.70, so a delay-ratio entry would
+catch it. The design is not changed to catch
 the fault on the flatness row.
 
 8 Noise, THD and dynamic range
@@ -495,8 +503,8 @@ to 1.15 I_0 and gives the 110 us plan I_0 = 25.28 nA and a predicted
 ---------------------------
 
 The figures below are from the dr_core runs of `signoff run
-signoff/delay_line.toml` in the clean clone of the CI run named in the CI
-times record, on the schematic. The dynamic range meets 56 dB at every
+signoff/delay_line.toml` in a clean clone of commit 4d54bb6, on the
+schematic. The dynamic range meets 56 dB at every
 corner. The final THD lies 1.4 to 3.4 % over 7 % at every corner, which
 fails row core_dr_thd (Section 8.4), and the V_CE limit is passed at
 three corners. The last three columns are the spec script's figures.
