@@ -5,41 +5,47 @@ picotau CI times
 1 Measured step times
 =====================
 
-The times below were measured on .ci/run of commit bfb3415, run in a clean
-clone with an empty HOME on 2026-12-22, once on all 8 cores of the machine
-and once held to 2 cores with taskset. Core time is the sum of user and
-system time of the step and its children, from the 8-core run. make
-check-tool was timed alone in the 8-core clone, and in the 2-core clone of
-commit a156293, whose check is the same.
+The times below were measured on .ci/run of commit a04bec8, run in clean
+clones with an empty HOME on 2026-12-23, one held to 6 cores and one to
+2 cores with taskset, side by side on the same 8-core machine. Core time
+is the sum of user and system time of the step and its children, from the
+6-core run. make check-tool was not timed apart. The two runs shared the
+machine's memory, so each is somewhat slower than it would be alone.
 
 =============================================  =============  =============  ===========
-Step                                           Wall, 8 cores  Wall, 2 cores  Core time
+Step                                           Wall, 6 cores  Wall, 2 cores  Core time
 =============================================  =============  =============  ===========
-build (tool emit, netlists, Magic layouts)     2.7 s          2.7 s          2.7 s
-signoff run (drc, lvs, pex, spec, 8 faults)    95.8 s         221.1 s        359.6 s
-make check-tool (both forms)                   13.9 s         15.9 s
-unit tests (204 cases)                         9.8 s          8.6 s          10.6 s
-whole .ci/run                                  123.7 s        248.9 s
+build (tool emit, netlists, Magic layouts)     3.4 s          2.4 s          3.4 s
+signoff run (drc, lvs, pex, spec, 9 faults)    900.9 s        1582.0 s       2653.0 s
+unit tests (243 cases)                         38.4 s         36.2 s         63.4 s
+whole .ci/run                                  960 s          1635 s
 =============================================  =============  =============  ===========
 
-Of the sign-off run the spec group took 22 s on 8 cores and 69 s on 2, and
-the faults group 73 s and 151 s, the groups running side by side. The
-ac_core bench takes about 15 s a corner with the KLU solver and is run at
-seven points (five corners and 2.0 V at tt and ff_hot). Each of the two
-capacitor faults runs it again at every corner, and the swap fault runs
-make check-tool with its transistor form. Commit a156293 took 149.2 s on
-8 cores and 212.3 s on 2.
+Of the sign-off run the spec group took 471 s on 6 cores and 1,017 s on 2,
+and the faults group 429 s and 564 s. The dr_core bench dominates both. A
+run takes 4 to 7 minutes a corner on one core: the noise run, about 15
+THD transients of the grid from 12 dB under the predicted 7 % point, and
+three bisections, of which the levels past the clip point take up to a
+minute each with Gear steps and tight tolerances. The spec group runs it at the
+five corners, and the splitter fault once more at ss_cold_highv, because
+signoff runs a fault's corners one after another. ac_core takes about
+15 s a corner and runs at seven points, and again at every corner under
+each of the two capacitor faults. The unit tests grew from about 10 s to
+38 s with the dr_core cases on behavioural stand-ins and the 22 cases of
+the spec script, each of which starts Python with scipy.
 
 2 Against the plan
 ==================
 
 The plan allows 55 minutes on 2 cores for the finished line. This release
 has the sizing tool, three leaf cells, the all-pass core with ideal bias
-and its ac bench on the schematic, five corners, four layout faults, two
-tool faults and two capacitor faults, and no delay_line bench, mismatch
-run or splitter, I_0 or start-up fault, so the measured 4.2 minutes cover
-few of the costly steps of the plan. The core's operating point took
-139 s a run with ngspice's default solver, which would have put seven
-corners and two faults over 30 minutes alone (design review finding 24).
-The lock check reported not applicable in the clones, because they have
-no ../shared/lock beside them.
+and its ac and dr benches on the schematic, five corners, four layout
+faults, two tool faults, two capacitor faults and the splitter fault, and
+no delay_line bench, mismatch run or I_0 or start-up fault, and the 2-core
+run took 27.3 minutes. The dr_core runs take most of the spec group's
+1,017 s and the splitter fault most of the faults group's 564 s on 2
+cores. The dr bench of the line
+and the 2.0 V point of vce_dr_2v will add about as much again, so the
+levers of the plan (short records, cheaper levels below the clip point)
+will be needed before the line is built. The lock check reported not
+applicable in the clones, because they have no ../shared/lock beside them.
