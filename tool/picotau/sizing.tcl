@@ -331,6 +331,7 @@ proc picotau::plan {delay budget vdd temperature} {
             at I_bias/I_0 = [format %.3f $bias_ratio]"
     }
     set splitter    [splitter_ratio $bias_ratio]
+    set clip        [clip_level $bias_ratio $current]
     set iq          [expr {[current_coefficient $bias_ratio $right_ratio] * $current * $sections}]
     set tau_l_drawn [expr {($c_l + $c_device_l) / $gm}]
     set tau_r_drawn [expr {($c_r + $c_device_r) / ($gm * $right_ratio)}]
@@ -434,9 +435,9 @@ proc picotau::plan {delay budget vdd temperature} {
         mim_area_um2     [dict get $array mim] \
         cap_footprint_um2 [dict get $array footprint] \
         area_um2         $area \
-        clip_peak_a      [clip_level $bias_ratio $current] \
+        clip_peak_a      $clip \
         noise_a_a        [input_noise $bias_ratio $current $sections] \
-        thd_start_a      [expr {[clip_level $bias_ratio $current] / sqrt(2.0) * [cold_share $temperature]
+        thd_start_a      [expr {$clip / sqrt(2.0) * [cold_share $temperature]
                                 * 10.0 ** (-[constant thd_start_db] / 20.0)}] \
         dr_db            $range \
         delay_dc_s       $delay_dc \
