@@ -23,7 +23,7 @@ TEMPLATES  := $(wildcard templates/*/*)
 NETLISTS   := $(sort $(CELLS:%=$(EMIT)/cells/%.spice) $(CORE_CELLS:%=$(EMIT)/cells/%.spice))
 LAYOUTS    := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all emit netlists layouts check-tool check-guard signoff unit-tests test crossings clean
+.PHONY: all emit netlists layouts check-tool check-guard signoff unit-tests test crossings study clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -138,6 +138,27 @@ crossings: all
 	    done; \
 	    shift 7; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Unit-count study, run once outside CI
+# ----------------------------------------------------------------------------
+
+# left units at 78 right units, and right units at STUDY_LEFT left units
+STUDY_LEFT ?= 48
+STUDY_RUNS := $(sort l4_r78 l12_r78 l24_r78 l48_r78 $(foreach right,20 40 78,l$(STUDY_LEFT)_r$(right)))
+
+# Each run takes every core, so the runs go one after another. A run that
+# fails leaves its folder without summary.txt, and the table names it.
+study:
+	@status=0; \
+	for run in $(STUDY_RUNS); do \
+	    left=$${run%_r*}; \
+	    echo "== study $$run"; \
+	    tclsh tool/study.tcl run --left $${left#l} --right $${run#*_r} || status=1; \
+	done; \
+	echo "== study table"; \
+	tclsh tool/study.tcl table $(STUDY_RUNS:%=build/study/%) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -697,4 +697,78 @@ test template-array "the unit array repeats Nx = 1 instances and never uses m=" 
          [regexp -all -line {^\.(subckt|ends) tl_npn_array6} $text]
 } -result {6 0 2}
 
+# ----------------------------------------------------------------------------
+# Given unit counts
+# ----------------------------------------------------------------------------
+
+# 16 left units add 12 x 4 x 7.58 fF to the left node and widen both
+# lossless arrays: 283,610 um2 against 272,487 um2
+test units-left-given "--units-left 16 gives 16 left units and a larger area" -body {
+    lassign [tool size --delay 110u --budget 1.5u --units-left 16] status output
+    set given [figures $output]
+    list $status [dict get $given units_left] [dict get $given units_right] \
+         [expr {[dict get $given area_um2] > [dict get $plan area_um2]}] \
+         [expr {[dict get $given c_device_l_f] > [dict get $plan c_device_l_f]}]
+} -result {0 16 78 1 1}
+
+# 40 right units shrink the right loops and their X copies: 236,074 um2
+test units-right-given "--units-right 40 gives 40 right units and a smaller area" -body {
+    lassign [tool size --delay 110u --budget 1.5u --units-right 40] status output
+    set given [figures $output]
+    list $status [dict get $given units_right] [dict get $given units_left] \
+         [expr {[dict get $given area_um2] < [dict get $plan area_um2]}] \
+         [expr {[dict get $given c_device_r_f] < [dict get $plan c_device_r_f]}]
+} -result {0 40 4 1 1}
+
+test units-given-default "the computed counts given again change nothing" -body {
+    lassign [tool size --delay 110u --budget 1.5u --units-left 4 --units-right 78] status output
+    list $status [expr {$output eq [lindex $product 1]}]
+} -result {0 1}
+
+# 2 and 400 are the ends; 400 right units are refused later on area
+test units-given-ends "2 and 400 are taken, 0 and 402 are not" -body {
+    set counts [picotau::unit_counts {units_left 2 units_right 400}]
+    list [dict get $counts units_left] [dict get $counts units_right] \
+         [catch {picotau::unit_counts {units_left 0}}] [catch {picotau::unit_counts {units_right 402}}] \
+         [lindex [tool size --delay 110u --budget 1.5u --units-left 2] 0]
+} -result {2 400 1 1 0}
+
+test units-given-other "only the left and right counts can be given" -body {
+    list [catch {picotau::unit_counts {units_ptat 8}} message] $message
+} -result {1 {unit count 'units_ptat' cannot be given}}
+
+foreach side {left right} {
+    foreach {name value} {one 1 odd 3 zero 0 above 402 odd-above 401 word abc empty {}
+                          negative -4 fraction 4.0 octal 012 hex 0x10} {
+        test bad-units-$side-$name "--units-$side '$value' is refused" -body {
+            set result [tool size --delay 110u --budget 1.5u --units-$side $value]
+            list {*}[refused $result] \
+                [string match "picotau: units_$side '$value' is not an even count from 2 to 400" [lindex $result 2]]
+        } -result {1 0 1 1 1}
+    }
+    test bad-units-$side-no-value "--units-$side without a value is refused" -body {
+        refused [tool size --delay 110u --budget 1.5u --units-$side]
+    } -result {1 0 1 1}
+}
+
+test units-emit-left "emit with --units-left 12 draws each lossless device of 12 units" -body {
+    set out [file join $folder units_left]
+    file delete -force $out
+    lassign [tool emit --delay 110u --budget 1.5u --units-left 12 --out $out] status
+    set text   [picotau::read_file [file join $out cells tl_lossless.spice]]
+    set inside 0
+    set units  0
+    foreach line [split $text \n] {
+        if {[string match ".subckt tl_npn_array12 *" $line]} {
+            set inside 1
+        } elseif {[string match ".ends*" $line]} {
+            set inside 0
+        } elseif {$inside && [string match XU* $line]} {
+            incr units
+        }
+    }
+    set devices [regexp -all -line {^XQ\d+\s.*\stl_npn_array12$} $text]
+    list $status $units $devices [regexp {tl_npn_array4\M} $text]
+} -result {0 12 6 0}
+
 cleanupTests

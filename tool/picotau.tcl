@@ -8,7 +8,7 @@ lappend auto_path $here
 package require picotau
 
 proc usage {} {
-    return "usage: picotau.tcl size|emit --delay T --budget I \[--vdd V\] \[--temp C\] \[--out DIR\] \[--templates DIR\]"
+    return "usage: picotau.tcl size|emit --delay T --budget I \[--vdd V\] \[--temp C\] \[--units-left N\] \[--units-right N\] \[--out DIR\] \[--templates DIR\]"
 }
 
 # Every refusal ends in one line on stderr and a non-zero status.
@@ -35,7 +35,7 @@ if {$command ni {size emit}} {
 array set option [list vdd 1.8 temp 27 out {} templates [file join $here .. templates]]
 while {[llength $arguments]} {
     set arguments [lassign $arguments name]
-    if {$name ni {--delay --budget --vdd --temp --out --templates}} {
+    if {$name ni {--delay --budget --vdd --temp --units-left --units-right --out --templates}} {
         stop "unknown option '$name'; [usage]"
     }
     if {![llength $arguments]} {
@@ -62,7 +62,13 @@ if {[catch {
     set budget      [picotau::positive $option(budget) "budget"]
     set vdd         [picotau::positive $option(vdd) "supply"]
     set temperature [picotau::quantity $option(temp) "temperature"]
-    set plan        [picotau::plan $delay $budget $vdd $temperature]
+    set given       {}
+    foreach side {left right} {
+        if {[info exists option(units-$side)]} {
+            dict set given units_$side $option(units-$side)
+        }
+    }
+    set plan        [picotau::plan $delay $budget $vdd $temperature $given]
 } message]} {
     stop $message
 }

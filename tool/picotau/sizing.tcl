@@ -146,18 +146,35 @@ proc picotau::units_for {single target} {
     expr {$count + $count % 2}
 }
 
-proc picotau::unit_counts {} {
+# Unit count given in place of the computed one, an even count from 2 to
+# 400. Leading zeros are refused because Tcl would read 012 as octal.
+proc picotau::given_units {text what} {
+    if {![regexp {^[1-9][0-9]*$} $text] || $text % 2 || $text > 400} {
+        return -code error -errorcode {PICOTAU INPUT} "$what '$text' is not an even count from 2 to 400"
+    }
+    return $text
+}
+
+# Counts of every group; given holds units_left or units_right to replace
+proc picotau::unit_counts {{given {}}} {
     set sigma [constant npn_sigma]
     set ratio [constant ptat_ratio]
     set right [expr {$sigma * sqrt([constant devices_right] / double([constant halves]))}]
     set left  [expr {$sigma * sqrt([constant devices_left] / double([constant halves]))}]
     set ptat  [expr {$sigma * sqrt(1.0 + 1.0 / $ratio) / log($ratio)}]
-    dict create \
+    set counts [dict create \
         units_splitter   [constant units_min] \
         units_left       [units_for $left  [constant sigma_left]] \
         units_right      [units_for $right [constant sigma_right]] \
         units_ptat       [units_for $ptat  [constant sigma_ptat]] \
-        units_leaf_lossy [constant units_leaf_lossy]
+        units_leaf_lossy [constant units_leaf_lossy]]
+    dict for {name text} $given {
+        if {$name ni {units_left units_right}} {
+            return -code error -errorcode {PICOTAU INPUT} "unit count '$name' cannot be given"
+        }
+        dict set counts $name [given_units $text $name]
+    }
+    return $counts
 }
 
 # ----------------------------------------------------------------------------
@@ -235,7 +252,7 @@ proc picotau::npn_array_area {devices units side} {
 # Plan
 # ----------------------------------------------------------------------------
 
-proc picotau::plan {delay budget vdd temperature} {
+proc picotau::plan {delay budget vdd temperature {given {}}} {
 
     # operating range
     if {$temperature < [constant temp_min] || $temperature > [constant temp_max]} {
@@ -258,7 +275,7 @@ proc picotau::plan {delay budget vdd temperature} {
     lassign [ideal_taus $section_delay] tau_l tau_r
 
     # device capacitance on the capacitor nodes
-    set units [unit_counts]
+    set units [unit_counts $given]
     set c_device_r [expr {[constant cap_device_unit] * [constant devices_node_right] * [dict get $units units_right]}]
     set c_device_l [expr {[constant cap_device_unit] * [constant devices_node_left] * [dict get $units units_left]}]
     set thermal    [expr {[constant boltzmann] * ($temperature + 273.15) / [constant charge]}]

@@ -1,0 +1,534 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# study.tcl    Mismatch study of the core over its unit counts
+# ----------------------------------------------------------------------------
+
+namespace eval study {
+    variable root     [file dirname [file dirname [file normalize [info script]]]]
+    variable delay    110u
+    variable budget   1.5u
+    variable samples  40
+    variable out      build/study
+    variable bench    ac_core
+    variable corner   tt
+
+    # figures and their worst sample
+    variable figures {
+        delay_500hz_us  mean
+        mag_dev_db      greatest
+        lf_gain         one
+        gain_f0_db      zero
+        dead_halves     greatest
+    }
+    variable rules {
+        mean      "farthest from the mean"
+        greatest  "greatest"
+        one       "farthest from 1"
+        zero      "farthest from 0"
+    }
+
+    # table columns
+    variable columns {
+        "mag_dev_db mean"   mag_dev_db      mean
+        "mag_dev_db sigma"  mag_dev_db      sigma
+        "mag_dev_db worst"  mag_dev_db      worst
+        "lf_gain mean"      lf_gain         mean
+        "lf_gain sigma"     lf_gain         sigma
+        "lf_gain worst"     lf_gain         worst
+        "delay_500hz mean"  delay_500hz_us  mean
+        "delay_500hz sigma" delay_500hz_us  sigma
+        "delay_500hz worst" delay_500hz_us  worst
+    }
+}
+
+proc study::usage {} {
+    return "usage: study.tcl run --left N --right N \[--samples N\] \[--out DIR\] | collect FOLDER | table FOLDER..."
+}
+
+proc study::fail {message} {
+    return -code error -errorcode {STUDY FAIL} $message
+}
+
+proc study::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc study::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Decimal numbers only. Tcl's own test also takes hexadecimal, Inf and NaN.
+proc study::number {text} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
+        return {}
+    }
+    set value [expr {double($text)}]
+    if {!(abs($value) < Inf)} {
+        return {}
+    }
+    return $value
+}
+
+proc study::count {text what least} {
+    if {![regexp {^[1-9][0-9]*$} $text] || $text < $least} {
+        fail "$what '$text' is not a whole number of at least $least"
+    }
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Statistics
+# ----------------------------------------------------------------------------
+
+proc study::mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# Sample standard deviation, n - 1
+proc study::sigma {values} {
+    set centre [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $centre) ** 2}]
+    }
+    expr {sqrt($sum / ([llength $values] - 1))}
+}
+
+# Index of the worst value under a rule; the first of equal ones
+proc study::worst {values rule} {
+    switch -- $rule {
+        mean     { set centre [mean $values] }
+        one      { set centre 1.0 }
+        zero     { set centre 0.0 }
+        greatest { set centre {} }
+        default  { fail "no worst rule '$rule'" }
+    }
+    set chosen 0
+    set best   {}
+    for {set index 0} {$index < [llength $values]} {incr index} {
+        set value [lindex $values $index]
+        set score [expr {$centre eq "" ? $value : abs($value - $centre)}]
+        if {$best eq "" || $score > $best} {
+            set best   $score
+            set chosen $index
+        }
+    }
+    return $chosen
+}
+
+# Least-squares a and b of y = a x + b
+proc study::line_fit {points} {
+    set n [llength $points]
+    if {$n < 3} {
+        fail "the fit needs at least three points, and has $n"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx  [expr {$sx + $x}]
+        set sy  [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$spread <= 1e-12 * $n * $sxx} {
+        fail "the fit needs points at different x"
+    }
+    set a [expr {($n * $sxy - $sx * $sy) / $spread}]
+    list $a [expr {($sy - $a * $sx) / $n}]
+}
+
+# ----------------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------------
+
+proc study::sample_log {folder sample} {
+    variable bench
+    variable corner
+    file join $folder signoff spec $bench ${corner}_sample_$sample run.log
+}
+
+# left, right and samples as the run wrote them
+proc study::run_counts {folder} {
+    set path [file join $folder study.txt]
+    if {![file readable $path]} {
+        fail "$folder has no study.txt; it was not made by study.tcl run"
+    }
+    set counts {}
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value] || $name ni {left right samples}} {
+            fail "$path: line '$line' is not left, right or samples = N"
+        }
+        dict set counts $name $value
+    }
+    foreach {name least} {left 2 right 2 samples 2} {
+        if {![dict exists $counts $name]} {
+            fail "$path holds no $name"
+        }
+        count [dict get $counts $name] "$path: $name" $least
+    }
+    return $counts
+}
+
+# Figures of one sample's run.log, every one there once and a number
+proc study::sample_figures {folder sample} {
+    variable figures
+    set path [sample_log $folder $sample]
+    if {![file readable $path]} {
+        return [list {} [list "sample $sample: no run.log at $path"]]
+    }
+    set found {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name text] && [dict exists $figures $name]} {
+            dict lappend found $name $text
+        }
+    }
+    set values   {}
+    set problems {}
+    foreach name [dict keys $figures] {
+        if {![dict exists $found $name]} {
+            lappend problems "sample $sample: no $name in $path"
+            continue
+        }
+        set texts [dict get $found $name]
+        if {[llength $texts] > 1} {
+            lappend problems "sample $sample: $name printed [llength $texts] times in $path"
+            continue
+        }
+        set value [number [lindex $texts 0]]
+        if {$value eq ""} {
+            lappend problems "sample $sample: $name = '[lindex $texts 0]' is not a number in $path"
+            continue
+        }
+        dict set values $name $value
+    }
+    list $values $problems
+}
+
+proc study::collect {folder} {
+    variable figures
+    variable rules
+    variable bench
+    variable corner
+    set summary [file join $folder summary.txt]
+    file delete $summary
+    set counts  [run_counts $folder]
+    set samples [dict get $counts samples]
+
+    # every sample and every figure
+    set problems {}
+    set columns  {}
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        lassign [sample_figures $folder $sample] values found
+        lappend problems {*}$found
+        dict for {name value} $values {
+            dict lappend columns $name $value
+        }
+    }
+    foreach path [glob -nocomplain -type d -directory [file join $folder signoff spec $bench] ${corner}_sample_*] {
+        if {[regexp {_sample_([1-9]\d*)$} $path -> sample] && $sample > $samples} {
+            lappend problems "sample $sample is beyond the $samples samples of study.txt"
+        }
+    }
+    if {[llength $problems]} {
+        fail [join $problems \n]
+    }
+
+    # statistics
+    set lines [list \
+        [format "%-17s = %s" left_units  [dict get $counts left]] \
+        [format "%-17s = %s" right_units [dict get $counts right]] \
+        [format "%-17s = %s" samples     $samples] \
+        "" \
+        [format "%-16s %5s  %-17s %-17s %-17s %-17s %-17s %6s  %s" \
+            figure count mean sigma least greatest worst sample "worst is"]]
+    dict for {name rule} $figures {
+        set values [dict get $columns $name]
+        set index  [worst $values $rule]
+        lappend lines [format "%-16s %5d  %-17.10g %-17.10g %-17.10g %-17.10g %-17.10g %6d  %s" \
+            $name [llength $values] [mean $values] [sigma $values] \
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] \
+            [lindex $values $index] [expr {$index + 1}] [dict get $rules $rule]]
+    }
+    set dead 0
+    foreach value [dict get $columns dead_halves] {
+        incr dead [expr {$value > 0}]
+    }
+    set errors [lmap decibels [dict get $columns gain_f0_db] {expr {10.0 ** ($decibels / 20.0) - 1.0}}]
+    lappend lines "" \
+        [format "%-17s = %d" dead_half_samples $dead] \
+        [format "%-17s   mean = %.10g  sigma = %.10g  e = 10^(gain_f0_db/20) - 1 a sample" \
+            gain_error [mean $errors] [sigma $errors]]
+
+    set text "[join $lines \n]\n"
+    write_text $summary $text
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+proc study::run {arguments} {
+    variable root
+    variable delay
+    variable budget
+    variable samples
+    variable out
+    variable bench
+    variable corner
+    set options [dict create samples $samples out $out]
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments name]
+        if {$name ni {--left --right --samples --out}} {
+            fail "unknown option '$name'; [usage]"
+        }
+        if {![llength $arguments]} {
+            fail "$name needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set options [string range $name 2 end] $value
+    }
+    foreach name {left right} {
+        if {![dict exists $options $name]} {
+            fail "--$name is missing; [usage]"
+        }
+    }
+
+    # even counts and their range are the sizing tool's to judge
+    set left  [count [dict get $options left] --left 1]
+    set right [count [dict get $options right] --right 1]
+    set count [count [dict get $options samples] --samples 2]
+    set folder [file join [dict get $options out] l${left}_r${right}]
+
+    # signoff takes its paths from the project root
+    cd $root
+    file delete -force $folder
+
+    # plan
+    set status [catch {exec tclsh [file join tool picotau.tcl] emit --delay $delay --budget $budget \
+        --units-left $left --units-right $right --out $folder 2>@1} output]
+    if {$status} {
+        fail "the sizing tool refused left $left, right $right: [lindex [split $output \n] 0]"
+    }
+    write_text [file join $folder study.txt] "left = $left\nright = $right\nsamples = $count\n"
+
+    # mismatch samples; signoff leaves each run in signoff/spec/BENCH/CORNER_sample_N
+    set log [file join $folder sim.log]
+    set status [catch {exec signoff sim [file join signoff delay_line.toml] $bench --schematic \
+        --corner $corner --samples $count -D plan=$folder --out [file join $folder signoff] >& $log} result]
+    if {[file readable $log]} {
+        puts [string trimright [read_text $log] \n]
+    }
+    if {$status} {
+        fail "signoff sim failed on left $left, right $right ($result), nothing collected; see $log"
+    }
+    collect $folder
+}
+
+# ----------------------------------------------------------------------------
+# Table and fit
+# ----------------------------------------------------------------------------
+
+# Figures of a collected folder as collect wrote them
+proc study::read_summary {folder} {
+    variable figures
+    set path [file join $folder summary.txt]
+    if {![file readable $path]} {
+        fail "$folder has no summary.txt; run study.tcl collect on it"
+    }
+    set summary [dict create folder $folder]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)$} $line -> name value]} {
+            dict set summary $name $value
+        } elseif {[regexp {^(\w+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d+)\s} $line \
+                      -> name count mean sigma least greatest worst sample]
+                  && [dict exists $figures $name]} {
+            dict set summary $name [dict create count $count mean $mean sigma $sigma \
+                least $least greatest $greatest worst $worst sample $sample]
+        } elseif {[regexp {^gain_error\s+mean = (\S+)\s+sigma = (\S+)\s} $line -> mean sigma]} {
+            dict set summary gain_error [dict create mean $mean sigma $sigma]
+        }
+    }
+    foreach name [concat left_units right_units samples dead_half_samples gain_error [dict keys $figures]] {
+        if {![dict exists $summary $name]} {
+            fail "$path holds no $name"
+        }
+    }
+    foreach name {left_units right_units samples} {
+        count [dict get $summary $name] "$path: $name" 2
+    }
+    if {![regexp {^(0|[1-9]\d*)$} [dict get $summary dead_half_samples]]} {
+        fail "$path: dead_half_samples '[dict get $summary dead_half_samples]' is not a count"
+    }
+    foreach name [dict keys $figures] {
+        foreach key {mean sigma worst} {
+            if {[number [dict get $summary $name $key]] eq ""} {
+                fail "$path: $name $key '[dict get $summary $name $key]' is not a number"
+            }
+        }
+    }
+    if {[number [dict get $summary gain_error sigma]] eq ""} {
+        fail "$path: gain_error sigma '[dict get $summary gain_error sigma]' is not a number"
+    }
+    return $summary
+}
+
+# reStructuredText simple table, one row a folder
+proc study::rst_table {summaries} {
+    variable columns
+    set header [list "left units" "right units"]
+    foreach {title name key} $columns {
+        lappend header $title
+    }
+    lappend header "dead-half samples"
+    set rows [list $header]
+    foreach summary $summaries {
+        set row [list [dict get $summary left_units] [dict get $summary right_units]]
+        foreach {title name key} $columns {
+            lappend row [format %.4g [dict get $summary $name $key]]
+        }
+        lappend row [dict get $summary dead_half_samples]
+        lappend rows $row
+    }
+    set widths [lmap title $header {string length $title}]
+    foreach row $rows {
+        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]]
+        if {[llength $lines] == 2} {
+            lappend lines $rule
+        }
+    }
+    lappend lines $rule
+    join $lines \n
+}
+
+# Table of the folders, then sigma(e)^2 = a/N + b for each left count run at
+# several right counts N
+proc study::table {folders} {
+    if {![llength $folders]} {
+        fail "table needs at least one collected folder; [usage]"
+    }
+    set problems  {}
+    set summaries {}
+    set seen      {}
+    foreach folder $folders {
+        if {[catch {read_summary $folder} summary]} {
+            lappend problems $summary
+            continue
+        }
+        set key [list [dict get $summary left_units] [dict get $summary right_units]]
+        if {[dict exists $seen $key]} {
+            lappend problems "$folder and [dict get $seen $key] both hold left [lindex $key 0], right [lindex $key 1]"
+            continue
+        }
+        dict set seen $key $folder
+        lappend summaries $summary
+    }
+    set summaries [lsort -integer -index 1 [lsort -integer -index 2 [lmap summary $summaries {
+        list $summary [dict get $summary left_units] [dict get $summary right_units]
+    }]]]
+    set summaries [lmap entry $summaries {lindex $entry 0}]
+    set lines {}
+    if {[llength $summaries]} {
+        lappend lines [rst_table $summaries]
+    }
+
+    # fit over the right counts of each left count
+    set groups {}
+    foreach summary $summaries {
+        dict lappend groups [dict get $summary left_units] $summary
+    }
+    set fitted 0
+    dict for {left group} $groups {
+        if {[llength $group] < 2} {
+            continue
+        }
+        set points {}
+        set rights {}
+        foreach summary $group {
+            set folder [dict get $summary folder]
+            set dead   [dict get $summary dead_half_samples]
+            if {$dead > 0} {
+                lappend lines "left $left: $folder left out of the fit, $dead samples with a dead half"
+                continue
+            }
+            set right [dict get $summary right_units]
+            lappend rights $right
+            lappend points [list [expr {1.0 / $right}] [expr {[dict get $summary gain_error sigma] ** 2}]]
+        }
+        if {[llength $points] < 3} {
+            lappend problems "left $left: [llength $points] right counts ([join $rights {, }]) for the fit\
+                of sigma(e)^2 = a/N + b, at least three needed"
+            continue
+        }
+        lassign [line_fit $points] a b
+        lappend lines [format "left %s, right %s: sigma(e)^2 = a/N + b with a = %.8g, b = %.8g" \
+            $left [join $rights {, }] $a $b]
+        incr fitted
+    }
+    if {!$fitted && ![llength $problems]} {
+        lappend problems "no left count was run at three right counts for the fit of sigma(e)^2 = a/N + b"
+    }
+    if {[llength $lines]} {
+        puts [join $lines \n]
+    }
+    if {[llength $problems]} {
+        fail [join $problems \n]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Front end
+# ----------------------------------------------------------------------------
+
+proc study::main {arguments} {
+    set arguments [lassign $arguments command]
+    try {
+        switch -- $command {
+            run {
+                puts -nonewline [run $arguments]
+            }
+            collect {
+                if {[llength $arguments] != 1} {
+                    fail "collect takes one folder; [usage]"
+                }
+                puts -nonewline [collect [lindex $arguments 0]]
+            }
+            table {
+                table $arguments
+            }
+            default {
+                fail "unknown command '$command'; [usage]"
+            }
+        }
+    } trap {STUDY FAIL} {message} {
+        foreach line [split $message \n] {
+            puts stderr "study: $line"
+        }
+        exit 1
+    } on error {message} {
+        puts stderr "study: error in the study itself: $message"
+        exit 1
+    }
+    exit 0
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    study::main $::argv
+}
