@@ -8,7 +8,7 @@ export PDK_ROOT
 
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS      := tl_splitter tl_lossy tl_lossless
-CORE_CELLS := tl_splitter tl_lossy_right tl_lossless ap_half allpass_core
+CORE_CELLS := tl_splitter tl_lossy_right tl_lossless tl_lossless_left ap_half allpass_core
 TIMEFORMAT := time %R s wall, %U s user, %S s system
 export TIMEFORMAT
 
@@ -144,11 +144,12 @@ crossings: all
 # ----------------------------------------------------------------------------
 
 # left units at 78 right units, and right units at STUDY_LEFT left units
-STUDY_LEFT ?= 48
-STUDY_RUNS := $(sort l4_r78 l12_r78 l24_r78 l48_r78 $(foreach right,20 40 78,l$(STUDY_LEFT)_r$(right)))
+STUDY_LEFT ?= 4
+STUDY_RUNS := $(sort l4_r78 l8_r78 l12_r78 l24_r78 $(foreach right,20 40 78,l$(STUDY_LEFT)_r$(right)))
 
 # Each run takes every core, so the runs go one after another. A run that
-# fails leaves its folder without summary.txt, and the table names it.
+# fails leaves its folder without summary.txt, and the table names it. The
+# table and its fits, or why they are missing, go to build/study/table.txt.
 study:
 	@status=0; \
 	for run in $(STUDY_RUNS); do \
@@ -157,7 +158,9 @@ study:
 	    tclsh tool/study.tcl run --left $${left#l} --right $${run#*_r} || status=1; \
 	done; \
 	echo "== study table"; \
-	tclsh tool/study.tcl table $(STUDY_RUNS:%=build/study/%) || status=1; \
+	mkdir -p build/study; \
+	tclsh tool/study.tcl table $(STUDY_RUNS:%=build/study/%) > build/study/table.txt 2>&1 || status=1; \
+	cat build/study/table.txt; \
 	exit $$status
 
 clean:

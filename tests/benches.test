@@ -284,6 +284,24 @@ test core-vce-collector "vce_max_v takes the splitter's collector5 when it is hi
     near [dict get [core_figures core_vce_collector {collector_level 1.49}] vce_max_v] 1.49 0.005
 } -result 1
 
+# A half is read as latched off when a capacitor node is under 0.1 V at the
+# operating point.
+test core-dead-just-past "a capacitor node at 0.09 V reads one dead half and 0.11 V none" -body {
+    lmap {name changes} {core_dead_right {cap_r_p_level 0.09} core_alive_right {cap_r_p_level 0.11}
+                          core_dead_both {cap_r_p_level 0.09 cap_l_n_level 0.05}} {
+        expr {double([dict get [core_figures $name $changes] dead_halves])}
+    }
+} -result {1.0 0.0 2.0}
+
+# The magnitude at the centre frequency and at 4 kHz is 20 log10 gain,
+# 1.5836 dB at 1.2 and -1.0122 dB at 0.89, with the sign kept.
+test core-centre-gain "gain_f0_db and gain_4k_db read the signed gain by hand" -body {
+    set high [core_figures core_centre_high {gain 1.2}]
+    set low [core_figures core_centre_low {gain 0.89}]
+    list [near [dict get $high gain_f0_db] 1.5836 0.001] [near [dict get $high gain_4k_db] 1.5836 0.001] \
+         [near [dict get $low gain_f0_db] -1.0122 0.001] [near [dict get $low gain_4k_db] -1.0122 0.001]
+} -result {1 1 1 1}
+
 test core-missing-node "a stand-in without cap_l_n voids the run" -body {
     set cell [stand_in allpass_core_ideal.spice core_missing_node {}]
     set handle [open $cell]
@@ -406,5 +424,53 @@ test dr-vce-orders "vce_max_v takes the highest device in either order" -body {
 test dr-missing-cell "a missing cell voids the run" -body {
     run_bench $dr_deck dr_missing
 } -returnCodes error -match glob -result *
+
+# ----------------------------------------------------------------------------
+# latch_core on the stand-in
+# ----------------------------------------------------------------------------
+
+# The stand-in holds its capacitor nodes, so every offset is 0 V and a node
+# under 0.1 V reads as a half latched off both after start-up and after the
+# burst.
+
+set latch_deck [file join $core_plan benches latch_core.sp]
+
+proc latch_figures {folder changes} {
+    set cell [stand_in allpass_core_ideal.spice $folder $changes]
+    run_bench $::latch_deck $folder --include $cell
+}
+
+test latch-ideal "a core at rest reads no dead half and no offset" -body {
+    set figures [latch_figures latch_ideal {}]
+    lmap name {startup_dead_halves overload_dead_halves startup_offset_mv overload_offset_mv} {
+        expr {abs([dict get $figures $name]) < 1e-6}
+    }
+} -result {1 1 1 1}
+
+test latch-dead-just-past "a left node at 0.09 V reads one dead half and 0.11 V none" -body {
+    set dead [latch_figures latch_dead {cap_l_n_level 0.09}]
+    set alive [latch_figures latch_alive {cap_l_n_level 0.11}]
+    list [expr {double([dict get $dead startup_dead_halves])}] [expr {double([dict get $dead overload_dead_halves])}] \
+         [expr {double([dict get $alive startup_dead_halves])}] [expr {double([dict get $alive overload_dead_halves])}]
+} -result {1.0 1.0 0.0 0.0}
+
+test latch-burst-lowest "burst_lowest_v takes the lowest capacitor node in either half" -body {
+    list [near [dict get [latch_figures latch_lowest_p {cap_r_p_level 0.2}] burst_lowest_v] 0.2 1e-6] \
+         [near [dict get [latch_figures latch_lowest_n {cap_l_n_level 0.3}] burst_lowest_v] 0.3 1e-6]
+} -result {1 1}
+
+test latch-missing-node "a stand-in without cap_r_n voids the run" -body {
+    set cell [stand_in allpass_core_ideal.spice latch_missing_node {}]
+    set handle [open $cell]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line {^Vcap_r_n .*$} $text {} text]} {
+        error "no Vcap_r_n in the stand-in"
+    }
+    set handle [open $cell w]
+    puts -nonewline $handle $text
+    close $handle
+    run_bench $latch_deck latch_missing_node --include $cell
+} -returnCodes error -match glob -result {*cap_r_n*}
 
 cleanupTests

@@ -333,9 +333,10 @@ test model-resistor "PTAT resistor by hand, n_F V_T ln 8 / I_0" -body {
     near [dict get $plan r_ptat_ohm] $hand [expr {2e-5 * $hand}]
 } -result 1
 
-test model-units "right loops get 78 units from the 1.8 % flatness sigma" -body {
-    list [dict get $plan units_right] [dict get $plan units_left] [dict get $plan units_splitter]
-} -result {78 4 4}
+test model-units "78 right units from the 1.8 % flatness sigma, 32 left units from the loss sigma" -body {
+    list [dict get $plan units_right] [dict get $plan units_left] [dict get $plan units_splitter] \
+         [dict get $plan units_leaf_lossless]
+} -result {78 32 4 4}
 
 # At 1.4 uA b = 2/3 gives 57.94 dB and 5/6 gives 58.05 dB, over the 2/3 of
 # the 1.5 uA plan; I_splitter = 2.7205 x 5/6 x 20.40 nA = 46.25 nA.
@@ -455,17 +456,13 @@ foreach {name arguments} {
 }
 
 # A section shorter than its node delay, or whose C_l would go to the
-# device capacitance, is refused. Near the edge the device capacitance
-# drives I_or/I_0 up and I_0 down: at 10 us it reaches 51.9 in twelve
-# passes and the next takes I_0 to 4.23 nA, under the floor. 11 us is
-# planned at b = 2, I_or/I_0 = 10.9 and I_0 = 7.96 nA. 10.2 us is the last
-# on the floor and 10.6 us the first planned; between them I_or/I_0 still
-# creeps after 20 passes and the plan is refused as unsettled, so the edge
-# is taken at whole microseconds either side.
+# device capacitance, is refused. With 32 units a left device the plan
+# stops on C_l up to 10.8 us, before I_0 reaches its floor, and 11 us is
+# planned at I_0 = 8.46 nA. The edge is taken at 10 us and 11 us.
 test bad-short-delay "a delay too short for the node delay and device capacitance is refused" -body {
     list [string match "*not above the node delay*" [lindex [tool size --delay 1u --budget 1.5u] 2]] \
          [string match "*leaves no C_l*" [lindex [tool size --delay 5u --budget 1.5u] 2]] \
-         [string match "*under the 5e-09 A floor" [lindex [tool size --delay 10u --budget 1.5u] 2]] \
+         [string match "*leaves no C_l*" [lindex [tool size --delay 10u --budget 1.5u] 2]] \
          [lindex [tool size --delay 11u --budget 1.5u] 0]
 } -result {1 1 1 0}
 
@@ -488,10 +485,10 @@ test bad-messages "each limit names itself" -body {
 
 # At 110 us I_bias/I_0 stays at 2/3 on 32 units from 1.42 uA up, so the
 # area no longer steps at the edge and it is taken at the product's delay:
-# 299,830 um2 at 1.84 uA and 300,631 um2 at 1.85 uA.
-test bad-area-just-past "at 110 us 1.84 uA passes the area row and 1.85 uA does not" -body {
-    lassign [tool size --delay 110u --budget 1.85u] status output error
-    list [lindex [tool size --delay 110u --budget 1.84u] 0] $status [string match "*predicted area*" $error]
+# 299,748 um2 at 1.535 uA and 300,135 um2 at 1.54 uA.
+test bad-area-just-past "at 110 us 1.535 uA passes the area row and 1.54 uA does not" -body {
+    lassign [tool size --delay 110u --budget 1.54u] status output error
+    list [lindex [tool size --delay 110u --budget 1.535u] 0] $status [string match "*predicted area*" $error]
 } -result {0 1 1}
 
 # At 110 us and b = 4/3, the best sixth of both, the X limit over the noise:
@@ -506,10 +503,9 @@ test bad-range-just-past "at 110 us 0.88 uA passes the 56 dB floor and 0.87 uA d
          $above [expr {[dict get [figures $output] dr_db] >= 56}]
 } -result {1 1 0 1}
 
-# 2.66 uA stops on the area row with 174,436 um2 of MIM, 2.67 uA on MIM.gR
-# at 175,130 um2, both at b = 2/3 on 48 units
-test bad-mim-just-past "2.66 uA passes the MIM row and 2.67 uA does not" -body {
-    lmap budget {2.66u 2.67u} {
+# 2.68 uA stops on the area row, 2.69 uA on MIM.gR at 175,014 um2
+test bad-mim-just-past "2.68 uA passes the MIM row and 2.69 uA does not" -body {
+    lmap budget {2.68u 2.69u} {
         string match *MIM.gR [lindex [tool size --delay 110u --budget $budget] 2]
     }
 } -result {0 1}
@@ -621,7 +617,7 @@ test template-emit "emit fills every template and leaves no placeholder" -body {
         incr left [regexp {\{\{|\}\}} [picotau::read_file $path]]
     }
     list $status [llength [split [string trim $output] \n]] $left
-} -result {0 10 0}
+} -result {0 12 0}
 
 test template-emit-missing "a missing template shared by two outputs fails and writes nothing" -body {
     set templates [copy_templates missing]
@@ -666,7 +662,7 @@ test template-no-multiplier "no emitted netlist carries m= on a subcircuit insta
         }
     }
     list [llength $paths] $found
-} -result {9 {}}
+} -result {11 {}}
 
 # one cap_cmim a unit: 2 right and 6 left units a half
 test template-capacitors "capacitor lines give 2 (C_r + C_l) units on four nodes" -body {
@@ -701,15 +697,15 @@ test template-array "the unit array repeats Nx = 1 instances and never uses m=" 
 # Given unit counts
 # ----------------------------------------------------------------------------
 
-# 16 left units add 12 x 4 x 7.58 fF to the left node and widen both
-# lossless arrays: 283,610 um2 against 272,487 um2
-test units-left-given "--units-left 16 gives 16 left units and a larger area" -body {
-    lassign [tool size --delay 110u --budget 1.5u --units-left 16] status output
+# 34 left units add 2 x 4 x 7.58 fF to the left node and widen both
+# lossless arrays of the core
+test units-left-given "--units-left 34 gives 34 left units and a larger area" -body {
+    lassign [tool size --delay 110u --budget 1.5u --units-left 34] status output
     set given [figures $output]
     list $status [dict get $given units_left] [dict get $given units_right] \
          [expr {[dict get $given area_um2] > [dict get $plan area_um2]}] \
          [expr {[dict get $given c_device_l_f] > [dict get $plan c_device_l_f]}]
-} -result {0 16 78 1 1}
+} -result {0 34 78 1 1}
 
 # 40 right units shrink the right loops and their X copies: 236,074 um2
 test units-right-given "--units-right 40 gives 40 right units and a smaller area" -body {
@@ -718,10 +714,10 @@ test units-right-given "--units-right 40 gives 40 right units and a smaller area
     list $status [dict get $given units_right] [dict get $given units_left] \
          [expr {[dict get $given area_um2] < [dict get $plan area_um2]}] \
          [expr {[dict get $given c_device_r_f] < [dict get $plan c_device_r_f]}]
-} -result {0 40 4 1 1}
+} -result {0 40 32 1 1}
 
 test units-given-default "the computed counts given again change nothing" -body {
-    lassign [tool size --delay 110u --budget 1.5u --units-left 4 --units-right 78] status output
+    lassign [tool size --delay 110u --budget 1.5u --units-left 32 --units-right 78] status output
     list $status [expr {$output eq [lindex $product 1]}]
 } -result {0 1}
 
@@ -751,11 +747,11 @@ foreach side {left right} {
     } -result {1 0 1 1}
 }
 
-test units-emit-left "emit with --units-left 12 draws each lossless device of 12 units" -body {
+test units-emit-left "emit with --units-left 12 draws each device of the core's left loop of 12 units" -body {
     set out [file join $folder units_left]
     file delete -force $out
     lassign [tool emit --delay 110u --budget 1.5u --units-left 12 --out $out] status
-    set text   [picotau::read_file [file join $out cells tl_lossless.spice]]
+    set text   [picotau::read_file [file join $out cells tl_lossless_left.spice]]
     set inside 0
     set units  0
     foreach line [split $text \n] {
@@ -770,5 +766,53 @@ test units-emit-left "emit with --units-left 12 draws each lossless device of 12
     set devices [regexp -all -line {^XQ\d+\s.*\stl_npn_array12$} $text]
     list $status $units $devices [regexp {tl_npn_array4\M} $text]
 } -result {0 12 6 0}
+
+# ----------------------------------------------------------------------------
+# Flatness under mismatch
+# ----------------------------------------------------------------------------
+
+# One section of 0.1 dB systematic and 0.4 dB sigma: 0.1 + 2.5 x 0.4 = 1.1 dB.
+# Two such sections: 0.2 + 2.5 x 0.4 sqrt(2) = 1.6142 dB.
+test flatness-one-two "worst of 40 by hand for one and two equal sections" -body {
+    with_constants {flat_sigmas 2.5} {
+        list [near [picotau::flatness_worst {{0.1 0.4}}] 1.1 1e-9] \
+             [near [picotau::flatness_worst {{0.1 0.4} {0.1 0.4}}] 1.6142136 1e-6]
+    }
+} -result {1 1}
+
+# Unequal sections: |-0.3 + 0.1| + 2.5 sqrt(0.5^2 + 0.2^2) = 1.5463 dB
+test flatness-orders "unequal sections give one figure in either order" -body {
+    with_constants {flat_sigmas 2.5} {
+        list [near [picotau::flatness_worst {{-0.3 0.5} {0.1 0.2}}] 1.5462912 1e-6] \
+             [near [picotau::flatness_worst {{0.1 0.2} {-0.3 0.5}}] 1.5462912 1e-6]
+    }
+} -result {1 1}
+
+# sigma^2 = a/N + b: a = 2, b = 0.01 at N = 50 gives sqrt(0.05) = 0.22361 dB
+test flatness-section "a section takes its sigma from the fit at its unit count" -body {
+    with_constants {flat_systematic_db -0.05 flat_sigma_a 2.0 flat_sigma_b 0.01} {
+        lassign [picotau::section_flatness 50] systematic sigma
+        list $systematic [near $sigma 0.2236068 1e-6]
+    }
+} -result {-0.05 1}
+
+test flatness-plan "the plan prints its predicted worst of 40" -body {
+    set expected [picotau::flatness_worst [list [picotau::section_flatness [dict get $plan units_right]]]]
+    near [dict get $plan flatness_worst_db] $expected 1e-9
+} -result 1
+
+test flatness-no-section "no section is an error" -body {
+    picotau::flatness_worst {}
+} -returnCodes error -result {no section to predict the flatness of}
+
+test flatness-missing-constant "a missing constant fails the prediction" -body {
+    set saved $picotau::constants
+    dict unset picotau::constants flat_sigma_b
+    try {
+        picotau::section_flatness 78
+    } finally {
+        set picotau::constants $saved
+    }
+} -returnCodes error -result {no constant 'flat_sigma_b'}
 
 cleanupTests

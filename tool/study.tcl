@@ -18,6 +18,7 @@ namespace eval study {
         mag_dev_db      greatest
         lf_gain         one
         gain_f0_db      zero
+        gain_4k_db      zero
         dead_halves     greatest
     }
     variable rules {
@@ -38,6 +39,9 @@ namespace eval study {
         "delay_500hz mean"  delay_500hz_us  mean
         "delay_500hz sigma" delay_500hz_us  sigma
         "delay_500hz worst" delay_500hz_us  worst
+        "gain_4k mean"      gain_4k_db      mean
+        "gain_4k sigma"     gain_4k_db      sigma
+        "gain_4k worst"     gain_4k_db      worst
     }
 }
 
@@ -188,14 +192,20 @@ proc study::sample_figures {folder sample} {
     if {![file readable $path]} {
         return [list {} [list "sample $sample: no run.log at $path"]]
     }
-    set found {}
+    set found    {}
+    set problems {}
     foreach line [split [read_text $path] \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name text] && [dict exists $figures $name]} {
             dict lappend found $name $text
         }
+
+        # The bench keeps a placeholder magnitude when the grid does not bracket
+        # its frequency, and says so only by printing this vector, which does not exist.
+        if {[string match *no_grid_bracket_for_point* $line]} {
+            lappend problems "sample $sample: the bench found no grid bracket for gain_f0_db or gain_4k_db in $path"
+        }
     }
-    set values   {}
-    set problems {}
+    set values {}
     foreach name [dict keys $figures] {
         if {![dict exists $found $name]} {
             lappend problems "sample $sample: no $name in $path"
@@ -327,14 +337,59 @@ proc study::run {arguments} {
     # mismatch samples; signoff leaves each run in signoff/spec/BENCH/CORNER_sample_N
     set log [file join $folder sim.log]
     set status [catch {exec signoff sim [file join signoff delay_line.toml] $bench --schematic \
-        --corner $corner --samples $count -D plan=$folder --out [file join $folder signoff] >& $log} result]
-    if {[file readable $log]} {
-        puts [string trimright [read_text $log] \n]
+        --corner $corner --samples $count -D plan=$folder --out [file join $folder signoff] >& $log} result options]
+    if {![file readable $log]} {
+        fail "signoff sim left no $log on left $left, right $right ($result), nothing collected"
     }
+    set text [read_text $log]
+    puts [string trimright $text \n]
     if {$status} {
-        fail "signoff sim failed on left $left, right $right ($result), nothing collected; see $log"
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            fail "signoff sim did not run on left $left, right $right ($result), nothing collected; see $log"
+        }
+        lassign [sim_verdict [lindex $code 2] $text] problem missed
+        if {$problem ne ""} {
+            fail "signoff sim failed on left $left, right $right ($problem), nothing collected; see $log"
+        }
+        puts "study: signoff sim missed [join $missed {, }]; the samples are collected all the same"
     }
     collect $folder
+}
+
+# Whether a signoff sim that exited with status left its runs whole. It exits 1
+# when a row of the configuration is missed as well as when a run fails, and a
+# failed run leaves its rows not measured. Returns the problem, empty when
+# there is none, and the missed rows.
+proc study::sim_verdict {status text} {
+    if {$status == 0} {
+        return [list {} {}]
+    }
+    if {$status != 1} {
+        return [list "exit status $status" {}]
+    }
+    set lines [split [string trimright $text \n] \n]
+    if {![string match "Not a sign-off. *" [lindex $lines end]]} {
+        return [list "exit status 1, and the log stops before its closing line" {}]
+    }
+    set missed {}
+    foreach line $lines {
+        if {[regexp {^[^:]*: (\d+) of (\d+) runs failed: } $line -> failed runs]} {
+            return [list "$failed of $runs runs failed" {}]
+        }
+        if {![regexp {^row ([\w.+-]+), (.+?)(?: on the schematic)?: } $line -> row verdict]} {
+            continue
+        }
+        if {$verdict eq "missed"} {
+            lappend missed $row
+        } elseif {$verdict ni {met measured}} {
+            return [list "row $row $verdict" {}]
+        }
+    }
+    if {![llength $missed]} {
+        return [list "exit status 1 with no row missed" {}]
+    }
+    list {} $missed
 }
 
 # ----------------------------------------------------------------------------
@@ -418,8 +473,9 @@ proc study::rst_table {summaries} {
     join $lines \n
 }
 
-# Table of the folders, then sigma(e)^2 = a/N + b for each left count run at
-# several right counts N
+# Table of the folders, then sigma(e)^2 = a/N + b, sigma(gain_4k_db)^2 =
+# a4/N + b4 and the mean of gain_4k_db for each left count run at several
+# right counts N
 proc study::table {folders} {
     if {![llength $folders]} {
         fail "table needs at least one collected folder; [usage]"
@@ -449,7 +505,7 @@ proc study::table {folders} {
         lappend lines [rst_table $summaries]
     }
 
-    # fit over the right counts of each left count
+    # fits over the right counts of each left count
     set groups {}
     foreach summary $summaries {
         dict lappend groups [dict get $summary left_units] $summary
@@ -459,31 +515,40 @@ proc study::table {folders} {
         if {[llength $group] < 2} {
             continue
         }
-        set points {}
-        set rights {}
+        set error_points     {}
+        set magnitude_points {}
+        set magnitude_means  {}
+        set rights           {}
         foreach summary $group {
             set folder [dict get $summary folder]
             set dead   [dict get $summary dead_half_samples]
             if {$dead > 0} {
-                lappend lines "left $left: $folder left out of the fit, $dead samples with a dead half"
+                lappend lines "left $left: $folder left out of the fits, $dead samples with a dead half"
                 continue
             }
             set right [dict get $summary right_units]
             lappend rights $right
-            lappend points [list [expr {1.0 / $right}] [expr {[dict get $summary gain_error sigma] ** 2}]]
+            lappend error_points [list [expr {1.0 / $right}] [expr {[dict get $summary gain_error sigma] ** 2}]]
+            lappend magnitude_points [list [expr {1.0 / $right}] [expr {[dict get $summary gain_4k_db sigma] ** 2}]]
+            lappend magnitude_means [dict get $summary gain_4k_db mean]
         }
-        if {[llength $points] < 3} {
-            lappend problems "left $left: [llength $points] right counts ([join $rights {, }]) for the fit\
-                of sigma(e)^2 = a/N + b, at least three needed"
+        if {[llength $rights] < 3} {
+            lappend problems "left $left: [llength $rights] right counts ([join $rights {, }]) for the fits\
+                of sigma(e)^2 and sigma(gain_4k_db)^2, at least three needed"
             continue
         }
-        lassign [line_fit $points] a b
-        lappend lines [format "left %s, right %s: sigma(e)^2 = a/N + b with a = %.8g, b = %.8g" \
-            $left [join $rights {, }] $a $b]
+        lassign [line_fit $error_points] a b
+        lassign [line_fit $magnitude_points] a4 b4
+        set prefix "left $left, right [join $rights {, }]:"
+        lappend lines \
+            [format "%s sigma(e)^2 = a/N + b with a = %.8g, b = %.8g" $prefix $a $b] \
+            [format "%s sigma(gain_4k_db)^2 = a4/N + b4 with a4 = %.8g dB^2, b4 = %.8g dB^2" $prefix $a4 $b4] \
+            [format "%s mean gain_4k_db = %.8g dB, the mean of the %d folder means" \
+                $prefix [mean $magnitude_means] [llength $magnitude_means]]
         incr fitted
     }
     if {!$fitted && ![llength $problems]} {
-        lappend problems "no left count was run at three right counts for the fit of sigma(e)^2 = a/N + b"
+        lappend problems "no left count was run at three right counts for the fits of sigma(e)^2 and sigma(gain_4k_db)^2"
     }
     if {[llength $lines]} {
         puts [join $lines \n]

@@ -30,6 +30,11 @@ foreach collector_emitter $collector_emitter_list
     let vce_max_v = candidate
   end
 end
+
+* halves latched off, a capacitor node near ground at the operating point
+let dead_p = (v(xdut.cap_r_p) lt 0.1) | (v(xdut.cap_l_p) lt 0.1)
+let dead_n = (v(xdut.cap_r_n) lt 0.1) | (v(xdut.cap_l_n) lt 0.1)
+let dead_halves = dead_p + dead_n
 set op_plot = $curplot
 
 * response, 40 points a decade
@@ -86,6 +91,33 @@ let delay_500hz_us = 1e6*found[1]
 let delay_4k_us = 1e6*found[2]
 let delay_ratio_4k_200 = found[2]/found[0]
 
+* signed magnitude at the centre frequency of the plan and at 4 kHz
+let points = vector(2)
+let points[0] = {{f0}}
+let points[1] = 4000
+let magnitude = vector(2)
+let slot = 0
+while slot < 2
+  let point_found = 0
+  let index = 0
+  while index < count - 1
+    if hertz[index] <= points[slot]
+      if hertz[index+1] > points[slot]
+        let share = log(points[slot]/hertz[index])/log(hertz[index+1]/hertz[index])
+        let magnitude[slot] = gain_db[index] + share*(gain_db[index+1] - gain_db[index])
+        let point_found = 1
+      end
+    end
+    let index = index + 1
+  end
+  if point_found < 0.5
+    print no_grid_bracket_for_point
+  end
+  let slot = slot + 1
+end
+let gain_f0_db = magnitude[0]
+let gain_4k_db = magnitude[1]
+
 * largest deviation of the magnitude from 0 dB, 200 Hz to 4 kHz
 let mag_dev_db = 0
 let index = 0
@@ -110,14 +142,18 @@ wrdata ac_core.txt re im
 * signed real part at 20 Hz
 let lf_gain = real(response[0])
 let vce_max_v = {$op_plot}.vce_max_v
+let dead_halves = {$op_plot}.dead_halves
 
 print delay_200hz_us
 print delay_500hz_us
 print delay_4k_us
 print delay_ratio_4k_200
 print mag_dev_db
+print gain_f0_db
+print gain_4k_db
 print lf_gain
 print vce_max_v
+print dead_halves
 .endc
 
 .end

@@ -10,7 +10,7 @@
 XMinput     in      in      vdd     vdd     sg13_hv_pmos w=20u l=2u ng=1
 XMfeed      feed    in      vdd     vdd     sg13_hv_pmos w=20u l=2u ng=1
 XMdiode     feed    feed    vss     vss     sg13_hv_nmos w=40u l=10u ng=1
-XMright     right   feed    vss     vss     sg13_hv_nmos w=40u l=10u ng=1
+XMright     right   feed    vss     vss     sg13_hv_nmos w=40.4u l=10u ng=1
 XMcopy      outin   feed    vss     vss     sg13_hv_nmos w=40u l=10u ng=1
 
 * right integrator, lossy
@@ -23,7 +23,7 @@ XMdouble    out2x   ior     collector2x  vss  sg13_hv_nmos w=10u l=1u ng=1
 * left integrator, lossless
 * Q_copy draws X out of its input, where the bias pin sources I_bias.
 XQcopy      ibias   cap_r   vss     vss     {{array}}
-Xleft       ibias   loop    iol     cap_l   vdd     vss     tl_lossless
+Xleft       ibias   loop    iol     cap_l   vdd     vss     tl_lossless_left
 
 * Y feedback into the right integrator
 XMloop      loop    loop    vdd     vdd     sg13_hv_pmos w=20u l=10u ng=1

@@ -2,7 +2,7 @@
 * tl_lossless.spice    Lossless translinear integrator, capacitor outside
 * ----------------------------------------------------------------------------
 
-.subckt tl_lossless in out i0 cap vdd vss
+.subckt {{cell}} in out i0 cap vdd vss
 
 * translinear loop
 XQ2     i0      in      vss     vss     {{array}}
@@ -24,4 +24,4 @@ XQ6     vdd     vdd     rail    vss     npn13G2 Nx=1 selft=0
 * output cascode on the loop top
 XM4     out     i0      collector4  vss  sg13_hv_nmos w=10u l=1u ng=1
 
-.ends tl_lossless
+.ends {{cell}}

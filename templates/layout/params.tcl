@@ -5,7 +5,8 @@
 # npn13G2 units a device
 set units(tl_splitter)   {{units_splitter}}
 set units(tl_lossy)      {{units_leaf_lossy}}
-set units(tl_lossless)   {{units_left}}
+set units(tl_lossless)   {{units_leaf_lossless}}
+set units(left_loop)     {{units_left}}
 set units(right_loop)    {{units_right}}
 set units(ptat)          {{units_ptat}}
 

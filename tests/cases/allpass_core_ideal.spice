@@ -27,10 +27,13 @@
 * Every node of the bench's V_CE list is held by a source. By default the
 * largest entry is vdd - rail = 0.8 V at 1.8 V. rail_n_level raises the left
 * rail of the n half, so rail - ibias_n reads rail_n_level - 0.3 V, and
-* collector_level sets collector5 of the splitter.
+* collector_level sets collector5 of the splitter. cap_r_p_level and
+* cap_l_n_level set two capacitor nodes, which the benches read for halves
+* latched off under 0.1 V.
 
 .param tau_l=55u tau_r={tau_l/3} gain=1 sign=1 tilt=0 shelf_tau=159.155u
 .param input_level=0.3 bias_level=0.3 rail_n_level=1.0 collector_level=0.5
+.param cap_r_p_level=0.6 cap_l_n_level=0.6
 .param scale=100n cubic=0 quintic=0 jump=0 rnoise=1e15
 
 * rail and collector4 of one integrator
@@ -67,10 +70,10 @@ Vbias_n     ibias_n     vss         {bias_level}
 
 * nodes of the V_CE list
 Vinn        inn         vss         0.8
-Vcap_r_p    cap_r_p     vss         0.6
+Vcap_r_p    cap_r_p     vss         {cap_r_p_level}
 Vcap_l_p    cap_l_p     vss         0.6
 Vcap_r_n    cap_r_n     vss         0.6
-Vcap_l_n    cap_l_n     vss         0.6
+Vcap_l_n    cap_l_n     vss         {cap_l_n_level}
 Xsplitter   vss         ideal_splitter
 Xhalf_p     vss         ideal_half
 Xhalf_n     vss         ideal_half left_rail={rail_n_level}

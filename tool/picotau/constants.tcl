@@ -65,16 +65,24 @@ foreach {name value source} {
     sigma_right           0.018         {right-integrator gain sigma for the flatness rows (architecture Section 7.2)}
     sigma_left            0.075         {left-loop share of the 8 % untrimmed delay sigma that keeps samples in the trim range}
     sigma_ptat            0.030         {PTAT-pair share of that 8 %, the rest left to C_l and the mirrors}
+    sigma_loss_single     0.20          {sigma of the loss of tl_lossless at one unit a device, Q1, Q3, Q5 and Q7 at 10 % each by hand, 0.198 from lf_gain at 16 and 32 units}
+    sigma_loss            0.0354        {loss sigma at which 40 samples of ac_core at tt held lf_gain and latched no half, 32 units (mismatch data sheet, Section 3)}
     devices_right         5             {tl_lossy loop and sink devices Q1 to Q5}
     devices_left          4             {tl_lossless translinear loop Q1 to Q4}
     halves                2             {class-AB halves averaged in the flatness}
     units_min             4             {smallest even count of the common-centroid rows}
     units_leaf_lossy      4             {tl_lossy as a leaf cell keeps 4 units until the core takes its device capacitance into C_r}
+    units_leaf_lossless   4             {tl_lossless as a leaf cell keeps 4 units, the core takes its own count as tl_lossless_left}
     devices_node_right    5             {npn13G2 devices on the right capacitor node: Q3, Q4, Q5 of the lossy loop, Q_double and Q_copy of ap_half}
     devices_node_left     4             {npn13G2 devices on the left capacitor node: Q3, Q4, Q5, Q7 of tl_lossless}
     cap_device_unit       7.58e-15      {device capacitance a unit on a capacitor node, tau_r fit of ac_core at tt on the 110 us plan: 2.96 pF over 390 units (all-pass data sheet, Section 5.1)}
     cap_node_delay        1.56e-12      {capacitance of the one-V_BE nodes of a 78-unit loop, from the 1.90 us delay beyond equation (2) in the same fit, delay = C n_F V_T / I_0}
     core_gain             0.977         {magnitude of one transistor section over the band, base currents of the loops and the mirror gains: 0.973 to 0.981 in ac_core at tt on commit a156293}
+
+    flat_systematic_db    -0.066        {magnitude at 4 kHz of one section at tt, gain_4k_db of ac_core on the 110 us plan}
+    flat_sigma_a          0.0           {sigma^2 of the 4 kHz magnitude over 1/N_right in dB^2, fit of the unit-count study}
+    flat_sigma_b          0.0           {part of that sigma^2 that no right-loop count removes in dB^2, same fit}
+    flat_sigmas           2.5           {worst of 40 samples as sigmas from the mean}
 
     cap_area_density      1.5e-15       {cap_cmim F/um2, cap_carea of cornerCAP typ}
     cap_perimeter_density 40e-18        {cap_cmim F/um, CJSW of cmim_core}

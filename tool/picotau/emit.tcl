@@ -99,10 +99,16 @@ proc picotau::template_values {plan} {
     set values [dict create]
     set prefix [dict create]
     set source [dict create]
-    foreach {cell count} {tl_splitter units_splitter tl_lossless units_left} {
+    set units [dict get $plan units_splitter]
+    dict set values cells/tl_splitter.spice [dict create array tl_npn_array$units]
+    dict set prefix cells/tl_splitter.spice [npn_array $units]
+
+    # the leaf lossless cell and the left integrator of the core
+    foreach {cell count} {tl_lossless units_leaf_lossless tl_lossless_left units_left} {
         set units [dict get $plan $count]
-        dict set values cells/$cell.spice [dict create array tl_npn_array$units]
+        dict set values cells/$cell.spice [dict create cell $cell array tl_npn_array$units]
         dict set prefix cells/$cell.spice [npn_array $units]
+        dict set source cells/$cell.spice cells/tl_lossless.spice
     }
 
     # the leaf lossy cell and the right integrator of the core
@@ -120,12 +126,14 @@ proc picotau::template_values {plan} {
 
     # ideal-bias benches of the core
     set bench [dict create bias [core_bias $plan] collector_emitter [collector_emitter_list]]
-    dict set values benches/ac_core.sp $bench
+    dict set values benches/ac_core.sp [dict merge $bench [dict create f0 [number [dict get $plan f0_hz]]]]
+    dict set values benches/latch_core.sp [dict create bias [core_bias $plan] \
+        overload [number [expr {10.0 * [dict get $plan clip_peak_a]}]]]
     dict set values benches/dr_core.sp [dict merge $bench [dict create \
         thd_start [number [dict get $plan thd_start_a]]]]
 
     set layout [dict create]
-    foreach name {units_splitter units_leaf_lossy units_left units_right units_ptat
+    foreach name {units_splitter units_leaf_lossy units_leaf_lossless units_left units_right units_ptat
                   cap_unit_side_um cap_columns cap_rows cap_units_l cap_units_r r_segments} {
         dict set layout $name [number [dict get $plan $name]]
     }

@@ -129,6 +129,34 @@ proc picotau::input_noise {bias_ratio current sections} {
                * $sections * [constant a_bandwidth_hz])}
 }
 
+# ----------------------------------------------------------------------------
+# Flatness under mismatch
+# ----------------------------------------------------------------------------
+
+# Systematic magnitude and sigma at 4 kHz of one section, in dB, from the
+# fit sigma^2 = a/N + b over the right-loop units N
+proc picotau::section_flatness {units_right} {
+    list [constant flat_systematic_db] \
+        [expr {sqrt([constant flat_sigma_a] / double($units_right) + [constant flat_sigma_b])}]
+}
+
+# Worst of 40 samples of a line, from one {systematic sigma} pair a section.
+# The sections share f0, so their systematic parts add and their random
+# parts add in power.
+proc picotau::flatness_worst {sections} {
+    if {![llength $sections]} {
+        error "no section to predict the flatness of"
+    }
+    set systematic 0.0
+    set power 0.0
+    foreach section $sections {
+        lassign $section offset sigma
+        set systematic [expr {$systematic + $offset}]
+        set power [expr {$power + $sigma ** 2}]
+    }
+    expr {abs($systematic) + [constant flat_sigmas] * sqrt($power)}
+}
+
 # rms input at 7 % THD over the A-weighted rms input noise
 proc picotau::dynamic_range {bias_ratio current sections} {
     expr {20.0 * log10([clip_level $bias_ratio $current] / sqrt(2.0)
@@ -164,10 +192,12 @@ proc picotau::unit_counts {{given {}}} {
     set ptat  [expr {$sigma * sqrt(1.0 + 1.0 / $ratio) / log($ratio)}]
     set counts [dict create \
         units_splitter   [constant units_min] \
-        units_left       [units_for $left  [constant sigma_left]] \
+        units_left       [expr {max([units_for $left [constant sigma_left]],
+                                    [units_for [constant sigma_loss_single] [constant sigma_loss]])}] \
         units_right      [units_for $right [constant sigma_right]] \
         units_ptat       [units_for $ptat  [constant sigma_ptat]] \
-        units_leaf_lossy [constant units_leaf_lossy]]
+        units_leaf_lossy [constant units_leaf_lossy] \
+        units_leaf_lossless [constant units_leaf_lossless]]
     dict for {name text} $given {
         if {$name ni {units_left units_right}} {
             return -code error -errorcode {PICOTAU INPUT} "unit count '$name' cannot be given"
@@ -447,7 +477,8 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
         headroom_v       $headroom \
         area_tl_splitter_um2 $area_splitter \
         area_tl_lossy_um2    [npn_array_area [constant devices_lossy] [dict get $units units_leaf_lossy] $integrator] \
-        area_tl_lossless_um2 $area_left \
+        area_tl_lossless_um2 [npn_array_area [constant devices_lossless] [dict get $units units_leaf_lossless] $integrator] \
+        area_tl_lossless_left_um2 $area_left \
         array_area_um2   $arrays \
         mim_area_um2     [dict get $array mim] \
         cap_footprint_um2 [dict get $array footprint] \
@@ -457,6 +488,7 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
         thd_start_a      [expr {$clip / sqrt(2.0) * [cold_share $temperature]
                                 * 10.0 ** (-[constant thd_start_db] / 20.0)}] \
         dr_db            $range \
+        flatness_worst_db [flatness_worst [lrepeat $sections [section_flatness [dict get $units units_right]]]] \
         delay_dc_s       $delay_dc \
         delay_200hz_s    $low \
         delay_4k_s       $high \
