@@ -17,7 +17,7 @@ M_copy draw it out of the input node of the right integrator and out of
 outin. The right integrator (tl_lossy_right, tl_lossy at 78 units a
 device) takes D_r = I_in,x - Y. Its output sinks X at out2x, and Q_double
 on the same capacitor node sinks a second X there, so out2x sinks 2 X.
-Q_copy draws X out of the input node of the left integrator (tl_lossless),
+Q_copy draws X out of the input node of the left integrator (tl_lossless_left),
 where the bias pin sources I_bias. The output Y of the left integrator is
 drawn from the PMOS diode M_loop, and M_feedback sources it into the input
 node of the right integrator.
@@ -105,13 +105,14 @@ Device            Size                      Connection (C B E, D G S or
 M_input           hv PMOS 20/2 um           in in vdd
 M_feed            hv PMOS 20/2 um           feed in vdd
 M_diode           hv NMOS 40/10 um          feed feed vss
-M_right           hv NMOS 40/10 um          right feed vss
+M_right           hv NMOS 40.4/10 um        right feed vss
 M_copy            hv NMOS 40/10 um          outin feed vss
 right integrator  tl_lossy_right, 78 units  right out2x ior cap_r
 Q_double          78 units                  collector2x cap_r vss
 M_double          hv NMOS 10/1 um           out2x ior collector2x
 Q_copy            78 units                  ibias cap_r vss
-left integrator   tl_lossless, 4 units      ibias loop iol cap_l
+left integrator   tl_lossless_left, 32      ibias loop iol cap_l
+                  units
 M_loop            hv PMOS 20/10 um          loop loop vdd
 M_feedback        hv PMOS 20/10 um          right loop vdd
 ================  ========================  ==============================
@@ -119,6 +120,11 @@ M_feedback        hv PMOS 20/10 um          right loop vdd
 Q_double drives the output like Q4 and is cascoded in the same way, with
 the gate of M_double on the two-V_BE loop top. The collector of Q_copy is
 the one-V_BE input node of the left integrator and needs no cascode.
+The left integrator is the tl_lossless template at 32 units a device,
+emitted as tl_lossless_left, because its loss sets the flat gain and the
+dead state of a half (mismatch data sheet, Section 3). M_right is 1 %
+wider than M_diode, which removes the dip of the magnitude near f0
+(mismatch data sheet, Section 4.2).
 
 The devices that allpass_core places itself are listed below.
 
@@ -149,7 +155,7 @@ The magnitude at f0 is H_0 = 2 gamma lambda g_in - g_out, with the lossy
 gain lambda = A3 A4 / (A1 A5), the 2 X path gain
 gamma = (A4 + A_double) / (2 A4) and the mirror gains
 g_in = A_right / A_diode and g_out = A_copy / A_diode (A is the size of a
-device). Q2 of the lossy loop cancels. The left loop (tl_lossless at 4
+device). Q2 of the lossy loop cancels. The left loop (tl_lossless_left at 32
 units) and Q_copy set the loop gain, which moves f0, Q and the trimmed
 delay but not H_0. The relative error of H_0 is
 
@@ -544,7 +550,7 @@ for 0.45 V on 21 pF at 25 nA. Under the splitter fault of Section 8.5,
 where Y clips first, THD passes 7 % without a leap (6.88 % to 7.02 % at
 tt).
 
-The same event discharges C_l. The follower Q3 of tl_lossless, whose
+The same event discharges C_l. The follower Q3 of the left loop, whose
 collector is the rail one V_BE under vdd, then sees 1.60 V at tt, 1.72 V
 at ff_hot and 1.57 V at ss_cold_highv. Both misses are listed in
 signoff/pending (design review findings 29 and 30). A clamp that keeps

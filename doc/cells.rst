@@ -11,7 +11,8 @@ units. The cell netlists are templates (templates/cells/) that the tool
 fills, and the layout scripts read the unit counts from the parameter
 file that it writes (4 units a device in all three leaf cells, see the
 tool data sheet, Section 4). The all-pass core uses the same tl_lossy
-template at 78 units as tl_lossy_right (all-pass data sheet). The units
+template at 78 units as tl_lossy_right and the tl_lossless template at 32
+units as tl_lossless_left (all-pass data sheet). The units
 are written with the npn13G2 self-heating off (selft=0). The hv MOS
 devices are sg13_hv_nmos and sg13_hv_pmos. Currents that a port sinks
 flow into the cell.

@@ -449,14 +449,21 @@ signoff/pending.
      - A gain trim of the section gain (architecture Section 1.4), unit
        counts from a measured fit of sigma(e)^2 = a/N + b, and a tool
        that refuses a plan whose predicted worst sample passes 1 dB.
-     - Not built yet: rows delay_line:spec:flatness_mismatch and
-       picotau:bench:mismatch in signoff/pending.
+     - Row core_flatness_mismatch at 40 samples on the ideal-bias core
+       (1.10 dB worst, listed in signoff/pending), the unit-count study
+       and the tool's flatness model (mismatch data sheet, Sections 5 and
+       6) with tests flatness-* in tests/tool.test. The gain trim and the
+       refusal are not built yet (rows picotau:plan-flatness and
+       delay_line:spec:flatness_mismatch).
    * - 4.2
      - major
      - The tau_l difference of two halves with 4-unit left loops lowers
        the magnitude near 3.2 kHz by about 0.27 dB at 2.5 sigma.
      - A budget line of 0.1 dB of its own, which sizes the left loops.
-     - Not built yet (the unit-count study at two left-loop counts).
+     - The unit-count study ran the left loops at 4, 8, 12, 16, 24 and 32
+       units (mismatch data sheet, Section 5). The left loops now take 32
+       units from their loss (finding 6.1), which also narrows the
+       half-to-half term; row core_delay_spread prints the delay sigma.
    * - 4.3
      - major
      - C_r / 3 in both halves cannot fail flatness and C_r / 3 in one half
@@ -483,10 +490,33 @@ signoff/pending.
        the leaf layouts.
 
 The same review ran 16 random one-change mutants of the emitted core
-through ac_core at tt and caught 7. Two of the missed ones put about 20 nA
-of offset on the output, which no row measures. The op bench gets an
-output offset figure and row, and is not built yet (row
-picotau:bench:op).
+through ac_core at tt and caught 7. The mutants are not kept in the
+repository, so the covering rows below are the ones that hold their kind
+of change, and none of the 16 was run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 30
+
+   * - Mutants
+     - Change and result in the review
+     - Covering row or reason for none
+   * - 7
+     - Caught by ac_core at tt.
+     - The ac_core rows at every corner.
+   * - 3
+     - Drain and source of a symmetric MOS swapped, equivalent.
+     - None needed, the netlist is the same device.
+   * - 4
+     - One C_l unit of nine removed in one half, 104.2 us at tt, every
+       row met.
+     - None by design, the delay row and the delay trim allow it.
+   * - 2
+     - Output mirror 25 % off, 0.86 dB and lf_gain 1.104, about 20 nA of
+       output offset.
+     - The output offset figure and row of the op bench, not built yet
+       (row picotau:bench:op). Row core_lf_gain_mismatch may also catch
+       them at 40 samples, which was not run.
 
 7 Review of the gain trim
 =========================
@@ -554,9 +584,15 @@ neither review had found.
        latched dead. The 4-unit left loops, whose loss is cancelled by the
        4-unit copy Q7, are the cause: with them free of mismatch every
        sample passes.
-     - The left loops are mended before the unit counts are measured.
-     - Not built yet: rows delay_line:spec:flatness_mismatch and
-       picotau:bench:mismatch.
+     - The left loops take 32 units a device (tl_lossless_left), sized by
+       the tool from the measured loss sigma 0.2/sqrt(N). At 40 samples no
+       half latches and lf_gain spans 0.893 to 1.110. The mechanism, the
+       attempts and the rejected 1/I_out sink are in the mismatch data
+       sheet, Sections 3 and 4.
+     - Rows core_dead_halves_mismatch, core_lf_gain_mismatch and
+       core_flatness_mismatch at 40 samples, core_dead_halves at every
+       corner, and latch_core (start-up from zero, overload) at every
+       corner.
 
 9 Findings from the dynamic-range bench
 =======================================
@@ -636,3 +672,71 @@ ideal-bias core.
        curve was not the hand one.
      - Powers are written as products in the stand-in.
      - Test dr-lower-crossing in tests/benches.test.
+
+10 Findings from the mismatch runs
+==================================
+
+The cases below were found while the left loops of the core were mended
+and the 40-sample runs were built (mismatch data sheet, Sections 3 to 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 32
+     - critical
+     - The dead half is a second DC solution of the left loop. With X = 0
+       the left capacitor current is I_0 (epsilon - lambda I_bias/Y), so a
+       half with a loss epsilon past about +0.094 has a dead state, and
+       sample 3 of the first core has three solutions with a normal basin
+       of 15 mV.
+     - 32 units a left device (finding 6.1).
+     - Forced sweeps of the left capacitor node, and rows
+       core_dead_halves_mismatch and core_dead_halves.
+   * - 33
+     - major
+     - The lossless integrator with a capacitor sink in 1/I_out
+       (tl_lossless_ab) has no loss by construction, but its first form
+       had a second operating point with Q2 off and the left capacitor
+       at 45 mV in samples 36 and 40, and its sink mirror raised the
+       A-weighted input noise by 13 %, which took the dynamic range under
+       56 dB at ss_cold and ss_cold_highv.
+     - Long PMOS devices bound the sink and remove the second operating
+       point. The form was not taken because of its noise; it is kept on
+       branch attempt-sink-mirror.
+     - The 40-sample runs and dr_core runs of that branch (mismatch data
+       sheet, Section 4.1).
+   * - 34
+     - major
+     - At 40 samples the mended core reads 1.10 dB worst (sample 17), and
+       the random magnitude at 4 kHz has a sigma of 0.48 dB, of which a
+       right-loop count of 78 removes little (fit b4 = 0.19 dB^2 against
+       a4/N = 0.04 dB^2). The fitted b of the gain error near f0 is
+       2.4e-3, eight times the hand value 3.1e-4.
+     - None in this release. The gain trim of the next step removes the
+       random gain near f0 (architecture Section 1.4). The tool prints
+       the predicted worst of 40 samples, 1.29 dB for the 110 us plan.
+     - Row core_flatness_mismatch, listed in signoff/pending, and row
+       picotau:plan-flatness.
+   * - 35
+     - minor
+     - With 32 units a left device the lower current density raises the
+       base currents of the left loop, and the nominal lf_gain falls from
+       0.989 to 0.978. A flat mirror ratio cannot remove a shelf of the
+       left loss without adding the same error at f0.
+     - The dip near f0 is removed by M_right at 40.4/10 um instead
+       (gain_4k_db -0.147 to +0.007 dB at tt), and the shelf is left.
+     - Rows core_lf_gain and core_flatness at every corner.
+   * - 36
+     - minor
+     - The leaf cell tl_lossless keeps 4 units and its layout, so its own
+       rows no longer describe the left loop of the core at 32 units.
+     - The core's left loop is the cell tl_lossless_left from the same
+       template, as tl_lossy_right is for tl_lossy. Its layout is not
+       built yet.
+     - Row picotau:cell:tl_lossless_left in signoff/pending.

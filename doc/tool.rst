@@ -96,12 +96,22 @@ its share of the mismatch budget, as set out below.
 Group              Sigma for one unit a device                  Target    Units
 =================  ==========================================  ========  =====
 right loops        10 % x sqrt(5 devices / 2 halves) = 15.8 %   1.8 %     78
-left loops         10 % x sqrt(4 devices / 2 halves) = 14.1 %   7.5 %     4
+left loops, delay  10 % x sqrt(4 devices / 2 halves) = 14.1 %   7.5 %     4
+left loops, loss   10 % x sqrt(4 devices) = 20 %                3.54 %    32
 PTAT pair          10 % x sqrt(1 + 1/8) / ln 8 = 5.1 %          3.0 %     4
 splitter           no mismatch row rests on it alone            none      4
 =================  ==========================================  ========  =====
 
 The right-loop target is the flatness budget of the plan (Section 7.2).
+The left loops take the larger of two counts. Their loss
+epsilon = e3 + e7 - e1 - e5 (mismatch data sheet, Section 3.1) sets the
+flat gain and the dead state of a half, and 3.54 % is the loss sigma at
+which 40 samples held lf_gain and latched no half (32 units, 0.18 to 0.22
+a unit measured from 8 to 32 units against the hand 0.20). The core's left loops are emitted as
+tl_lossless_left from the tl_lossless template, and the leaf cell
+tl_lossless keeps 4 units a device and its layout. --units-left and
+--units-right replace the two counts of the core for a study (even, 2 to
+400).
 The left loops and the PTAT pair share the 8 % untrimmed delay sigma that
 keeps 40 samples inside the trim range (7.07 % and 2.55 % at 4 units, 7.5 %
 together). The right loops of allpass_core and the two X copies of each
@@ -194,45 +204,48 @@ resistor and each code moves it by 3.45 % of nominal, so the codes span
 0.724 (code 0) to 1.2415 (code 15) times nominal. The delay follows the
 resistor.
 
-8 Plans of the two products
-===========================
+8 Plans of the products
+=======================
 
-The figures below were printed by ``tclsh tool/picotau.tcl size --delay
-110u --budget 1.5u`` at commit b81ad1a, at 1.8 V and 27 C. The 220 us
-column comes from the package's plan with the dynamic-range floor, the
-MIM limit and the area limit lifted, because the tool refuses that plan.
+The figures below come from the tool at the commit of this data sheet, at
+1.8 V and 27 C, with the 32-unit left loops of the mended core.
+``tclsh tool/picotau.tcl size --delay 110u --budget 1.5u`` prints the
+110 us plan. The tool refuses 150 us and 220 us at 1.5 uA on dynamic range
+(52.23 dB and 52.31 dB against 56 dB at I_bias/I_0 = 4/3), so their columns
+come from the package's plan with the dynamic-range floor, the MIM limit
+and the area limit lifted.
 
-======================  ===============  ===============
-Value                   110 us, 1.5 uA   220 us, 1.5 uA
-======================  ===============  ===============
-sections                1                2
-f0                      5012.08 Hz       5012.08 Hz
-tau_l, tau_r            55.0, 18.33 us   55.0, 18.33 us
-I_0 a section           25.28 nA         7.66 nA
-I_or/I_0                1.168            1.575
-I_bias/I_0              2/3              4/3
-I_splitter              45.85 nA         27.78 nA
-C_l, C_r a half         51.91, 17.30 pF  15.10, 5.03 pF
-capacitor units         32 of 53.65 um   16 of 57.87 um
-PTAT resistor           2.166 Mohm       3.574 Mohm
-I_q at tt, worst        1.032, 1.364 uA  1.032, 1.364 uA
-MIM area                98,924 um2       58,513 um2
-npn13G2 arrays          86,580 um2       169,260 um2
-predicted area          272,487 um2      339,455 um2
-predicted DR            58.26 dB         52.29 dB
-node delay a section    1.62 us          5.36 us
-delay at DC             110.01 us        220.00 us
-4 kHz over DC           0.8117           0.8344
-======================  ===============  ===============
+======================  ===============  ===============  ===============
+Value                   110 us, 1.5 uA   150 us, 1.5 uA   220 us, 1.5 uA
+======================  ===============  ===============  ===============
+sections                1                2                2
+I_0 a section           25.32 nA         7.56 nA          7.69 nA
+I_or/I_0                1.152            1.791            1.517
+I_bias/I_0              2/3              4/3              4/3
+I_splitter              45.93 nA         27.43 nA         27.88 nA
+C_l, C_r a half         51.14, 17.05 pF  9.02, 3.01 pF    14.31, 4.77 pF
+capacitor units         32 of 53.25 um   16 of 44.72 um   16 of 56.33 um
+left, right units       32, 78           32, 78           32, 78
+I_q at tt, worst        1.032, 1.364 uA  1.032, 1.364 uA  1.032, 1.364 uA
+MIM area                97,508 um2       35,876 um2       55,576 um2
+npn13G2 arrays          108,483 um2      213,070 um2      213,070 um2
+predicted area          296,941 um2      362,510 um2      388,170 um2
+predicted DR            58.27 dB         52.24 dB         52.31 dB
+worst of 40, flatness   1.29 dB          1.87 dB          1.87 dB
+node delay a section    1.62 us          5.43 us          5.34 us
+4 kHz over DC           0.8118           0.9544           0.8343
+======================  ===============  ===============  ===============
 
-The 110 us plan lies 9 % under the area row. The 220 us plan is refused
-on dynamic range first, because its two sections add their noise at a
-third of the I_0 each, and would be refused on area next, because every
-section carries its own 78-unit right loops and X copies. Its I_0 of
-7.66 nA makes the device capacitance of the right node (2.96 pF) over
-half of C_r, and its node delay of 5.36 us a section is extrapolated far
-from the 110 us run that set the constant. The pending row of the 220 us
-line holds this.
+The 110 us plan lies 1 % under the area row, and its predicted worst of
+40 samples lies past the 1 dB flatness row (Section 10), which the plan
+prints and signoff/pending lists until the gain trim is built. The two
+plans of two sections are refused on dynamic range first, because their
+sections add their noise at a third of the I_0 each, and would be refused
+on area next, because every section carries its own 78-unit right loops
+and X copies and 32-unit left loops. Their I_0 of 7.6 nA makes the device
+capacitance of the right node over half of C_r, and their node delay is
+extrapolated far from the 110 us run that set the constant. The pending
+row of the 220 us line holds this.
 
 9 Cross-check with ngspice
 ==========================
@@ -247,14 +260,14 @@ holds the delay and the magnitude at every grid point from 200 Hz to
 Q = 1/sqrt(3), computed in the check from the requested delay. Its second
 form runs the deck ac_core on the transistor netlist of allpass_core with
 ideal bias at tt and holds it to the same two curves. In the run of
-commit b81ad1a the behavioural all-pass, which has no node delay while C_l is
-sized for the section delay less it, was within -2.03 % of the tool's
-curve and -1.70 % of equation (2). The transistor core was within +0.51 % of the
-tool's delay and +1.75 % of equation (2), and its magnitude within
--1.52 % of one. The tool's curve takes in the core's magnitude as a
-flat 0.977 a section (constant core_gain, fitted on the plan of commit
-a156293), and the core of the present plan lies +1.20 % over it at 200 Hz
-(all-pass data sheet, Section 5).
+commit e6b95eb, with the 32-unit left loops and M_right at 40.4/10 um, the
+behavioural all-pass, which has no node delay while C_l is sized for the
+section delay less it, was within -3.31 % of the tool's curve and of
+equation (2). The transistor core was within +1.45 % of the tool's delay
+and +1.44 % of equation (2), and its magnitude within -2.24 % of one. The
+tool's curve takes in the core's magnitude as a flat 0.977 a section
+(constant core_gain, fitted on the plan of commit a156293), and the core
+of the present plan lies up to +2.43 % over it at 3990.5 Hz.
 
 The two tool faults of the specification run in signoff's faults check.
 The patch that swaps C_l and C_r where the tool writes the capacitors of
@@ -265,3 +278,39 @@ against C_l, and the tool then refuses the product plan on area, so the
 check fails before any curve is compared. That a self-consistent Q =
 sqrt(3) design fails against equation (2) alone is shown by the check's
 own test wrong-quality on written curves.
+
+10 Flatness under mismatch
+==========================
+
+The tool predicts the worst magnitude deviation of 40 mismatch samples of
+a line and prints it as flatness_worst_db. One section contributes its
+mean magnitude at 4 kHz (flat_systematic_db) and a sigma from the fit
+sigma^2 = a/N + b over the right-loop units N (flat_sigma_a, flat_sigma_b).
+The sections of a line share f0, so their mean parts add and their random
+parts add in power, and the worst of 40 is taken 2.5 sigma from the mean.
+
+    worst = |sum of means| + 2.5 sqrt(sum of sigma^2)
+
+The constants were fitted to the unit-count study at 32 left units
+(mismatch data sheet, Section 5). 4 kHz is the band edge nearest f0, where
+the random gain near f0 appears at 94 % of its f0 value by hand. In each
+run of the study the magnitude at 4 kHz of the worst sample lay within
+0.04 dB of its mag_dev_db.
+
+=====================  ===============  ==========================================
+Constant               Value            Source
+=====================  ===============  ==========================================
+flat_systematic_db     0.0856 dB        mean of gain_4k_db, runs l32_r20, l32_r40, l32_r78
+flat_sigma_a           3.046 dB^2       fit of sigma(gain_4k_db)^2, same runs
+flat_sigma_b           0.1915 dB^2      same fit
+flat_sigmas            2.5              worst of 40 samples
+=====================  ===============  ==========================================
+
+For the 110 us plan the model gives 0.086 + 2.5 x 0.480 = 1.29 dB, and the
+40-sample run of the same plan read 1.10 dB (sample 17). At 20 and 40
+right units it gives 1.55 dB and 1.38 dB against 1.31 dB and 1.36 dB
+measured. A plan whose prediction passes 1 dB is still emitted, with the
+figure printed, because the refusal belongs to the gain trim, and
+signoff/pending lists the figure of the product plan. The tests
+flatness-* in tests/tool.test hold one and two sections to hand values,
+unequal sections in both orders, and a missing constant, which fails.

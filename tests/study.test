@@ -174,11 +174,12 @@ test collect-garbled-4k "gain_4k_db = '-0.3 dB' fails" -body {
     refused_collect $run "study: sample 1: gain_4k_db = '-0.3 dB' is not a number in *"
 } -result {1 1 0}
 
-# ngspice writes this warning when the bench prints the vector it never made.
+# ngspice writes this warning on stderr when the bench prints the vector it
+# never made, and the run.log can hold it on the end of another line.
 test collect-no-bracket "a bench that found no grid bracket fails, though it printed both gains" -body {
     set run [three_run no_bracket]
-    edit_log $run 3 {^gain_4k_db = .*$} "Warning from checkvalid: vector no_grid_bracket_for_point\
-        is not available or has zero length.\ngain_4k_db = 1.0000000000e+00"
+    edit_log $run 3 {^gain_4k_db = .*$} "No. of Data Rows : 121Warning from checkvalid: vector\
+        no_grid_bracket_for_point is not available or has zero length.\ngain_4k_db = 1.0000000000e+00"
     refused_collect $run "study: sample 3: the bench found no grid bracket for gain_f0_db or gain_4k_db in *"
 } -result {1 1 0}
 

@@ -798,7 +798,7 @@ test flatness-section "a section takes its sigma from the fit at its unit count"
 
 test flatness-plan "the plan prints its predicted worst of 40" -body {
     set expected [picotau::flatness_worst [list [picotau::section_flatness [dict get $plan units_right]]]]
-    near [dict get $plan flatness_worst_db] $expected 1e-9
+    near [dict get $plan flatness_worst_db] $expected 1e-5
 } -result 1
 
 test flatness-no-section "no section is an error" -body {

@@ -65,8 +65,8 @@ foreach {name value source} {
     sigma_right           0.018         {right-integrator gain sigma for the flatness rows (architecture Section 7.2)}
     sigma_left            0.075         {left-loop share of the 8 % untrimmed delay sigma that keeps samples in the trim range}
     sigma_ptat            0.030         {PTAT-pair share of that 8 %, the rest left to C_l and the mirrors}
-    sigma_loss_single     0.20          {sigma of the loss of tl_lossless at one unit a device, Q1, Q3, Q5 and Q7 at 10 % each by hand, 0.198 from lf_gain at 16 and 32 units}
-    sigma_loss            0.0354        {loss sigma at which 40 samples of ac_core at tt held lf_gain and latched no half, 32 units (mismatch data sheet, Section 3)}
+    sigma_loss_single     0.20          {sigma of the loss of tl_lossless at one unit a device, Q1, Q3, Q5 and Q7 at 10 % each by hand, 0.18 to 0.22 from lf_gain at 8 to 32 units}
+    sigma_loss            0.0354        {loss sigma at which 40 samples of ac_core at tt held lf_gain and latched no half, 32 units (mismatch data sheet, Section 5)}
     devices_right         5             {tl_lossy loop and sink devices Q1 to Q5}
     devices_left          4             {tl_lossless translinear loop Q1 to Q4}
     halves                2             {class-AB halves averaged in the flatness}
@@ -79,9 +79,9 @@ foreach {name value source} {
     cap_node_delay        1.56e-12      {capacitance of the one-V_BE nodes of a 78-unit loop, from the 1.90 us delay beyond equation (2) in the same fit, delay = C n_F V_T / I_0}
     core_gain             0.977         {magnitude of one transistor section over the band, base currents of the loops and the mirror gains: 0.973 to 0.981 in ac_core at tt on commit a156293}
 
-    flat_systematic_db    -0.066        {magnitude at 4 kHz of one section at tt, gain_4k_db of ac_core on the 110 us plan}
-    flat_sigma_a          0.0           {sigma^2 of the 4 kHz magnitude over 1/N_right in dB^2, fit of the unit-count study}
-    flat_sigma_b          0.0           {part of that sigma^2 that no right-loop count removes in dB^2, same fit}
+    flat_systematic_db    0.0856        {mean magnitude at 4 kHz of one section over 40 samples at tt, mean of the study runs l32_r20, l32_r40 and l32_r78 (mismatch data sheet, Section 5)}
+    flat_sigma_a          3.046         {sigma^2 of the 4 kHz magnitude over 1/N_right in dB^2, fit of the same three runs}
+    flat_sigma_b          0.1915        {part of that sigma^2 that no right-loop count removes in dB^2, same fit}
     flat_sigmas           2.5           {worst of 40 samples as sigmas from the mean}
 
     cap_area_density      1.5e-15       {cap_cmim F/um2, cap_carea of cornerCAP typ}

@@ -1,0 +1,336 @@
+===================================
+picotau all-pass core under mismatch
+===================================
+
+1 Mismatch runs
+===============
+
+Mismatch is simulated with the kit's mismatch sections at tt, 40 samples
+with the fixed seeds 1 to 40, on the ideal-bias allpass_core with the
+ac_core bench (all-pass data sheet, Section 5). The kit gives every
+npn13G2 instance a 10 % area sigma whatever its Nx, every cap_cmim
+instance 1 %, and every hv MOS a threshold sigma of 7 mV um (nmos) or
+4.5 mV um (pmos) over the square root of its area. `signoff sim
+signoff/delay_line.toml ac_core --schematic --corner tt --samples 40` makes
+the runs, and the rows below hold them in CI.
+
+=========================  ===================  =================  ==============================
+Row                        Figure               Limit              Statistic
+=========================  ===================  =================  ==============================
+core_flatness_mismatch     ac_core.mag_dev_db   at most 1.0 dB     every sample
+core_lf_gain_mismatch      ac_core.lf_gain      0.89 to 1.12       every sample
+core_dead_halves_mismatch  ac_core.dead_halves  0                  every sample
+core_delay_spread          delay_500hz_us       at most 0.0267     sigma over mean, stretch
+=========================  ===================  =================  ==============================
+
+ac_core counts a half as latched dead when its right or left capacitor
+node lies under 0.1 V at the operating point (dead_halves). Normal nodes
+sit at 0.3 to 0.6 V over the corners, and the two dead states found so far
+sit at 5 mV (right capacitor) and 45 mV (left capacitor). The bench also
+prints the signed magnitude at the plan's f0 (gain_f0_db) and at 4 kHz
+(gain_4k_db), which the unit-count study of Section 5 fits.
+
+The latch_core bench holds the start-up and overload cases at every
+corner. It switches supply and bias on at zero with every node at 0 V
+(transient with uic), and at 4 ms drives three 1 kHz cycles at ten times
+the plan's clip level (1.04 uA peak on the 110 us plan), which drives a
+capacitor node to about 3 mV. At 3.9 ms and at 12 ms it compares the four
+capacitor nodes with the operating point and counts dead halves. Its rows
+are core_startup_dead, core_overload_dead, core_startup_offset and
+core_overload_offset (at most 10 mV).
+
+2 The failure of the first core
+===============================
+
+The first core had the left integrator tl_lossless at 4 units a device.
+The first 40-sample run was repeated with the mismatch sections chosen
+case by case, on the plan of commit 4e79756 (I_0 = 25.28 nA,
+I_bias/I_0 = 2/3), with ngspice runs made outside signoff from the decks
+that signoff writes (seed N for sample N). The first case reproduces the
+signoff run of that plan (sample 3 reads 59.31 us and 13.60 dB in both).
+The cases are listed below. A half counts as dead when a capacitor node
+lies under 0.1 V at the operating point, and every dead half of these runs
+had v(cap_r) near 5.4 mV and v(cap_l) at 0.63 to 0.64 V, one half a sample,
+on either side.
+
+=========================================  ========  ============  ================  ================  ========
+Mismatch applied                           Within    Samples with  delay_500hz_us    lf_gain           lf_gain
+                                           1 dB      a dead half   (us)                                sigma
+=========================================  ========  ============  ================  ================  ========
+all (kit's mismatch sections)              17 of 40  7             49.93 to 131.11   0.694 to 1.157    0.129
+npn13G2 only                               24 of 40  4             51.20 to 132.90   0.700 to 1.234    0.118
+hv MOS, resistors and capacitors only      40 of 40  0             107.52 to 114.85  0.959 to 1.024    0.018
+all, tl_lossless units without mismatch    40 of 40  0             106.54 to 114.89  0.921 to 1.062    0.035
+all, splitter units without mismatch       23 of 40  5             1.65 to 128.08    0.745 to 1.144    0.109
+=========================================  ========  ============  ================  ================  ========
+
+The mismatch of an instance was switched off with the kit's instance
+parameter mm_ok=0 of npn13G2, on a copy of the unit array used only in
+tl_lossless (its rail device Q6 kept its mismatch) or only in tl_splitter.
+An instance without mismatch draws no random number, so a seed does not
+give the same sample in two cases, and the cases compare as statistics
+only. The runs took 170 to 210 s a case at four runs at a time. The figures
+agree with the first run of the plan of commit adbb123 (17 of 40 within
+1 dB, 8 dead, lf_gain sigma 0.10 for npn13G2 alone): the mismatch of the
+left loops alone accounts for the dead halves and for most of the lf_gain
+spread, and the 78-unit right loops with every other device mismatched
+keep every sample within 1 dB.
+
+Sample 36 of the last case read a delay of 1.65 us at 500 Hz (mag_dev_db
+2.57 dB, lf_gain 0.745) with every capacitor node at 0.48 to 0.51 V, a
+failure that the dead-half figure does not count. It was not analysed
+further. No such sample appeared on the mended core (Section 4.3).
+
+3 Mechanism of the dead half
+============================
+
+3.1 Loss of the lossless integrator
+-----------------------------------
+
+tl_lossless cancels the loss of its translinear loop with Q7, which draws
+a copy of I_out out of the input node, against Q5, which sinks a copy of
+I_0 from the capacitor. With the areas A of the devices,
+
+    tau dY/dt = lambda (X - I_bias) + epsilon Y
+    lambda = A3 A4 / (A1 A2),   epsilon = (A3 A7 / A1 - A5) / A2
+
+so Q2 and Q4 drop out of the loss, and epsilon = e3 + e7 - e1 - e5 for
+small area errors e. With 10 % a unit and N units a device, the loss has a
+sigma of 0.2/sqrt(N) by hand. A half whose loss is positive integrates
+away from its rest point. Two halves in the all-pass give a flat gain of
+1 + epsilon_p + epsilon_n at low frequency, and the loss reaches in to
+200 Hz because its pole sits at epsilon/(2 pi tau_l), 290 Hz at 10 %.
+The lf_gain sigma of the unit-count study gives 0.18/sqrt(N) to
+0.22/sqrt(N) from 8 to 32 units (Section 5), about the hand value.
+
+3.2 DC solutions of one half
+----------------------------
+
+The DC solutions of a half were found by holding its left capacitor node
+with a voltage source and sweeping it (ngspice .dc from 0.40 V to 0.70 V,
+on the deck of sample 3 and on the nominal deck). The current that the
+circuit drives into the node is zero at each solution, and a solution is
+stable where that current falls through zero.
+
+=======================  ==================  ==================  ==================
+Deck                     Normal state (V)    Unstable (V)        Dead state (V)
+=======================  ==================  ==================  ==================
+nominal, tt              0.535               none                none
+sample 3, p half         0.548               0.563               0.645
+=======================  ==================  ==================  ==================
+
+Above the normal state the right integrator turns off (v(cap_r) falls from
+0.44 V to 5 mV once Y passes I_in,x), and with X = 0 the left capacitor
+current is I_0 (epsilon - lambda I_bias/Y). In the nominal half this
+current stays negative, at least 2.4 nA (0.094 I_0) under zero near
+0.60 V, and above 0.62 V Q4 saturates and pulls it further down. A loss of
+about +0.094 therefore gives the dead solution, and the nominal circuit has
+one solution only. In sample 3 the current is 5.9 nA higher over the whole
+region (a loss of +0.23), so it crosses zero twice, and the normal state
+keeps a basin of 15 mV (a factor 1.8 in Y). lf_gain at 4 units shows a
+loss sigma of about 0.07 (the samples with a dead half left out), which
+puts 9 % of the halves past 0.094, about 7 of 80, as in the run of Section
+2.
+
+3.3 Overload and start-up
+-------------------------
+
+latch_core on the nominal first core (the netlists of commit cab7469 and
+the bias of the same plan, run outside CI at tt) read no dead half after
+start-up from zero and none after the overload burst, with every
+capacitor node within 3 uV of its operating point. The dead state is not
+reached in the nominal circuit, because it does not exist there (Section
+3.2). On the mended core the same bench is a row at every corner (Section
+4.3).
+
+4 Mend
+======
+
+4.1 Attempts
+------------
+
+The attempts are listed below. Each was run with ac_core at tt and 40
+samples on the 110 us plan with 78 right units. The delay sigma is sigma
+over mean of delay_500hz_us, and the dynamic range is the dr_core figure
+(all-pass data sheet, Section 8) at ss_cold_highv, the lowest corner.
+
+===  ==============================  ========  ======  ==============  =====  ==========  =============
+No.  Left loops                      Within    Dead    lf_gain         Delay  Worst       DR at
+                                     1 dB      halves  (sigma)         sigma  mag_dev_db  ss_cold_highv
+===  ==============================  ========  ======  ==============  =====  ==========  =============
+0    tl_lossless, 4 units            17 of 40  7       0.694 to 1.157  n.a.   13.60 dB    56.14 dB
+1    tl_lossless, 16 units           32 of 40  0       0.855 to 1.220  3.7 %  1.72 dB     not run
+                                                       (0.078)
+2a   tl_lossless_ab, PMOS 3/3 um     36 of 40  2       0.021 to 1.069  n.a.   26.27 dB    not run
+2b   tl_lossless_ab, PMOS 1/30 um    39 of 40  0       0.914 to 1.070  6.2 %  1.085 dB    55.13 dB
+                                                       (0.036)
+3    tl_lossless, 32 units           39 of 40  0       0.895 to 1.109  3.1 %  1.006 dB    56.50 dB
+                                                       (0.060)
+===  ==============================  ========  ======  ==============  =====  ==========  =============
+
+Row 0 is the signoff run of commit 4e79756 (dr_core figure of the same
+commit). Row 1 used the emitted netlists of commit 4e79756 with the left
+array redrawn to 16 units by hand in a copy outside the repository. Rows
+2a and 2b ran on branch attempt-sink-mirror (2a on a hand copy, 2b on the
+tool's netlists of that branch, I_0 = 25.52 nA), whose dr_core runs read
+57.07 dB at tt, 55.89 dB at ss_cold, 57.84 dB at ff_hot and 58.87 dB at
+ff_hot_lowv. Row 3 is the tool's plan of commit e6b95eb with M_right at
+40/10 um, and its dr_core runs read 57.82 dB at tt, 57.37 dB at ss_cold,
+59.09 dB at ff_hot and 59.97 dB at ff_hot_lowv. Every attempt met the
+ac_core rows at every corner on the nominal circuit (2b and 3 were run at
+all five corners, 1 at tt only).
+
+More units remove the dead state and narrow the flat gain, at 0.2/sqrt(N).
+At 16 units lf_gain still spans 0.855 to 1.220. The second attempt,
+tl_lossless_ab (kept on branch attempt-sink-mirror), replaces Q5 and Q7 by
+a capacitor sink that follows 1/I_out: a follower Q_j from a two-V_BE
+reference at I_bias onto the capacitor, whose collector current a PMOS
+mirror copies into an npn13G2 mirror of gain 1 + I_0/I_bias. Every term at
+the capacitor then follows 1/Y, so mismatch moves only the rest value of X
+and the loss is zero by construction. Its first form had a second operating
+point with Q2 off and the left capacitor at 45 mV (samples 36 and 40),
+because the fast mirror could sink more than the follower Q3 can source.
+Long PMOS devices (1/30 um) bound the sink, and the forced sweep of Section
+3.2 then found one solution for sample 40. That form met every row at
+every corner and the lf_gain spread fell to 0.036, but the sink mirror adds
+its shot noise at a gain of 2.5 to the left capacitor, which raised the
+A-weighted input noise by 13 % (88.8 to 100.6 pA at tt) and took the
+dynamic range to 55.13 dB at ss_cold_highv and 55.89 dB at ss_cold, under
+the 56 dB row that the core met before. The mirror's lag also adds 1.68 pF
+to the left node at tt. This form was therefore not taken.
+
+The third attempt, 32 units a device in the left loops, was taken. The
+tool sizes the left loops of the core from the loss sigma (Section 6) and
+emits them as tl_lossless_left, while the leaf cell tl_lossless keeps its 4
+units and its layout.
+
+4.2 Systematic magnitude
+------------------------
+
+With 32 left units the nominal core at tt read lf_gain 0.978 and
+gain_4k_db -0.147 dB. The low-frequency shelf comes from the loss of the
+left loops, whose base currents grow at the lower current density (the
+nominal loss is about -1.1 % a half), and a flat mirror ratio cannot move
+it without adding the same error at f0. The dip near f0 follows the
+band-pass gain, which M_right sets without output offset, because both
+halves change together. M_right was widened by 1 % (40.4/10 um), which
+moved the figures below.
+
+The figures of the two M_right widths are listed below (ac_core, tt and
+the worst corner, and 40 samples at tt).
+
+=================================  ===============  ===============
+Figure                             M_right 40/10    M_right 40.4/10
+=================================  ===============  ===============
+gain_4k_db, tt                     -0.147 dB        +0.007 dB
+gain_f0_db, tt                     -0.086 dB        +0.080 dB
+lf_gain, tt                        0.978            0.977
+mag_dev_db, tt                     0.203 dB         0.197 dB
+mag_dev_db, worst corner           0.306 dB         0.286 dB
+                                   (ss_cold)        (ss_cold)
+delay_500hz_us, tt                 110.48 us        111.53 us
+mag_dev_db, 40 samples             0.096 to         0.076 to
+                                   1.006 dB         1.102 dB
+mean of gain_4k_db, 40 samples     not printed      +0.131 dB
+=================================  ===============  ===============
+
+The worst sample of 40 moved from 1.006 dB (sample 7, -1.006 dB at 4 kHz)
+to 1.102 dB (sample 17, +1.103 dB at 4 kHz), because the random spread at
+4 kHz (sigma 0.48 dB) is larger than the systematic part that was removed.
+The change was kept, since it lowers the predicted worst of 40 by the
+systematic part (Section 6) and leaves the gain trim its full range.
+
+4.3 Mended core
+---------------
+
+The mended core (commit of this data sheet) meets every ac_core row at
+every corner on the schematic, and at 40 samples at tt it reads the
+figures below. The flatness row is missed by one sample, which is listed
+in signoff/pending.
+
+=======================  ====================  ==================  ===============
+Figure                   Range of 40 samples   Sigma               Row
+=======================  ====================  ==================  ===============
+mag_dev_db               0.076 to 1.102 dB     0.271 dB            missed (1 of 40)
+lf_gain                  0.893 to 1.110        0.060               met
+dead_halves              0                     0                   met
+delay_500hz_us           104.8 to 121.0 us     3.47 us (3.1 %)     stretch, missed
+gain_f0_db               -0.826 to 1.113 dB    0.463 dB            none
+gain_4k_db               -0.846 to 1.103 dB    0.482 dB            none
+=======================  ====================  ==================  ===============
+
+latch_core at every corner on the same netlists (signoff sim, schematic)
+read no dead half after start-up and after the overload burst, with every
+capacitor node within 8 uV of its operating point (0.9 to 7.2 uV at the
+five corners), while the burst took a capacitor node to 0.8 to 4.2 mV.
+
+5 Unit-count study
+==================
+
+The study ran `tclsh tool/study.tcl run --left L --right R --samples 40`,
+which emits the 110 us plan with the given unit counts (tool options
+--units-left and --units-right) and runs ac_core at tt, 40 samples, and
+`tclsh tool/study.tcl table` made the table and the fits. `make study`
+runs the left series. The runs are on the core of commit e6b95eb
+(32-unit left loops by default, M_right at 40.4/10 um), except the row of
+16 left units, which is attempt 1 of Section 4.1 (commit 4e79756, M_right
+at 40/10 um). The figures of every run are listed below, mean, sigma and
+worst of 40 samples.
+
+====  =====  ========================  ========================  ====================  ========================  ==========
+Left  Right  mag_dev_db (dB)           lf_gain                   delay_500hz_us (us)   gain_4k_db (dB)           Samples
+N     N      mean   sigma  worst       mean   sigma  worst       mean   sigma  worst   mean    sigma  worst      dead half
+====  =====  ========================  ========================  ====================  ========================  ==========
+4     20     1.173  0.671  3.233       0.994  0.147  1.319       113.6  7.47   96.6    0.186   0.861  2.430      0
+4     40     1.330  1.508  9.468       0.995  0.146  0.684       111.9  11.49  57.0    -0.119  1.701  -9.543     1
+4     78     3.327  4.582  17.32       0.959  0.127  0.690       104.5  25.41  50.4    -2.495  5.022  -17.45     8
+8     78     0.760  0.467  1.984       0.977  0.096  1.257       113.4  5.81   98.4    0.031   0.555  1.477      0
+12    78     0.707  0.394  1.752       1.025  0.090  1.224       111.9  4.09   102.3   0.276   0.526  1.444      0
+16    78     n.a.   n.a.   1.723       n.a.   0.078  1.220       n.a.   4.10   120.6   n.a.    n.a.   n.a.       0
+24    78     0.585  0.337  1.629       0.989  0.071  0.829       111.7  3.36   102.5   0.076   0.430  0.918      0
+32    20     0.643  0.324  1.308       0.973  0.058  0.862       112.5  3.72   122.8   -0.015  0.587  -1.276     0
+32    40     0.555  0.333  1.356       0.994  0.054  0.864       112.4  3.24   120.4   0.141   0.514  1.358      0
+32    78     0.543  0.271  1.102       1.000  0.060  1.110       111.3  3.47   121.0   0.131   0.482  1.103      0
+====  =====  ========================  ========================  ====================  ========================  ==========
+
+The left series shows the loss of Section 3.1. With the lf_gain sigma of
+the rest of the core (0.035, Section 2) taken out in power, the loss sigma
+of one half times sqrt(N) reads 0.18 (8 units), 0.20 (12), 0.20 (16),
+0.22 (24) and 0.20 (32), against 0.20 by hand. Only 32 units keep lf_gain
+inside 0.89 to 1.12 in all 40 samples, and only 24 and 32 units bring the
+delay sigma near the 2.67 % of the stretch row. At 4 units the count of
+dead samples follows the draw (0, 1 and 8 at 20, 40 and 78 right units),
+because a right-loop count changes the random numbers that the left loops
+receive.
+
+The right series at 32 left units gives the fits below, against the hand
+count of the all-pass data sheet (Section 4.1), where e is the relative
+error of the magnitude at f0, e = 10^(gain_f0_db/20) - 1.
+
+==============================  ================  ==========================
+Fit                             Measured          Hand
+==============================  ================  ==========================
+sigma(e)^2 = a/N + b, a         0.0550            0.07 (0.10 by the coarser
+                                                  count)
+sigma(e)^2 = a/N + b, b         2.40e-3           3.1e-4
+sigma(gain_4k_db)^2, a4         3.046 dB^2        none
+sigma(gain_4k_db)^2, b4         0.1915 dB^2       none
+==============================  ================  ==========================
+
+The right-loop term a lies near the hand value, but b is eight times the
+hand count of the MOS mirrors, because the loss of the left loops (sigma
+0.035 a half at 32 units) and the delay difference of the two halves act
+near f0 as well. At 78 units b makes 77 % of sigma(e)^2, so more right
+units buy little, and the random gain near f0 is left to the gain trim.
+
+6 Flatness model of the tool
+============================
+
+The tool predicts the worst of 40 samples from the fit of gain_4k_db
+(tool data sheet, Section 10). For the 110 us plan at 78 right units it
+prints 1.29 dB (0.086 dB mean and 2.5 x 0.480 dB), against 1.10 dB read
+by the 40-sample run of the same plan. At 20 and 40 right units the model
+gives 1.55 dB and 1.38 dB, against 1.31 dB and 1.36 dB. The plan is past
+the 1 dB row by the prediction and by the measurement, and both are listed
+in signoff/pending (rows picotau:plan-flatness and
+delay_line:spec:core_flatness_mismatch/schematic).
