@@ -509,40 +509,49 @@ to 1.15 I_0 and gives the 110 us plan I_0 = 25.28 nA and a predicted
 ---------------------------
 
 The figures below are from the dr_core runs of `signoff run
-signoff/delay_line.toml` in a clean clone of commit 4d54bb6, on the
-schematic. The dynamic range meets 56 dB at every
-corner. The final THD lies 1.4 to 3.4 % over 7 % at every corner, which
-fails row core_dr_thd (Section 8.4), and the V_CE limit is passed at
-three corners. The last three columns are the spec script's figures.
+signoff/delay_line.toml` in a clean clone of commit 128f762, on the
+schematic, with the 32-unit left loops and M_right at 40.4/10 um. The
+dynamic range meets 56 dB at every corner. The final THD lies within 1 %
+of 7 % at four corners and at 8.93 % at ss_cold_highv, which fails row
+core_dr_thd (Section 8.4), and the V_CE limit is passed at ff_hot and
+ss_cold_highv. The last three columns are the spec script's figures.
 
 =============  ========  ===========  =====  ===========  =====  ======  =========  =====  ======  ======
 Corner         noise_a   iin_below    THD    iin_7pct     THD    dr_db   vce_max_v  spec   spec    spec
                (pA)      (nA)         (%)    (nA)         (%)    (dB)    (V)        THD    noise   dr (dB)
 =============  ========  ===========  =====  ===========  =====  ======  =========  =====  ======  ======
-tt             88.78     64.37        4.59   65.30        10.36  57.33   1.601      10.36  88.70   57.34
-ss_cold        85.70     59.90        4.35   60.77        10.41  57.01   1.383      10.41  85.62   57.02
-ff_hot         92.33     77.61        6.39   78.74        8.43   58.62   1.715      8.43   92.26   58.62
-ff_hot_lowv    102.04    96.31        6.50   97.71        8.62   59.62   1.436      8.62   101.95  59.63
-ss_cold_highv  77.48     48.97        4.94   49.68        10.25  56.14   1.571      10.25  77.41   56.15
+tt             88.53     69.28        6.94   70.29        7.05   58.00   1.484      7.05   88.45   58.00
+ss_cold        85.46     61.75        5.48   62.64        7.60   57.30   1.184      7.60   85.39   57.31
+ff_hot         92.22     81.17        6.78   82.34        7.16   59.02   1.683      7.16   92.14   59.02
+ff_hot_lowv    101.88    99.28        6.75   100.72       7.09   59.90   1.344      7.09   101.79  59.91
+ss_cold_highv  77.28     51.21        6.87   51.95        8.93   56.55   1.553      8.93   77.21   56.56
 =============  ========  ===========  =====  ===========  =====  ======  =========  =====  ======  ======
+
+On commit 4d54bb6, with 4-unit left loops and M_right at 40/10 um, the
+same runs read 57.33 dB (tt) to 56.14 dB (ss_cold_highv) with the final
+THD at 8.43 to 10.41 % at every corner. The 32-unit left loops left the
+noise within 0.3 % and raised the 7 % point by 0.26 to 0.64 dB, and the
+leap at the clip point now lies past 7 % at four corners.
 
 The spec script reads the same THD from the same record, and its noise
 lies 0.09 % under the deck's, the error of the deck's trapezoids. A
 two-cycle record of 128 points, used on commit b81ad1a, gave the same
 brackets and the same dr_db at every corner, and THD within 0.02 %.
 
-At tt the tool predicts 58.26 dB, 72.7 nA rms at 7 % and 88.8 pA of
-noise. The bench read 57.33 dB, 65.30 nA and 88.78 pA, so the noise
-agrees within 0.03 % and the 7 % point lies 0.93 dB under the
-prediction, inside the 2 dB that the model is held to.
+At tt the tool predicts 58.27 dB and 88.8 pA of noise. The bench read
+58.00 dB and 88.53 pA, so the noise agrees within 0.3 % and the range
+lies 0.27 dB under the prediction, inside the 2 dB that the model is held
+to.
 
 8.4 Clipping
 ------------
 
-The THD of the core rises slowly up to the clip point and then leaps. At
-every corner of Section 8.3 it goes from 4.3 to 6.5 % to 8.4 to 10.4 %
-inside the last bracket of 1/8 dB, so no level near 7 % exists to be
-found. When the lossy input current I_in,x - Y of a half turns negative,
+The THD of the core rises slowly up to the clip point and then leaps. With
+the 4-unit left loops it went from 4.3 to 6.5 % to 8.4 to 10.4 % inside
+the last bracket of 1/8 dB at every corner, so no level near 7 % existed
+to be found. With 32 units the leap lies past 7 % at four corners, and at
+ss_cold_highv it goes from 6.87 % to 8.93 %. When the lossy input
+current I_in,x - Y of a half turns negative,
 the excess current flows into the bases of the 156 units of Q2 and Q5.
 Q5 then discharges C_r towards 0 V, Q2 pulls the loop top down, and X
 returns only as Q3 recharges C_r at about I_0, which takes about 0.4 ms
@@ -551,11 +560,11 @@ where Y clips first, THD passes 7 % without a leap (6.88 % to 7.02 % at
 tt).
 
 The same event discharges C_l. The follower Q3 of the left loop, whose
-collector is the rail one V_BE under vdd, then sees 1.60 V at tt, 1.72 V
-at ff_hot and 1.57 V at ss_cold_highv. Both misses are listed in
-signoff/pending (design review findings 29 and 30). A clamp that keeps
-the lossy input from being overdriven would bound both, and belongs to
-the mend of the dead half of finding 6.1, which is the same event.
+collector is the rail one V_BE under vdd, then sees 1.68 V at ff_hot and
+1.55 V at ss_cold_highv (1.48 V at tt). Both misses are listed in
+signoff/pending (design review findings 29 and 30). The mend of the dead
+half (finding 6.1) took more left units and no clamp, so a clamp that
+keeps the lossy input from being overdriven is still open for both.
 
 8.5 Splitter emitter-area fault
 -------------------------------

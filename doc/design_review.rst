@@ -651,16 +651,19 @@ ideal-bias core.
        voided such a run, which signoff counts as an error that no
        pending row can hold.
      - None in the circuit in this release. The final THD is printed and
-       held within 1 % of 7 % by its own row, core_dr_thd. A clamp that
-       keeps the lossy loop from being overdriven belongs to the mend of
-       the dead half (finding 6.1), which is the same event.
+       held within 1 % of 7 % by its own row, core_dr_thd. The mend of
+       the dead half (finding 6.1) took 32-unit left loops, with which the
+       leap lies past 7 % at four corners and ss_cold_highv reads 8.93 %.
+       A clamp that keeps the lossy loop from being overdriven is still
+       open.
      - Row core_dr_thd, listed in signoff/pending with its figures.
    * - 30
      - major
      - In the same clipping C_l is discharged towards 0 V, and the
-       follower Q3 of tl_lossless, whose collector is the rail one V_BE
+       follower Q3 of the left loop, whose collector is the rail one V_BE
        under vdd, reaches 1.60 V (tt), 1.72 V (ff_hot) and 1.57 V
-       (ss_cold_highv) collector to emitter.
+       (ss_cold_highv) collector to emitter with 4-unit left loops, and
+       1.68 V (ff_hot) and 1.55 V (ss_cold_highv) with 32 units.
      - None in this release. A cascode on Q3 does not fit at ss_cold
        (finding 1). The clamp of finding 29 would bound C_l as well.
      - Row core_dr_vce, listed in signoff/pending.

@@ -3,6 +3,9 @@
 # check_tool.tcl    Checks simulated all-pass delay against tool and equation (2)
 # ----------------------------------------------------------------------------
 
+lappend auto_path [file dirname [file normalize [info script]]]
+package require picotau
+
 namespace eval check_tool {
     variable pi            [expr {acos(-1.0)}]
     variable quality       [expr {1.0 / sqrt(3.0)}]
@@ -26,17 +29,9 @@ proc check_tool::fail {message} {
 # Numbers
 # ----------------------------------------------------------------------------
 
-# Decimal numbers only. Tcl's own test also takes hexadecimal, Inf and NaN,
-# and a NaN error would never exceed the tolerance.
+# A NaN error would never exceed the tolerance, so only decimals count.
 proc check_tool::number {text} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
-        return {}
-    }
-    set value [expr {double($text)}]
-    if {!(abs($value) < Inf)} {
-        return {}
-    }
-    return $value
+    picotau::decimal $text
 }
 
 proc check_tool::parse_delay {text} {

@@ -3,6 +3,9 @@
 # study.tcl    Mismatch study of the core over its unit counts
 # ----------------------------------------------------------------------------
 
+lappend auto_path [file dirname [file normalize [info script]]]
+package require picotau
+
 namespace eval study {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable delay    110u
@@ -66,16 +69,8 @@ proc study::write_text {path text} {
     close $handle
 }
 
-# Decimal numbers only. Tcl's own test also takes hexadecimal, Inf and NaN.
 proc study::number {text} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
-        return {}
-    }
-    set value [expr {double($text)}]
-    if {!(abs($value) < Inf)} {
-        return {}
-    }
-    return $value
+    picotau::decimal $text
 }
 
 proc study::count {text what least} {

@@ -37,3 +37,15 @@ proc picotau::number {value} {
     }
     format %.6g $value
 }
+
+# Decimal numbers only. Tcl's own test also takes hexadecimal, Inf and NaN.
+proc picotau::decimal {text} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
+        return {}
+    }
+    set value [expr {double($text)}]
+    if {!(abs($value) < Inf)} {
+        return {}
+    }
+    return $value
+}

@@ -70,6 +70,6 @@ The folders are listed below.
 | benches/ | cell testbenches and the deck runner used while designing |
 | layout/ | Magic Tcl layout scripts and their device library |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | tool, cell and all-pass data sheets, design review, crossings, CI times |
+| doc/ | tool, cell, all-pass and mismatch data sheets, design review, crossings, CI times |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures, tests/faults |
 | build/ | everything generated, never committed |
