@@ -5,47 +5,50 @@ picotau CI times
 1 Measured step times
 =====================
 
-The times below were measured on .ci/run of commit a04bec8, run in clean
-clones with an empty HOME on 2026-12-23, one held to 6 cores and one to
-2 cores with taskset, side by side on the same 8-core machine. Core time
-is the sum of user and system time of the step and its children, from the
-6-core run. make check-tool was not timed apart. The two runs shared the
-machine's memory, so each is somewhat slower than it would be alone.
+The times below were measured on .ci/run in clean clones with an empty
+HOME on 2026-12-23. The 8-core run is of commit 128f762 and ran alone on
+the 8-core machine. The 6-core and 2-core runs are of commit e283ff8,
+which differs from 128f762 in documents, signoff/pending and the shared
+number parser of the two Tcl checks, and ran side by side, held to cores
+2 to 7 and 0 to 1 with taskset, so they shared the machine's memory and
+each is somewhat slower than it would be alone. Core time is the sum of
+user and system time of the step and its children, from the 8-core run.
+make check-tool was not timed apart.
 
-=============================================  =============  =============  ===========
-Step                                           Wall, 6 cores  Wall, 2 cores  Core time
-=============================================  =============  =============  ===========
-build (tool emit, netlists, Magic layouts)     3.4 s          2.4 s          3.4 s
-signoff run (drc, lvs, pex, spec, 9 faults)    900.9 s        1582.0 s       2653.0 s
-unit tests (243 cases)                         38.4 s         36.2 s         63.4 s
-whole .ci/run                                  960 s          1635 s
-=============================================  =============  =============  ===========
+=============================================  =============  =============  =============  ===========
+Step                                           Wall, 8 cores  Wall, 6 cores  Wall, 2 cores  Core time
+=============================================  =============  =============  =============  ===========
+build (tool emit, netlists, Magic layouts)     3.4 s          2.8 s          3.1 s          3.4 s
+signoff run (drc, lvs, pex, spec, 9 faults)    1187.5 s       1534.1 s       3071.8 s       4917.0 s
+unit tests (336 cases)                         33.8 s         41.9 s         46.4 s         69.0 s
+whole .ci/run                                  1242 s         1600 s         3142 s
+=============================================  =============  =============  =============  ===========
 
-Of the sign-off run the spec group took 471 s on 6 cores and 1,017 s on 2,
-and the faults group 429 s and 564 s. The dr_core bench dominates both. A
-run takes 4 to 7 minutes a corner on one core: the noise run, about 15
-THD transients of the grid from 12 dB under the predicted 7 % point, and
-three bisections, of which the levels past the clip point take up to a
-minute each with Gear steps and tight tolerances. The spec group runs it at the
-five corners, and the splitter fault once more at ss_cold_highv, because
-signoff runs a fault's corners one after another. ac_core takes about
-15 s a corner and runs at seven points, and again at every corner under
-each of the two capacitor faults. The unit tests grew from about 10 s to
-38 s with the dr_core cases on behavioural stand-ins and the 22 cases of
-the spec script, each of which starts Python with scipy.
+Of the sign-off run the spec group took 872 s on 8 cores, 1,139 s on 6
+and 2,573 s on 2, and the faults group 315 s, 395 s and 497 s. On 2 cores
+the spec group spends its time as follows (run times of the decks, one
+thread each, two at a time): dr_core 3,072 s over the five corners
+(386 s at ss_cold to 994 s at ss_cold_highv), the 40 mismatch samples of ac_core 24 s each, about 960 s, and
+latch_core 67 s (ff_hot) to 296 s (ss_cold_highv), 719 s over the five
+corners. dr_core took 4 to 7 minutes a corner with the 4-unit left loops
+of commit a04bec8. With the 32-unit left loops, which add 336 npn13G2
+units to the core, its THD searches ran 16 to 22 transients a corner in
+the 8-core run.
 
 2 Against the plan
 ==================
 
-The plan allows 55 minutes on 2 cores for the finished line. This release
-has the sizing tool, three leaf cells, the all-pass core with ideal bias
-and its ac and dr benches on the schematic, five corners, four layout
-faults, two tool faults, two capacitor faults and the splitter fault, and
-no delay_line bench, mismatch run or I_0 or start-up fault, and the 2-core
-run took 27.3 minutes. The dr_core runs take most of the spec group's
-1,017 s and the splitter fault most of the faults group's 564 s on 2
-cores. The dr bench of the line
-and the 2.0 V point of vce_dr_2v will add about as much again, so the
-levers of the plan (short records, cheaper levels below the clip point)
-will be needed before the line is built. The lock check reported not
-applicable in the clones, because they have no ../shared/lock beside them.
+The specification allows 60 minutes for .ci/run, and the plan 55 minutes
+on 2 cores for the finished line. The 2-core run of this release took
+52.4 minutes beside a 6-core run, for the sizing tool, three leaf cells,
+the all-pass core with ideal bias and its ac, dr and latch benches on the
+schematic, five corners, one 40-sample mismatch run, four layout faults,
+two tool faults, two capacitor faults and the splitter fault. The
+delay_line benches, the line's mismatch runs, and the I_0 and start-up
+faults are not built yet, and the dr bench of the line and the 2.0 V
+point of vce_dr_2v would add about as much as dr_core again. The levers
+of the plan (short THD records, cheaper levels below the clip point, a
+start of the THD grid nearer the predicted 7 % point than 12 dB) are
+therefore needed before the line is built, and none of them is taken in
+this release. The lock check reported not applicable in the clones,
+because they have no ../shared/lock beside them.
