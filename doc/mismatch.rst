@@ -1,6 +1,6 @@
-===================================
+====================================
 picotau all-pass core under mismatch
-===================================
+====================================
 
 1 Mismatch runs
 ===============
@@ -24,17 +24,17 @@ core_delay_spread          delay_500hz_us       at most 0.0267     sigma over me
 =========================  ===================  =================  ==============================
 
 ac_core counts a half as latched dead when its right or left capacitor
-node lies under 0.1 V at the operating point (dead_halves). Normal nodes
-sit at 0.3 to 0.6 V over the corners, and the two dead states found so far
-sit at 5 mV (right capacitor) and 45 mV (left capacitor). The bench also
+node lies under 0.1 V at the operating point (dead_halves). At tt the normal
+nodes sit at about 0.44 V (right) and 0.54 V (left), and the two dead
+states found so far sit at 5 mV (right capacitor) and 45 mV (left capacitor). The bench also
 prints the signed magnitude at the plan's f0 (gain_f0_db) and at 4 kHz
 (gain_4k_db), which the unit-count study of Section 5 fits.
 
 The latch_core bench holds the start-up and overload cases at every
 corner. It switches supply and bias on at zero with every node at 0 V
 (transient with uic), and at 4 ms drives three 1 kHz cycles at ten times
-the plan's clip level (1.04 uA peak on the 110 us plan), which drives a
-capacitor node to about 3 mV. At 3.9 ms and at 12 ms it compares the four
+the plan's clip level (1.03 uA peak on the 110 us plan), which drives a
+capacitor node to a few millivolts. At 3.9 ms and at 12 ms it compares the four
 capacitor nodes with the operating point and counts dead halves. Its rows
 are core_startup_dead, core_overload_dead, core_startup_offset and
 core_overload_offset (at most 10 mV).
@@ -110,7 +110,8 @@ The DC solutions of a half were found by holding its left capacitor node
 with a voltage source and sweeping it (ngspice .dc from 0.40 V to 0.70 V,
 on the deck of sample 3 and on the nominal deck). The current that the
 circuit drives into the node is zero at each solution, and a solution is
-stable where that current falls through zero.
+stable where that current falls through zero. The solutions are listed
+below.
 
 =======================  ==================  ==================  ==================
 Deck                     Normal state (V)    Unstable (V)        Dead state (V)
