@@ -43,7 +43,7 @@ proc three_run {name {order {1 2 3}}} {
 # Replaces one line of a copied run.log
 proc edit_log {run sample pattern replacement} {
     set path [sample_log $run $sample]
-    set text [study::read_text $path]
+    set text [picotau::read_file $path]
     if {![regsub -line $pattern $text $replacement text]} {
         error "no $pattern in $path"
     }
@@ -53,7 +53,7 @@ proc edit_log {run sample pattern replacement} {
 # Rows of summary.txt as figure -> {count mean sigma least greatest worst sample}
 proc summary_rows {run} {
     set rows {}
-    foreach line [split [study::read_text [file join $run summary.txt]] \n] {
+    foreach line [split [picotau::read_file [file join $run summary.txt]] \n] {
         if {[regexp {^(\w+)\s+\d+\s} $line -> name]} {
             dict set rows $name [lrange $line 1 7]
         }
@@ -103,7 +103,7 @@ test collect-three "three samples give the hand mean, sigma, ends and worst" -bo
 test collect-gain-error "the gain error line holds the mean and sigma of 10^(g/20) - 1" -body {
     set run [three_run gain]
     study collect $run
-    set text [study::read_text [file join $run summary.txt]]
+    set text [picotau::read_file [file join $run summary.txt]]
     regexp -line {^gain_error\s+mean = (\S+)\s+sigma = (\S+)\s} $text -> mean sigma
     set errors [lmap decibels {0.1 -0.2 0.4} {expr {10.0 ** ($decibels / 20.0) - 1.0}}]
     set centre [expr {([lindex $errors 0] + [lindex $errors 1] + [lindex $errors 2]) / 3.0}]
@@ -118,7 +118,7 @@ test collect-gain-error "the gain error line holds the mean and sigma of 10^(g/2
 test collect-printed "collect prints what it writes" -body {
     set run [three_run printed]
     lassign [study collect $run] status output
-    list $status [expr {"$output\n" eq [study::read_text [file join $run summary.txt]]}]
+    list $status [expr {"$output\n" eq [picotau::read_file [file join $run summary.txt]]}]
 } -result {0 1}
 
 # Samples 3, 2, 1: the worsts of the delay and of gain_4k_db are now last and
@@ -296,7 +296,7 @@ test table-dead-one "a folder with one dead-half sample is left out" -body {
     file mkdir [file dirname $copy]
     file copy [fit_case l48_r60] $copy
     set path [file join $copy summary.txt]
-    set text [study::read_text $path]
+    set text [picotau::read_file $path]
     regsub -line {^dead_half_samples = 2$} $text {dead_half_samples = 1} text
     study::write_text $path $text
     lassign [study table {*}[lmap name {l48_r20 l48_r40 l48_r78} {fit_case $name}] $copy] status output
@@ -338,7 +338,7 @@ test table-garbled-summary "a garbled sigma in summary.txt fails" -body {
     file delete -force $copy
     file copy [fit_case l48_r40] $copy
     set path [file join $copy summary.txt]
-    set text [study::read_text $path]
+    set text [picotau::read_file $path]
     regsub -line {sigma = \S+} $text {sigma = nan} text
     study::write_text $path $text
     lassign [study table [fit_case l48_r20] $copy [fit_case l48_r78]] status output
@@ -351,7 +351,7 @@ test table-missing-4k "a summary.txt without the gain_4k_db row fails" -body {
     file delete -force $copy
     file copy [fit_case l48_r40] $copy
     set path [file join $copy summary.txt]
-    set text [study::read_text $path]
+    set text [picotau::read_file $path]
     regsub -line {^gain_4k_db .*\n} $text {} text
     study::write_text $path $text
     lassign [study table [fit_case l48_r20] $copy [fit_case l48_r78]] status output
@@ -364,7 +364,7 @@ test table-garbled-4k "a garbled gain_4k_db sigma in summary.txt fails" -body {
     file delete -force $copy
     file copy [fit_case l48_r40] $copy
     set path [file join $copy summary.txt]
-    set text [study::read_text $path]
+    set text [picotau::read_file $path]
     regsub -line {^(gain_4k_db\s+40\s+\S+\s+)\S+} $text {\1-} text
     study::write_text $path $text
     lassign [study table [fit_case l48_r20] $copy [fit_case l48_r78]] status output
@@ -411,7 +411,7 @@ foreach {name arguments pattern} {
 # sim/missed.txt is the log of a 40-sample run at left 4, right 20 that
 # missed core_flatness_mismatch and core_delay_spread.
 proc sim_log {args} {
-    set text [study::read_text [file join $::cases sim missed.txt]]
+    set text [picotau::read_file [file join $::cases sim missed.txt]]
     foreach {pattern replacement} $args {
         if {![regsub -line $pattern $text $replacement text]} {
             error "no $pattern in sim/missed.txt"

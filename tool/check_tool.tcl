@@ -29,15 +29,10 @@ proc check_tool::fail {message} {
 # Numbers
 # ----------------------------------------------------------------------------
 
-# A NaN error would never exceed the tolerance, so only decimals count.
-proc check_tool::number {text} {
-    picotau::decimal $text
-}
-
 proc check_tool::parse_delay {text} {
     variable prefixes
     if {![regexp {^(.*?)([fpnumk]?)$} $text -> mantissa prefix]
-        || [set value [number $mantissa]] eq ""} {
+        || [set value [picotau::decimal $mantissa]] eq ""} {
         fail "--delay '$text' is not a number with an optional suffix f p n u m k"
     }
     if {$prefix ne ""} {
@@ -123,7 +118,7 @@ proc check_tool::read_ac {path} {
             }
             continue
         }
-        set values [lmap word $words {number $word}]
+        set values [lmap word $words {picotau::decimal $word}]
         if {[llength $values] != 3 || "" in $values} {
             fail "$path line $number: expected three numbers, got '[string trim $line]'"
         }
@@ -162,7 +157,7 @@ proc check_tool::read_prediction {path} {
 
         # table rows
         if {$in_table} {
-            set values [lmap word [regexp -all -inline {\S+} $line] {number $word}]
+            set values [lmap word [regexp -all -inline {\S+} $line] {picotau::decimal $word}]
             if {[llength $values] != 4 || "" in $values} {
                 fail "$path line $number: expected four numbers, got '[string trim $line]'"
             }

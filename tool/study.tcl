@@ -56,21 +56,10 @@ proc study::fail {message} {
     return -code error -errorcode {STUDY FAIL} $message
 }
 
-proc study::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc study::write_text {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
-}
-
-proc study::number {text} {
-    picotau::decimal $text
 }
 
 proc study::count {text what least} {
@@ -162,7 +151,7 @@ proc study::run_counts {folder} {
         fail "$folder has no study.txt; it was not made by study.tcl run"
     }
     set counts {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [picotau::read_file $path] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
@@ -189,7 +178,7 @@ proc study::sample_figures {folder sample} {
     }
     set found    {}
     set problems {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [picotau::read_file $path] \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name text] && [dict exists $figures $name]} {
             dict lappend found $name $text
         }
@@ -211,7 +200,7 @@ proc study::sample_figures {folder sample} {
             lappend problems "sample $sample: $name printed [llength $texts] times in $path"
             continue
         }
-        set value [number [lindex $texts 0]]
+        set value [picotau::decimal [lindex $texts 0]]
         if {$value eq ""} {
             lappend problems "sample $sample: $name = '[lindex $texts 0]' is not a number in $path"
             continue
@@ -336,7 +325,7 @@ proc study::run {arguments} {
     if {![file readable $log]} {
         fail "signoff sim left no $log on left $left, right $right ($result), nothing collected"
     }
-    set text [read_text $log]
+    set text [picotau::read_file $log]
     puts [string trimright $text \n]
     if {$status} {
         set code [dict get $options -errorcode]
@@ -399,7 +388,7 @@ proc study::read_summary {folder} {
         fail "$folder has no summary.txt; run study.tcl collect on it"
     }
     set summary [dict create folder $folder]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [picotau::read_file $path] \n] {
         if {[regexp {^(\w+)\s+=\s+(\S+)$} $line -> name value]} {
             dict set summary $name $value
         } elseif {[regexp {^(\w+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d+)\s} $line \
@@ -424,12 +413,12 @@ proc study::read_summary {folder} {
     }
     foreach name [dict keys $figures] {
         foreach key {mean sigma worst} {
-            if {[number [dict get $summary $name $key]] eq ""} {
+            if {[picotau::decimal [dict get $summary $name $key]] eq ""} {
                 fail "$path: $name $key '[dict get $summary $name $key]' is not a number"
             }
         }
     }
-    if {[number [dict get $summary gain_error sigma]] eq ""} {
+    if {[picotau::decimal [dict get $summary gain_error sigma]] eq ""} {
         fail "$path: gain_error sigma '[dict get $summary gain_error sigma]' is not a number"
     }
     return $summary
