@@ -143,9 +143,9 @@ crossings: all
 # Unit-count study, run once outside CI
 # ----------------------------------------------------------------------------
 
-# left units at 78 right units, and right units at STUDY_LEFT left units
-STUDY_LEFT ?= 4
-STUDY_RUNS := $(sort l4_r78 l8_r78 l12_r78 l24_r78 $(foreach right,20 40 78,l$(STUDY_LEFT)_r$(right)))
+# left units at the product's 26 right units, and right units at its 80
+# left units, with the gain trim
+STUDY_RUNS := $(sort $(foreach left,48 80 128,l$(left)_r26) $(foreach right,14 26 52,l80_r$(right)))
 
 # Each run takes every core, so the runs go one after another. A run that
 # fails leaves its folder without summary.txt, and the table names it. The

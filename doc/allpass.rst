@@ -14,7 +14,7 @@ with I_in,p - I_in,n = I_in and I_in,p x I_in,n = I_splitter^2.
 In a half the splitter output sinks I_in,x at port in from the PMOS diode
 M_input. M_feed copies it into the NMOS diode M_diode, and M_right and
 M_copy draw it out of the input node of the right integrator and out of
-outin. The right integrator (tl_lossy_right, tl_lossy at 78 units a
+outin. The right integrator (tl_lossy_right, tl_lossy at 28 units a
 device) takes D_r = I_in,x - Y. Its output sinks X at out2x, and Q_double
 on the same capacitor node sinks a second X there, so out2x sinks 2 X.
 Q_copy draws X out of the input node of the left integrator (tl_lossless_left),
@@ -71,6 +71,11 @@ cap_r    none       right integrating capacitor to vss, outside the cell
 cap_l    none       left integrating capacitor to vss, outside the cell
 vdd      supply     supply
 vss      ground     ground and substrate
+gtrim0   in         gain-trim bit 0 (least), high at vdd closes the bit
+gtrim1   in         gain-trim bit 1
+gtrim2   in         gain-trim bit 2
+gtrim3   in         gain-trim bit 3
+gtrim4   in         gain-trim bit 4 (most), high alone at the mid code 16
 =======  =========  =========================================================
 
 The ports of allpass_core are listed below.
@@ -89,6 +94,9 @@ ibias_p  in         I_bias of the p half
 ibias_n  in         I_bias of the n half
 vdd      supply     supply
 vss      ground     ground and substrate
+gtrim0   in         gain-trim bits 0 to 4, shared by both halves (Section 9)
+to
+gtrim4
 =======  =========  =========================================================
 
 3 Devices
@@ -102,16 +110,19 @@ integrators are the instances Xright and Xleft.
 Device            Size                      Connection (C B E, D G S or
                                             in out i0 cap)
 ================  ========================  ==============================
-M_input           hv PMOS 20/2 um           in in vdd
-M_feed            hv PMOS 20/2 um           feed in vdd
+M_input           hv PMOS 40/4 um           in in vdd
+M_feed            hv PMOS 40/4 um           feed in vdd
 M_diode           hv NMOS 40/10 um          feed feed vss
-M_right           hv NMOS 40.4/10 um        right feed vss
-M_copy            hv NMOS 40/10 um          outin feed vss
-right integrator  tl_lossy_right, 78 units  right out2x ior cap_r
-Q_double          78 units                  collector2x cap_r vss
+M_right           hv NMOS 36.279/10 um      right feed vss
+M_trim            5 bits of hv NMOS         trimK feed vss, Section 9
+                  2.01/19.34 um cells
+M_switch          5 x hv NMOS 1/1 um        right gtrimK trimK
+M_copy            hv NMOS 40.76/10 um       outin feed vss
+right integrator  tl_lossy_right, 28 units  right out2x ior cap_r
+Q_double          28 units                  collector2x cap_r vss
 M_double          hv NMOS 10/1 um           out2x ior collector2x
-Q_copy            78 units                  ibias cap_r vss
-left integrator   tl_lossless_left, 32      ibias loop iol cap_l
+Q_copy            28 units                  ibias cap_r vss
+left integrator   tl_lossless_left, 80      ibias loop iol cap_l
                   units
 M_loop            hv PMOS 20/10 um          loop loop vdd
 M_feedback        hv PMOS 20/10 um          right loop vdd
@@ -120,18 +131,19 @@ M_feedback        hv PMOS 20/10 um          right loop vdd
 Q_double drives the output like Q4 and is cascoded in the same way, with
 the gate of M_double on the two-V_BE loop top. The collector of Q_copy is
 the one-V_BE input node of the left integrator and needs no cascode.
-The left integrator is the tl_lossless template at 32 units a device,
+The left integrator is the tl_lossless template at 80 units a device,
 emitted as tl_lossless_left, because its loss sets the flat gain and the
-dead state of a half (mismatch data sheet, Section 3). M_right is 1 %
-wider than M_diode, which removes the dip of the magnitude near f0
-(mismatch data sheet, Section 4.2).
+dead state of a half (mismatch data sheet, Sections 3 and 7). At the mid
+code M_right with its trim bits is 1.0055 times M_diode and M_copy is
+1.019 times M_diode, which lifts the whole half against the flat loss of
+the core (Section 9.5). The sizes are the tool's for the 110 us plan.
 
 The devices that allpass_core places itself are listed below.
 
 ========  ======================  ================================================
 Device    Size                    Connection
 ========  ======================  ================================================
-splitter  tl_splitter, 4 units    iin inp inn isplit
+splitter  tl_splitter, 32 units   iin inp inn isplit
 half_p    ap_half                 inp iout sum ior_p iol_p ibias_p cap_r_p cap_l_p
 half_n    ap_half                 inn sum iout ior_n iol_n ibias_n cap_r_n cap_l_n
 M_sum     hv PMOS 20/10 um        sum sum vdd
@@ -141,8 +153,8 @@ C_l       cap_units_l x cap_cmim  cap_l_p and cap_l_n to vss
 ========  ======================  ================================================
 
 The capacitors are cap_cmim instances, one a unit, written by the tool for
-each half (4 and 12 units of 53.65 um a side on the 110 us plan, 17.30 pF
-and 51.91 pF). The common-centroid cap_array replaces them with the
+each half (4 and 12 units of 52.87 um a side on the 110 us plan, 16.81 pF
+and 50.42 pF). The common-centroid cap_array replaces them with the
 layout step.
 
 4 Unit counts and current
@@ -179,6 +191,12 @@ input copies are MOS mirrors because the threshold sigma of the kit gives
 for 1.13 %. The output mirror M_sum and M_out is left out of the sum. Its
 current mismatch of about 1 % enters H_0 at half weight and is not averaged
 over the halves, which brings sigma(e) to about 3.5 %.
+
+With the gain trim of Section 9 this count no longer sets the flatness.
+sigma(e) sets the range of the trim instead, and the right loops take the
+least count whose range stays within 10 % (28 units on the 110 us plan).
+The flat part of the gain, which the trim cannot move, sets the left-loop
+and splitter counts (mismatch data sheet, Section 7).
 
 4.2 Supply current
 ------------------
@@ -335,26 +353,28 @@ lines of the run void it, as both benches/run.tcl and signoff do.
 6.2 Results
 -----------
 
-The figures below are from `signoff run signoff/delay_line.toml` in a
-clean clone of commit 4d54bb6, on the schematic of allpass_core, which has
-no layout yet, on the plan with I_splitter = 2.72 I_bias (Section 8.2).
-Every row holds at every corner.
+The figures below are from an own `signoff sim signoff/delay_line.toml
+ac_core --schematic` of the 110 us plan with the gain trim (80 left, 26
+right and 32 splitter units, 6 trim bits), on the schematic of
+allpass_core, which has no layout yet, at the chosen gain code of each
+corner (Section 9). Every row holds at every corner.
 
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
 Corner         delay_200hz_us  delay_500hz_us  delay_4k_us  delay_ratio_4k_200  mag_dev_db   lf_gain      vce_max_v
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
-tt             110.6           110.6           89.70        0.8112              0.133        0.989        1.066
-ss_cold        110.1           110.1           89.59        0.8139              0.233        0.979        1.249
-ff_hot         111.1           111.1           90.13        0.8115              0.176        0.997        1.193
-ff_hot_lowv    111.0           111.0           88.60        0.7979              0.188        0.994        0.848
-ss_cold_highv  110.0           110.1           91.58        0.8322              0.217        0.985        1.240
-tt 2.0 V       110.4           110.4           89.69        0.8127              0.126        0.991        1.066
-ff_hot 2.0 V   111.0           111.0           90.11        0.8116              0.175        0.998        1.213
+tt             110.3           110.4           92.99        0.8429              0.194        0.981        0.954
+ss_cold        110.7           110.8           92.31        0.8341              0.289        0.971        1.155
+ff_hot         110.2           110.3           94.17        0.8547              0.324        0.970        1.209
+ff_hot_lowv    110.1           110.2           92.81        0.8427              0.286        0.972        0.833
+ss_cold_highv  111.3           111.5           93.61        0.8407              0.288        0.971        1.146
+tt 2.0 V       109.8           110.0           93.11        0.8477              0.190        0.983        0.959
+ff_hot 2.0 V   110.4           110.5           93.96        0.8511              0.293        0.970        1.229
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
 
-On the plan of commit a156293 (I_splitter = 7/3 I_0) the flatness read
-0.237 to 0.347 dB and lf_gain 0.970 to 0.991. The smaller Y of the
-present plan halves the flat loss of the lossless follower.
+The flatness of the nominal core is its flat loss at 200 Hz, -0.15 to
+-0.27 dB after the copy ratio of Section 9.5. On the plan of commit
+4d54bb6, before the trim, the flatness read 0.126 to 0.233 dB with
+M_copy equal to M_diode.
 
 7 Capacitor-ratio faults
 ========================
@@ -619,3 +639,207 @@ past the 56 dB row, so the fault is caught there. Q3 raises the noise
 the X limit of the model does not hold, and reaches 55.09 dB at
 ss_cold_highv. With Q1 or Q3 at twice its units THD passes 7 % without
 the leap of the nominal core.
+
+9 Gain trim
+===========
+
+9.1 Operation
+-------------
+
+The magnitude of the all-pass near f0 is 2 g - 1 for a band-pass gain g,
+so the mismatch of the right loops, the 2 X copies and the input mirror
+moves the 4 kHz magnitude against the 200 Hz magnitude by about 0.16 dB
+a percent of g, while a flat gain error moves both alike (Section 4.1,
+architecture Section 1.4). The gain trim scales g of both halves with one
+code. M_right is split into a fixed part and six binary bits, each behind
+a 1/1 um hv NMOS switch on its drain whose gate is a gtrim pin, high at
+vdd to close the bit. An open bit leaves its cells with the drain at
+ground, and a closed one holds them near the one-V_BE input node of the
+right integrator, so no npn13G2 collector moves with the code and the
+output at rest stays where it is. The mid code 32 (gtrim5 alone high)
+gives the untrimmed design. The tool writes the bits, the cells and the
+fixed part. The devices of the 110 us plan are listed below.
+
+=========  =================================  ================================
+Bit        Cells (2.05/19.14 um hv NMOS)      Share of g at the mid code
+=========  =================================  ================================
+fixed      M_right 36.2143/10 um              0.9004
+gtrim0     8 in series                        0.00311 (one step)
+gtrim1     4 in series                        0.00622
+gtrim2     2 in series                        0.01245
+gtrim3     1                                  0.02490
+gtrim4     2 in parallel                      0.04980
+gtrim5     4 in parallel                      0.09959
+=========  =================================  ================================
+
+Every bit is built of one cell geometry, because the current of an hv
+NMOS over its W/L share against the 40/10 um diode moves by 10 % and more
+with the width and the length. The shares measured at 58 nA and tt
+(own ngspice runs, one device a geometry beside a 40/10 um diode) are
+listed below.
+
+===============  =======
+Geometry (um)    Share
+===============  =======
+1/41.67          0.820
+2/132.57         1.005
+2/83.33          0.997
+2/33.14          0.967
+2/23.7           0.948
+2.04/19.31       0.936
+2/16.57          0.919
+2/8.285          0.829
+4/16.57          1.003
+8/16.57          1.052
+6.12/25.35       1.079
+===============  =======
+
+The first form of the trim gave each bit its own geometry with the same
+W/L share, and the step from code 15 to code 16 of its 5-bit word read
+0.167 dB against 0.06 dB for the others, so the search fell back to its
+binary search in 22 of 40 samples. Cells in series divide the current
+exactly in weak inversion, and cells of one geometry keep the binary
+weights to their mismatch. The cell length folds in the share of the
+cell (0.935), and the cell is widened where the threshold sigma of the
+top bit would move the 4 kHz magnitude by more than 0.025 dB (7 mV um
+over the square root of its area and over n V_T = 36 mV).
+
+9.2 Range and step
+------------------
+
+The tool sets the range to three sigma of the band-pass gain that a line
+needs plus its systematic part, 3 sqrt(0.0122/N + 5.25e-4) + 0.5 %, which
+is 9.96 % at 26 right units. The right loops take the fewest units that
+keep the range within 10 %, because a wider range trims C_r x 3 in one
+half towards flat (Section 7). The word has the fewest bits whose step
+leaves at most 0.1 dB a code at the steepest point of the range, the low
+end, where the 4 kHz magnitude moves by 19.5 dB a unit of g against
+16.17 dB at g = 1. The 110 us plan has 6 bits, a step of 0.311 % (0.050 dB
+at the mid code, 0.061 dB at code 0), 9.96 % down and 9.65 % up.
+
+9.3 Code search
+---------------
+
+ac_core emulates the production trim before anything else is measured.
+It runs the .ac at the mid code, takes the 4 kHz magnitude against the
+200 Hz magnitude (M), and computes the code from M and the planned slope
+a code. One more .ac at that code confirms it. Past half a step the
+neighbour towards flat is measured too, and past one step a binary search
+over the whole word takes over. A code at an end of the word that leaves
+M on the same side as at the mid code cannot reach flat and ends the
+search. The chosen code's response is always the last, so every figure of
+Section 6.1 is taken at it, and the operating point (V_CE, dead halves,
+output at rest) is taken at it after the search. The figures of the
+search are listed below.
+
+====================  ======================================================  ==================
+Figure                Definition                                              Row
+====================  ======================================================  ==================
+gtrim_code            chosen code, 0 to 63
+gtrim_runs            .ac runs of the search
+gtrim_residual_db     M at the chosen code
+gtrim_residual_steps  the same over the planned step                          -1 to 1, every
+                                                                              corner and sample
+gtrim_gain_pct        band-pass gain the code applies against the mid code
+gain_200hz_db         magnitude at 200 Hz at the chosen code
+mag_dev_untrimmed_db  mag_dev_db at the mid code                              1.0 dB, stretch
+iout_offset_na        output current at rest into the load
+====================  ======================================================  ==================
+
+mag_dev_db is the trimmed figure, and core_flatness and
+core_flatness_mismatch hold it. A part whose residual passes one step
+cannot be trimmed and is a reject. A response that is missing, zero or
+not a number ends the search, and the run prints no trim figures and an
+error line, which voids it. The search is tested on the behavioural
+stand-in with a band-pass gain set from its gtrim pins (tests gtrim-* in
+tests/benches.test): the mid code in one run, the best code at either end
+of the word, the untrimmed figure at the mid code, two steps past either
+end, which stays on the end code two steps out, a step half the planned
+one, which falls back to the binary search, and a response that breaks,
+which voids the run.
+
+9.4 Code table
+--------------
+
+The magnitude M at every code of the 110 us plan at tt (own ngspice run
+of the signoff deck of the nominal core, build/ladder) is listed below
+against the tool's straight line through the mid code.
+
+======  ==========  ==========  ============
+Code    M (dB)      Tool (dB)   Next step
+                                (dB)
+======  ==========  ==========  ============
+0       -1.755      -1.610      0.0595
+1       -1.695      -1.560      0.0592
+8       -1.288      -1.208      0.0575
+16      -0.841      -0.805      0.0556
+24      -0.411      -0.403      0.0539
+30      -0.099      -0.101      0.0531
+31      -0.046      -0.050      0.0472
+32      +0.001      +0.000      0.0522
+33      +0.053      +0.050      0.0492
+34      +0.103      +0.101      0.0517
+40      +0.398      +0.403      0.0506
+48      +0.781      +0.805      0.0489
+56      +1.150      +1.208      0.0477
+62      +1.421      +1.510      0.0468
+63      +1.467      +1.560
+======  ==========  ==========  ============
+
+Every step lies between 0.041 and 0.059 dB (mean 0.0511 dB against the planned
+0.0503 dB), so the word is monotonic, and the step is largest at the low
+end as the tool's 0.061 dB foretells. The mid code reads +0.001 dB, so the
+fixed ratio centres the nominal core on it. The straight line of the tool
+misses by up to 0.145 dB at code 0, which the confirmation run of the
+search takes up.
+
+9.5 Flat loss and output at rest
+--------------------------------
+
+The trim cannot move a flat gain error. The nominal core read -0.18 to
+-0.29 dB at 200 Hz over the five corners with M_copy equal to M_diode,
+and the mean of 40 samples lay about 1.3 % over the nominal in seven runs
+of 40. M_copy and M_right are therefore widened together, M_copy to 1.019
+times M_diode and M_right at the mid code to 1.0055 times, which lifts the
+whole half and keeps the code centred. The output at rest does not move,
+because the input copies of the two halves cancel at iout. The figures
+before and after, on the same netlist otherwise (ac_core at tt and its
+40 samples, own signoff sim runs), are listed below.
+
+====================================  =================  =================
+Figure                                M_copy 1.0 x       M_copy 1.019 x
+====================================  =================  =================
+iout_offset_na, nominal               -0.101 nA          -0.104 nA
+iout_offset_na, 40 samples            -5.19 to 6.00 nA   -5.31 to 6.14 nA
+                                      (sigma 2.54)       (sigma 2.59)
+lf_gain, nominal                      0.963              0.981
+mag_dev_db, nominal                   0.358 dB           0.210 dB
+mag_dev_db, worst of 40               0.888 dB           0.737 dB
+lf_gain, 40 samples                   0.907 to 1.062     0.924 to 1.081
+====================================  =================  =================
+
+9.6 Results
+-----------
+
+The search at the corners and at 2.0 V is listed below (same run as
+Section 6.2).
+
+=============  ==========  ======  ==============  ==============  ============  ===============  ===============
+Corner         gtrim_code  runs    residual        gtrim_gain_pct  gain_200hz    mag_dev_db (dB)  mag_dev_untrim-
+                                   (steps)                         (dB)                           med_db (dB)
+=============  ==========  ======  ==============  ==============  ============  ===============  ===============
+tt             32          1       +0.022          +0.000          -0.168        0.194            0.194
+ss_cold        33          2       +0.018          +0.311          -0.256        0.289            0.321
+ff_hot         30          4       -0.536          -0.622          -0.268        0.324            0.276
+ff_hot_lowv    31          2       -0.080          -0.311          -0.248        0.286            0.259
+ss_cold_highv  33          2       +0.174          +0.311          -0.257        0.288            0.318
+tt 2.0 V       32          1       -0.440          +0.000          -0.149        0.190            0.190
+ff_hot 2.0 V   31          2       +0.500          -0.311          -0.268        0.293            0.274
+=============  ==========  ======  ==============  ==============  ============  ===============  ===============
+
+At 40 samples, tt, the same run read the trimmed flatness 0.026 to
+0.517 dB (sample 39) against 0.053 to 1.185 dB at the mid code, lf_gain
+0.946 to 1.044, the codes 13 to 50 (sigma 9.8 codes, 3.06 % of gain),
+every residual within 0.49 steps, and no dead half. The search took 1 to
+8 responses. The spread of the codes and the trimmed figures are in the
+mismatch data sheet, Section 7.4.

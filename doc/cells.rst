@@ -9,9 +9,10 @@ Every translinear device is an array of repeated npn13G2 units with
 Nx = 1, written by the sizing tool as the subcircuit tl_npn_arrayN for N
 units. The cell netlists are templates (templates/cells/) that the tool
 fills, and the layout scripts read the unit counts from the parameter
-file that it writes (4 units a device in all three leaf cells, see the
+file that it writes (4 units a device in tl_lossy and tl_lossless, and the
+count of the core, 32 units folded four times, in tl_splitter, see the
 tool data sheet, Section 4). The all-pass core uses the same tl_lossy
-template at 78 units as tl_lossy_right and the tl_lossless template at 32
+template at 26 units as tl_lossy_right and the tl_lossless template at 80
 units as tl_lossless_left (all-pass data sheet). The units
 are written with the npn13G2 self-heating off (selft=0). The hv MOS
 devices are sg13_hv_nmos and sg13_hv_pmos. Currents that a port sinks
@@ -64,13 +65,19 @@ The devices are listed below.
 ======  =====================  ===================================
 Device  Size                   Connection (C B E or D G S)
 ======  =====================  ===================================
-Q1      4 units                base1 base1 vss
-Q2      4 units                isplit isplit base1
-Q3      4 units                inn isplit iin
-Q4      4 units                iin iin vss
-Q5      4 units                collector5 iin vss
+Q1      32 units               base1 base1 vss
+Q2      32 units               isplit isplit base1
+Q3      32 units               inn isplit iin
+Q4      32 units               iin iin vss
+Q5      32 units               collector5 iin vss
 M5      hv NMOS 10/1 um        inp isplit collector5
 ======  =====================  ===================================
+
+The splitter takes the unit count of the core, 32 units a device on the
+110 us plan, because the ratio of Q5 to Q4 sets the flat gain of the core
+(mismatch data sheet, Section 7.2). The layout sets its 32 rows side by
+side in four blocks of eight, as the tool's area model folds them. The
+headroom figures of Section 2.3 were measured at 4 units a device.
 
 2.2 Collector protection
 ------------------------

@@ -522,8 +522,9 @@ of change, and none of the 16 was run again here.
 =========================
 
 The gain trim of the architecture (Section 1.4) was reviewed by hand and
-with a behavioural model. The trim is not built yet, so every covering run
-below is open.
+with a behavioural model. The trim is built on the ideal-bias core
+(all-pass data sheet, Section 9). The delay trim comes with ptat_bias, so
+the rows of the line that hold the two trims together are still open.
 
 .. list-table::
    :header-rows: 1
@@ -541,27 +542,51 @@ below is open.
        faulted line under 1 dB.
      - The range is at most 3 sigma of the line's gain error plus its
        systematic part, a part that ends more than one step from flat is
-       a reject (gtrim_residual_db and its row), and a second fault entry
-       holds that row.
-     - Not built yet: row picotau:fault:cap_ratio_flatness.
+       a reject (gtrim_residual_steps and its row), and a second fault
+       entry holds that row. The tool keeps the range within 10 %
+       (gtrim_range_max) when it sets the right-loop count. On the core
+       the fault reads 3.52 dB at the mid code, and the search ends on
+       the top code (+9.19 %) with 1.81 dB and -16.1 steps, against
+       0.85 dB and -8.7 steps by hand on ideal sections with tau_r times
+       2.67.
+     - Fault entries cap_ratio_triple_flatness (core_flatness) and
+       cap_ratio_triple_residual (core_gtrim_residual), both caught in
+       an own ac_core run at tt on the patched plan; the faults check of
+       CI runs both (doc/ci_times.rst). The entry of the line
+       (picotau:fault:cap_ratio_flatness) needs delay_line.
    * - 5.2
      - major
      - A delay trim searched first takes a gain error into I_0, and a
        sample 7.8 % low in gain ends at 117.6 us.
-     - The gain code is searched before the delay code.
-     - Not built yet: row delay_line:spec:delay_500hz_mismatch.
+     - The gain code is searched before the delay code. ac_core finds the
+       gain code first and prints the delays at that code.
+     - The delay trim is not built yet: row
+       delay_line:spec:delay_500hz_mismatch.
    * - 5.3
      - major
      - Two blind binary searches add 21 to 26 minutes on 2 cores.
      - Both codes are computed from their slopes and confirmed by one run.
-     - Not built yet; the measured times go to doc/ci_times.rst.
+       The gain code is computed from the planned 0.099 dB a code and
+       confirmed. Past half a step the neighbour is measured, and past
+       one step a binary search takes over.
+     - ac_core prints gtrim_runs. At the five corners and at 2.0 V it
+       took 1 to 4 responses, and at 40 samples 1 in 2 samples, 2 in 28,
+       3 in 8, 7 in 1 and 8 in 1 (tt, own signoff sim of the product
+       plan). Tests gtrim-* in
+       tests/benches.test; the step times are in doc/ci_times.rst.
    * - 5.4
      - minor
      - The trim cannot move a flat gain error, which leaves -0.33 to
        -0.53 dB at 200 Hz on the 220 us line.
-     - The systematic flat loss is removed in the fixed mirror ratios.
-     - Row core_lf_gain at every corner holds the flat gain of one
-       section today; the mirror change is not built yet.
+     - The systematic flat loss is removed in the fixed mirror ratios:
+       M_copy at 1.019 and M_right at 1.0055 times M_diode (all-pass data
+       sheet, Section 9.5). The nominal output at rest moved from
+       OFFSET_BEFORE to OFFSET_AFTER nA at tt. The random flat part is
+       budgeted on its own and sets the left-loop and splitter counts
+       (mismatch data sheet, Section 7).
+     - Rows core_lf_gain and core_flatness at every corner and
+       core_lf_gain_mismatch and core_flatness_mismatch at 40 samples.
+       The 220 us line is refused by the tool on dynamic range.
 
 8 Measured after the reviews
 ============================
@@ -584,9 +609,10 @@ neither review had found.
        latched dead. The 4-unit left loops, whose loss is cancelled by the
        4-unit copy Q7, are the cause: with them free of mismatch every
        sample passes.
-     - The left loops take 32 units a device (tl_lossless_left), sized by
+     - The left loops took 32 units a device (tl_lossless_left), sized by
        the tool from the measured loss sigma 0.2/sqrt(N). At 40 samples no
-       half latches and lf_gain spans 0.893 to 1.110. The mechanism, the
+       half latched and lf_gain spanned 0.893 to 1.110. With the gain
+       trim the flat part sets them at 80 units (finding 38). The mechanism, the
        attempts and the rejected 1/I_out sink are in the mismatch data
        sheet, Sections 3 and 4.
      - Rows core_dead_halves_mismatch, core_lf_gain_mismatch and
@@ -721,19 +747,19 @@ and the 40-sample runs were built (mismatch data sheet, Sections 3 to 6).
        right-loop count of 78 removes little (fit b4 = 0.19 dB^2 against
        a4/N = 0.04 dB^2). The fitted b of the gain error near f0 is
        2.4e-3, eight times the hand value 3.1e-4.
-     - None in this release. The gain trim of the next step removes the
-       random gain near f0 (architecture Section 1.4). The tool prints
-       the predicted worst of 40 samples, 1.29 dB for the 110 us plan.
-     - Row core_flatness_mismatch, listed in signoff/pending, and row
-       picotau:plan-flatness.
+     - The gain trim removes the random gain near f0 (finding 38). The
+       untrimmed figure stays as a stretch row.
+     - Rows core_flatness_mismatch (trimmed) and
+       core_flatness_untrimmed_mismatch (stretch).
    * - 35
      - minor
      - With 32 units a left device the lower current density raises the
        base currents of the left loop, and the nominal lf_gain falls from
        0.989 to 0.978. A flat mirror ratio cannot remove a shelf of the
        left loss without adding the same error at f0.
-     - The dip near f0 is removed by M_right at 40.4/10 um instead
-       (gain_4k_db -0.147 to +0.007 dB at tt), and the shelf is left.
+     - The dip near f0 was removed by M_right at 40.4/10 um instead
+       (gain_4k_db -0.147 to +0.007 dB at tt), and the shelf was left.
+       With the gain trim both copies move together (finding 5.4).
      - Rows core_lf_gain and core_flatness at every corner.
    * - 36
      - minor
@@ -743,3 +769,103 @@ and the 40-sample runs were built (mismatch data sheet, Sections 3 to 6).
        template, as tl_lossy_right is for tl_lossy. Its layout is not
        built yet.
      - Row picotau:cell:tl_lossless_left in signoff/pending.
+
+11 Findings from the gain trim
+==============================
+
+The cases below were found while the gain trim was built and run on the
+ideal-bias core (all-pass data sheet, Section 9, mismatch data sheet,
+Section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 37
+     - critical
+     - The trim cannot move the flat gain, and on the 32-unit core the
+       200 Hz magnitude had a sigma of 0.52 dB. The first trimmed run
+       (78 right, 32 left units, M_copy 2.6 % wide) read 1.54 dB worst and
+       lf_gain up to 1.190. The left loops gave 65 % of the flat variance,
+       the 4-unit splitter 22 % and the 20/2 um PMOS input mirror 9 %.
+     - 80 left units, 32 splitter units and a 40/4 um input mirror, paid
+       for by 26 right units, which the trim allows. The tool sizes the
+       left loops and the splitter from the trimmed flatness.
+     - Selective mismatch runs (mismatch data sheet, Section 7.2) and
+       core_flatness_mismatch at 40 samples: 0.517 dB worst.
+   * - 38
+     - major
+     - Bits of their own geometry at one W/L share: the current share of an
+       hv NMOS moves by 10 % and more with W and L, and code 15 to 16 of
+       the first 5-bit word stepped 0.167 dB against 0.06 dB, so 22 of 40
+       samples fell back to the binary search.
+     - Every bit is built of one cell geometry, in series or in parallel,
+       and the cell length folds in its measured share.
+     - The code table at every code (all-pass data sheet, Section 9.4):
+       steps of 0.041 to 0.060 dB, monotonic.
+   * - 39
+     - major
+     - Q2 and Q4 of the left loops at fewer units than Q1, Q3, Q5 and Q7
+       (24 against 80): the loss (A3 A7/A1 - A5)/A2 is scaled by the loss
+       devices over Q2, and lf_gain spread with a sigma of 0.095.
+     - The left devices stay equal.
+     - 40-sample run of that form (mismatch data sheet, Section 7.3).
+   * - 40
+     - major
+     - The step of the trim at the mid code understates the step at the
+       low end of the range, where the 4 kHz magnitude moves by 19.5 dB a
+       unit of g against 16.17 dB: the 5-bit word of 0.099 dB read
+       0.115 dB a step at code 0.
+     - The tool sizes the step at the steepest point of the range, which
+       takes the 110 us plan to 6 bits, and sizes the cell for the top
+       bit's mismatch in dB.
+     - Code table: largest step 0.060 dB. Test gain-trim-step in
+       tests/tool.test.
+   * - 41
+     - major
+     - latch_core stopped at 4.35 ms in the overload burst (timestep too
+       small at the right loop top) at one to four corners, depending on
+       the tolerances. The ideal bias sources clamped at vdd with
+       max(V_SD, 0), a kink at the supply.
+     - The sources follow I (1 - exp(-V_SD/V_T)) through vdd without the
+       kink, abstol is 10 fA, and the largest step is 5 us. With the first
+       two alone the run still stopped at four corners of the 6-bit plan;
+       with the 5 us step all five corners ran through (own ngspice runs
+       of the signoff decks).
+     - latch_core at every corner (own signoff sim runs and CI).
+   * - 42
+     - minor
+     - A zero response made db() fail, which voided the run only through
+       ngspice's error lines, and the search read a residual of 0.
+     - The search takes the magnitude with a floor of 1e-30, judges the
+       band edges itself and prints gtrim_search_failed, an error line,
+       for a missing, zero or not-a-number response.
+     - Tests gtrim-broken and core-zero-response in tests/benches.test.
+   * - 43
+     - minor
+     - The splitter array at 32 units was drawn as one column of 32 rows,
+       14,153 um^2 against 11,799 um^2 in the area model, which folds the
+       rows.
+     - The tool writes the fold of its area model to the layout
+       parameters, and tl_splitter.tcl sets the rows side by side in that
+       many blocks, which keeps every centroid at the centre (11,743 um^2).
+     - drc, lvs and pex of tl_splitter; test model-area-layout.
+   * - 44
+     - minor
+     - The mean flat gain of 40 samples sat about 1.3 % over the nominal
+       in seven runs of 40, so no copy ratio centres both.
+     - M_copy at 1.019 times M_diode puts the nominal corners at -0.15 to
+       -0.27 dB and the 40-sample mean at -0.13 dB.
+     - Rows core_flatness and core_flatness_mismatch.
+   * - 45
+     - minor
+     - The tool settled I_or/I_0 only on an exact repeat, and the unit side
+       of the capacitors, rounded to its grid, swapped between two values
+       at some budgets (220 us at 3.3 to 4.0 uA, and 440 us).
+     - A ratio met before ends the passes.
+     - Test sections-220-settle in tests/tool.test.

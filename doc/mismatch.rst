@@ -327,11 +327,125 @@ units buy little, and the random gain near f0 is left to the gain trim.
 6 Flatness model of the tool
 ============================
 
-The tool predicts the worst of 40 samples from the fit of gain_4k_db
-(tool data sheet, Section 10). For the 110 us plan at 78 right units it
-prints 1.29 dB (0.086 dB mean and 2.5 x 0.480 dB), against 1.10 dB read
-by the 40-sample run of the same plan. At 20 and 40 right units the model
-gives 1.55 dB and 1.38 dB, against 1.31 dB and 1.36 dB. The plan is past
-the 1 dB row by the prediction and by the measurement, and both are listed
-in signoff/pending (rows picotau:plan-flatness and
-delay_line:spec:core_flatness_mismatch/schematic).
+The tool predicts the untrimmed worst of 40 samples from the fit of
+gain_4k_db (tool data sheet, Section 10). For the 110 us plan at 78 right
+units it printed 1.29 dB (0.086 dB mean and 2.5 x 0.480 dB), against
+1.10 dB read by the 40-sample run of the same plan. At 20 and 40 right
+units the model gives 1.55 dB and 1.38 dB, against 1.31 dB and 1.36 dB.
+With the gain trim this figure is printed as flatness_untrimmed_db, and
+the plan is judged on the trimmed figure of Section 7.4.
+
+7 Flat part and the gain trim
+=============================
+
+7.1 What the trim cannot move
+-----------------------------
+
+The gain trim scales the band-pass term of both halves (all-pass data
+sheet, Section 9), so it removes a gain error near f0 but not a flat
+error, which shows at 200 Hz at every code. On the 32-unit core of
+Section 4.3 the 40 samples were trimmed offline first, by scaling
+1 - H of each sample's response until its 4 kHz magnitude met its
+200 Hz magnitude (H(20 Hz) taken as the flat gain). The estimate read
+1.07 dB worst trimmed against 1.10 dB untrimmed, because the 200 Hz
+magnitude itself had a sigma of 0.52 dB. The first run with the trim
+built (M_copy 2.6 % wide, 78 right and 32 left units) read 1.54 dB worst
+with lf_gain 0.914 to 1.190, two samples past each row.
+
+7.2 Groups of the flat error
+----------------------------
+
+The 40 samples were run again with the mismatch of one group of devices
+at a time, every other kit instance of the core at mm_ok=0, on the plan
+of Section 4.3 (a helper's signoff sim runs in build/flat_study). A run
+with no mismatch at all read the nominal response in all 40 samples. The
+seeds are not paired between cases, and a sigma of 40 samples carries
+about 11 %. The cases are listed below, with M the 4 kHz magnitude
+against the 200 Hz magnitude.
+
+=========================================  ==========  ================  =======  =======  =======
+Mismatched group                           lf_gain     lf_gain           200 Hz   4 kHz    M
+                                           sigma       range             sigma    sigma    sigma
+                                                                         (dB)     (dB)     (dB)
+=========================================  ==========  ================  =======  =======  =======
+splitter npn13G2 units (4)                 0.0283      0.927 to 1.047    0.251    0.252    0.019
+left loops (32) and their rail devices     0.0488      0.882 to 1.111    0.433    0.219    0.215
+right loops (78), Q_double and Q_copy      0.0003      0.977 to 0.978    0.002    0.201    0.202
+M_input and M_feed (20/2 um)               0.0180      0.938 to 1.012    0.160    0.153    0.008
+M_diode, M_right and M_copy                0.0105      0.953 to 0.996    0.093    0.136    0.173
+M_sum and M_out                            0.0034      0.970 to 0.983    0.030    0.030    0.000
+Y mirror and the NMOS cascodes             0.0004      0.977 to 0.979    0.003    0.005    0.002
+cap_cmim                                   0.0000      0.978             0.000    0.000    0.000
+all (build/study/l32_r78)                  0.0602      0.893 to 1.110    0.523    0.482    0.293
+=========================================  ==========  ================  =======  =======  =======
+
+The root-sum-square of the group sigmas of lf_gain is 0.0603. The left
+loops give 65 % of the variance of the flat gain, the splitter 22 % and
+the PMOS input mirror 9 %, and the last two are purely flat (M sigma
+0.019 and 0.008 dB). The right loops give no flat error and a 4 kHz error
+that the trim removes. The splitter's flat error follows the ratio of Q5
+to Q4, which sets I_in,p - I_in,n against I_in: at 4 units a device the
+ratio has a sigma of 7 %, and half of it reaches the output.
+
+7.3 Mend
+--------
+
+The counts were moved from the right loops to the flat part: the left
+loops to 80 units, the splitter to 32 units, and M_input and M_feed to
+40/4 um, which keeps their V_SG and quarters their threshold variance.
+The right loops fall to 28 units, which the trim range allows (all-pass
+data sheet, Section 9.2). An attempt that gave Q2 and Q4 of the left
+loops fewer units than Q1, Q3, Q5 and Q7 (80 and 24) read lf_gain sigma
+0.095, a nominal lf_gain of 0.966 and a delay sigma of 4.0 %, because the
+loss epsilon = (A3 A7/A1 - A5)/A2 is scaled by the loss devices over
+Q2, so the left devices stay equal.
+
+7.4 Trimmed core at 40 samples
+------------------------------
+
+The 110 us plan of the tool (80 left, 26 right and 32 splitter units,
+6 trim bits) read the figures below at 40 samples, tt, in an own
+`signoff sim signoff/delay_line.toml ac_core --schematic` of the working
+tree before commit (build/trim6).
+
+=========================  ====================  ===========  ==================
+Figure                     Range of 40 samples   Sigma        Row
+=========================  ====================  ===========  ==================
+mag_dev_db (trimmed)       0.026 to 0.517 dB     0.154 dB     met
+mag_dev_untrimmed_db       0.053 to 1.185 dB     0.280 dB     stretch, 2 past
+lf_gain                    0.946 to 1.044        0.028        met
+gain_200hz_db              -0.483 to 0.377 dB    0.244 dB     none
+gtrim_code                 13 to 50              9.8 codes    none
+gtrim_gain_pct             -5.91 to 5.60 %       3.06 %       none
+gtrim_residual_steps       -0.48 to 0.49         0.28         met
+dead_halves                0                     0            met
+delay_500hz_us             102.6 to 118.3 us     3.61 us      stretch, missed
+                                                 (3.27 %)
+iout_offset_na             -7.15 to 4.57 nA      2.51 nA      none
+=========================  ====================  ===========  ==================
+
+The worst trimmed sample is sample 39 (code 50, +0.49 steps), and the
+worst untrimmed samples are 18 (1.185 dB) and 10 (1.167 dB). The 200 Hz
+magnitude has a mean of -0.130 dB. The same plan with 28 right units and
+5 bits (build/trim4), where the seeds fall on other devices, read
+0.025 to 0.737 dB trimmed, 0.041 to 1.116 dB untrimmed and lf_gain
+0.924 to 1.081, with a 200 Hz sigma of 0.273 dB. The tool predicts the
+trimmed worst of 40 samples as
+
+    n x 0.11 dB + 2.5 sqrt(n) sigma_t + half a step,
+    sigma_t^2 = 5.0/N_left + 0.252/N_splitter + 0.016 dB^2
+
+for n sections, which gives 0.895 dB for this plan against 0.517 and
+0.737 dB read. The constants are listed in tool/picotau/constants.tcl
+with their runs (trim_flat_*). The left-loop term is the mean of two
+estimates, 6.00 from the left group alone at 32 units and 4.05 from the
+run at 28 right units.
+
+The gain the search applied has a sigma of 3.06 %, which sets the range
+of the trim (gtrim_sigma_b in the tool, all-pass data sheet, Section 9.2).
+Its largest excursions, -5.9 % and +5.6 %, leave about 4 % of the
+range unused. The untrimmed delay spread (3.27 %) is over the 2.67 % of
+the stretch row and over the 2.55 % of the 32-unit core, because the trim
+matches the magnitude, and the left-loop loss and the right loops move
+the delay and the magnitude by different shapes. The delay trim comes
+with ptat_bias.

@@ -88,39 +88,36 @@ temperature of 27 C.
 =============
 
 Every translinear device is a common-centroid array of repeated npn13G2
-units (Nx = 1), because the kit gives each instance a 10 % area sigma. The
-unit count of a group is the smallest even count of at least 4 that meets
-its share of the mismatch budget, as set out below.
+units (Nx = 1), because the kit gives each instance a 10 % area sigma.
+With the gain trim of Section 7 the counts follow from four measured
+figures of the 40-sample runs (mismatch data sheet, Section 7) rather
+than from one budget a group. The rules are listed below.
 
-=================  ==========================================  ========  =====
-Group              Sigma for one unit a device                  Target    Units
-=================  ==========================================  ========  =====
-right loops        10 % x sqrt(5 devices / 2 halves) = 15.8 %   1.8 %     78
-left loops, delay  10 % x sqrt(4 devices / 2 halves) = 14.1 %   7.5 %     4
-left loops, loss   10 % x sqrt(4 devices) = 20 %                3.54 %    32
-PTAT pair          10 % x sqrt(1 + 1/8) / ln 8 = 5.1 %          3.0 %     4
-splitter           no mismatch row rests on it alone            none      4
-=================  ==========================================  ========  =====
+=================  ==============================================================  ==========
+Group              Rule                                                            110 us
+=================  ==============================================================  ==========
+right loops        least area with the trim cells among the counts whose trim      28
+                   range 3 sqrt(a/N + b)/sqrt(n) + 0.5 % stays within 10 %
+left loops and     least area whose trimmed worst of 40 samples meets 0.90 dB,     80 and 32
+splitter           else 1.0 dB, the left loops at least 32 units
+PTAT pair          10 % x sqrt(1 + 1/8) / ln 8 = 5.1 % a unit against 3.0 %        4
+=================  ==============================================================  ==========
 
-The right-loop target is the flatness budget of the plan (Section 7.2).
-The left loops take the larger of two counts. Their loss
-epsilon = e3 + e7 - e1 - e5 (mismatch data sheet, Section 3.1) sets the
-flat gain and the dead state of a half, and 3.54 % is the loss sigma at
-which 40 samples held lf_gain and latched no half (32 units, 0.18 to 0.22
-a unit measured from 8 to 32 units against the hand 0.20). The core's left loops are emitted as
-tl_lossless_left from the tl_lossless template, and the leaf cell
-tl_lossless keeps 4 units a device and its layout. --units-left and
---units-right replace the two counts of the core for a study (even, 2 to
-400).
-The left loops and the PTAT pair share the 8 % untrimmed delay sigma that
-keeps 40 samples inside the trim range (7.07 % and 2.55 % at 4 units, 7.5 %
-together). The right loops of allpass_core and the two X copies of each
-half take 78 units (tl_lossy_right, filled from the tl_lossy template).
-The leaf cell tl_lossy keeps 4 units a device with its own rows, because
-its testbench measures the time constant against the external capacitor
-alone, and 78 units add device capacitance at the integrating node (+9.7 %
-at tt in a schematic run). The all-pass data sheet, Section 4.1, works the
-count of the core out with the MOS input copies included.
+The range of the trim grows as the right loops shrink, and a range past
+about 10 % trims the one-half capacitor fault under 1 dB (design review,
+finding 5.1), so the least right-loop count keeps the range within 10 %.
+Counts up to 40 over it are tried with the area of the trim cells, which
+step in whole bits, and the 110 us plan takes 28 units at 5 bits where 26
+units would need 6. The left loops and the splitter carry the flat part
+of the gain, which no trim moves, and the search takes the splitter at 4,
+8, 16, 32 or 64 units with the least left-loop count for each and keeps
+the pair of least area. The left loops never fall under 32 units, the
+count at which their loss sigma (0.2/sqrt(N)) held lf_gain and latched no
+half. The core's left loops are emitted as tl_lossless_left from the
+tl_lossless template, and the leaf cell tl_lossless keeps 4 units a
+device and its layout, as tl_lossy does beside tl_lossy_right. --units-left
+and --units-right replace the two counts of the core for a study (even, 2
+to 400).
 
 5 Capacitors, resistor and area
 ===============================
@@ -204,48 +201,85 @@ resistor and each code moves it by 3.45 % of nominal, so the codes span
 0.724 (code 0) to 1.2415 (code 15) times nominal. The delay follows the
 resistor.
 
+The band-pass gain g of every section carries the gain trim, binary
+cells beside M_right (all-pass data sheet, Section 9). The magnitude at
+4 kHz against 200 Hz moves by the slope below per unit of g, summed over
+the sections, from H = 1 - 2 g H_BP of the ideal section.
+
+    slope = n (d|H|dB/dg at 4 kHz - d|H|dB/dg at 200 Hz) = 16.17 dB (110 us)
+
+The range is gtrim_sigmas (3) times the sigma of the gain a line needs,
+sqrt(a/N_right + b)/sqrt(n), plus the systematic part. The word is the
+fewest bits whose step, range over the mid code, leaves at most 0.1 dB a
+code. The values are listed below.
+
+=====================  ==========  ==============================================================
+Constant               Value       Source
+=====================  ==========  ==============================================================
+gtrim_sigma_a          0.0122      0.202 dB of M at 78 right units, right loops alone mismatched
+gtrim_sigma_b          5.25e-4     code spread of 40 samples of the 110 us core (6.3 codes of
+                                   0.079 dB at 28 right units) less a/28
+gtrim_systematic       0.005       chosen codes one code either side of tt over the corners
+gtrim_range_max        0.10        range at which C_r x 3 in one half is still 9 steps out
+gtrim_step_db_max      0.1 dB      architecture Section 1.4
+=====================  ==========  ==============================================================
+
+For the 110 us plan the range is 9.80 % (down 9.80 %, up 9.19 %), the
+step 0.612 % or 0.099 dB, and the word 5 bits with the mid code 16. Every
+bit is built of one cell, a 2.01/19.34 um hv NMOS, four and two in series
+for bits 0 and 1 and two and four in parallel for bits 3 and 4, because
+the current share of an hv NMOS moves by 10 % and more with its width and
+length (Section 9 of the all-pass data sheet lists the measured shares).
+The cell length folds in the share of its geometry (0.948 at 2/23.7 um).
+The cell is widened where the threshold sigma of the top bit would pass
+0.25 of a step, 7 mV um over the square root of its area and over
+n V_T = 36 mV. The trim adds 895 um^2 a half (cells with spacing and
+switches) to the MOS area of the area model.
+
 8 Plans of the products
 =======================
 
 The figures below come from the tool at the commit of this data sheet, at
-1.8 V and 27 C, with the 32-unit left loops of the mended core.
-``tclsh tool/picotau.tcl size --delay 110u --budget 1.5u`` prints the
-110 us plan. The tool refuses 150 us and 220 us at 1.5 uA on dynamic range
-(52.23 dB and 52.31 dB against 56 dB at I_bias/I_0 = 4/3), so their columns
-come from the package's plan with the dynamic-range floor, the MIM limit
-and the area limit lifted.
+1.8 V and 27 C, with the gain trim. ``tclsh tool/picotau.tcl size --delay
+110u --budget 1.5u`` prints the 110 us plan. The tool refuses the other
+two at 1.5 uA in one line each,
 
-======================  ===============  ===============  ===============
-Value                   110 us, 1.5 uA   150 us, 1.5 uA   220 us, 1.5 uA
-======================  ===============  ===============  ===============
-sections                1                2                2
-I_0 a section           25.32 nA         7.56 nA          7.69 nA
-I_or/I_0                1.152            1.791            1.517
-I_bias/I_0              2/3              4/3              4/3
-I_splitter              45.93 nA         27.43 nA         27.88 nA
-C_l, C_r a half         51.14, 17.05 pF  9.02, 3.01 pF    14.31, 4.77 pF
-capacitor units         32 of 53.25 um   16 of 44.72 um   16 of 56.33 um
-left, right units       32, 78           32, 78           32, 78
-I_q at tt, worst        1.032, 1.364 uA  1.032, 1.364 uA  1.032, 1.364 uA
-MIM area                97,508 um2       35,876 um2       55,576 um2
-npn13G2 arrays          108,483 um2      213,070 um2      213,070 um2
-predicted area          296,941 um2      362,510 um2      388,170 um2
-predicted DR            58.27 dB         52.24 dB         52.31 dB
-worst of 40, flatness   1.29 dB          1.87 dB          1.87 dB
-node delay a section    1.62 us          5.43 us          5.34 us
-4 kHz over DC           0.8118           0.9544           0.8343
-======================  ===============  ===============  ===============
+    picotau: predicted dynamic range 52.58 dB is under 56 dB at I_bias/I_0 = 1.000
+    picotau: predicted dynamic range 52.53 dB is under 56 dB at I_bias/I_0 = 1.000
 
-The 110 us plan lies 1 % under the area row, and its predicted worst of
-40 samples lies past the 1 dB flatness row (Section 10), which the plan
-prints and signoff/pending lists until the gain trim is built. The two
-plans of two sections are refused on dynamic range first, because their
-sections add their noise at a third of the I_0 each, and would be refused
-on area next, because every section carries its own 78-unit right loops
-and X copies and 32-unit left loops. Their I_0 of 7.6 nA makes the device
-capacitance of the right node over half of C_r, and their node delay is
-extrapolated far from the 110 us run that set the constant. The pending
-row of the 220 us line holds this.
+for 150 us and 220 us, so their columns come from the package's plan
+with the dynamic-range floor, the MIM limit and the area limit lifted.
+
+========================  ===============  ===============  ===============
+Value                     110 us, 1.5 uA   150 us, 1.5 uA   220 us, 1.5 uA
+========================  ===============  ===============  ===============
+sections                  1                2                2
+I_0 a section             25.67 nA         10.12 nA         10.02 nA
+I_bias/I_0                2/3              1                1
+I_splitter                46.55 nA         27.54 nA         27.26 nA
+C_l, C_r a half           50.42, 16.81 pF  6.91, 2.30 pF    13.42, 4.47 pF
+capacitor units           32 of 52.87 um   16 of 39.13 um   16 of 54.55 um
+left, right, splitter     80, 28, 32       222, 10, 64      222, 10, 64
+units
+gain trim                 5 bits, 9.80 %,  6 bits, 9.36 %,  6 bits, 9.36 %,
+                          0.099 dB         0.065 dB         0.095 dB
+I_q at tt, worst          1.032, 1.364 uA  1.032, 1.364 uA  1.032, 1.364 uA
+MIM area                  96,172 um2       27,929 um2       52,275 um2
+npn13G2 arrays            108,564 um2      379,987 um2      379,987 um2
+predicted area            297,344 um2      562,168 um2      594,460 um2
+predicted DR              58.32 dB         52.58 dB         52.53 dB
+worst of 40, trimmed      0.89 dB          1.00 dB          1.00 dB
+worst of 40, untrimmed    1.46 dB          2.66 dB          2.66 dB
+node delay a section      1.60 us          4.06 us          4.10 us
+4 kHz over DC             0.8116           0.9503           0.8270
+========================  ===============  ===============  ===============
+
+The 110 us plan lies 0.9 % under the area row. The two plans of two
+sections are refused on dynamic range first, because their sections add
+their noise at less I_0 each. With one code for both sections their flat
+parts add as they are, so the trimmed worst of 40 samples needs 222 left
+units a section to come to 1.0 dB, and the plans would be refused on area
+next. The pending row of the 220 us line holds this.
 
 9 Cross-check with ngspice
 ==========================
@@ -283,34 +317,42 @@ own test wrong-quality on written curves.
 ==========================
 
 The tool predicts the worst magnitude deviation of 40 mismatch samples of
-a line and prints it as flatness_worst_db. One section contributes its
-mean magnitude at 4 kHz (flat_systematic_db) and a sigma from the fit
-sigma^2 = a/N + b over the right-loop units N (flat_sigma_a, flat_sigma_b).
-The sections of a line share f0, so their mean parts add and their random
-parts add in power, and the worst of 40 is taken 2.5 sigma from the mean.
+a line with and without the gain trim. Without it (flatness_untrimmed_db)
+one section contributes its mean magnitude at 4 kHz (flat_systematic_db)
+and a sigma from the fit sigma^2 = a/N + b over the right-loop units N
+(flat_sigma_a, flat_sigma_b). The sections of a line share f0, so their
+mean parts add and their random parts add in power, and the worst of 40
+is taken 2.5 sigma from the mean.
 
     worst = |sum of means| + 2.5 sqrt(sum of sigma^2)
 
-The constants were fitted to the unit-count study at 32 left units
-(mismatch data sheet, Section 5). 4 kHz is the band edge nearest f0, where
-the random gain near f0 appears at 94 % of its f0 value by hand. In each
-run of the study the magnitude at 4 kHz of the worst sample lay within
-0.04 dB of its mag_dev_db.
+These constants were fitted to the unit-count study at 32 left units
+(mismatch data sheet, Section 5). For the 110 us plan at 78 right units
+the model gave 1.29 dB against 1.10 dB read.
+
+With the trim (flatness_trimmed_db) the random gain near f0 is removed,
+and what is left is the flat part at 200 Hz, which the code cannot move,
+and half a step. The sections share one code, so their flat means add,
+and the plan is refused when the prediction passes 1 dB.
+
+    worst = n x 0.11 dB + 2.5 sqrt(n) sigma_t + 0.05 dB
+    sigma_t^2 = 5.0/N_left + 0.252/N_splitter + 0.016 dB^2
 
 =====================  ===============  ==========================================
 Constant               Value            Source
 =====================  ===============  ==========================================
-flat_systematic_db     0.0856 dB        mean of gain_4k_db, runs l32_r20, l32_r40, l32_r78
-flat_sigma_a           3.046 dB^2       fit of sigma(gain_4k_db)^2, same runs
-flat_sigma_b           0.1915 dB^2      same fit
-flat_sigmas            2.5              worst of 40 samples
+trim_flat_left         5.0 dB^2         mean of 6.00 (left loops alone, 32 units)
+                                        and 4.05 (110 us core, 80 units)
+trim_flat_splitter     0.252 dB^2       0.251 dB at 4 units, splitter alone
+trim_flat_fixed        0.016 dB^2       NMOS and output mirrors, PMOS input mirror
+                                        at 40/4 um
+trim_flat_systematic   0.11 dB          mean 200 Hz magnitude of 40 samples
+flat_goal_db           0.90 dB          the counts are sized to it
+flat_limit_db          1.0 dB           flatness row, refusal
 =====================  ===============  ==========================================
 
-For the 110 us plan the model gives 0.086 + 2.5 x 0.480 = 1.29 dB, and the
-40-sample run of the same plan read 1.10 dB (sample 17). At 20 and 40
-right units it gives 1.55 dB and 1.38 dB against 1.31 dB and 1.36 dB
-measured. A plan whose prediction passes 1 dB is still emitted, with the
-figure printed, because the refusal belongs to the gain trim, and
-signoff/pending lists the figure of the product plan. The tests
-flatness-* in tests/tool.test hold one and two sections to hand values,
-unequal sections in both orders, and a missing constant, which fails.
+For the 110 us plan the model gives 0.11 + 2.5 x 0.294 + 0.05 = 0.89 dB,
+and the 40-sample run of the same plan read 0.737 dB (mismatch data sheet,
+Section 7.4). The tests flatness-* and trim-* in tests/tool.test hold the
+models to hand values, unequal sections in both orders, a missing
+constant, and the refusal just inside and just outside 1 dB.

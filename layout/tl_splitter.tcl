@@ -15,6 +15,24 @@ if {[catch {devices::centroid_rows $devices $units(tl_splitter)} rows]} {
     exit 1
 }
 
+# fold the rows side by side; row r and row r + n/f keep the array
+# symmetric under a half turn, so every centroid stays at the centre
+set fold $folds(tl_splitter)
+if {![string is integer -strict $fold] || $fold < 1 || $units(tl_splitter) % $fold} {
+    puts stderr "tl_splitter.tcl: fold '$fold' does not divide $units(tl_splitter) units"
+    exit 1
+}
+set height [expr {$units(tl_splitter) / $fold}]
+set folded {}
+for {set row 0} {$row < $height} {incr row} {
+    set line {}
+    for {set block 0} {$block < $fold} {incr block} {
+        append line [lindex $rows [expr {$row + $block * $height}]]
+    }
+    lappend folded $line
+}
+set rows $folded
+
 # ----------------------------------------------------------------------------
 # Array and buses
 # ----------------------------------------------------------------------------

@@ -336,6 +336,82 @@ test core-missing-cell "a missing cell voids the run" -body {
 } -returnCodes error -match glob -result *
 
 # ----------------------------------------------------------------------------
+# Gain-trim search of ac_core
+# ----------------------------------------------------------------------------
+
+# The stand-in's band-pass gain is g = 1 + gain_error + step (code - 16),
+# with the step of the emitted plan, so the best code is 16 - gain_error /
+# step by hand and the planned slope a code is exact at g = 1. Where the
+# slope of the ideal section falls off towards the low end, the computed
+# code lands one short and the neighbour is measured too.
+
+proc plan_value {name} {
+    lassign [run_program tclsh [file join $::root tool picotau.tcl] size --delay 110u --budget 1.5u] status output
+    if {$status || ![regexp -line "^$name +=\\s+(\\S+)\$" $output -> value]} {
+        error "the plan has no $name"
+    }
+    return $value
+}
+set trim_step [plan_value gtrim_step]
+set trim_mid  [plan_value gtrim_mid]
+set trim_top  [plan_value gtrim_top]
+
+proc trim_figures {folder error {changes {}}} {
+    core_figures $folder [concat [list trim_step $::trim_step gain_error $error] $changes]
+}
+
+test gtrim-middle "no gain error keeps the mid code in one response" -body {
+    set figures [trim_figures gtrim_middle 0]
+    list [expr {int([dict get $figures gtrim_code])}] [expr {int([dict get $figures gtrim_runs])}] \
+         [expr {abs([dict get $figures gtrim_residual_steps]) < 0.01}]
+} -result [list $trim_mid 1 1]
+
+test gtrim-low-end "a gain error of the whole lower range takes code 0" -body {
+    set figures [trim_figures gtrim_low [expr {$trim_mid * $trim_step}]]
+    list [expr {int([dict get $figures gtrim_code])}] [expr {abs([dict get $figures gtrim_residual_steps]) < 0.5}] \
+         [expr {[dict get $figures mag_dev_db] < 0.01}]
+} -result {0 1 1}
+
+test gtrim-high-end "a gain error of the whole upper range takes the top code" -body {
+    set figures [trim_figures gtrim_high [expr {-($trim_top - $trim_mid) * $trim_step}]]
+    list [expr {int([dict get $figures gtrim_code])}] [expr {abs([dict get $figures gtrim_residual_steps]) < 0.5}]
+} -result [list $trim_top 1]
+
+# At g = 1 + 7 steps the mid code reads 20 log10 |1 - 2 g H_BP| at 3990.5 Hz,
+# the last grid point under 4 kHz, about 7 planned steps over 0 dB.
+set trim_step_db [plan_value gtrim_step_db]
+test gtrim-untrimmed "the mid code's flatness is printed as untrimmed, the chosen code's as trimmed" -body {
+    set figures [trim_figures gtrim_untrimmed [expr {7 * $trim_step}]]
+    set untrimmed [dict get $figures mag_dev_untrimmed_db]
+    list [expr {int([dict get $figures gtrim_code])}] \
+         [expr {$untrimmed > 6 * $trim_step_db && $untrimmed < 8 * $trim_step_db}] \
+         [expr {[dict get $figures mag_dev_db] < $trim_step_db}]
+} -result [list [expr {$trim_mid - 7}] 1 1]
+
+test gtrim-past-high "two steps past the upper range stay at the top code, two steps out" -body {
+    set figures [trim_figures gtrim_past_high [expr {-($trim_top - $trim_mid + 2) * $trim_step}]]
+    list [expr {int([dict get $figures gtrim_code])}] [expr {[dict get $figures gtrim_residual_steps] < -1}] \
+         [expr {int([dict get $figures gtrim_runs])}]
+} -result [list $trim_top 1 2]
+
+test gtrim-past-low "two steps past the lower range stay at code 0, two steps out" -body {
+    set figures [trim_figures gtrim_past_low [expr {($trim_mid + 2) * $trim_step}]]
+    list [expr {int([dict get $figures gtrim_code])}] [expr {[dict get $figures gtrim_residual_steps] > 1}]
+} -result {0 1}
+
+# A step at half the planned one puts the computed code 6 codes short of
+# the best, 12 codes over the mid code, so the binary search takes over.
+test gtrim-binary "a step half the planned one falls back to the binary search" -body {
+    set figures [core_figures gtrim_binary [list trim_step [expr {$trim_step / 2}] gain_error [expr {-6 * $trim_step}]]]
+    list [expr {int([dict get $figures gtrim_code])}] [expr {[dict get $figures gtrim_runs] > 2}] \
+         [expr {abs([dict get $figures gtrim_residual_steps]) < 0.5}]
+} -result [list [expr {$trim_mid + 12}] 1 1]
+
+test gtrim-broken "a response that breaks during the search voids the run" -body {
+    trim_figures gtrim_broken [expr {-3 * $trim_step}] {trim_output 0}
+} -returnCodes error -match glob -result *
+
+# ----------------------------------------------------------------------------
 # dr_core testbench
 # ----------------------------------------------------------------------------
 

@@ -90,7 +90,7 @@ if {$command eq "emit"} {
 
 dict for {name value} $plan {
     if {$name ne "curve"} {
-        puts [format "%-22s = %s" $name [picotau::number $value]]
+        puts [format "%-22s = %s" $name [join [lmap item $value {picotau::number $item}]]]
     }
 }
 puts ""

@@ -11,8 +11,11 @@ ac_core bench of the ideal-bias all-pass core
 * input into iin
 Iinput      0           iin         dc 0 ac 1
 
+* gain-trim gates, set by the code search below
+{{gtrim_sources}}
+
 * device under test
-Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 allpass_core
+Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} allpass_core
 
 * load held at vdd/2, output current out of iout through Vsense
 Vload       load        0           {vdd/2}
@@ -22,8 +25,181 @@ Vsense      iout        load        0
 * collector-emitter voltage of every npn13G2 of the core
 {{collector_emitter}}
 
-op
+* gain-trim search, its state kept in the constants plot
+* The code is computed from the 4 kHz magnitude against the 200 Hz
+* magnitude at the mid code and the planned slope a code, then confirmed
+* by one more response. Where the confirmation misses by more than a step,
+* a binary search over the whole range takes over.
+let supply = @vsupply[dc]
+let gtrim_slope = {{gtrim_slope}}
+let gtrim_mid = {{gtrim_mid}}
+let gtrim_top = {{gtrim_top}}
+let gtrim_seen = vector(gtrim_top + 1)*0
+let gtrim_value = vector(gtrim_top + 1)*0
+let gtrim_next = gtrim_mid
+let gtrim_phase = 0
+let gtrim_low = 0
+let gtrim_high = gtrim_top
+let gtrim_code = gtrim_mid
+let gtrim_runs = 0
+let gtrim_broken = 0
+let mag_dev_untrimmed_db = 0
+let gain_200hz_db = 0
 let vce_max_v = 0
+let dead_halves = 0
+let iout_offset_na = 0
+
+while gtrim_phase lt 9
+  let code = gtrim_next
+{{gtrim_setting}}
+
+  * response, 40 points a decade
+  ac dec 40 20 20k
+  let gtrim_runs = gtrim_runs + 1
+  let hertz = real(frequency)
+  let gain_db = 20*log10(mag(i(vsense)) + 1e-30)
+  let count = length(hertz)
+
+  * magnitude at 200 Hz and 4 kHz, linear in log frequency
+  let edges = vector(2)
+  let edges[0] = 200
+  let edges[1] = 4000
+  let edge_db = vector(2)*0
+  let edge_found = vector(2)*0
+  let slot = 0
+  while slot < 2
+    let index = 0
+    while index < count - 1
+      if hertz[index] <= edges[slot]*1.000001
+        if hertz[index+1] > edges[slot]*1.000001
+          let share = log(edges[slot]/hertz[index])/log(hertz[index+1]/hertz[index])
+          let edge_db[slot] = gain_db[index] + share*(gain_db[index+1] - gain_db[index])
+          let edge_found[slot] = 1
+        end
+      end
+      let index = index + 1
+    end
+    let slot = slot + 1
+  end
+  let residual = edge_db[1] - edge_db[0]
+  let gain_200hz_db = edge_db[0]
+  let gtrim_seen[code] = 1
+  let gtrim_value[code] = residual
+
+  * a missing or broken response ends the search
+  let sound = (edge_found[0] gt 0.5) & (edge_found[1] gt 0.5) & (abs(residual) lt 100) & (abs(edge_db[0]) lt 100)
+  if sound lt 0.5
+    let gtrim_broken = 1
+    let gtrim_phase = 9
+  end
+
+  * mid code: untrimmed flatness and the computed code
+  if gtrim_phase eq 0
+    let index = 0
+    while index < count
+      if hertz[index] >= 199.9999
+        if hertz[index] <= 4000
+          if abs(gain_db[index]) > mag_dev_untrimmed_db
+            let mag_dev_untrimmed_db = abs(gain_db[index])
+          end
+        end
+      end
+      let index = index + 1
+    end
+    let computed = gtrim_mid - floor(residual/gtrim_slope + 0.5)
+    let computed = computed*(computed ge 0)
+    let computed = computed - (computed - gtrim_top)*(computed gt gtrim_top)
+    let gtrim_code = code
+    let gtrim_phase = 9
+    if computed ne code
+      let gtrim_next = computed
+      let gtrim_phase = 1
+    end
+  end
+
+  * confirmation; an end code on the same side as the mid code cannot
+  * reach flat, anything else further than a step searches, and past half
+  * a step the neighbour towards flat is measured too
+  if (gtrim_phase eq 1) & (code ne gtrim_mid)
+    let gtrim_code = code
+    let gtrim_phase = 9
+    let end_code = (code eq 0) | (code eq gtrim_top)
+    let same_side = (residual*gtrim_value[gtrim_mid] gt 0)
+    if abs(residual) gt gtrim_slope
+      if (end_code & same_side) lt 0.5
+        let gtrim_next = floor((gtrim_low + gtrim_high)/2)
+        let gtrim_phase = 2
+      end
+    else
+      if abs(residual) gt gtrim_slope/2
+        let neighbour = code - (residual gt 0) + (residual lt 0)
+        if (neighbour ge 0) & (neighbour le gtrim_top)
+          let gtrim_low = code - (residual gt 0)
+          let gtrim_high = gtrim_low + 1
+          let gtrim_phase = 3
+        end
+      end
+    end
+  end
+
+  * binary search for the pair of codes that brackets flat
+  if gtrim_phase eq 2
+    if code eq gtrim_next
+      if residual le 0
+        let gtrim_low = code
+      else
+        let gtrim_high = code
+      end
+    end
+    let gtrim_next = floor((gtrim_low + gtrim_high)/2)
+    if gtrim_high - gtrim_low le 1
+      let gtrim_phase = 3
+    end
+  end
+
+  * the nearer of the bracketing pair, each measured once
+  if gtrim_phase eq 3
+    if gtrim_seen[gtrim_low] lt 0.5
+      let gtrim_next = gtrim_low
+    else
+      if gtrim_seen[gtrim_high] lt 0.5
+        let gtrim_next = gtrim_high
+      else
+        let gtrim_code = gtrim_high
+        if abs(gtrim_value[gtrim_low]) le abs(gtrim_value[gtrim_high])
+          let gtrim_code = gtrim_low
+        end
+        let gtrim_next = gtrim_code
+        let gtrim_phase = 9
+        if gtrim_code ne code
+          let gtrim_phase = 4
+        end
+      end
+    end
+  end
+
+  * the chosen code again, so that its response is the last
+  if gtrim_phase eq 4
+    if code eq gtrim_code
+      let gtrim_phase = 9
+    end
+  end
+
+  if gtrim_runs ge 12
+    let gtrim_broken = 1
+    let gtrim_phase = 9
+  end
+end
+if gtrim_broken gt 0.5
+  print gtrim_search_failed
+end
+let gtrim_residual_db = gtrim_value[gtrim_code]
+let gtrim_residual_steps = gtrim_residual_db/gtrim_slope
+let gtrim_gain_pct = 100*{{gtrim_step}}*(gtrim_code - gtrim_mid)
+set ac_plot = $curplot
+
+* operating point at the chosen code
+op
 foreach collector_emitter $collector_emitter_list
   let candidate = $collector_emitter
   if candidate > vce_max_v
@@ -31,20 +207,19 @@ foreach collector_emitter $collector_emitter_list
   end
 end
 
-* halves latched off, a capacitor node near ground at the operating point
+* halves latched off, a capacitor node near ground
 let dead_p = (v(xdut.cap_r_p) lt 0.1) | (v(xdut.cap_l_p) lt 0.1)
 let dead_n = (v(xdut.cap_r_n) lt 0.1) | (v(xdut.cap_l_n) lt 0.1)
 let dead_halves = dead_p + dead_n
-set op_plot = $curplot
 
-* response, 40 points a decade
-ac dec 40 20 20k
+* output current at rest, into the load
+let iout_offset_na = 1e9*i(vsense)
+setplot $ac_plot
+
+* trimmed response
 let response = i(vsense)
-let count = length(response)
-let hertz = real(frequency)
 let omega = 2*pi*hertz
 let phase = cph(response)
-let gain_db = db(response)
 
 * group delay by central differences at every inner point
 let delay = vector(count)
@@ -141,8 +316,6 @@ wrdata ac_core.txt re im
 
 * signed real part at 20 Hz
 let lf_gain = real(response[0])
-let vce_max_v = {$op_plot}.vce_max_v
-let dead_halves = {$op_plot}.dead_halves
 
 print delay_200hz_us
 print delay_500hz_us
@@ -154,6 +327,14 @@ print gain_4k_db
 print lf_gain
 print vce_max_v
 print dead_halves
+print gtrim_code
+print gtrim_runs
+print gtrim_residual_db
+print gtrim_residual_steps
+print gtrim_gain_pct
+print gain_200hz_db
+print mag_dev_untrimmed_db
+print iout_offset_na
 .endc
 
 .end

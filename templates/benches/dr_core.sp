@@ -9,8 +9,11 @@ dr_core bench of the ideal-bias all-pass core
 * input into iin, a 1 kHz sine whose amplitude the search sets
 Iinput      0           iin         dc 0 ac 1 sin(0 1n 1k)
 
+* gain trim at the mid code
+{{gtrim_sources}}
+
 * device under test
-Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 allpass_core
+Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} allpass_core
 
 * load held at vdd/2, output current out of iout through Vsense
 Vload       load        0           {vdd/2}

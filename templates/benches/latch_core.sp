@@ -11,8 +11,11 @@ latch_core bench of the ideal-bias all-pass core
 * input into iin, a 1 kHz burst of three cycles from 4 ms
 Binput      0           iin         i={{overload}}*sin(2*pi*1k*(time-4m))*u(time-4m)*u(7m-time)
 
+* gain trim at the mid code
+{{gtrim_sources}}
+
 * device under test
-Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 allpass_core
+Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} allpass_core
 
 * load held at vdd/2, output current out of iout through Vsense
 Vload       load        0           {vdd/2}
@@ -27,9 +30,12 @@ op
 set rest_plot = $curplot
 
 * supply and bias switched on at zero with every node at 0 V
-* Past clipping the trapezoidal steps collapse, so Gear is used.
-option method=gear reltol=1e-4 chgtol=1e-18 abstol=1e-15
-tran 5u 12m 0 20u uic
+* Past clipping the trapezoidal steps collapse, so Gear is used. The step
+* is held to 5 us and abstol to 10 fA, five decades under the branch
+* currents, because with 20 us and 1 fA the burst stopped the core of 80
+* left units at up to four corners (timestep too small at the loop top).
+option method=gear reltol=1e-4 chgtol=1e-18 abstol=1e-14
+tran 5u 12m 0 5u uic
 set run_plot = $curplot
 
 * largest distance from the rest state before and after the burst

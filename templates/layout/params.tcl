@@ -10,6 +10,9 @@ set units(left_loop)     {{units_left}}
 set units(right_loop)    {{units_right}}
 set units(ptat)          {{units_ptat}}
 
+# unit rows of the splitter array set side by side
+set folds(tl_splitter)   {{fold_splitter}}
+
 # capacitor array
 set cap_unit_side        {{cap_unit_side_um}}
 set cap_columns          {{cap_columns}}

@@ -24,6 +24,13 @@
 * Once the held peak of u passes 1, jump adds a square wave of jump x scale
 * in phase with the output, so THD leaps from 0 to 12.9 % (jump 0.3).
 *
+* The gain-trim pins set the band-pass gain g = 1 + gain_error + trim_step
+* (code - trim_mid), with code read from gtrim0 (bit 0) to gtrim5 over
+* 0.5 V; at the default trim_step of 0 the code moves nothing. Then
+* H = (1 + tilt)(1 - 2 g H_BP) - tilt shelf. trim_output 0
+* leaves the output at zero above the mid code, a response that breaks
+* during the gain-trim search.
+*
 * Every node of the bench's V_CE list is held by a source. By default the
 * largest entry is vdd - rail = 0.8 V at 1.8 V. rail_n_level raises the left
 * rail of the n half, so rail - ibias_n reads rail_n_level - 0.3 V, and
@@ -35,6 +42,7 @@
 .param input_level=0.3 bias_level=0.3 rail_n_level=1.0 collector_level=0.5
 .param cap_r_p_level=0.6 cap_l_n_level=0.6
 .param scale=100n cubic=0 quintic=0 jump=0 rnoise=1e15
+.param gain_error=0 trim_step=0 trim_mid=32 trim_output=1
 
 * rail and collector4 of one integrator
 .subckt ideal_integrator vss params: rail=1.0
@@ -57,6 +65,7 @@ Vcollector  collector5  vss         {collector_level}
 .ends ideal_splitter
 
 .subckt allpass_core iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd vss
++ gtrim0 gtrim1 gtrim2 gtrim3 gtrim4 gtrim5
 
 * input and bias pins
 Vinput      iin         vss         {input_level}
@@ -84,13 +93,18 @@ Bleft       vss         lowpass     i=v(bandpass,vss)
 Cright      bandpass    vss         {tau_r}
 Bright      vss         bandpass    i=i(Vinput)-v(lowpass,vss)-v(bandpass,vss)
 
+* band-pass gain from the trim code
+Bcode       code        vss         v=(v(gtrim0,vss) > 0.5) + 2*(v(gtrim1,vss) > 0.5) + 4*(v(gtrim2,vss) > 0.5) + 8*(v(gtrim3,vss) > 0.5) + 16*(v(gtrim4,vss) > 0.5) + 32*(v(gtrim5,vss) > 0.5)
+Bgain       bandgain    vss         v=1 + {gain_error} + {trim_step}*(v(code,vss) - {trim_mid})
+Boutput_on  output_on   vss         v=1 - (1 - {trim_output})*(v(code,vss) > {trim_mid} + 0.5)
+
 * shelf and output
 Cshelf      shelf       vss         {shelf_tau}
-Bshelf      vss         shelf       i=i(Vinput)-2*v(bandpass,vss)-v(shelf,vss)
+Bshelf      vss         shelf       i=i(Vinput)-2*v(bandgain,vss)*v(bandpass,vss)-v(shelf,vss)
 
 * linear output in nA, then the static curve
 * ngspice's ^ takes the magnitude of a negative base, so powers are products.
-Blinear     linear      vss         v=1e9*{sign*gain}*((1+{tilt})*(i(Vinput)-2*v(bandpass,vss))-{tilt}*v(shelf,vss))
+Blinear     linear      vss         v=1e9*{sign*gain}*v(output_on,vss)*((1+{tilt})*(i(Vinput)-2*v(bandgain,vss)*v(bandpass,vss))-{tilt}*v(shelf,vss))
 Bshape      shape       vss         v=v(linear,vss)/(1e9*{scale})
 Boutput     vss         iout        i={scale}*(v(shape,vss) + {cubic}*v(shape,vss)*v(shape,vss)*v(shape,vss) + {quintic}*v(shape,vss)*v(shape,vss)*v(shape,vss)*v(shape,vss)*v(shape,vss) + {jump}*sgn(v(shape,vss))*(v(peak,vss) > 1))
 Rnoise      iout        vss         {rnoise}

@@ -62,13 +62,9 @@ foreach {name value source} {
     temp_max              85            {specification temperature range}
 
     npn_sigma             0.10          {area sigma of every npn13G2 instance whatever its Nx (kit mismatch models)}
-    sigma_right           0.018         {right-integrator gain sigma for the flatness rows (architecture Section 7.2)}
-    sigma_left            0.075         {left-loop share of the 8 % untrimmed delay sigma that keeps samples in the trim range}
-    sigma_ptat            0.030         {PTAT-pair share of that 8 %, the rest left to C_l and the mirrors}
+    sigma_ptat            0.030         {PTAT-pair share of the 8 % untrimmed delay sigma that keeps samples in the delay-trim range}
     sigma_loss_single     0.20          {sigma of the loss of tl_lossless at one unit a device, Q1, Q3, Q5 and Q7 at 10 % each by hand, 0.18 to 0.22 from lf_gain at 8 to 32 units}
     sigma_loss            0.0354        {loss sigma at which 40 samples of ac_core at tt held lf_gain and latched no half, 32 units (mismatch data sheet, Section 5)}
-    devices_right         5             {tl_lossy loop and sink devices Q1 to Q5}
-    devices_left          4             {tl_lossless translinear loop Q1 to Q4}
     halves                2             {class-AB halves averaged in the flatness}
     units_min             4             {smallest even count of the common-centroid rows}
     units_leaf_lossy      4             {tl_lossy as a leaf cell keeps 4 units until the core takes its device capacitance into C_r}
@@ -83,6 +79,38 @@ foreach {name value source} {
     flat_sigma_a          3.046         {sigma^2 of the 4 kHz magnitude over 1/N_right in dB^2, fit of the same three runs}
     flat_sigma_b          0.1915        {part of that sigma^2 that no right-loop count removes in dB^2, same fit}
     flat_sigmas           2.5           {worst of 40 samples as sigmas from the mean}
+
+    gtrim_step_db_max     0.1           {largest gain-trim step of the 4 kHz magnitude against the 200 Hz magnitude (architecture Section 1.4)}
+    gtrim_sigmas          3             {gain-trim range in sigmas of the line's untrimmed gain error, on top of its systematic part (architecture Section 1.4)}
+    gtrim_sigma_a         0.0122        {sigma^2 of the band-pass gain a section needs over 1/N_right: 0.202 dB of 4 kHz against 200 Hz at 78 units with only the right loops mismatched, at 16.2 dB a unit of gain (mismatch data sheet, Section 7)}
+    gtrim_sigma_b         5.25e-4       {part of that sigma^2 that no right-loop count removes: 40 samples of the 110 us core at 28 right units spread the chosen code by 6.3 codes of 0.079 dB (3.1 % of gain), less gtrim_sigma_a/28; the NMOS input mirror and the left loops give 0.173 and 0.136 dB of it by the single-group runs}
+    gtrim_systematic      0.005         {largest offset of the nominal code over the corners as a fraction of the band-pass gain: the chosen code spans one code either side of tt over the five corners, 0.49 % a code}
+    gtrim_range_max       0.10          {largest gain-trim range: C_r x 3 in one half needs +14.7 % by hand to trim flat, so at 10 % it ends 9 steps out on the residual row (architecture Section 1.4, design review Section 5.1)}
+    gtrim_count_span      40            {right-loop counts tried over the least whose trim range fits, for the least area with the trim cells}
+    gtrim_bits_max        8             {largest gain-trim word}
+    gtrim_cell_w          2.0           {width of a trim cell in um: at 60 nA and tt a 1/41.67 um hv NMOS carries 0.82 of its W/L share against a 40/10 um one, a 2/83.33 um one 0.997}
+    gtrim_cell_share      0.935         {current of a 2.04/19.31 um hv NMOS over its W/L share against a 40/10 um one at 58 nA, tt; 0.948 at 2/23.7 um, 0.967 at 2/33.14 um, 1.005 at 2/132.57 um and 1.079 at 6.12/25.35 um}
+    gtrim_depth           3             {cells in series of the lowest bit as a power of two; at 6 bits a depth of 3 halves the cell length and the trim area against a depth of 2}
+    gtrim_dnl_db          0.025         {largest threshold-mismatch sigma of the top trim bit, in dB of the 4 kHz magnitude, a quarter of the largest step}
+    nmos_avt              7.0           {hv NMOS threshold mismatch in mV um (kit mismatch models)}
+    weak_slope            36.0          {n V_T of the hv NMOS mirrors in weak inversion in mV, n = 1.4 at 27 C}
+    mos_grid              0.01          {MOS width and length grid in um}
+    gtrim_switch_w        1.0           {trim switch width in um, a closed switch carries a few nA in triode}
+    gtrim_switch_l        1.0           {trim switch length in um}
+    gtrim_finger_space    1.0           {space beside a trim finger in um}
+    gtrim_finger_head     2.0           {source and drain heads of a trim finger in um}
+    gtrim_switch_area     12.0          {one trim switch, 1/1 um hv NMOS with its spacing, in um2}
+    mirror_diode_w        40.0          {width of the input mirror diode M_diode in um}
+    mirror_l              10.0          {length of the input mirror devices in um}
+    copy_share            1.019         {M_copy over M_diode: at 1.0 the magnitude at 200 Hz read -0.18 to -0.29 dB over the five corners of commit bad2cc1 (mean -0.22 dB), and the mean of 40 samples sat 1.3 % over the nominal in seven runs of 40; 1.019 puts both about 0.06 dB either side of 0 dB}
+    right_share           1.0055        {M_right at the mid code over M_diode: at 1.020 the 110 us core read 4 kHz against 200 Hz 0.230 dB high at the mid code at tt (three codes), and 1.020 less 0.230/16.2 centres it}
+
+    trim_flat_left        5.0           {sigma^2 of the 200 Hz magnitude times the units of the left loops in dB^2, the mean of two 40-sample estimates: 6.00 (0.433 dB at 32 units with only the left loops mismatched) and 4.05 (0.273 dB on the product core at 80 units with all mismatched, less the splitter and MOS parts)}
+    trim_flat_splitter    0.252         {the same for the splitter units: 0.251 dB at 4 units with only the splitter mismatched}
+    trim_flat_fixed       0.0160        {sigma^2 of the 200 Hz magnitude from the MOS mirrors in dB^2: NMOS input mirror 0.093 dB, output mirror 0.030 dB, PMOS input mirror 0.160 dB at 20/2 um halved at 40/4 um}
+    trim_flat_systematic  0.11          {mean 200 Hz magnitude of 40 samples of the 110 us core at tt, -0.111 dB with copy_share 1.019}
+    flat_goal_db          0.90          {trimmed worst of 40 samples that the unit counts are sized to, 0.1 dB under the row for the error of the fits}
+    flat_limit_db         1.0           {flatness row of the specification; a plan predicted past it is refused}
 
     cap_area_density      1.5e-15       {cap_cmim F/um2, cap_carea of cornerCAP typ}
     cap_perimeter_density 40e-18        {cap_cmim F/um, CJSW of cmim_core}

@@ -52,7 +52,10 @@ proc picotau::capacitor_lines {plan} {
 # of the corner (cap_carea and cap_cpara of the kit's capacitor corners), as
 # the delay trim does. Each source stops at vdd like a PMOS mirror output in
 # weak inversion, I (1 - exp(-V_SD/V_T)), so that a loop top whose sink
-# turns off during clipping stays below the supply.
+# turns off during clipping stays below the supply. Above vdd the same
+# exponential turns the current round, as the drain diode of the PMOS
+# would, because a clamp with a kink at vdd stopped the overload transient
+# of latch_core (timestep too small at the loop top).
 proc picotau::core_bias {plan} {
     set side [number [dict get $plan cap_unit_side_um]]
     set lines [list \
@@ -65,8 +68,62 @@ proc picotau::core_bias {plan} {
                              Bol_p iol_p i_ol_a  Bol_n iol_n i_ol_a  Bbias_p ibias_p i_bias_a
                              Bbias_n ibias_n i_bias_a} {
         set current [number [dict get $plan $key]]
-        lappend lines [format "%-11s %-11s %-11s i={%s*share_cap}*(temper+273.15)/(temp_plan+273.15)*(1-exp(-max(v(vdd,%s),0)/(8.617333e-5*(temper+273.15))))" \
+        lappend lines [format "%-11s %-11s %-11s i={%s*share_cap}*(temper+273.15)/(temp_plan+273.15)*(1-exp(-v(vdd,%s)/(8.617333e-5*(temper+273.15))))" \
             $name vdd $node $current $node]
+    }
+    join $lines \n
+}
+
+# Gain-trim pins of the core, bit 0 first
+proc picotau::gtrim_pins {plan} {
+    set pins {}
+    for {set bit 0} {$bit < [dict get $plan gtrim_bits]} {incr bit} {
+        lappend pins gtrim$bit
+    }
+    join $pins
+}
+
+# Binary-weighted cells beside M_right, each bit behind its own switch. The
+# switch sits on the drain, so an open bit leaves its cells at ground and a
+# closed one holds them near the one-V_BE input node.
+proc picotau::gain_trim_lines {plan} {
+    set device "sg13_hv_nmos w=[number [dict get $plan gtrim_cell_w_um]]u l=[number [dict get $plan gtrim_cell_l_um]]u ng=1"
+    set lines {}
+    set bit 0
+    foreach series [dict get $plan gtrim_series] parallel [dict get $plan gtrim_parallel] {
+        lappend lines [format "%-12s %-8s %-8s %-8s %-4s sg13_hv_nmos w=%su l=%su ng=1" \
+            XMswitch$bit right gtrim$bit trim${bit} vss [constant gtrim_switch_w] [constant gtrim_switch_l]]
+        for {set column 1} {$column <= $parallel} {incr column} {
+            for {set row 1} {$row <= $series} {incr row} {
+                set drain  [expr {$row == 1 ? "trim$bit" : "trim${bit}_${column}_[expr {$row - 1}]"}]
+                set source [expr {$row == $series ? "vss" : "trim${bit}_${column}_$row"}]
+                set name   XMtrim${bit}_[expr {$parallel > 1 ? $column : $row}]
+                lappend lines [format "%-12s %-8s %-8s %-8s %-4s %s" $name $drain feed $source vss $device]
+            }
+        }
+        incr bit
+    }
+    join $lines \n
+}
+
+# Gate sources of the gain trim at the mid code, for benches that hold it
+proc picotau::gtrim_sources {plan} {
+    set lines {}
+    set mid [dict get $plan gtrim_mid]
+    for {set bit 0} {$bit < [dict get $plan gtrim_bits]} {incr bit} {
+        set level [expr {($mid >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines [format "%-11s %-11s %-11s %s" Vgtrim$bit gtrim$bit 0 $level]
+    }
+    join $lines \n
+}
+
+# Lines that set the gate sources to the bits of the vector code
+proc picotau::gtrim_setting {plan} {
+    set lines {}
+    for {set bit 0} {$bit < [dict get $plan gtrim_bits]} {incr bit} {
+        lappend lines \
+            "  let level = supply*(floor(code/[expr {2 ** $bit}]) - 2*floor(code/[expr {2 ** ($bit + 1)}]))" \
+            "  alter vgtrim$bit dc = \$&level"
     }
     join $lines \n
 }
@@ -110,7 +167,6 @@ proc picotau::template_values {plan} {
         dict set prefix cells/$cell.spice [npn_array $units]
         dict set source cells/$cell.spice cells/tl_lossless.spice
     }
-
     # the leaf lossy cell and the right integrator of the core
     foreach {cell count} {tl_lossy units_leaf_lossy tl_lossy_right units_right} {
         set units [dict get $plan $count]
@@ -120,20 +176,29 @@ proc picotau::template_values {plan} {
     }
 
     set units [dict get $plan units_right]
-    dict set values cells/ap_half.spice [dict create array tl_npn_array$units]
+    set pins  [gtrim_pins $plan]
+    dict set values cells/ap_half.spice [dict create array tl_npn_array$units gtrim_pins $pins \
+        gain_trim [gain_trim_lines $plan] right_w [number [dict get $plan right_fixed_w_um]] \
+        copy_w [number [dict get $plan copy_w_um]]]
     dict set prefix cells/ap_half.spice [npn_array $units]
-    dict set values cells/allpass_core.spice [dict create capacitors [capacitor_lines $plan]]
+    dict set values cells/allpass_core.spice [dict create capacitors [capacitor_lines $plan] gtrim_pins $pins]
 
     # ideal-bias benches of the core
-    set bench [dict create bias [core_bias $plan] collector_emitter [collector_emitter_list]]
-    dict set values benches/ac_core.sp [dict merge $bench [dict create f0 [number [dict get $plan f0_hz]]]]
+    set bench [dict create bias [core_bias $plan] collector_emitter [collector_emitter_list] \
+        gtrim_pins $pins gtrim_sources [gtrim_sources $plan]]
+    dict set values benches/ac_core.sp [dict merge $bench [dict create f0 [number [dict get $plan f0_hz]] \
+        gtrim_mid [dict get $plan gtrim_mid] gtrim_top [dict get $plan gtrim_top] \
+        gtrim_slope [number [expr {[dict get $plan gtrim_slope_db] * [dict get $plan gtrim_step]}]] \
+        gtrim_step [number [dict get $plan gtrim_step]] \
+        gtrim_setting [gtrim_setting $plan]]]
     dict set values benches/latch_core.sp [dict create bias [core_bias $plan] \
-        overload [number [expr {10.0 * [dict get $plan clip_peak_a]}]]]
+        overload [number [expr {10.0 * [dict get $plan clip_peak_a]}]] \
+        gtrim_pins $pins gtrim_sources [gtrim_sources $plan]]
     dict set values benches/dr_core.sp [dict merge $bench [dict create \
         thd_start [number [dict get $plan thd_start_a]]]]
 
     set layout [dict create]
-    foreach name {units_splitter units_leaf_lossy units_leaf_lossless units_left units_right units_ptat
+    foreach name {units_splitter fold_splitter units_leaf_lossy units_leaf_lossless units_left units_right units_ptat
                   cap_unit_side_um cap_columns cap_rows cap_units_l cap_units_r r_segments} {
         dict set layout $name [number [dict get $plan $name]]
     }

@@ -164,6 +164,120 @@ proc picotau::dynamic_range {bias_ratio current sections} {
 }
 
 # ----------------------------------------------------------------------------
+# Gain trim
+# ----------------------------------------------------------------------------
+
+# Change of 20 log10 |H| of one section per unit of band-pass gain g,
+# where H = 1 - 2 g H_BP
+proc picotau::gain_slope {tau_l tau_r frequency {gain 1.0}} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set a     [expr {1.0 - $omega * $omega * $tau_l * $tau_r}]
+    set b     [expr {$omega * $tau_l}]
+    set norm  [expr {$a * $a + $b * $b}]
+    set real  [expr {$b * $b / $norm}]
+    set imag  [expr {$b * $a / $norm}]
+    set h_real [expr {1.0 - 2.0 * $gain * $real}]
+    set h_imag [expr {-2.0 * $gain * $imag}]
+    expr {20.0 / log(10.0) * ($h_real * (-2.0 * $real) + $h_imag * (-2.0 * $imag))
+          / ($h_real * $h_real + $h_imag * $h_imag)}
+}
+
+# Slope of the 4 kHz magnitude against the 200 Hz magnitude of a line
+proc picotau::band_slope {sections tau_l tau_r {gain 1.0}} {
+    expr {$sections * ([gain_slope $tau_l $tau_r [constant band_high_hz] $gain]
+                       - [gain_slope $tau_l $tau_r [constant band_low_hz] $gain])}
+}
+
+# Trim of the band-pass gain shared by every section. The range is the
+# sigmas of the line's untrimmed gain error plus its systematic part, and
+# the step the largest that leaves gtrim_step_db_max against it.
+proc picotau::gain_trim {units_right sections tau_l tau_r} {
+    set slope [band_slope $sections $tau_l $tau_r]
+    if {$slope <= 0} {
+        refuse "the 4 kHz magnitude does not rise with the band-pass gain (slope [number $slope] dB)"
+    }
+    set sigma [expr {sqrt([constant gtrim_sigma_a] / double($units_right) + [constant gtrim_sigma_b])
+                     / sqrt($sections)}]
+    set range [trim_range $units_right $sections]
+
+    # the slope is steepest at the low end of the range
+    set steep    [expr {max($slope, [band_slope $sections $tau_l $tau_r [expr {1.0 - $range}]])}]
+    set step_max [expr {[constant gtrim_step_db_max] / $steep}]
+    for {set bits 1} {$bits <= [constant gtrim_bits_max]} {incr bits} {
+        set mid [expr {2 ** ($bits - 1)}]
+        if {$range / $mid <= $step_max} {
+            break
+        }
+    }
+    if {$bits > [constant gtrim_bits_max]} {
+        refuse "a gain-trim range of [format %.1f [expr {100.0 * $range}]] % needs more than\
+            [constant gtrim_bits_max] bits at [constant gtrim_step_db_max] dB a step"
+    }
+    set step [expr {$range / $mid}]
+
+    # Every bit is built of one cell, in series below the series depth and
+    # in parallel above it, because the hv NMOS current share of a W/L moves
+    # by 10 % and more with W and L. Cells in series divide exactly in weak
+    # inversion. The cell length folds in the cell's share against the
+    # 40/10 um mirror.
+    set mirror [expr {[constant right_share] * [constant mirror_diode_w] / [constant mirror_l]}]
+    set depth  [expr {min([constant gtrim_depth], $bits - 1)}]
+    set ratio  [expr {2 ** $depth * $step * $mirror / [constant gtrim_cell_share]}]
+    set series   {}
+    set parallel {}
+    set cells 0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend series   [expr {$bit < $depth ? 2 ** ($depth - $bit) : 1}]
+        lappend parallel [expr {$bit > $depth ? 2 ** ($bit - $depth) : 1}]
+        incr cells [expr {[lindex $series end] * [lindex $parallel end]}]
+    }
+
+    # cell width: the least, or wider where the threshold mismatch of the
+    # top bit would move the magnitude by more than gtrim_dnl_db
+    set area_top [expr {($mid * $step * $slope * [constant nmos_avt]
+                         / ([constant weak_slope] * [constant gtrim_dnl_db])) ** 2}]
+    set grid     [constant mos_grid]
+    set cell_w [expr {max([constant gtrim_cell_w], sqrt($area_top * $ratio / [lindex $parallel end]))}]
+    set cell_w [expr {ceil($cell_w / $grid - 1e-9) * $grid}]
+
+    # the length goes to its grid too, which can leave the top bit a hair
+    # over its limit, so the cell widens a grid step at a time
+    while 1 {
+        set cell_l [expr {round($cell_w / $ratio / $grid) * $grid}]
+        set mismatch [expr {$mid * $step * $slope * [constant nmos_avt]
+                            / ([constant weak_slope] * sqrt([lindex $parallel end] * $cell_w * $cell_l))}]
+        if {$mismatch <= [constant gtrim_dnl_db]} {
+            break
+        }
+        set cell_w [expr {$cell_w + $grid}]
+    }
+    set area [expr {$cells * ($cell_w + [constant gtrim_finger_space]) * ($cell_l + [constant gtrim_finger_head])
+                    + $bits * [constant gtrim_switch_area]}]
+    set fixed_w [expr {[constant mirror_l] * $mirror * (1.0 - $mid * $step)}]
+    set top     [expr {2 * $mid - 1}]
+    dict create \
+        gtrim_bits         $bits \
+        gtrim_mid          $mid \
+        gtrim_top          $top \
+        gtrim_sigma        $sigma \
+        gtrim_range        $range \
+        gtrim_range_down   [expr {$mid * $step}] \
+        gtrim_range_up     [expr {($top - $mid) * $step}] \
+        gtrim_step         $step \
+        gtrim_slope_db     $slope \
+        gtrim_step_db      [expr {$step * $slope}] \
+        gtrim_step_db_low  [expr {$step * $steep}] \
+        gtrim_cell_w_um    $cell_w \
+        gtrim_cell_l_um    $cell_l \
+        gtrim_series       $series \
+        gtrim_parallel     $parallel \
+        gtrim_dnl_db       $mismatch \
+        right_fixed_w_um   $fixed_w \
+        copy_w_um          [expr {[constant copy_share] * [constant mirror_diode_w]}] \
+        gtrim_area_um2     $area
+}
+
+# ----------------------------------------------------------------------------
 # Unit counts
 # ----------------------------------------------------------------------------
 
@@ -183,28 +297,145 @@ proc picotau::given_units {text what} {
     return $text
 }
 
-# Counts of every group; given holds units_left or units_right to replace
-proc picotau::unit_counts {{given {}}} {
-    set sigma [constant npn_sigma]
-    set ratio [constant ptat_ratio]
-    set right [expr {$sigma * sqrt([constant devices_right] / double([constant halves]))}]
-    set left  [expr {$sigma * sqrt([constant devices_left] / double([constant halves]))}]
-    set ptat  [expr {$sigma * sqrt(1.0 + 1.0 / $ratio) / log($ratio)}]
-    set counts [dict create \
-        units_splitter   [constant units_min] \
-        units_left       [expr {max([units_for $left [constant sigma_left]],
-                                    [units_for [constant sigma_loss_single] [constant sigma_loss]])}] \
-        units_right      [units_for $right [constant sigma_right]] \
-        units_ptat       [units_for $ptat  [constant sigma_ptat]] \
-        units_leaf_lossy [constant units_leaf_lossy] \
-        units_leaf_lossless [constant units_leaf_lossless]]
+# A section count of the models, a whole number from 1
+proc picotau::whole_sections {sections} {
+    if {![string is integer -strict $sections] || $sections < 1} {
+        return -code error -errorcode {PICOTAU INPUT} "section count '$sections' is not a whole number from 1"
+    }
+    return $sections
+}
+
+# Range of the gain trim, as a fraction of the band-pass gain, for N_right
+proc picotau::trim_range {units_right sections} {
+    whole_sections $sections
+    expr {[constant gtrim_sigmas] * sqrt([constant gtrim_sigma_a] / double($units_right)
+                                         + [constant gtrim_sigma_b]) / sqrt($sections)
+          + [constant gtrim_systematic]}
+}
+
+# Sigma of the trimmed magnitude of one section in dB, from the flat part
+# that the trim cannot move: the loss devices of the left loops, the
+# splitter, and the MOS mirrors
+proc picotau::trimmed_sigma {units_left units_splitter} {
+    expr {sqrt([constant trim_flat_left] / double($units_left)
+               + [constant trim_flat_splitter] / double($units_splitter)
+               + [constant trim_flat_fixed])}
+}
+
+# Worst trimmed magnitude of 40 samples of a line in dB. The sections share
+# one code, so their flat parts add as they are and half a step is left.
+proc picotau::trimmed_worst {units_left units_splitter sections} {
+    whole_sections $sections
+    expr {$sections * [constant trim_flat_systematic]
+          + [constant flat_sigmas] * sqrt($sections) * [trimmed_sigma $units_left $units_splitter]
+          + [constant gtrim_step_db_max] / 2.0}
+}
+
+# npn13G2 area of the left loops of one half and of the splitter
+proc picotau::flat_area {units_left units_splitter} {
+    set left [npn_array_area [constant devices_lossless] $units_left [constant npn_side_integrator]]
+    set splitter [npn_array_area [constant devices_splitter] $units_splitter [constant npn_side_single]]
+    expr {[constant halves] * $left + $splitter}
+}
+
+# Counts of every group; given holds units_left or units_right to replace.
+# N_right keeps the gain-trim range within its largest at the least area,
+# and N_left and N_splitter are the pair of least area whose trimmed worst
+# of 40 samples meets the goal, or else the row.
+proc picotau::unit_counts {sections tau_l tau_r {given {}}} {
+    whole_sections $sections
     dict for {name text} $given {
         if {$name ni {units_left units_right}} {
             return -code error -errorcode {PICOTAU INPUT} "unit count '$name' cannot be given"
         }
-        dict set counts $name [given_units $text $name]
+        given_units $text $name
     }
-    return $counts
+    set sigma [constant npn_sigma]
+    set ratio [constant ptat_ratio]
+    set ptat  [expr {$sigma * sqrt(1.0 + 1.0 / $ratio) / log($ratio)}]
+
+    # right loops: of the counts whose trim range stays within its largest,
+    # the one of least area with its trim cells, which step in whole bits
+    if {[dict exists $given units_right]} {
+        set right [dict get $given units_right]
+    } else {
+        set least {}
+        for {set count [constant units_min]} {$count <= 400} {incr count 2} {
+            if {[trim_range $count $sections] > [constant gtrim_range_max]} {
+                continue
+            }
+            if {$least eq ""} {
+                set least $count
+            }
+            if {$count > $least + [constant gtrim_count_span]} {
+                break
+            }
+            set area [expr {[constant halves] * ([npn_array_area [constant devices_lossy] $count [constant npn_side_integrator]]
+                            + [npn_array_area [constant devices_copies] $count [constant npn_side_single]]
+                            + [dict get [gain_trim $count $sections $tau_l $tau_r] gtrim_area_um2])}]
+            if {![info exists best_right] || $area < [lindex $best_right 1]} {
+                set best_right [list $count $area]
+            }
+        }
+        if {![info exists best_right]} {
+            refuse "no right-loop count up to 400 keeps the gain-trim range within\
+                [format %.0f [expr {100.0 * [constant gtrim_range_max]}]] %"
+        }
+        set right [lindex $best_right 0]
+    }
+
+    # left loops and splitter from the trimmed flatness: the pair of least
+    # area that meets the goal, or else the limit
+    set least [units_for [constant sigma_loss_single] [constant sigma_loss]]
+    if {[dict exists $given units_left]} {
+        set lefts [list [dict get $given units_left]]
+    } else {
+        set lefts {}
+        for {set left $least} {$left <= 400} {incr left 2} {
+            lappend lefts $left
+        }
+    }
+    set best {}
+    set lowest {}
+    foreach target [list [constant flat_goal_db] [constant flat_limit_db]] {
+        foreach splitter {4 8 16 32 64} {
+            foreach left $lefts {
+                set worst [trimmed_worst $left $splitter $sections]
+                if {$lowest eq "" || $worst < [lindex $lowest 0]} {
+                    set lowest [list $worst $left $splitter]
+                }
+                if {$worst <= $target} {
+                    set area [flat_area $left $splitter]
+                    if {$best eq "" || $area < [lindex $best 0]} {
+                        set best [list $area $left $splitter]
+                    }
+                    break
+                }
+            }
+        }
+        if {$best ne ""} {
+            break
+        }
+    }
+
+    # a given left count is judged by the plan; otherwise no pair meets
+    if {$best eq "" && [dict exists $given units_left]} {
+        set best [concat {{}} [lrange $lowest 1 2]]
+    }
+    if {$best eq ""} {
+        refuse "predicted trimmed flatness [format %.2f [lindex $lowest 0]] dB worst of 40 samples at\
+            [lindex $lowest 1] left and [lindex $lowest 2] splitter units, the lowest of every count,\
+            is over [constant flat_limit_db] dB"
+    }
+    lassign [lrange $best 1 2] left splitter
+
+    dict create \
+        units_splitter   $splitter \
+        units_left       $left \
+        units_right      $right \
+        units_ptat       [units_for $ptat  [constant sigma_ptat]] \
+        units_leaf_lossy [constant units_leaf_lossy] \
+        units_leaf_lossless [constant units_leaf_lossless]
 }
 
 # ----------------------------------------------------------------------------
@@ -263,6 +494,11 @@ proc picotau::cap_array {count side} {
 # Area of one common-centroid npn13G2 array with its dummy ring, side
 # devices and guard ring, folded to the smallest area
 proc picotau::npn_array_area {devices units side} {
+    lindex [npn_array_fold $devices $units $side] 0
+}
+
+# Smallest area of that array and the number of unit rows set side by side
+proc picotau::npn_array_fold {devices units side} {
     set best {}
     for {set fold 1} {$fold <= $units} {incr fold} {
         if {$units % $fold} {
@@ -271,8 +507,8 @@ proc picotau::npn_array_area {devices units side} {
         set width  [expr {[constant npn_pitch_x] * ($devices * $fold + 2) + $side}]
         set height [expr {[constant npn_pitch_y] * ($units / $fold + 2) + [constant npn_height_extra]}]
         set area   [expr {$width * $height}]
-        if {$best eq "" || $area < $best} {
-            set best $area
+        if {$best eq "" || $area < [lindex $best 0]} {
+            set best [list $area $fold]
         }
     }
     return $best
@@ -305,7 +541,7 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
     lassign [ideal_taus $section_delay] tau_l tau_r
 
     # device capacitance on the capacitor nodes
-    set units [unit_counts $given]
+    set units [unit_counts $sections $tau_l $tau_r $given]
     set c_device_r [expr {[constant cap_device_unit] * [constant devices_node_right] * [dict get $units units_right]}]
     set c_device_l [expr {[constant cap_device_unit] * [constant devices_node_left] * [dict get $units units_left]}]
     set thermal    [expr {[constant boltzmann] * ($temperature + 273.15) / [constant charge]}]
@@ -317,6 +553,7 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
     set shares      [expr {[constant current_margin] * $corner}]
     set right_ratio 1.0
     set settled     0
+    set ratios      {}
     for {set pass 0} {$pass < 20 && !$settled} {incr pass} {
 
         # current budget and I_bias/I_0
@@ -367,7 +604,15 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
 
         # I_or/I_0 that makes tau_r = tau_l/3 with the device capacitance
         set ratio [expr {(1.0 / $q / $q) * ($c_r + $c_device_r) / ($c_l + $c_device_l)}]
+        # The unit side is rounded to its grid, so the ratio can swap
+        # between two values a grid step apart; a value met before settles.
         set settled [expr {abs($ratio - $right_ratio) < 1e-9}]
+        foreach earlier $ratios {
+            if {abs($ratio - $earlier) < 1e-9} {
+                set settled 1
+            }
+        }
+        lappend ratios $right_ratio
         set right_ratio $ratio
     }
     if {!$settled} {
@@ -407,11 +652,21 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
     set area_ptat     [npn_array_area [constant devices_ptat] [dict get $units units_ptat] $single]
     set arrays [expr {$sections * ($area_splitter
                       + [constant halves] * ($area_right + $area_left + $area_copies)) + $area_ptat}]
-    set mos      [expr {$sections * [constant mos_section] + [constant mos_bias]}]
+    set trim     [gain_trim [dict get $units units_right] $sections $tau_l $tau_r]
+    set mos      [expr {$sections * ([constant mos_section] + [constant halves] * [dict get $trim gtrim_area_um2])
+                        + [constant mos_bias]}]
     set resistor_area [expr {$segments * ([constant rppd_segment] + 2 * [constant rppd_head]) * [constant rppd_pitch]}]
     set area [expr {[constant wiring] * ([dict get $array footprint] + $arrays + $mos + $resistor_area)}]
     if {$area > [constant area_limit]} {
         refuse "predicted area [format %.0f $area] um2 is over the [constant area_limit] um2 limit"
+    }
+
+    # flatness of 40 samples with and without the gain trim
+    set untrimmed [flatness_worst [lrepeat $sections [section_flatness [dict get $units units_right]]]]
+    set trimmed   [trimmed_worst [dict get $units units_left] [dict get $units units_splitter] $sections]
+    if {$trimmed > [constant flat_limit_db]} {
+        refuse "predicted trimmed flatness [format %.2f $trimmed] dB worst of 40 samples is over\
+            [constant flat_limit_db] dB"
     }
 
     # predicted curve from the drawn capacitors
@@ -471,11 +726,13 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
         r_squares        $squares \
         r_segments       $segments \
         {*}$units \
+        {*}$trim \
         iq_a_tt          $iq \
         corner_factor    $corner \
         iq_a_worst       [expr {$iq * $corner}] \
         headroom_v       $headroom \
         area_tl_splitter_um2 $area_splitter \
+        fold_splitter    [lindex [npn_array_fold [constant devices_splitter] [dict get $units units_splitter] $single] 1] \
         area_tl_lossy_um2    [npn_array_area [constant devices_lossy] [dict get $units units_leaf_lossy] $integrator] \
         area_tl_lossless_um2 [npn_array_area [constant devices_lossless] [dict get $units units_leaf_lossless] $integrator] \
         area_tl_lossless_left_um2 $area_left \
@@ -488,7 +745,8 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
         thd_start_a      [expr {$clip / sqrt(2.0) * [cold_share $temperature]
                                 * 10.0 ** (-[constant thd_start_db] / 20.0)}] \
         dr_db            $range \
-        flatness_worst_db [flatness_worst [lrepeat $sections [section_flatness [dict get $units units_right]]]] \
+        flatness_untrimmed_db $untrimmed \
+        flatness_trimmed_db $trimmed \
         delay_dc_s       $delay_dc \
         delay_200hz_s    $low \
         delay_4k_s       $high \

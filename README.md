@@ -11,10 +11,12 @@ it fills, the current splitter (tl_splitter), the lossy integrator
 Magic layout, extraction and their unit testbenches, with the project's
 own checks and the faults that guard them. The all-pass core
 (allpass_core, with two ap_half halves) is built as a netlist with ideal
-bias, and its ac_core bench and its dr_core bench (A-weighted noise and the
-input at 7 % THD, with the spec script spec/figures.py as its post script)
-run at every corner on the schematic; its layout, the PTAT bias and the
-delay_line top are not built yet.
+bias and a 6-bit gain trim, and its ac_core bench (which finds the gain
+code first), its latch_core bench and its dr_core bench (A-weighted noise
+and the input at 7 % THD, with the spec script spec/figures.py as its post
+script) run at every corner on the schematic, with 40 mismatch samples of
+ac_core; its layout, the PTAT bias and the delay_line top are not built
+yet.
 
 ## 1 Set-up and use
 
