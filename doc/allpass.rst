@@ -379,41 +379,48 @@ M_copy equal to M_diode.
 7 Capacitor-ratio faults
 ========================
 
-Two patches of the capacitor lines that the tool writes are applied by
+Three patches of the capacitor lines that the tool writes are applied by
 signoff to a copy of the project, followed by make emit. cap_ratio_both
 writes C_r of both halves at a third of its value and must fail
 core_delay_ratio. cap_ratio_one_half does the same in the n half only,
-with core_flatness as the row under test. Both were worked out by hand
-before they were run, on ideal integrators and with the 2.96 pF of device
-capacitance on the right node, which the patch leaves in place and which
-limits the fall of tau_r to a factor of 2.26.
+with core_flatness as the row under test. cap_ratio_triple_half writes
+C_r of the n half at three times its value and holds two entries, one on
+core_flatness and one on core_gtrim_residual, because the gain search
+works against it. Each was worked out by hand before it was run, on ideal
+integrators with the device capacitance of the right node, which the
+patch leaves in place (0.99 pF at 26 right units, 2.96 pF at 78).
 
 With C_r / 3 in both halves Q falls to 0.38 and f0 rises to 7.5 kHz. Both
 halves remain exact all-passes, so the magnitude does not move, while the
-delay at 4 kHz collapses. With C_r / 3 in one half the output is the mean
-of two unequal all-passes, H = (H_1 + H_2)/2, whose magnitude is
-abs(cos(dphi/2)) for a phase difference dphi. The hand figures, worked
-on the plan of commit a156293 (C_r = 14.77 pF), and the results of the
-faults check of signoff run in a clean clone of commit 4d54bb6 (C_r =
-17.30 pF) are listed below.
+delay at 4 kHz collapses. With C_r changed in one half the output is the
+mean of two unequal all-passes, H = (H_1 + H_2)/2, whose magnitude is
+abs(cos(dphi/2)) for a phase difference dphi, lowest near 4 kHz. The
+gain search then raises g to bring the 4 kHz magnitude back to the 200 Hz
+magnitude. With C_r x 3 (tau_r x 2.89) it needs +15 % and stops on the
+top code, +9.65 %. The hand figures and the runs are listed below.
 
-==================  ================  ====================  =================  ===============
-Fault               Row under test    Hand, ideal           Hand, with device  signoff run
-                                                            capacitance
-==================  ================  ====================  =================  ===============
-cap_ratio_both      core_delay_ratio  0.48                  0.54               0.519 to 0.550,
-                                                                               caught
-cap_ratio_one_half  core_flatness     0.30 dB at 3990.5 Hz  0.21 dB            0.31 to 0.41 dB,
-                                                                               not caught
-==================  ================  ====================  =================  ===============
+==================  ===================  ======================  ======================  ===================
+Fault               Row under test       Hand, mid code          Hand, after the search  Run
+==================  ===================  ======================  ======================  ===================
+cap_ratio_both      core_delay_ratio     0.54                    0.54                    0.519 to 0.550 (CI
+                                                                                         of commit 4d54bb6)
+cap_ratio_one_half  core_flatness        0.27 dB                 0.10 dB at +1.4 %       CI run, Section 7.1
+                                                                                         of ci_times
+cap_ratio_triple_   core_flatness,       3.17 dB, -63 steps      1.37 dB and -27 steps   3.52 dB at the mid
+half                core_gtrim_residual                          at the top code         code, 1.81 dB and
+                                                                                         -16.1 steps at the
+                                                                                         top code (5-bit
+                                                                                         plan, own run)
+==================  ===================  ======================  ======================  ===================
 
 cap_ratio_one_half is a listed miss in signoff/pending. An average of two
-all-passes cannot reach the 1 dB row inside the band, and the dip grows
-to about 1.9 dB only near 12 kHz. Its delay ratio, 0.64 on ideal
-integrators and 0.67 with the device capacitance by hand, and 0.659 to
-0.692 in the faults check, is under 0.70, so a delay-ratio entry would
-catch it. The design is not changed to catch
-the fault on the flatness row.
+all-passes cannot reach the 1 dB row inside the band, and the trim takes
+the little it leaves. Its delay ratio, 0.64 on ideal integrators and 0.67
+with the device capacitance by hand, is under 0.70, so a delay-ratio
+entry would catch it. The design is not changed to catch the fault on
+the flatness row. C_r x 3 in one half is caught by both entries while
+the range of the trim stays within 10 % (Section 9.2). By hand a range of
++15 % would trim it flat and hide it from both.
 
 8 Noise, THD and dynamic range
 ==============================

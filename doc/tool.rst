@@ -352,7 +352,9 @@ flat_limit_db          1.0 dB           flatness row, refusal
 =====================  ===============  ==========================================
 
 For the 110 us plan the model gives 0.11 + 2.5 x 0.294 + 0.05 = 0.89 dB,
-and the 40-sample run of the same plan read 0.737 dB (mismatch data sheet,
-Section 7.4). The tests flatness-* and trim-* in tests/tool.test hold the
-models to hand values, unequal sections in both orders, a missing
-constant, and the refusal just inside and just outside 1 dB.
+and the 40-sample run of the same plan read 0.517 dB, and 0.737 dB with
+28 right units and 5 bits (mismatch data sheet, Section 7.4). The tests
+flatness-*, gain-slope-*, band-slope-hand, gain-trim-*, trim-range-*,
+trimmed-worst-*, units-* and plan-flatness-row in tests/tool.test hold the
+models to hand values, unequal sections in both orders, a missing or
+garbled constant, and the refusal just inside and just outside 1 dB.

@@ -49,6 +49,11 @@ let vce_max_v = 0
 let dead_halves = 0
 let iout_offset_na = 0
 
+* Responses keep the output current alone: every vector lookup of the loops
+* below scans the plot, which with every node saved took as long as the ac
+* analysis itself.
+save i(vsense)
+
 while gtrim_phase lt 9
   let code = gtrim_next
 {{gtrim_setting}}
@@ -198,7 +203,8 @@ let gtrim_residual_steps = gtrim_residual_db/gtrim_slope
 let gtrim_gain_pct = 100*{{gtrim_step}}*(gtrim_code - gtrim_mid)
 set ac_plot = $curplot
 
-* operating point at the chosen code
+* operating point at the chosen code, every node saved for the V_CE list
+save all
 op
 foreach collector_emitter $collector_emitter_list
   let candidate = $collector_emitter

@@ -75,7 +75,7 @@ let noise_a_pa = 1e12*noise1.noise_rms
 * THD search at 1 kHz
 * ----------------------------------------------------------------------------
 
-* Each run settles for 3 ms and records one cycle in 64 points. The grid
+* Each run settles for 1 ms and records one cycle in 64 points. The grid
 * rises in 1 dB steps from the start level, at most 24 of them, to the first
 * input whose THD reaches 7 %. Three bisections in dB then narrow that
 * bracket, so the figure is the lower crossing even where THD dips again
@@ -116,7 +116,7 @@ while iteration < grid_steps + bisections
   alter @iinput[sin] = [ 0 $&peak 1k ]
 
   * transient and V_CE over the run
-  tran 15.625u 3.984375m 3m
+  tran 15.625u 1.984375m 1m
   set run_plot = $curplot
   let run_vce = 0
   foreach collector_emitter $collector_emitter_list

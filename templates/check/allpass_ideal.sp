@@ -4,7 +4,8 @@
 
 * Line of {{delay_s}} s in {{sections}} equal sections. Each integrator is a
 * transconductance I_0/(n_F V_T) into its capacitor, so X and Y are the
-* voltages on C_r and C_l.
+* voltages on C_r and C_l. Each capacitor is the drawn one plus the device
+* capacitance of its node, which the tool counts when it sizes the drawn one.
 
 .subckt allpass_section in out
 

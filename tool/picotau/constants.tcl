@@ -71,8 +71,10 @@ foreach {name value source} {
     units_leaf_lossless   4             {tl_lossless as a leaf cell keeps 4 units, the core takes its own count as tl_lossless_left}
     devices_node_right    5             {npn13G2 devices on the right capacitor node: Q3, Q4, Q5 of the lossy loop, Q_double and Q_copy of ap_half}
     devices_node_left     4             {npn13G2 devices on the left capacitor node: Q3, Q4, Q5, Q7 of tl_lossless}
-    cap_device_unit       7.58e-15      {device capacitance a unit on a capacitor node, tau_r fit of ac_core at tt on the 110 us plan: 2.96 pF over 390 units (all-pass data sheet, Section 5.1)}
-    cap_node_delay        1.56e-12      {capacitance of the one-V_BE nodes of a 78-unit loop, from the 1.90 us delay beyond equation (2) in the same fit, delay = C n_F V_T / I_0}
+    cap_device_left       5.50e-15      {device capacitance a unit on the left capacitor node, mean of 5.18 to 5.74 fF from fits of equation (2) with free tau_l, tau_r and a constant delay to ac_core at tt on the five study plans of 48 to 128 left units (mismatch data sheet, Section 7.5)}
+    cap_device_right      6.21e-15      {device capacitance a unit on the right capacitor node, slope of the same fits over 14, 26 and 52 right units at 80 left units}
+    cap_fixed_right       0.80e-12      {part of the right-node capacitance that no right unit carries, intercept of the same fits (1.50 to 1.74 pF in all at 26 right units over 48 to 128 left units)}
+    cap_node_delay        3.17e-12      {node capacitance behind the delay beyond equation (2), 3.02 to 3.48 us (mean 3.25 us) in the same fits at I_0 = 25.68 nA, delay = C n_F V_T / I_0; 1.90 us with the 20/2 um input mirror and 4 splitter units}
     core_gain             0.977         {magnitude of one transistor section over the band, base currents of the loops and the mirror gains: 0.973 to 0.981 in ac_core at tt on commit a156293}
 
     flat_systematic_db    0.0856        {mean magnitude at 4 kHz of one section over 40 samples at tt, mean of the study runs l32_r20, l32_r40 and l32_r78 (mismatch data sheet, Section 5)}

@@ -208,8 +208,8 @@ proc picotau::template_values {plan} {
         sections      [dict get $plan sections] \
         delay_s       [number [dict get $plan delay_s]] \
         gm_s          [number [dict get $plan gm_s]] \
-        c_l_f         [number [dict get $plan c_l_f]] \
-        c_r_f         [number [dict get $plan c_r_f]] \
+        c_l_f         [number [expr {[dict get $plan c_l_f] + [dict get $plan c_device_l_f]}]] \
+        c_r_f         [number [expr {[dict get $plan c_r_f] + [dict get $plan c_device_r_f]}]] \
         section_chain [section_chain [dict get $plan sections]]]
 
     # every other output has the template of its own name and no prefix

@@ -542,8 +542,9 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
 
     # device capacitance on the capacitor nodes
     set units [unit_counts $sections $tau_l $tau_r $given]
-    set c_device_r [expr {[constant cap_device_unit] * [constant devices_node_right] * [dict get $units units_right]}]
-    set c_device_l [expr {[constant cap_device_unit] * [constant devices_node_left] * [dict get $units units_left]}]
+    set c_device_r [expr {[constant cap_device_right] * [constant devices_node_right] * [dict get $units units_right]
+                          + [constant cap_fixed_right]}]
+    set c_device_l [expr {[constant cap_device_left] * [constant devices_node_left] * [dict get $units units_left]}]
     set thermal    [expr {[constant boltzmann] * ($temperature + 273.15) / [constant charge]}]
 
     # I_or is raised over I_0 until the right capacitor with its device
