@@ -194,7 +194,7 @@ over the halves, which brings sigma(e) to about 3.5 %.
 
 With the gain trim of Section 9 this count no longer sets the flatness.
 sigma(e) sets the range of the trim instead, and the right loops take the
-least count whose range stays within 10 % (28 units on the 110 us plan).
+least count whose range stays within 10 % (26 units on the 110 us plan).
 The flat part of the gain, which the trim cannot move, sets the left-loop
 and splitter counts (mismatch data sheet, Section 7).
 
@@ -203,18 +203,18 @@ and splitter counts (mismatch data sheet, Section 7).
 
 The branches of one section at rest are listed below, in units of I_0 with
 b = I_bias/I_0, s = I_splitter/I_0 = 2.72 b and r = I_or/I_0, and in nA
-on the 110 us plan (I_0 = 25.28 nA, b = 2/3, s = 1.814, r = 1.168).
+on the 110 us plan (I_0 = 25.55 nA, b = 2/3, s = 1.814, r = 1.059).
 
 =================================================  ====================  ======
 Branch                                             Current (I_0)         nA
 =================================================  ====================  ======
-splitter and both input diodes M_input             3 s                   137.6
-input copies M_feed into M_diode                   2 s                   91.7
-Y in the lossless follower, M_loop, M_feedback     6 (s - b)             174.0
-loop tops and followers Q3 of the integrators      4 (r + 1)             219.2
-I_bias sources and lossy followers Q1              4 b                   67.4
-combiner, M_sum and M_out                          2 (2 b + s)           159.1
-core total                                         13 s + 2 b + 4 r + 4  849.0
+splitter and both input diodes M_input             3 s                   139.0
+input copies M_feed into M_diode                   2 s                   92.7
+Y in the lossless follower, M_loop, M_feedback     6 (s - b)             175.9
+loop tops and followers Q3 of the integrators      4 (r + 1)             210.5
+I_bias sources and lossy followers Q1              4 b                   68.1
+combiner, M_sum and M_out                          2 (2 b + s)           160.8
+core total                                         13 s + 2 b + 4 r + 4  847.1
 =================================================  ====================  ======
 
 The tool adds the PTAT core with its start-up (2.22 I_0) and the bias
@@ -231,27 +231,32 @@ will hold this comparison.
 5.1 Device capacitance and node delay
 -------------------------------------
 
-The right capacitor node carries 390 npn13G2 units, which are Q3, Q4 and
-Q5 of the lossy loop and Q_double and Q_copy, 78 units each. In the first
-run of the core on the tool's plan, tau_r came out 14.6 % above its design
-value and the delay at 4 kHz 10 % above equation (2). A fit of the ac_core
-response at tt with equation (2) plus a constant delay, made on the
-working tree of commit a156293 before its two constants were entered,
-gave 2.96 pF on that node, or 7.58 fF a unit. The tool adds the same
-capacitance a unit on both capacitor nodes (2.96 pF to C_r, 0.12 pF to
-C_l), keeps the drawn C_l/C_r at 3 and sets
+The right capacitor node carries Q3, Q4 and Q5 of the lossy loop and
+Q_double and Q_copy, and the left node Q3, Q4, Q5 and Q7 of the lossless
+loop. In the first run of the core on the tool's plan, tau_r came out
+14.6 % above its design value and the delay at 4 kHz 10 % above equation
+(2). The tool now takes the device capacitance from fits of equation (2)
+with free tau_l and tau_r and a constant delay to ac_core at tt on the
+five plans of the unit-count study (mismatch data sheet, Section 7.5):
+5.50 fF a left unit, 6.21 fF a right unit and 0.80 pF on the right node
+that no right unit carries. On the 110 us plan (80 left, 26 right units)
+that is 1.76 pF on C_l and 1.61 pF on C_r. The tool keeps the drawn
+C_l/C_r at 3 and sets
 
     I_or/I_0 = 3 (C_r + C_dev,r) / (C_l + C_dev,l)
 
-so that tau_r = tau_l/3. The ratio was 1.197 on the plan of that run and
-is 1.168 on the present 110 us plan.
+so that tau_r = tau_l/3; the ratio is 1.059 on the 110 us plan.
 
-The one-V_BE nodes of the 78-unit loops add a delay beyond equation (2)
-that is nearly constant over the band. The same fit gave 1.90 us, the
-delay C n_F V_T / I_0 of 1.56 pF at I_0 = 21.64 nA. The tool sizes C_l for
-the section delay less this delay and adds it at every point of its
-predicted curve, so the 110 us plan predicts 110.01 us at DC (1.62 us of
-node delay at 25.28 nA).
+The one-V_BE nodes of the loops add a delay beyond equation (2) that is
+nearly constant over the band. The same fits gave 3.02 to 3.48 us, the
+delay C n_F V_T / I_0 of 3.17 pF at the product's I_0. The tool sizes
+C_l for the section delay less this delay and adds it at every point of
+its predicted curve, so the 110 us plan has 3.27 us of node delay at
+I_0 = 25.55 nA. On the plan of commit a156293 (20/2 um input mirror,
+4 splitter units) the node delay was 1.90 us, 1.56 pF, and the device
+capacitance 7.58 fF a unit on both nodes; with those constants make
+check-tool failed on the present plan, +5.48 % against equation (2) at
+3990.5 Hz.
 
 On that plan the magnitude of the core was 0.981 at 20 Hz and dipped to
 0.973 near 3 kHz, from the base currents of the loops (the loss term of
@@ -304,6 +309,15 @@ node delay, so in the run of commit b81ad1a its delay lies -1.70 % off
 equation (2) (200 Hz) and -2.03 % off the tool (3990.5 Hz), and its
 magnitude +2.35 % off the tool.
 
+On the present plan, with the constants of Section 5.1, make check-tool
+in the 2-core CI of commit a4843f6 read the transistor core within
+-0.06 % of the tool's delay (3556.6 Hz) and +2.49 % of equation (2)
+(3990.5 Hz), and its magnitude within +0.60 % of the tool (3990.5 Hz)
+and -2.08 % of unity (2244.0 Hz). The behavioural all-pass, whose
+capacitors now carry the device capacitance as well, read -2.94 %
+against both curves (200 Hz), because it has no node delay, and its
+magnitude +2.35 % over the tool's core gain of 0.977.
+
 The bench's own delay measurement was compared once with the second
 computation of tool/check_tool.tcl on the response that the same run
 wrote, on commit a156293. At 200 Hz both gave 110.22 us, and the largest
@@ -353,28 +367,32 @@ lines of the run void it, as both benches/run.tcl and signoff do.
 6.2 Results
 -----------
 
-The figures below are from an own `signoff sim signoff/delay_line.toml
-ac_core --schematic` of the 110 us plan with the gain trim (80 left, 26
-right and 32 splitter units, 6 trim bits), on the schematic of
-allpass_core, which has no layout yet, at the chosen gain code of each
-corner (Section 9). Every row holds at every corner.
+The figures below are from the signoff run of the 2-core CI of commit
+a4843f6 (the 110 us plan with the gain trim, 80 left, 26 right and 32
+splitter units, 6 trim bits), on the schematic of allpass_core, which has
+no layout yet, at the chosen gain code of each corner (Section 9). Every
+row holds at every corner.
 
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
 Corner         delay_200hz_us  delay_500hz_us  delay_4k_us  delay_ratio_4k_200  mag_dev_db   lf_gain      vce_max_v
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
-tt             110.3           110.4           92.99        0.8429              0.194        0.981        0.954
-ss_cold        110.7           110.8           92.31        0.8341              0.289        0.971        1.155
-ff_hot         110.2           110.3           94.17        0.8547              0.324        0.970        1.209
-ff_hot_lowv    110.1           110.2           92.81        0.8427              0.286        0.972        0.833
-ss_cold_highv  111.3           111.5           93.61        0.8407              0.288        0.971        1.146
-tt 2.0 V       109.8           110.0           93.11        0.8477              0.190        0.983        0.959
-ff_hot 2.0 V   110.4           110.5           93.96        0.8511              0.293        0.970        1.229
+tt             110.0           110.0           90.36        0.8213              0.183        0.981        0.955
+ss_cold        110.4           110.3           89.70        0.8127              0.276        0.971        1.156
+ff_hot         109.9           109.9           91.51        0.8329              0.307        0.969        1.210
+ff_hot_lowv    109.8           109.8           90.18        0.8210              0.272        0.972        0.834
+ss_cold_highv  110.8           110.8           91.15        0.8229              0.299        0.971        1.147
+tt 2.0 V       109.5           109.5           90.47        0.8259              0.176        0.983        0.959
+ff_hot 2.0 V   109.8           109.8           91.51        0.8335              0.306        0.970        1.230
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
 
 The flatness of the nominal core is its flat loss at 200 Hz, -0.15 to
--0.27 dB after the copy ratio of Section 9.5. On the plan of commit
-4d54bb6, before the trim, the flatness read 0.126 to 0.233 dB with
-M_copy equal to M_diode.
+-0.27 dB after the copy ratio of Section 9.5. With the device capacitance
+and node delay refitted (Section 5.1) the delay at 500 Hz at tt is
+110.00 us against 110.4 us on the plan of commit 8fb0a08, and the 4 kHz
+ratio 0.821 against 0.843: the old constants put 0.99 pF on the right
+node against 1.58 pF fitted, so tau_r ran long and Q high, and C_l was
+sized for 1.6 us of node delay against 3.2 us. On the plan of commit 4d54bb6, before the trim,
+the flatness read 0.126 to 0.233 dB with M_copy equal to M_diode.
 
 7 Capacitor-ratio faults
 ========================
@@ -388,39 +406,50 @@ C_r of the n half at three times its value and holds two entries, one on
 core_flatness and one on core_gtrim_residual, because the gain search
 works against it. Each was worked out by hand before it was run, on ideal
 integrators with the device capacitance of the right node, which the
-patch leaves in place (0.99 pF at 26 right units, 2.96 pF at 78).
+patch leaves in place (1.61 pF on the 110 us plan, Section 5.1).
 
-With C_r / 3 in both halves Q falls to 0.38 and f0 rises to 7.5 kHz. Both
+With C_r / 3 in both halves (tau_r x 0.39) Q falls to 0.36 and f0 rises
+to 8.0 kHz. Both
 halves remain exact all-passes, so the magnitude does not move, while the
 delay at 4 kHz collapses. With C_r changed in one half the output is the
 mean of two unequal all-passes, H = (H_1 + H_2)/2, whose magnitude is
 abs(cos(dphi/2)) for a phase difference dphi, lowest near 4 kHz. The
 gain search then raises g to bring the 4 kHz magnitude back to the 200 Hz
-magnitude. With C_r x 3 (tau_r x 2.89) it needs +15 % and stops on the
-top code, +9.65 %. The hand figures and the runs are listed below.
+magnitude. With C_r x 3 (tau_r x 2.82 with the device capacitance) it
+needs +16.5 % and stops on the top code, +9.65 %; with C_r / 3 (tau_r x
+0.39) it needs +1.55 %, five codes. The hand figures, on ideal integrators
+at g = 1 - 2 x band-pass per half as in the tool's gain_slope, and the
+faults check of the 2-core CI of commit a4843f6 at the five corners are
+listed below.
 
 ==================  ===================  ======================  ======================  ===================
-Fault               Row under test       Hand, mid code          Hand, after the search  Run
+Fault               Row under test       Hand, mid code          Hand, after the search  CI of a4843f6
 ==================  ===================  ======================  ======================  ===================
-cap_ratio_both      core_delay_ratio     0.54                    0.54                    0.519 to 0.550 (CI
-                                                                                         of commit 4d54bb6)
-cap_ratio_one_half  core_flatness        0.27 dB                 0.10 dB at +1.4 %       CI run, Section 7.1
-                                                                                         of ci_times
-cap_ratio_triple_   core_flatness,       3.17 dB, -63 steps      1.37 dB and -27 steps   3.52 dB at the mid
-half                core_gtrim_residual                          at the top code         code, 1.81 dB and
-                                                                                         -16.1 steps at the
-                                                                                         top code (5-bit
-                                                                                         plan, own run)
+cap_ratio_both      core_delay_ratio     0.53                    0.53                    0.524 to 0.537,
+                                                                                         caught
+cap_ratio_one_half  core_flatness        0.23 dB                 0.10 dB at code 37      0.18 to 0.28 dB at
+                                                                                         codes 34 to 37, not
+                                                                                         caught (listed)
+cap_ratio_triple_   core_flatness        2.85 dB                 1.06 dB at code 63      1.44 to 1.60 dB at
+flatness                                                                                 code 63, caught
+cap_ratio_triple_   core_gtrim_residual  -56.6 steps             -21.2 steps at code 63  -21.8 to -25.3
+residual                                                                                 steps, caught
 ==================  ===================  ======================  ======================  ===================
 
-cap_ratio_one_half is a listed miss in signoff/pending. An average of two
-all-passes cannot reach the 1 dB row inside the band, and the trim takes
-the little it leaves. Its delay ratio, 0.64 on ideal integrators and 0.67
-with the device capacitance by hand, is under 0.70, so a delay-ratio
-entry would catch it. The design is not changed to catch the fault on
-the flatness row. C_r x 3 in one half is caught by both entries while
-the range of the trim stays within 10 % (Section 9.2). By hand a range of
-+15 % would trim it flat and hide it from both.
+At the mid code the faulted cores of the CI read 3.24 to 3.35 dB
+(C_r x 3) and 0.34 to 0.47 dB (C_r / 3) untrimmed. The runs lie over the
+hand figures by about the flat loss of the nominal core at 200 Hz (0.17
+to 0.27 dB, Section 6.2), which the ideal integrators leave out, and by
+up to 0.3 dB more for C_r x 3 after the search; the residuals in steps
+agree within 20 %. cap_ratio_one_half is a listed miss in
+signoff/pending. An average of two all-passes cannot reach the 1 dB row
+inside the band, and the trim takes the little it leaves. Its delay
+ratio, 0.64 on ideal integrators, 0.68 with the device capacitance by
+hand and 0.653 to 0.667 in the CI, is under 0.70, so a delay-ratio entry
+would catch it. The design is not changed to catch the fault on the
+flatness row. C_r x 3 in one half is caught by both entries while the
+range of the trim stays within 10 % (Section 9.2). By hand a range of
++16.5 % would trim it flat and hide it from both.
 
 8 Noise, THD and dynamic range
 ==============================
@@ -442,9 +471,15 @@ input-referred density is weighted by the A curve of IEC 61672-1 (0 dB at
 1 kHz) and integrated by trapezoids in frequency. ngspice runs .noise only
 with its default solver, so this deck does not use KLU.
 
-The THD search runs a transient for each input level, with 3 ms of
-settling and a record of two cycles in 128 points at 15.625 us, which is
-linearized and transformed with a rectangular window. THD is the sum of
+The THD search runs a transient for each input level, with 1 ms of
+settling and a record of one cycle in 64 points at 15.625 us, which is
+linearized and transformed with a rectangular window. The settling was
+3 ms up to commit 8fb0a08. At ss_cold_highv on the plan of commit
+a4843f6, own ngspice runs of the signoff deck at the three levels nearest
+the 7 % point read 6.8584, 6.9907 and 7.2989 % after 1 ms against
+6.8577, 6.9956 and 7.2997 % after 3 ms (/tmp/settle), and at tt an
+earlier run read 6.6629 % after 1 ms and 2 ms against 6.674 % after 3 ms
+at 83.5 nA rms. THD is the sum of
 harmonics 2 to 20 over the fundamental, computed in the control loop. The
 levels start at thd_start_a of the plan, 12 dB under the predicted 7 %
 point of the corner with least current, and rise in 1 dB steps, at most
@@ -535,40 +570,38 @@ to 1.15 I_0 and gives the 110 us plan I_0 = 25.28 nA and a predicted
 8.3 Results at every corner
 ---------------------------
 
-The figures below are from the dr_core runs of `signoff run
-signoff/delay_line.toml` in a clean clone of commit 128f762, on the
-schematic, with the 32-unit left loops and M_right at 40.4/10 um. The
-dynamic range meets 56 dB at every corner. The final THD lies within 1 %
-of 7 % at four corners and at 8.93 % at ss_cold_highv, which fails row
-core_dr_thd (Section 8.4), and the V_CE limit is passed at ff_hot and
-ss_cold_highv. The last three columns are the spec script's figures.
+The figures below are from the dr_core runs of the 2-core CI of commit
+a4843f6, on the schematic, with 80 left, 26 right and 32 splitter units.
+The dynamic range meets 56 dB and the final THD lies within 1 % of 7 % at
+every corner, and the V_CE limit is passed at tt, ff_hot and
+ss_cold_highv (Section 8.4). Each search took 19 to 22 transients. The
+last three columns are the spec script's figures.
 
 =============  ========  ===========  =====  ===========  =====  ======  =========  =====  ======  ======
 Corner         noise_a   iin_below    THD    iin_7pct     THD    dr_db   vce_max_v  spec   spec    spec
                (pA)      (nA)         (%)    (nA)         (%)    (dB)    (V)        THD    noise   dr (dB)
 =============  ========  ===========  =====  ===========  =====  ======  =========  =====  ======  ======
-tt             88.53     69.28        6.94   70.29        7.05   58.00   1.484      7.05   88.45   58.00
-ss_cold        85.46     61.75        5.48   62.64        7.60   57.30   1.184      7.60   85.39   57.31
-ff_hot         92.22     81.17        6.78   82.34        7.16   59.02   1.683      7.16   92.14   59.02
-ff_hot_lowv    101.88    99.28        6.75   100.72       7.09   59.90   1.344      7.09   101.79  59.91
-ss_cold_highv  77.28     51.21        6.87   51.95        8.93   56.55   1.553      8.93   77.21   56.56
+tt             90.17     84.30        6.62   85.52        7.12   59.54   1.559      7.12   90.09   59.55
+ss_cold        87.02     81.91        6.94   83.10        7.14   59.60   1.354      7.14   86.95   59.61
+ff_hot         93.96     90.59        6.66   91.90        7.01   59.81   1.755      7.01   93.88   59.82
+ff_hot_lowv    103.48    109.23       6.75   110.81       7.15   60.59   1.405      7.15   103.39  60.60
+ss_cold_highv  78.92     73.00        6.99   74.06        7.30   59.45   1.700      7.30   78.86   59.46
 =============  ========  ===========  =====  ===========  =====  ======  =========  =====  ======  ======
 
-On commit 4d54bb6, with 4-unit left loops and M_right at 40/10 um, the
-same runs read 57.33 dB (tt) to 56.14 dB (ss_cold_highv) with the final
-THD at 8.43 to 10.41 % at every corner. The 32-unit left loops left the
-noise within 0.3 % and raised the 7 % point by 0.26 to 0.64 dB, and the
-leap at the clip point now lies past 7 % at four corners.
+On commit 128f762, with 32-unit left loops, 4 splitter units and M_right
+at 40.4/10 um, the same runs read 58.00 dB (tt) to 56.55 dB
+(ss_cold_highv), with the final THD at 8.93 % at ss_cold_highv. The 80
+left and 32 splitter units raise the 7 % point by 0.8 to 3.1 dB and the
+noise by 1.6 to 2.1 %.
 
 The spec script reads the same THD from the same record, and its noise
-lies 0.09 % under the deck's, the error of the deck's trapezoids. A
-two-cycle record of 128 points, used on commit b81ad1a, gave the same
-brackets and the same dr_db at every corner, and THD within 0.02 %.
+lies 0.09 % under the deck's, the error of the deck's trapezoids.
 
-At tt the tool predicts 58.27 dB and 88.8 pA of noise. The bench read
-58.00 dB and 88.53 pA, so the noise agrees within 0.3 % and the range
-lies 0.27 dB under the prediction, inside the 2 dB that the model is held
-to.
+At tt the tool predicts 58.31 dB and 89.31 pA of noise. The bench read
+59.54 dB and 90.17 pA, so the noise agrees within 1 % and the range lies
+1.23 dB over the prediction, inside the 2 dB that the model is held to;
+the tool's clip model is the calibration of Section 8.2, made with
+4-unit left loops.
 
 8.4 Clipping
 ------------
@@ -576,8 +609,9 @@ to.
 The THD of the core rises slowly up to the clip point and then leaps. With
 the 4-unit left loops it went from 4.3 to 6.5 % to 8.4 to 10.4 % inside
 the last bracket of 1/8 dB at every corner, so no level near 7 % existed
-to be found. With 32 units the leap lies past 7 % at four corners, and at
-ss_cold_highv it goes from 6.87 % to 8.93 %. When the lossy input
+to be found. With 32 units the leap lay past 7 % at four corners, and at
+ss_cold_highv it went from 6.87 % to 8.93 %. With 80 left and 32 splitter
+units the last bracket reads 6.62 to 7.30 % at every corner (Section 8.3). When the lossy input
 current I_in,x - Y of a half turns negative,
 the excess current flows into the bases of the 156 units of Q2 and Q5.
 Q5 then discharges C_r towards 0 V, Q2 pulls the loop top down, and X
@@ -587,8 +621,8 @@ where Y clips first, THD passes 7 % without a leap (6.88 % to 7.02 % at
 tt).
 
 The same event discharges C_l. The follower Q3 of the left loop, whose
-collector is the rail one V_BE under vdd, then sees 1.68 V at ff_hot and
-1.55 V at ss_cold_highv (1.48 V at tt). Both misses are listed in
+collector is the rail one V_BE under vdd, then sees 1.75 V at ff_hot,
+1.70 V at ss_cold_highv and 1.56 V at tt (2-core CI of commit a4843f6). Both misses are listed in
 signoff/pending (design review findings 29 and 30). The mend of the dead
 half (finding 6.1) took more left units and no clamp, so a clamp that
 keeps the lossy input from being overdriven is still open for both.
@@ -646,6 +680,15 @@ past the 56 dB row, so the fault is caught there. Q3 raises the noise
 the X limit of the model does not hold, and reaches 55.09 dB at
 ss_cold_highv. With Q1 or Q3 at twice its units THD passes 7 % without
 the leap of the nominal core.
+
+The runs above are of the core of commit 4d54bb6 with 4-unit left loops.
+On the present core (80 left and 32 splitter units, Q1 at 64 units under
+the fault) the faults check of the 2-core CI of commit a4843f6 read
+53.56 dB at ss_cold_highv against 59.45 dB nominal, and that of commit
+8fb0a08 53.46 dB, so the fault moves the range by 5.9 dB there and is
+caught with 2.4 dB to spare. Why the move is larger than on the 4-unit
+core was not worked out by hand again, and the faulted core's noise and
+7 % point were not read apart.
 
 9 Gain trim
 ===========
@@ -769,7 +812,8 @@ which voids the run.
 --------------
 
 The magnitude M at every code of the 110 us plan at tt (own ngspice run
-of the signoff deck of the nominal core, build/ladder) is listed below
+of the signoff deck of the nominal core on the plan as it stood at
+commit 8fb0a08, before the refit of Section 5.1, build/ladder) is listed below
 against the tool's straight line through the mid code.
 
 ======  ==========  ==========  ============
@@ -810,20 +854,31 @@ of 40. M_copy and M_right are therefore widened together, M_copy to 1.019
 times M_diode and M_right at the mid code to 1.0055 times, which lifts the
 whole half and keeps the code centred. The output at rest does not move,
 because the input copies of the two halves cancel at iout. The figures
-before and after, on the same netlist otherwise (ac_core at tt and its
-40 samples, own signoff sim runs), are listed below.
+before and after, on the 110 us plan of commit a4843f6 with both ratios
+set to 1.0 in a copy of the constants and as committed (ac_core at tt and
+its 40 samples, own signoff sim runs in two clones, /tmp/off_before and
+/tmp/off_after), are listed below.
 
 ====================================  =================  =================
-Figure                                M_copy 1.0 x       M_copy 1.019 x
+Figure                                M_copy, M_right    M_copy 1.019 x,
+                                      1.0 x              M_right 1.0055 x
 ====================================  =================  =================
 iout_offset_na, nominal               -0.101 nA          -0.104 nA
-iout_offset_na, 40 samples            -5.19 to 6.00 nA   -5.31 to 6.14 nA
-                                      (sigma 2.54)       (sigma 2.59)
+iout_offset_na, 40 samples            -7.01 to 4.43 nA   -7.11 to 4.54 nA
+                                      (sigma 2.46)       (sigma 2.50)
 lf_gain, nominal                      0.963              0.981
-mag_dev_db, nominal                   0.358 dB           0.210 dB
-mag_dev_db, worst of 40               0.888 dB           0.737 dB
-lf_gain, 40 samples                   0.907 to 1.062     0.924 to 1.081
+gain_200hz_db, nominal                -0.324 dB          -0.169 dB
+gtrim_code, nominal                   27                 32
+mag_dev_db, nominal                   0.356 dB           0.183 dB
+mag_dev_db, worst of 40               0.680 dB           0.537 dB
+mag_dev_untrimmed_db, worst of 40     1.087 dB           1.156 dB
+lf_gain, 40 samples                   0.929 to 1.026     0.946 to 1.044
 ====================================  =================  =================
+
+The output at rest moves by 0.004 nA and its spread by 2 %, within what
+a 40-sample sigma carries. The untrimmed worst rises because the mid code
+is then centred on the nominal core, and the nominal core without the
+ratios needed code 27 to reach flat.
 
 9.6 Results
 -----------
@@ -835,18 +890,18 @@ Section 6.2).
 Corner         gtrim_code  runs    residual        gtrim_gain_pct  gain_200hz    mag_dev_db (dB)  mag_dev_untrim-
                                    (steps)                         (dB)                           med_db (dB)
 =============  ==========  ======  ==============  ==============  ============  ===============  ===============
-tt             32          1       +0.022          +0.000          -0.168        0.194            0.194
-ss_cold        33          2       +0.018          +0.311          -0.256        0.289            0.321
-ff_hot         30          4       -0.536          -0.622          -0.268        0.324            0.276
-ff_hot_lowv    31          2       -0.080          -0.311          -0.248        0.286            0.259
-ss_cold_highv  33          2       +0.174          +0.311          -0.257        0.288            0.318
-tt 2.0 V       32          1       -0.440          +0.000          -0.149        0.190            0.190
-ff_hot 2.0 V   31          2       +0.500          -0.311          -0.268        0.293            0.274
+tt             32          1       +0.384          +0.000          -0.170        0.183            0.183
+ss_cold        33          2       +0.413          +0.311          -0.258        0.276            0.303
+ff_hot         30          2       -0.117          -0.622          -0.270        0.307            0.275
+ff_hot_lowv    31          2       +0.287          -0.311          -0.249        0.272            0.253
+ss_cold_highv  32          1       -0.421          +0.000          -0.254        0.299            0.299
+tt 2.0 V       32          1       -0.078          +0.000          -0.150        0.176            0.176
+ff_hot 2.0 V   30          2       -0.155          -0.622          -0.268        0.306            0.273
 =============  ==========  ======  ==============  ==============  ============  ===============  ===============
 
-At 40 samples, tt, the same run read the trimmed flatness 0.026 to
-0.517 dB (sample 39) against 0.053 to 1.185 dB at the mid code, lf_gain
-0.946 to 1.044, the codes 13 to 50 (sigma 9.8 codes, 3.06 % of gain),
-every residual within 0.49 steps, and no dead half. The search took 1 to
-8 responses. The spread of the codes and the trimmed figures are in the
+At 40 samples, tt, the same run read the trimmed flatness 0.023 to
+0.537 dB (sample 39) against 0.057 to 1.156 dB at the mid code, lf_gain
+0.946 to 1.044, the codes 13 to 49 (sigma 9.6 codes, 2.99 % of gain),
+every residual within 0.55 steps, and no dead half. The search took 2 to
+9 responses. The spread of the codes and the trimmed figures are in the
 mismatch data sheet, Section 7.4.

@@ -6,55 +6,106 @@ picotau CI times
 =====================
 
 The times below were measured on .ci/run in clean clones with an empty
-HOME on 2026-12-23. The 8-core run is of commit 128f762 and ran alone on
-the 8-core machine. The 6-core and the first 2-core run are of commit
-e283ff8, which differs from 128f762 in documents, signoff/pending and the
-shared number parser of the two Tcl checks, and ran side by side, held to
-cores 2 to 7 and 0 to 1 with taskset, so they shared the machine's memory.
-The last 2-core run is of commit 4a2070b (signoff/pending changed) and ran
-alone, held to cores 0 and 1. Core time is the sum of user and system time
-of the step and its children, from the 8-core run. make check-tool was not
-timed apart.
+HOME on 2026-12-23. The runs of commit a4843f6 ran side by side, held to
+cores 0 to 1 and 2 to 7 with taskset; for the first 12 minutes the cores
+2 to 7 also ran the 6-core run, two own signoff sim runs of ac_core and
+six own ngspice runs, so the 2-core run shared the machine's memory with
+them. The 2-core run of commit 8fb0a08 ran held to cores 0 and 1 beside
+the study runs of the mismatch data sheet, Section 7.5, on cores 2 to 7.
+Core time is the sum of user and system time of the step and its
+children.
 
-=============================================  ========  ========  ============  ========  ==========
-Step                                           Wall,     Wall,     Wall,         Wall,     Core time
-                                               8 cores   6 cores   2 cores       2 cores
-                                                                   side by side  alone
-=============================================  ========  ========  ============  ========  ==========
-build (tool emit, netlists, Magic layouts)     3.4 s     2.8 s     3.1 s         2.9 s     3.4 s
-signoff run (drc, lvs, pex, spec, 9 faults)    1187.5 s  1534.1 s  3071.8 s      2646.3 s  4917.0 s
-unit tests (336 cases)                         33.8 s    41.9 s    46.4 s        46.2 s    69.0 s
-whole .ci/run                                  1242 s    1600 s    3142 s        2719 s
-=============================================  ========  ========  ============  ========  ==========
+=============================================  ==========  ==========  ============  ==========
+Step                                           a4843f6,    a4843f6,    8fb0a08,      Core time,
+                                               6 cores     2 cores     2 cores       a4843f6
+=============================================  ==========  ==========  ============  ==========
+build (tool emit, netlists, Magic layouts)     2.4 s       2.4 s       4.4 s         2.4 s
+signoff run (drc, lvs, pex, spec, 11 faults)   637.4 s     1709.3 s    5786 s        3202.6 s
+make check-tool, check-guard, pending          about 8 s   about 8 s   not timed
+unit tests (395 cases)                         94.5 s      44.0 s      not timed     47.3 s
+whole .ci/run                                  754 s       1764 s      5922 s
+=============================================  ==========  ==========  ============  ==========
 
-Of the sign-off run the spec group took 872 s on 8 cores, 1,139 s on 6,
-2,573 s on 2 side by side and 2,227 s on 2 alone, and the faults group
-315 s, 395 s, 497 s and 418 s. In the side-by-side 2-core run the spec
-group spends its time as follows (run times of the decks, one thread each,
-two at a time): dr_core 3,072 s over the five corners (386 s at ss_cold
-to 994 s at ss_cold_highv), the 40 mismatch samples of ac_core 24 s each,
-about 960 s, and
-latch_core 67 s (ff_hot) to 296 s (ss_cold_highv), 719 s over the five
-corners. dr_core took 4 to 7 minutes a corner with the 4-unit left loops
-of commit a04bec8. With the 32-unit left loops, which add 336 npn13G2
-units to the core, its THD searches ran 16 to 22 transients a corner in
-the 8-core run.
+Of the sign-off run the spec group took 475 s on 6 cores and 1,387 s on
+2 (4,617 s on commit 8fb0a08), and the faults group 162 s and 322 s
+(1,167 s). The run of commit 8fb0a08 ended SIGNOFF FAIL, because make
+check-tool failed on its plan (design review finding 46), which also made
+the two tool faults fail without the fault. The runs of commit a4843f6
+ended SIGNOFF OPEN, with every failure on the pending list, and 395 of
+395 unit tests passed.
 
-2 Against the plan
+The decks of the spec group of the 2-core run of commit a4843f6 took
+the times below (from the file times of each deck and its log, one
+ngspice thread each, two at a time).
+
+======================  =========================  ======================  ==========================
+Deck                    a4843f6, 2 cores           8fb0a08, 2 cores        Change
+======================  =========================  ======================  ==========================
+dr_core, a corner       273 to 394 s (19 to 22     16.5 to 19.6 min (18    1 ms of settling a level
+                        levels)                    to 22 levels)           (finding 48)
+ac_core, a corner       6 to 12 s                  not read apart          output current alone saved
+ac_core, a sample       11 to 45 s (median 14 s,   49 to 200 s             in the gain search
+                        632 s for 40)                                      (finding 47)
+latch_core, a corner    63 to 78 s                 about 2 min
+leaf-cell benches       35 s in all                not read apart
+======================  =========================  ======================  ==========================
+
+2 Cost of the gain trim
+=======================
+
+The code search of ac_core runs .ac responses until the code is found
+(all-pass data sheet, Section 9.3). In the 2-core run of commit a4843f6
+it took 1 response at tt, ss_cold_highv and tt at 2.0 V and 2 at
+ss_cold, ff_hot, ff_hot_lowv and ff_hot at 2.0 V. Over the 40 samples it
+took 2 responses in 29 samples, 3 in 8, 4 in 1, 8 in 1 and 9 in 1, 2.5
+on average. With the output current alone saved a response costs about
+as much as the .ac itself, a few seconds, against the operating point of
+the core, which the deck solves once at the chosen code; the 40 samples
+took 632 s of core time in all, against about 960 s before the trim on
+commit e283ff8 (24 s a sample). The faults cap_ratio_triple_flatness and
+cap_ratio_triple_residual run the search to the top code at five corners
+each.
+
+3 Against the plan
 ==================
 
 The specification allows 60 minutes for .ci/run, and the plan 55 minutes
-on 2 cores for the finished line. The 2-core run of this release took
-45.3 minutes alone (52.4 minutes beside a 6-core run), for the sizing
-tool, three leaf cells,
-the all-pass core with ideal bias and its ac, dr and latch benches on the
-schematic, five corners, one 40-sample mismatch run, four layout faults,
-two tool faults, two capacitor faults and the splitter fault. The
-delay_line benches, the line's mismatch runs, and the I_0 and start-up
-faults are not built yet, and the dr bench of the line and the 2.0 V
-point of vce_dr_2v would add about as much as dr_core again. The levers
-of the plan (short THD records, cheaper levels below the clip point, a
-start of the THD grid nearer the predicted 7 % point than 12 dB) are
-therefore needed before the line is built, and none of them is taken in
-this release. The lock check reported not applicable in the clones,
-because they have no ../shared/lock beside them.
+on 2 cores for the finished line. The 2-core run of commit a4843f6 took
+29.4 minutes beside other runs, for the sizing tool, three leaf cells,
+the all-pass core with ideal bias and the gain trim and its ac, dr and
+latch benches on the schematic, five corners, one 40-sample mismatch run
+with the code search in each sample, four layout faults, two tool
+faults, four capacitor entries and the splitter fault. The delay_line
+benches, the line's mismatch runs, and the I_0 and start-up faults are
+not built yet, and the dr bench of the line and the 2.0 V point of
+vce_dr_2v would add about as much as dr_core again, about 13 minutes on
+2 cores at the present settling. The start of the THD grid stays 12 dB
+under the predicted 7 % point of the coldest corner (design review
+finding 13), although the 7 % points lie 14 to 18 dB over it; a start
+nearer the prediction would save about six levels a corner and is not
+taken. The lock check reported not applicable in the clones, because
+they have no ../shared/lock beside them.
+
+4 Earlier runs
+==============
+
+The step times of the earlier release, kept for comparison, are listed
+below. The 8-core run is of commit 128f762 and ran alone; the 6-core and
+the first 2-core run are of commit e283ff8 and ran side by side; the last
+2-core run is of commit 4a2070b and ran alone.
+
+=============================================  ========  ========  ============  ========
+Step                                           Wall,     Wall,     Wall,         Wall,
+                                               8 cores   6 cores   2 cores       2 cores
+                                                                   side by side  alone
+=============================================  ========  ========  ============  ========
+build (tool emit, netlists, Magic layouts)     3.4 s     2.8 s     3.1 s         2.9 s
+signoff run (drc, lvs, pex, spec, 9 faults)    1187.5 s  1534.1 s  3071.8 s      2646.3 s
+unit tests (336 cases)                         33.8 s    41.9 s    46.4 s        46.2 s
+whole .ci/run                                  1242 s    1600 s    3142 s        2719 s
+=============================================  ========  ========  ============  ========
+
+In the side-by-side 2-core run of commit e283ff8 dr_core took 3,072 s
+over the five corners (386 s at ss_cold to 994 s at ss_cold_highv), the
+40 mismatch samples of ac_core 24 s each, and latch_core 719 s over the
+five corners.

@@ -450,11 +450,12 @@ signoff/pending.
        counts from a measured fit of sigma(e)^2 = a/N + b, and a tool
        that refuses a plan whose predicted worst sample passes 1 dB.
      - Row core_flatness_mismatch at 40 samples on the ideal-bias core
-       (1.10 dB worst, listed in signoff/pending), the unit-count study
-       and the tool's flatness model (mismatch data sheet, Sections 5 and
-       6) with tests flatness-* in tests/tool.test. The gain trim and the
-       refusal are not built yet (rows picotau:plan-flatness and
-       delay_line:spec:flatness_mismatch).
+       with the gain trim finding its code in each sample (CI), the
+       unit-count studies and the tool's flatness models (mismatch data
+       sheet, Sections 5, 6 and 7.5), with tests flatness-*,
+       trimmed-worst-*, units-* and plan-flatness-row in tests/tool.test.
+       The line's own row waits for delay_line
+       (delay_line:spec:flatness_mismatch).
    * - 4.2
      - major
      - The tau_l difference of two halves with 4-unit left loops lowers
@@ -545,15 +546,19 @@ the rows of the line that hold the two trims together are still open.
        a reject (gtrim_residual_steps and its row), and a second fault
        entry holds that row. The tool keeps the range within 10 %
        (gtrim_range_max) when it sets the right-loop count. On the core
-       the fault reads 3.52 dB at the mid code, and the search ends on
-       the top code (+9.19 %) with 1.81 dB and -16.1 steps, against
-       0.85 dB and -8.7 steps by hand on ideal sections with tau_r times
-       2.67.
+       the fault reads 3.24 to 3.35 dB at the mid code, and the search
+       ends on the top code (+9.65 %) with 1.44 to 1.60 dB and -21.8 to
+       -25.3 steps at the five corners, against 2.85 dB, and 1.06 dB and
+       -21.2 steps, by hand on ideal sections with tau_r times 2.82
+       (all-pass data sheet, Section 7). The runs lie over the hand
+       figures by up to a factor of 1.5 in dB after the search, about the
+       flat loss of the core at 200 Hz and 0.3 dB more, which the ideal
+       sections leave out.
      - Fault entries cap_ratio_triple_flatness (core_flatness) and
-       cap_ratio_triple_residual (core_gtrim_residual), both caught in
-       an own ac_core run at tt on the patched plan; the faults check of
-       CI runs both (doc/ci_times.rst). The entry of the line
-       (picotau:fault:cap_ratio_flatness) needs delay_line.
+       cap_ratio_triple_residual (core_gtrim_residual), both caught at
+       every corner in the faults check of the 2-core CI of commit
+       a4843f6. The entry of the line (picotau:fault:cap_ratio_flatness)
+       needs delay_line.
    * - 5.2
      - major
      - A delay trim searched first takes a gain error into I_0, and a
@@ -570,9 +575,8 @@ the rows of the line that hold the two trims together are still open.
        confirmed. Past half a step the neighbour is measured, and past
        one step a binary search takes over.
      - ac_core prints gtrim_runs. At the five corners and at 2.0 V it
-       took 1 to 4 responses, and at 40 samples 1 in 2 samples, 2 in 28,
-       3 in 8, 7 in 1 and 8 in 1 (tt, own signoff sim of the product
-       plan). Tests gtrim-* in
+       took 1 or 2 responses, and at 40 samples 2 in 29 samples, 3 in 8,
+       4 in 1, 8 in 1 and 9 in 1 (tt, 2-core CI of commit a4843f6). Tests gtrim-* in
        tests/benches.test; the step times are in doc/ci_times.rst.
    * - 5.4
      - minor
@@ -581,7 +585,9 @@ the rows of the line that hold the two trims together are still open.
      - The systematic flat loss is removed in the fixed mirror ratios:
        M_copy at 1.019 and M_right at 1.0055 times M_diode (all-pass data
        sheet, Section 9.5). The nominal output at rest moved from
-       OFFSET_BEFORE to OFFSET_AFTER nA at tt. The random flat part is
+       -0.101 to -0.104 nA at tt, and its 40-sample sigma from 2.46 to
+       2.50 nA (own signoff sim runs of commit a4843f6 without and with
+       the ratios). The random flat part is
        budgeted on its own and sets the left-loop and splitter counts
        (mismatch data sheet, Section 7).
      - Rows core_lf_gain and core_flatness at every corner and
@@ -797,7 +803,8 @@ Section 7).
        for by 26 right units, which the trim allows. The tool sizes the
        left loops and the splitter from the trimmed flatness.
      - Selective mismatch runs (mismatch data sheet, Section 7.2) and
-       core_flatness_mismatch at 40 samples: 0.517 dB worst.
+       core_flatness_mismatch at 40 samples: 0.537 dB worst (CI of
+       commit a4843f6).
    * - 38
      - major
      - Bits of their own geometry at one W/L share: the current share of an
@@ -869,3 +876,58 @@ Section 7).
        at some budgets (220 us at 3.3 to 4.0 uA, and 440 us).
      - A ratio met before ends the passes.
      - Test sections-220-settle in tests/tool.test.
+   * - 46
+     - major
+     - With 80 left units, the 40/4 um input mirror and 32 splitter
+       units, the device capacitance and node delay fitted on the plan of
+       commit a156293 no longer held: make check-tool failed on the
+       product plan (transistor core +5.48 % against equation (2) at
+       3990.5 Hz, the behavioural all-pass -5.98 %), and with it the two
+       tool faults, which need the check to pass without the fault.
+     - The constants were refitted on the five plans of the unit-count
+       study: 5.50 fF a left unit, 6.21 fF a right unit and 0.80 pF fixed
+       on the right node, and 3.17 pF behind the node delay (mismatch data
+       sheet, Section 7.5). The behavioural all-pass of the check takes
+       the drawn capacitor plus the device capacitance of its node, as
+       the tool sizes it.
+     - make check-tool and the faults check of signoff in CI; tests
+       size-shape, model-excess and the edge tests bad-* in
+       tests/tool.test.
+   * - 47
+     - minor
+     - The gain search of ac_core looked up vectors in a plot with every
+       node saved, and each lookup took as long as the ac analysis: a
+       sample with 8 responses took 140 s.
+     - The loops save the output current alone, and the operating point
+       at the chosen code saves every node for the V_CE list. The same
+       sample took 67 s with identical printed figures.
+     - Tests gtrim-* and core-* in tests/benches.test; the CI times in
+       doc/ci_times.rst.
+   * - 48
+     - minor
+     - Each THD run of dr_core settled for 3 ms, which made dr_core 16.5
+       to 19.6 minutes a corner on 2 cores.
+     - Each run settles for 1 ms. At tt and 83.5 nA rms THD read 6.6629 %
+       after 1 ms and 2 ms against 6.674 % after 3 ms in a standalone
+       run, and 67 s against 127 s.
+     - Row core_dr_thd at every corner (CI).
+   * - 49
+     - minor
+     - The nominal flat loss grows with the left unit count (200 Hz
+       magnitude -0.090, -0.168 and -0.257 dB at 48, 80 and 128 left
+       units), while the copy ratio and trim_flat_systematic are centred
+       on 80 units. The tool predicted 0.79 dB trimmed worst for 128 left
+       units against 1.001 dB read, and its left-loop term under-predicts
+       the 200 Hz sigma at 48 and 128 units.
+     - None yet: the product plan sits at 80 left units, where both hold.
+       Other counts wait for a model of the flat loss against the left
+       count.
+     - Pending row picotau:flat-loss-left-count; the study table of the
+       mismatch data sheet, Section 7.5.
+   * - 50
+     - major
+     - The 2-core CI of commit 8fb0a08 took 98.7 minutes against the 60
+       minutes of the specification.
+     - Findings 47 and 48. The 2-core CI of commit a4843f6 took 29.4
+       minutes, with the tool faults running again.
+     - doc/ci_times.rst.

@@ -404,48 +404,129 @@ Q2, so the left devices stay equal.
 ------------------------------
 
 The 110 us plan of the tool (80 left, 26 right and 32 splitter units,
-6 trim bits) read the figures below at 40 samples, tt, in an own
-`signoff sim signoff/delay_line.toml ac_core --schematic` of the working
-tree before commit (build/trim6).
+6 trim bits) read the figures below at 40 samples, tt, in the signoff run
+of the 2-core CI of commit a4843f6, with the device capacitance of
+Section 7.5. The plan before that refit (commit 8fb0a08, own run
+build/trim6) read 0.026 to 0.517 dB trimmed and 0.053 to 1.185 dB
+untrimmed on the same seeds.
 
 =========================  ====================  ===========  ==================
 Figure                     Range of 40 samples   Sigma        Row
 =========================  ====================  ===========  ==================
-mag_dev_db (trimmed)       0.026 to 0.517 dB     0.154 dB     met
-mag_dev_untrimmed_db       0.053 to 1.185 dB     0.280 dB     stretch, 2 past
+mag_dev_db (trimmed)       0.023 to 0.537 dB     0.156 dB     met
+mag_dev_untrimmed_db       0.057 to 1.156 dB     0.275 dB     stretch, 3 past
 lf_gain                    0.946 to 1.044        0.028        met
-gain_200hz_db              -0.483 to 0.377 dB    0.244 dB     none
-gtrim_code                 13 to 50              9.8 codes    none
-gtrim_gain_pct             -5.91 to 5.60 %       3.06 %       none
-gtrim_residual_steps       -0.48 to 0.49         0.28         met
+gain_200hz_db              -0.481 to 0.376 dB    0.243 dB     none
+gtrim_code                 13 to 49              9.6 codes    none
+gtrim_gain_pct             -5.91 to 5.29 %       2.99 %       none
+gtrim_residual_steps       -0.55 to 0.53         0.30         met
 dead_halves                0                     0            met
-delay_500hz_us             102.6 to 118.3 us     3.61 us      stretch, missed
-                                                 (3.27 %)
-iout_offset_na             -7.15 to 4.57 nA      2.51 nA      none
+delay_500hz_us             102.3 to 117.6 us     3.57 us      stretch, missed
+                                                 (3.25 %)
+iout_offset_na             -7.11 to 4.54 nA      2.50 nA      none
 =========================  ====================  ===========  ==================
 
-The worst trimmed sample is sample 39 (code 50, +0.49 steps), and the
-worst untrimmed samples are 18 (1.185 dB) and 10 (1.167 dB). The 200 Hz
-magnitude has a mean of -0.130 dB. The same plan with 28 right units and
-5 bits (build/trim4), where the seeds fall on other devices, read
-0.025 to 0.737 dB trimmed, 0.041 to 1.116 dB untrimmed and lf_gain
-0.924 to 1.081, with a 200 Hz sigma of 0.273 dB. The tool predicts the
-trimmed worst of 40 samples as
+The worst trimmed sample is sample 39 (code 31, -0.48 dB at 200 Hz), and
+the worst untrimmed samples are 18 (1.156 dB), 10 (1.140 dB) and 6
+(1.001 dB). The 200 Hz magnitude has a mean of -0.130 dB. The same plan
+with 28 right units and 5 bits (build/trim4), where the seeds fall on
+other devices, read 0.025 to 0.737 dB trimmed, 0.041 to 1.116 dB
+untrimmed and lf_gain 0.924 to 1.081, with a 200 Hz sigma of 0.273 dB.
+The tool predicts the trimmed worst of 40 samples as
 
     n x 0.11 dB + 2.5 sqrt(n) sigma_t + half a step,
     sigma_t^2 = 5.0/N_left + 0.252/N_splitter + 0.016 dB^2
 
-for n sections, which gives 0.895 dB for this plan against 0.517 and
+for n sections, which gives 0.895 dB for this plan against 0.537 and
 0.737 dB read. The constants are listed in tool/picotau/constants.tcl
 with their runs (trim_flat_*). The left-loop term is the mean of two
 estimates, 6.00 from the left group alone at 32 units and 4.05 from the
 run at 28 right units.
 
-The gain the search applied has a sigma of 3.06 %, which sets the range
+The gain the search applied has a sigma of 2.99 %, which sets the range
 of the trim (gtrim_sigma_b in the tool, all-pass data sheet, Section 9.2).
-Its largest excursions, -5.9 % and +5.6 %, leave about 4 % of the
-range unused. The untrimmed delay spread (3.27 %) is over the 2.67 % of
+Its largest excursions, -5.9 % and +5.3 %, leave about 4 % of the
+range unused. The untrimmed delay spread (3.25 %) is over the 2.67 % of
 the stretch row and over the 2.55 % of the 32-unit core, because the trim
 matches the magnitude, and the left-loop loss and the right loops move
 the delay and the magnitude by different shapes. The delay trim comes
 with ptat_bias.
+
+7.5 Unit-count study with the trim
+----------------------------------
+
+make study ran the five plans below at 40 samples, tt, with the gain
+trim finding its code in each sample, on commit 8fb0a08 (build/study,
+one plan after another on six cores). Each plan is the tool's 110 us plan
+with the left and right unit counts given, and every other count as in
+the product. The columns are the trimmed and untrimmed worst of 40
+samples, the sigma of lf_gain, the mean and sigma of the 200 Hz magnitude,
+the sigma of the gain that the search applied and the sigma of the delay
+at 500 Hz.
+
+=====  =====  =======  =========  =======  ============  =======  =======  =======
+Left   Right  Trimmed  Untrimmed  lf_gain  200 Hz mean   200 Hz   Gain     Delay
+units  units  worst    worst      sigma    (dB)          sigma    sigma    sigma
+              (dB)     (dB)                              (dB)              (us)
+=====  =====  =======  =========  =======  ============  =======  =======  =======
+48     26     1.282    1.244      0.0561   -0.026        0.486    3.05 %   3.08
+80     14     0.792    1.323      0.0334   -0.190        0.297    3.37 %   3.38
+80     26     0.517    1.185      0.0277   -0.130        0.244    3.06 %   3.61
+80     52     0.798    1.197      0.0289   -0.193        0.255    1.90 %   2.61
+128    26     1.001    1.154      0.0336   -0.237        0.301    2.49 %   3.20
+=====  =====  =======  =========  =======  ============  =======  =======  =======
+
+Fits of sigma^2 = a/N + b over the three right counts at 80 left units
+gave the figures below. The gain the search applies is the range that the
+trim needs, and the tool keeps its own constants, which are larger at 26
+units (3.15 % against 2.73 % from the fit and 3.06 % read).
+
+=========================  =========================  =========================
+Quantity                   Fit                        Tool (constants.tcl)
+=========================  =========================  =========================
+gain applied, fraction     0.01382/N_R + 2.15e-4      0.0122/N_R + 5.25e-4
+4 kHz magnitude (dB)       0.482/N + 0.0499           flat_sigma_a, flat_sigma_b
+                                                      (Section 6)
+=========================  =========================  =========================
+
+Over the left counts at 26 right units the 200 Hz sigma fits
+12.35/N_L - 0.0407 dB^2, with a negative intercept, and is not taken
+into the tool. The tool's left term, 5.0/N_L with 0.252/N_splitter and
+0.016 dB^2, gives 0.294 dB at 80 left units against 0.244 to 0.297 dB
+read at the three right counts, but 0.358 dB at 48 units against 0.486
+dB read and 0.251 dB at 128 units against 0.301 dB read. The nominal
+flat loss also grows with the left count: the 200 Hz magnitude of the
+nominal core (sample 0) read -0.090 dB at 48, -0.168 dB at 80 and -0.257
+dB at 128 left units, with lf_gain 0.990, 0.981 and 0.971, which fits a
+lower beta at the lower current density of each unit. The copy ratio of
+1.019 (all-pass data sheet, Section 9.5) and trim_flat_systematic of
+0.11 dB are centred on 80 left units, so the tool predicted 0.79 dB for
+the 128-unit plan against 1.001 dB read. The pending row
+picotau:flat-loss-left-count holds this until the flat loss and the left
+term are modelled against the left count.
+
+The same runs fitted equation (2) with free tau_l and tau_r and a
+constant delay to the nominal response of each plan. The fitted device
+capacitance and delay are listed below.
+
+=====  =====  ================  =================  ============
+Left   Right  Left node, a      Right node, total  Node delay
+units  units  unit (fF)         (pF)               (us)
+=====  =====  ================  =================  ============
+48     26     5.68              1.504              3.06
+80     14     5.36              1.250              3.48
+80     26     5.52              1.579              3.24
+80     52     5.74              2.421              3.43
+128    26     5.18              1.744              3.02
+=====  =====  ================  =================  ============
+
+The tool takes 5.50 fF a left unit and 6.21 fF a right unit with a fixed
+0.80 pF on the right node (the slope and intercept over 14, 26 and 52
+right units), and 3.17 pF behind the node delay, 3.27 us at the
+product's I_0. The node delay was 1.90 us on the plan of commit a156293,
+with the 20/2 um input mirror and 4 splitter units; the 40/4 um mirror,
+with four times the gate area, and the 32 splitter units are the likely
+cause of the rise, which these fits do not separate. With the old
+constants make check-tool failed on the product plan (+5.48 % against
+equation (2) at 3990.5 Hz); with the new ones it read -0.06 % against the
+tool and +2.49 % against equation (2) (tool data sheet, Section 9).

@@ -129,11 +129,13 @@ size, so C_l/C_r is exactly 3 and the predicted curve is computed from the
 drawn values. The array is the smallest grid with no more than twice as
 many columns as rows, with a 5 um dummy MIM ring at 2 um.
 
-The npn13G2 units on a capacitor node add 7.58 fF each (390 units, 2.96 pF
-on the right node of the 110 us plan, and 0.12 pF on the left node), and
-the one-V_BE nodes of the 78-unit loops add a delay of 1.56 pF n_F V_T /
-I_0 at every frequency. Both constants come from a fit of the transistor
-core at tt (all-pass data sheet, Section 5.1). C_l is sized for the section
+The npn13G2 units on a capacitor node add 5.50 fF each on the left node
+and 6.21 fF each on the right node, with 0.80 pF on the right node that
+no right unit carries (1.76 pF and 1.61 pF on the 110 us plan), and the
+one-V_BE nodes of the loops add a delay of 3.17 pF n_F V_T / I_0 at every
+frequency. The constants come from fits of the transistor core at tt on
+the five plans of the unit-count study (all-pass data sheet, Section 5.1,
+and mismatch data sheet, Section 7.5). C_l is sized for the section
 delay less that node delay, less the device capacitance of its node, and
 I_or/I_0 = 3 (C_r + C_dev,r) / (C_l + C_dev,l) restores tau_r = tau_l/3.
 Because I_or enters the current model, I_0 and the ratio are solved
@@ -244,8 +246,8 @@ The figures below come from the tool at the commit of this data sheet, at
 110u --budget 1.5u`` prints the 110 us plan. The tool refuses the other
 two at 1.5 uA in one line each,
 
-    picotau: predicted dynamic range 52.58 dB is under 56 dB at I_bias/I_0 = 1.000
-    picotau: predicted dynamic range 52.53 dB is under 56 dB at I_bias/I_0 = 1.000
+    picotau: predicted dynamic range 52.49 dB is under 56 dB at I_bias/I_0 = 1.167
+    picotau: predicted dynamic range 52.48 dB is under 56 dB at I_bias/I_0 = 1.167
 
 for 150 us and 220 us, so their columns come from the package's plan
 with the dynamic-range floor, the MIM limit and the area limit lifted.
@@ -254,32 +256,34 @@ with the dynamic-range floor, the MIM limit and the area limit lifted.
 Value                     110 us, 1.5 uA   150 us, 1.5 uA   220 us, 1.5 uA
 ========================  ===============  ===============  ===============
 sections                  1                2                2
-I_0 a section             25.67 nA         10.12 nA         10.02 nA
-I_bias/I_0                2/3              1                1
-I_splitter                46.55 nA         27.54 nA         27.26 nA
-C_l, C_r a half           50.42, 16.81 pF  6.91, 2.30 pF    13.42, 4.47 pF
-capacitor units           32 of 52.87 um   16 of 39.13 um   16 of 54.55 um
-left, right, splitter     80, 28, 32       222, 10, 64      222, 10, 64
+I_0 a section             25.55 nA         8.85 nA          8.83 nA
+I_bias/I_0                2/3              7/6              7/6
+I_splitter                46.35 nA         28.10 nA         28.01 nA
+C_l, C_r a half           50.04, 16.68 pF  6.14, 2.05 pF    11.96, 3.99 pF
+capacitor units           32 of 52.67 um   16 of 36.89 um   16 of 51.51 um
+left, right, splitter     80, 26, 32       222, 10, 64      222, 10, 64
 units
-gain trim                 5 bits, 9.80 %,  6 bits, 9.36 %,  6 bits, 9.36 %,
-                          0.099 dB         0.065 dB         0.095 dB
+gain trim                 6 bits, 9.96 %,  6 bits, 9.36 %,  7 bits, 9.36 %,
+                          0.050 dB         0.065 dB         0.047 dB
+gain trim area            1,426 um2        2,136 um2        3,715 um2
 I_q at tt, worst          1.032, 1.364 uA  1.032, 1.364 uA  1.032, 1.364 uA
-MIM area                  96,172 um2       27,929 um2       52,275 um2
-npn13G2 arrays            108,564 um2      379,987 um2      379,987 um2
-predicted area            297,344 um2      562,168 um2      594,460 um2
-predicted DR              58.32 dB         52.58 dB         52.53 dB
+MIM area                  95,473 um2       25,025 um2       46,873 um2
+npn13G2 arrays            108,453 um2      379,987 um2      379,987 um2
+predicted area            297,609 um2      556,726 um2      593,356 um2
+predicted DR              58.31 dB         52.49 dB         52.48 dB
 worst of 40, trimmed      0.89 dB          1.00 dB          1.00 dB
-worst of 40, untrimmed    1.46 dB          2.66 dB          2.66 dB
-node delay a section      1.60 us          4.06 us          4.10 us
-4 kHz over DC             0.8116           0.9503           0.8270
+worst of 40, untrimmed    1.47 dB          2.66 dB          2.66 dB
+node delay a section      3.27 us          9.43 us          9.46 us
+4 kHz over DC             0.8219           0.9649           0.8575
 ========================  ===============  ===============  ===============
 
-The 110 us plan lies 0.9 % under the area row. The two plans of two
+The 110 us plan lies 0.8 % under the area row. The two plans of two
 sections are refused on dynamic range first, because their sections add
 their noise at less I_0 each. With one code for both sections their flat
 parts add as they are, so the trimmed worst of 40 samples needs 222 left
 units a section to come to 1.0 dB, and the plans would be refused on area
-next. The pending row of the 220 us line holds this.
+next. The node delay of 3.17 pF (Section 9) at under 9 nA takes 9.4 us of
+each section. The pending row of the 220 us line holds this.
 
 9 Cross-check with ngspice
 ==========================
@@ -293,15 +297,26 @@ holds the delay and the magnitude at every grid point from 200 Hz to
 3990.5 Hz within 5 % of the tool's printed curve and of equation (2) with
 Q = 1/sqrt(3), computed in the check from the requested delay. Its second
 form runs the deck ac_core on the transistor netlist of allpass_core with
-ideal bias at tt and holds it to the same two curves. In the run of
-commit e6b95eb, with the 32-unit left loops and M_right at 40.4/10 um, the
-behavioural all-pass, which has no node delay while C_l is sized for the
-section delay less it, was within -3.31 % of the tool's curve and of
-equation (2). The transistor core was within +1.45 % of the tool's delay
-and +1.44 % of equation (2), and its magnitude within -2.24 % of one. The
-tool's curve takes in the core's magnitude as a flat 0.977 a section
-(constant core_gain, fitted on the plan of commit a156293), and the core
-of the present plan lies up to +2.43 % over it at 3990.5 Hz.
+ideal bias at tt and holds it to the same two curves. Each capacitor of
+the behavioural all-pass is the drawn one plus the device capacitance of
+its node, as the tool counts it when it sizes the drawn one. In the
+2-core CI of commit a4843f6, with 80 left, 26 right and 32 splitter
+units, the behavioural all-pass, which has no node delay, was within
+-2.94 % of the tool's curve and of equation (2) (200 Hz). The transistor
+core was within -0.06 % of the tool's delay (3556.6 Hz) and +2.49 % of
+equation (2) (3990.5 Hz), and its magnitude within -2.08 % of one
+(2244.0 Hz) and +0.60 % of the tool's curve (3990.5 Hz). The tool's
+curve takes in the core's magnitude as a flat 0.977 a section (constant
+core_gain, fitted on the plan of commit a156293).
+
+The device capacitance and node delay (constants cap_device_left,
+cap_device_right, cap_fixed_right and cap_node_delay) were refitted on
+the five plans of the unit-count study (mismatch data sheet, Section
+7.5). With the constants of commit a156293 (7.58 fF a unit on both nodes
+and 1.56 pF behind the node delay) the check failed on the product plan
+of commit 8fb0a08: the transistor core read +5.48 % against equation (2)
+and +4.16 % against the tool at 3990.5 Hz, and the behavioural all-pass,
+then built on the drawn capacitors alone, -5.98 %.
 
 The two tool faults of the specification run in signoff's faults check.
 The patch that swaps C_l and C_r where the tool writes the capacitors of
@@ -352,8 +367,13 @@ flat_limit_db          1.0 dB           flatness row, refusal
 =====================  ===============  ==========================================
 
 For the 110 us plan the model gives 0.11 + 2.5 x 0.294 + 0.05 = 0.89 dB,
-and the 40-sample run of the same plan read 0.517 dB, and 0.737 dB with
-28 right units and 5 bits (mismatch data sheet, Section 7.4). The tests
+and the 40-sample run of the same plan in the 2-core CI of commit
+a4843f6 read 0.537 dB; the plan before the refit of Section 9 read
+0.517 dB, and with 28 right units and 5 bits 0.737 dB (mismatch data
+sheet, Section 7.4). The model holds at 80 left units only: at 128 left
+units it predicted 0.79 dB against 1.001 dB read, because the nominal
+flat loss grows with the left count (mismatch data sheet, Section 7.5,
+pending row picotau:flat-loss-left-count). The tests
 flatness-*, gain-slope-*, band-slope-hand, gain-trim-*, trim-range-*,
 trimmed-worst-*, units-* and plan-flatness-row in tests/tool.test hold the
 models to hand values, unequal sections in both orders, a missing or
