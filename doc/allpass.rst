@@ -314,9 +314,13 @@ in the 2-core CI of commit a4843f6 read the transistor core within
 -0.06 % of the tool's delay (3556.6 Hz) and +2.49 % of equation (2)
 (3990.5 Hz), and its magnitude within +0.60 % of the tool (3990.5 Hz)
 and -2.08 % of unity (2244.0 Hz). The behavioural all-pass, whose
-capacitors now carry the device capacitance as well, read -2.94 %
-against both curves (200 Hz), because it has no node delay, and its
-magnitude +2.35 % over the tool's core gain of 0.977.
+capacitors now carry the device capacitance as well and whose right
+capacitor is scaled by I_ol/I_or to its common g_m (own make check-tool
+on the commit that added the scaling), read -2.97 % against equation (2)
+(200 Hz) and -3.73 % against the tool (3990.5 Hz), the share of the
+3.27 us node delay that it leaves out, and its magnitude +2.35 % over
+the tool's core gain of 0.977. Without the scaling its C_r was 5.9 %
+high, and the CI of commit a4843f6 read -2.94 % against both curves.
 
 The bench's own delay measurement was compared once with the second
 computation of tool/check_tool.tcl on the response that the same run

@@ -889,10 +889,11 @@ Section 7).
        on the right node, and 3.17 pF behind the node delay (mismatch data
        sheet, Section 7.5). The behavioural all-pass of the check takes
        the drawn capacitor plus the device capacitance of its node, as
-       the tool sizes it.
+       the tool sizes it, and its right capacitor scaled by I_ol/I_or,
+       because its integrators share one g_m at I_0.
      - make check-tool and the faults check of signoff in CI; tests
-       size-shape, model-excess and the edge tests bad-* in
-       tests/tool.test.
+       size-shape, model-excess, template-check-capacitors and the edge
+       tests bad-* in tests/tool.test.
    * - 47
      - minor
      - The gain search of ac_core looked up vectors in a plot with every

@@ -299,10 +299,16 @@ Q = 1/sqrt(3), computed in the check from the requested delay. Its second
 form runs the deck ac_core on the transistor netlist of allpass_core with
 ideal bias at tt and holds it to the same two curves. Each capacitor of
 the behavioural all-pass is the drawn one plus the device capacitance of
-its node, as the tool counts it when it sizes the drawn one. In the
-2-core CI of commit a4843f6, with 80 left, 26 right and 32 splitter
-units, the behavioural all-pass, which has no node delay, was within
--2.94 % of the tool's curve and of equation (2) (200 Hz). The transistor
+its node, as the tool counts it when it sizes the drawn one, and the
+right one is scaled by I_ol/I_or, because every behavioural integrator
+runs at gm_s = I_0/(n_F V_T) while the core's right one runs at I_or
+(test template-check-capacitors). With 80 left, 26 right and 32 splitter
+units the behavioural all-pass, which has no node delay, was within
+-2.97 % of equation (2) (200 Hz) and -3.73 % of the tool's curve
+(3990.5 Hz), the share of the 3.27 us node delay (own make check-tool on
+the commit that added the scaling; the CI of commit a4843f6, before it,
+read -2.94 % against both). In the 2-core CI of commit a4843f6 the
+transistor
 core was within -0.06 % of the tool's delay (3556.6 Hz) and +2.49 % of
 equation (2) (3990.5 Hz), and its magnitude within -2.08 % of one
 (2244.0 Hz) and +0.60 % of the tool's curve (3990.5 Hz). The tool's

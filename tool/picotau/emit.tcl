@@ -204,12 +204,16 @@ proc picotau::template_values {plan} {
     }
     dict set values layout/params.tcl $layout
 
+    # The behavioural integrators share gm_s = I_0/(n_F V_T). Each takes its
+    # drawn capacitor and the device capacitance of its node, and the right
+    # one, which runs at I_or, is scaled by I_ol/I_or to the same gm_s.
     dict set values check/allpass_ideal.sp [dict create \
         sections      [dict get $plan sections] \
         delay_s       [number [dict get $plan delay_s]] \
         gm_s          [number [dict get $plan gm_s]] \
-        c_l_f         [number [expr {[dict get $plan c_l_f] + [dict get $plan c_device_l_f]}]] \
-        c_r_f         [number [expr {[dict get $plan c_r_f] + [dict get $plan c_device_r_f]}]] \
+        c_left_f      [number [expr {[dict get $plan c_l_f] + [dict get $plan c_device_l_f]}]] \
+        c_right_f     [number [expr {([dict get $plan c_r_f] + [dict get $plan c_device_r_f])
+                                     * [dict get $plan iol_over_ior]}]] \
         section_chain [section_chain [dict get $plan sections]]]
 
     # every other output has the template of its own name and no prefix
