@@ -8,7 +8,7 @@ export PDK_ROOT
 
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS      := tl_splitter tl_lossy tl_lossless
-CORE_CELLS := tl_splitter tl_lossy_right tl_lossless tl_lossless_left ap_half allpass_core
+CORE_CELLS := tl_splitter tl_lossy_right tl_lossless tl_lossless_left ap_half allpass_core ptat_bias
 TIMEFORMAT := time %R s wall, %U s user, %S s system
 export TIMEFORMAT
 

@@ -24,7 +24,8 @@ foreach {name value source} {
     ptat_ratio            8             {emitter ratio N of the PTAT pair}
     trim_bits             4             {trim[3:0]}
     trim_nominal_code     8             {code 8 is the nominal resistor (architecture Section 1.3)}
-    trim_step             0.0345        {3.45 % of the nominal resistor a code, range 0.724 to 1.241}
+    trim_step             0.0344827586  {one LSB of the resistor, 1/29 of the nominal: the fixed part is 21 LSB and code 8 adds 8, so the codes span 21/29 = 0.724 to 36/29 = 1.241 (architecture Section 1.3)}
+    trim_base_lsb         21            {fixed part of the trimmed resistor in LSB, every segment alike so that the ladder rests on segment matching}
 
     ibias_default         0.6666666667  {I_bias/I_0 of the reference, 20 nA over 30 nA (reference Section III-C)}
     ibias_step            0.1666666667  {I_bias/I_0 is raised in sixths of I_0, one mirror unit}
@@ -137,11 +138,19 @@ foreach {name value source} {
     rppd_sheet            260           {rppd ohm/sq typ (cornerRES)}
     rppd_width            0.5           {resistor width in um}
     rppd_pitch            1.0           {segment pitch in um}
-    rppd_segment          20.0          {straight segment length in um}
+    rppd_segment          20.0          {longest straight segment in um}
+    rppd_width_extra      0.006         {rppd width gain in um, weff = w + 0.006 um (kit model rppd)}
+    rppd_head_ohm         35            {rppd contact head in ohm um over the width, rzspec of the kit model, at each segment end}
     rppd_head             2.0           {contact head at each segment end in um}
 
     mos_section           15000         {hv MOS mirrors and cascodes of one section in um2, 20,000 um2 plan less the bias (architecture Section 14)}
-    mos_bias              5000          {PTAT mirrors, start-up and bias distribution in um2}
+    bias_unit_w           2.0           {width of the hv PMOS unit of the PTAT and bias mirrors in um}
+    bias_unit_l           10.0          {length of that unit in um, long for output resistance and matching at 1 to 2 nA a unit}
+    bias_unit_space       1.0           {space beside a bias mirror unit in um}
+    bias_unit_head        2.0           {source and drain heads of a bias mirror unit in um}
+    bias_units_max        40            {largest I_ol unit count the mirror quantization tries}
+    bias_ratio_tolerance  0.01          {largest quantization error of a bias mirror ratio; 15 units an I_0 give 0.75 % at 110 us}
+    mos_startup           900           {PTAT cascode, start-up latch with its two 12 um MIM plates, trim switches and inverters in um2}
     wiring                1.20          {wiring share on top of the blocks (architecture Section 14)}
     area_limit            300000        {layout area row of the specification in um2}
 

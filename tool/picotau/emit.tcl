@@ -151,6 +151,105 @@ proc picotau::collector_emitter_list {} {
     join $lines \n
 }
 
+# Output pins of ptat_bias, one set a section, the first without suffix
+proc picotau::bias_pins {plan} {
+    set pins {}
+    for {set section 1} {$section <= [dict get $plan sections]} {incr section} {
+        set suffix [expr {$section == 1 ? "" : "_$section"}]
+        foreach pin {isplit ior_p iol_p ibias_p ior_n iol_n ibias_n} {
+            lappend pins $pin$suffix
+        }
+    }
+    return $pins
+}
+
+proc picotau::bias_unit {} {
+    format "sg13_hv_pmos w=%su l=%su ng=1" [number [constant bias_unit_w]] [number [constant bias_unit_l]]
+}
+
+# PMOS mirror of the PTAT loop, as many units on each side
+proc picotau::bias_reference_lines {plan} {
+    set lines {}
+    foreach {name drain} {XMref pgate XMstack stack} {
+        for {set index 1} {$index <= [dict get $plan bias_units_ref]} {incr index} {
+            lappend lines [format "%-11s %-11s %-11s %-11s %-7s %s" $name$index $drain pgate vdd vdd [bias_unit]]
+        }
+    }
+    join $lines \n
+}
+
+# Output units on the mirror gate, every pin of every section
+proc picotau::bias_output_lines {plan} {
+    set counts [dict create isplit bias_units_split ior_p bias_units_or iol_p bias_units_ol ibias_p bias_units_bias \
+                    ior_n bias_units_or iol_n bias_units_ol ibias_n bias_units_bias]
+    set lines {}
+    foreach pin [bias_pins $plan] {
+        regsub {_[0-9]+$} $pin {} kind
+        for {set index 1} {$index <= [dict get $plan [dict get $counts $kind]]} {incr index} {
+            lappend lines [format "%-11s %-11s %-11s %-11s %-7s %s" XM${pin}_$index $pin pgate vdd vdd [bias_unit]]
+        }
+    }
+    join $lines \n
+}
+
+# Resistor from the emitter of Q_big to vss: the fixed part, then the bits
+# from the top down, each shorted by its switch while the bit is low
+proc picotau::ptat_resistor_lines {plan} {
+    set device [format "rppd w=%su l=%su b=0" [number [constant rppd_width]] [number [dict get $plan r_segment_um]]]
+    set per_lsb [dict get $plan r_segments_lsb]
+    set groups [list emitter trim_top [expr {[constant trim_base_lsb] * $per_lsb}] {}]
+    for {set bit [expr {[constant trim_bits] - 1}]} {$bit >= 0} {incr bit -1} {
+        set from [lindex $groups end-2]
+        set to   [expr {$bit == 0 ? "vss" : "trim_tap$bit"}]
+        lappend groups $from $to [expr {2 ** $bit * $per_lsb}] $bit
+    }
+    set lines {}
+    set index 0
+    foreach {from to count bit} $groups {
+        set node $from
+        for {set segment 1} {$segment <= $count} {incr segment} {
+            incr index
+            set next [expr {$segment == $count ? $to : "segment$index"}]
+            lappend lines [format "%-11s %-11s %-11s %-11s %s" XR$index $node $next vss $device]
+            set node $next
+        }
+        if {$bit ne ""} {
+            lappend lines \
+                [format "%-11s %-11s %-11s %-11s %-7s sg13_hv_nmos w=4u l=0.45u ng=1" XMswitch$bit $from gate$bit $to vss] \
+                [format "%-11s %-11s %-11s %-11s %-7s sg13_hv_pmos w=1u l=0.45u ng=1" XMinvertp$bit gate$bit trim$bit vdd vdd] \
+                [format "%-11s %-11s %-11s %-11s %-7s sg13_hv_nmos w=1u l=0.45u ng=1" XMinvertn$bit gate$bit trim$bit vss vss]
+        }
+    }
+    join $lines \n
+}
+
+# Trim pins driven from the code source at the reference's supply, bit 0
+# first. The 0.01 keeps an exact integer code off the floor's edge.
+proc picotau::trim_bit_sources {} {
+    set lines {}
+    for {set bit 0} {$bit < [constant trim_bits]} {incr bit} {
+        lappend lines [format "%-11s %-11s %-11s v=v(vdd_bias)*(floor(v(code)/%d + 0.01) - 2*floor(v(code)/%d + 0.01))" \
+            Btrim$bit trim$bit 0 [expr {2 ** $bit}] [expr {2 ** ($bit + 1)}]]
+    }
+    join $lines \n
+}
+
+# Diode loads of the start-up bench: two V_BE for the loop inputs, one for
+# ibias, each behind its ammeter
+proc picotau::startup_loads {} {
+    set lines {}
+    foreach {output stages} {isplit 2 ior_p 2 iol_p 2 ibias_p 1 ior_n 2 iol_n 2 ibias_n 1} {
+        lappend lines [format "%-13s %-13s %-13s 0" Vsense_$output out_$output load_$output]
+        set node load_$output
+        for {set stage 1} {$stage <= $stages} {incr stage} {
+            set below [expr {$stage == $stages ? "0" : "load_${output}_$stage"}]
+            lappend lines [format "%-13s %-13s %-13s %-13s 0 npn13G2 Nx=10" XQload_${output}_$stage $node $node $below]
+            set node $below
+        }
+    }
+    join $lines \n
+}
+
 # Values each output takes, its template, and the unit array it needs
 proc picotau::template_values {plan} {
     set values [dict create]
@@ -175,6 +274,15 @@ proc picotau::template_values {plan} {
         dict set source cells/$cell.spice cells/tl_lossy.spice
     }
 
+    # PTAT reference and bias mirrors
+    set units [dict get $plan units_ptat]
+    dict set values cells/ptat_bias.spice [dict create output_pins [join [bias_pins $plan]] \
+        reference [bias_reference_lines $plan] resistor [ptat_resistor_lines $plan] \
+        outputs [bias_output_lines $plan] array_unit tl_npn_array$units \
+        array_big tl_npn_array[expr {[constant ptat_ratio] * $units}]]
+    dict set prefix cells/ptat_bias.spice \
+        [join [list [npn_array $units] [npn_array [expr {[constant ptat_ratio] * $units}]]] \n\n]
+
     set units [dict get $plan units_right]
     set pins  [gtrim_pins $plan]
     dict set values cells/ap_half.spice [dict create array tl_npn_array$units gtrim_pins $pins \
@@ -196,6 +304,16 @@ proc picotau::template_values {plan} {
         gtrim_pins $pins gtrim_sources [gtrim_sources $plan]]
     dict set values benches/dr_core.sp [dict merge $bench [dict create \
         thd_start [number [dict get $plan thd_start_a]]]]
+
+    # PTAT benches
+    dict set values benches/ptat.sp [dict create bias [core_bias $plan] gtrim_pins $pins \
+        gtrim_sources [gtrim_sources $plan] \
+        units_ol [dict get $plan bias_units_ol] units_or [dict get $plan bias_units_or] \
+        units_bias [dict get $plan bias_units_bias] units_split [dict get $plan bias_units_split] \
+        trim_base [constant trim_base_lsb] trim_nominal [constant trim_nominal_code] \
+        trim_top [expr {2 ** [constant trim_bits] - 1}] i0 [number [dict get $plan i0_a]] \
+        trim_bits [trim_bit_sources]]
+    dict set values benches/ptat_startup.sp [dict create loads [startup_loads]]
 
     set layout [dict create]
     foreach name {units_splitter fold_splitter units_leaf_lossy units_leaf_lossless units_left units_right units_ptat

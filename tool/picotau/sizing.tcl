@@ -64,13 +64,88 @@ proc picotau::curve_grid {} {
 # Trim, current and dynamic range
 # ----------------------------------------------------------------------------
 
-# Resistor over its nominal value at a trim code
+# Resistor over its nominal value at a trim code, in whole LSB: the fixed
+# part and the code over the fixed part and the nominal code
 proc picotau::trim_factor {code} {
     set top [expr {2 ** [constant trim_bits] - 1}]
     if {![string is integer -strict $code] || $code < 0 || $code > $top} {
         return -code error -errorcode {PICOTAU INPUT} "trim code '$code' is not an integer from 0 to $top"
     }
-    expr {1.0 + [constant trim_step] * ($code - [constant trim_nominal_code])}
+    set base [constant trim_base_lsb]
+    expr {double($base + $code) / ($base + [constant trim_nominal_code])}
+}
+
+# ----------------------------------------------------------------------------
+# PTAT reference and bias mirrors
+# ----------------------------------------------------------------------------
+
+# Unit counts of the bias mirrors: the least I_ol count whose I_or, I_bias
+# and I_splitter counts all lie within the tolerance of their ratios. The
+# PTAT pair runs at I_0, on as many units as I_ol.
+proc picotau::bias_mirror {right_ratio bias_ratio splitter_ratio} {
+    set tolerance [constant bias_ratio_tolerance]
+    for {set units [constant units_min]} {$units <= [constant bias_units_max]} {incr units} {
+        set counts [dict create]
+        set worst 0.0
+        foreach {name ratio} [list or $right_ratio bias $bias_ratio split $splitter_ratio] {
+            set count [expr {int(round($units * $ratio))}]
+            if {$count < 1} {
+                set count 1
+            }
+            dict set counts $name $count
+            set worst [expr {max($worst, abs($count / ($units * $ratio) - 1.0))}]
+        }
+        if {$worst <= $tolerance} {
+            return [dict create \
+                bias_units_ol    $units \
+                bias_units_or    [dict get $counts or] \
+                bias_units_bias  [dict get $counts bias] \
+                bias_units_split [dict get $counts split] \
+                bias_units_ref   $units \
+                bias_ratio_error $worst]
+        }
+    }
+    refuse "no I_ol count up to [constant bias_units_max] units keeps every bias mirror ratio within\
+        [format %.1f [expr {100.0 * $tolerance}]] %"
+}
+
+# Straight rppd segments of the PTAT resistor: the fewest segments an LSB
+# whose length stays within the longest segment, each of the same length
+proc picotau::ptat_resistor {resistor} {
+    set lsb   [expr {$resistor * [constant trim_step]}]
+    set width [constant rppd_width]
+    set weff  [expr {$width + [constant rppd_width_extra]}]
+    set heads [expr {2.0 * [constant rppd_head_ohm] / $width}]
+    set grid  [constant mos_grid]
+    for {set per_lsb 1} {$per_lsb <= 1000} {incr per_lsb} {
+        set length [expr {([expr {$lsb / $per_lsb}] - $heads) * $weff / [constant rppd_sheet]}]
+        if {$length <= [constant rppd_segment]} {
+            break
+        }
+    }
+    if {$length < 2.0 * $width} {
+        refuse "an LSB of [number $lsb] ohm is too short for one rppd segment"
+    }
+    set length [expr {round($length / $grid) * $grid}]
+    set segment [expr {[constant rppd_sheet] * $length / $weff + $heads}]
+    set lsb_count [expr {[constant trim_base_lsb] + 2 ** [constant trim_bits] - 1}]
+    dict create \
+        r_segment_um     $length \
+        r_segment_ohm    $segment \
+        r_segments_lsb   $per_lsb \
+        r_segments       [expr {$per_lsb * $lsb_count}] \
+        r_trim_lsb_ohm   [expr {$per_lsb * $segment}] \
+        r_drawn_ohm      [expr {$per_lsb * $segment * ([constant trim_base_lsb] + [constant trim_nominal_code])}]
+}
+
+# MOS area of the bias: every mirror unit, the start-up and the trim
+# switches
+proc picotau::bias_area {mirror sections} {
+    set units [expr {2 * [dict get $mirror bias_units_ref]
+                     + $sections * (2 * ([dict get $mirror bias_units_ol] + [dict get $mirror bias_units_or]
+                                         + [dict get $mirror bias_units_bias]) + [dict get $mirror bias_units_split])}]
+    expr {$units * ([constant bias_unit_w] + [constant bias_unit_space]) * ([constant bias_unit_l] + [constant bias_unit_head])
+          + [constant mos_startup]}
 }
 
 # I_0 at the corner with the smallest currents over I_0 at the design
@@ -89,8 +164,10 @@ proc picotau::splitter_ratio {bias_ratio} {
 
 # Supply current of the line per unit I_0 of all sections together, with
 # I_or = right_ratio I_0 and I_ol = I_0
-proc picotau::current_coefficient {bias_ratio {right_ratio 1.0}} {
-    set splitter [splitter_ratio $bias_ratio]
+proc picotau::current_coefficient {bias_ratio {right_ratio 1.0} {splitter {}}} {
+    if {$splitter eq ""} {
+        set splitter [splitter_ratio $bias_ratio]
+    }
     expr {([constant current_splitter] + [constant current_input_copies]) * $splitter
           + [constant current_feedback] * ($splitter - $bias_ratio)
           + [constant current_integrators] * ($right_ratio + 1.0)
@@ -110,22 +187,28 @@ proc picotau::corner_factor {temperature} {
 
 # Input noise power over the shot noise of I_0, a power of I_splitter/I_0
 # fitted to the dr_core runs
-proc picotau::noise_weight {bias_ratio} {
-    expr {[constant dr_noise_share] * [splitter_ratio $bias_ratio] ** [constant dr_noise_power]}
+proc picotau::noise_weight {bias_ratio {splitter {}}} {
+    if {$splitter eq ""} {
+        set splitter [splitter_ratio $bias_ratio]
+    }
+    expr {[constant dr_noise_share] * $splitter ** [constant dr_noise_power]}
 }
 
 # Peak input at the 7 % THD point, the lower of the X limit, which follows
 # the rest value I_bias of X, and the Y limit, which follows the rest value
 # I_splitter - I_bias of Y
-proc picotau::clip_level {bias_ratio current} {
+proc picotau::clip_level {bias_ratio current {splitter {}}} {
+    if {$splitter eq ""} {
+        set splitter [splitter_ratio $bias_ratio]
+    }
     set x [expr {[constant dr_clip_x] * $bias_ratio * $current}]
-    set y [expr {[constant dr_clip_y] * ([splitter_ratio $bias_ratio] - $bias_ratio) * $current}]
+    set y [expr {[constant dr_clip_y] * ($splitter - $bias_ratio) * $current}]
     expr {min($x, $y)}
 }
 
 # A-weighted rms input noise of the line, the noise of all sections added
-proc picotau::input_noise {bias_ratio current sections} {
-    expr {sqrt(2.0 * [constant charge] * $current * [noise_weight $bias_ratio]
+proc picotau::input_noise {bias_ratio current sections {splitter {}}} {
+    expr {sqrt(2.0 * [constant charge] * $current * [noise_weight $bias_ratio $splitter]
                * $sections * [constant a_bandwidth_hz])}
 }
 
@@ -158,9 +241,9 @@ proc picotau::flatness_worst {sections} {
 }
 
 # rms input at 7 % THD over the A-weighted rms input noise
-proc picotau::dynamic_range {bias_ratio current sections} {
-    expr {20.0 * log10([clip_level $bias_ratio $current] / sqrt(2.0)
-                       / [input_noise $bias_ratio $current $sections])}
+proc picotau::dynamic_range {bias_ratio current sections {splitter {}}} {
+    expr {20.0 * log10([clip_level $bias_ratio $current $splitter] / sqrt(2.0)
+                       / [input_noise $bias_ratio $current $sections $splitter])}
 }
 
 # ----------------------------------------------------------------------------
@@ -619,13 +702,21 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
     if {!$settled} {
         refuse "I_or/I_0 did not settle in 20 passes"
     }
+
+    # bias mirrors on whole units; every later figure takes the quantized
+    # ratios
+    set mirror      [bias_mirror $right_ratio $bias_ratio [splitter_ratio $bias_ratio]]
+    set ol_units    [dict get $mirror bias_units_ol]
+    set right_ratio [expr {double([dict get $mirror bias_units_or]) / $ol_units}]
+    set bias_ratio  [expr {double([dict get $mirror bias_units_bias]) / $ol_units}]
+    set splitter    [expr {double([dict get $mirror bias_units_split]) / $ol_units}]
+    set range       [dynamic_range $bias_ratio $current $sections $splitter]
     if {$range < [constant dr_floor_db]} {
         refuse "predicted dynamic range [format %.2f $range] dB is under [constant dr_floor_db] dB\
             at I_bias/I_0 = [format %.3f $bias_ratio]"
     }
-    set splitter    [splitter_ratio $bias_ratio]
-    set clip        [clip_level $bias_ratio $current]
-    set iq          [expr {[current_coefficient $bias_ratio $right_ratio] * $current * $sections}]
+    set clip        [clip_level $bias_ratio $current $splitter]
+    set iq          [expr {[current_coefficient $bias_ratio $right_ratio $splitter] * $current * $sections}]
     set tau_l_drawn [expr {($c_l + $c_device_l) / $gm}]
     set tau_r_drawn [expr {($c_r + $c_device_r) / ($gm * $right_ratio)}]
     set cap_units [expr {($units_l + $units_r) * [constant halves] * $sections}]
@@ -635,13 +726,13 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
             [constant mim_limit] um2 limit of MIM.gR"
     }
 
-    # PTAT resistor, one reference for all sections
-    set ptat_current [expr {$current * $sections}]
+    # PTAT resistor, one reference for all sections, its pair at I_0 on as
+    # many mirror units as I_ol
+    set ptat_current [expr {$current * [dict get $mirror bias_units_ref] / $ol_units}]
     set resistor     [expr {[constant n_f] * $thermal * log([constant ptat_ratio]) / $ptat_current}]
     set top          [expr {2 ** [constant trim_bits] - 1}]
-    set squares      [expr {$resistor * [trim_factor $top] / [constant rppd_sheet]}]
-    set per_segment  [expr {[constant rppd_segment] / [constant rppd_width]}]
-    set segments     [expr {int(ceil($squares / $per_segment))}]
+    set ladder       [ptat_resistor $resistor]
+    set segments     [dict get $ladder r_segments]
 
     # unit counts and area
     set single      [constant npn_side_single]
@@ -654,9 +745,10 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
     set arrays [expr {$sections * ($area_splitter
                       + [constant halves] * ($area_right + $area_left + $area_copies)) + $area_ptat}]
     set trim     [gain_trim [dict get $units units_right] $sections $tau_l $tau_r]
+    set area_bias [bias_area $mirror $sections]
     set mos      [expr {$sections * ([constant mos_section] + [constant halves] * [dict get $trim gtrim_area_um2])
-                        + [constant mos_bias]}]
-    set resistor_area [expr {$segments * ([constant rppd_segment] + 2 * [constant rppd_head]) * [constant rppd_pitch]}]
+                        + $area_bias}]
+    set resistor_area [expr {$segments * ([dict get $ladder r_segment_um] + 2 * [constant rppd_head]) * [constant rppd_pitch]}]
     set area [expr {[constant wiring] * ([dict get $array footprint] + $arrays + $mos + $resistor_area)}]
     if {$area > [constant area_limit]} {
         refuse "predicted area [format %.0f $area] um2 is over the [constant area_limit] um2 limit"
@@ -717,15 +809,16 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
         cap_columns      [dict get $array columns] \
         cap_rows         [dict get $array rows] \
         ptat_current_a   $ptat_current \
-        ptat_mirror      [expr {1.0 / $sections}] \
+        ptat_mirror      [expr {double($ol_units) / [dict get $mirror bias_units_ref]}] \
         r_ptat_ohm       $resistor \
         trim_code        [constant trim_nominal_code] \
         trim_step        [constant trim_step] \
         trim_min         [trim_factor 0] \
         trim_max         [trim_factor $top] \
-        r_trim_lsb_ohm   [expr {$resistor * [constant trim_step]}] \
-        r_squares        $squares \
-        r_segments       $segments \
+        {*}$ladder \
+        {*}$mirror \
+        area_bias_um2    $area_bias \
+        resistor_area_um2 $resistor_area \
         {*}$units \
         {*}$trim \
         iq_a_tt          $iq \

@@ -1,0 +1,220 @@
+ptat bench of the PTAT reference and bias mirrors
+* ----------------------------------------------------------------------------
+* ptat.sp    PTAT current, trim, mirror ratios, drift and V_CE
+* ----------------------------------------------------------------------------
+
+.options klu
+
+* ideal-bias all-pass core, whose bias pins give the load voltages
+{{bias}}
+{{gtrim_sources}}
+Iinput      0           iin         dc 0
+Xcore       iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} allpass_core
+Vload       load        0           {vdd/2}
+Vsense      iout        load        0
+
+* unit capacitance of the corner over typical, as a node
+Bshare      share       0           v={share_cap}
+
+* supply and trim code of the reference
+* The code is a source whose bits drive the trim pins at the reference's
+* own supply, so one dc sweep measures every code and the bits follow a
+* supply sweep.
+Vbias       vdd_bias    0           {vdd}
+Vcode       code        0           {{trim_nominal}}
+{{trim_bits}}
+
+* device under test, each output into a source at its core pin voltage
+Xdut        out_isplit out_ior_p out_iol_p out_ibias_p out_ior_n out_iol_n out_ibias_n vdd_bias 0 trim0 trim1 trim2 trim3 ptat_bias
+Vout_isplit  out_isplit  0  1
+Vout_ior_p   out_ior_p   0  1
+Vout_iol_p   out_iol_p   0  1
+Vout_ibias_p out_ibias_p 0  1
+Vout_ior_n   out_ior_n   0  1
+Vout_iol_n   out_iol_n   0  1
+Vout_ibias_n out_ibias_n 0  1
+
+.control
+* collector-emitter voltage of every npn13G2 of the reference
+set collector_emitter_list = ( v(xdut.collector)-v(xdut.emitter) v(xdut.stack) )
+set output_list = ( isplit ior_p iol_p ibias_p ior_n iol_n ibias_n )
+
+* planned output over I_0, in mirror units
+let planned = vector(7)
+let planned[0] = {{units_split}}/{{units_ol}}
+let planned[1] = {{units_or}}/{{units_ol}}
+let planned[2] = 1
+let planned[3] = {{units_bias}}/{{units_ol}}
+let planned[4] = {{units_or}}/{{units_ol}}
+let planned[5] = 1
+let planned[6] = {{units_bias}}/{{units_ol}}
+
+* Every vector that outlives one analysis is made here, in the constants
+* plot, because each analysis opens a plot of its own.
+let supply = @vbias[dc]
+let trim_base = {{trim_base}}
+let trim_nominal = {{trim_nominal}}
+let trim_top = {{trim_top}}
+let vce_max_v = 0
+let target = 0
+let iq_core_na = 0
+let production = vector(trim_top + 1)
+let trim_code = 0
+let trim_residual_steps = 0
+let i0_trim_na = 0
+let i0_target_na = 0
+let ladder_error_0_pct = 0
+let ladder_error_7_pct = 0
+let ladder_error_9_pct = 0
+let ladder_error_15_pct = 0
+let ladder_error_max_pct = 0
+let ladder_monotonic = 0
+let i0_code8_na = 0
+let i0_na = 0
+let ratio_error_max_pct = 0
+foreach output $output_list
+  let ratio_error_{$output}_pct = 0
+end
+let iq_bias_na = 0
+let iq_bias_over_i0 = 0
+let ptat_exponent = 0
+let supply_change_pct = 0
+
+* load voltages from the core's operating point
+op
+let target = {{i0}}*v(share)
+foreach output $output_list
+  let level = v($output)
+  alter vout_$output dc = $&level
+end
+let iq_core_na = -1e9*i(vsupply)
+
+* production trim at 27 C and 1.8 V: every code, then the nearest
+alter vbias dc = 1.8
+dc vcode 0 $&trim_top 1 temp 27 27 1
+let production = 0.5*(i(vout_iol_p) + i(vout_iol_n))
+foreach collector_emitter $collector_emitter_list
+  let candidate = vecmax($collector_emitter)
+  if candidate > vce_max_v
+    let vce_max_v = candidate
+  end
+end
+let best = 1e30
+let code = 0
+while code le trim_top
+  let distance = abs(production[code]/target - 1)*(trim_base + code)
+  if distance lt best
+    let best = distance
+    let trim_code = code
+  end
+  let code = code + 1
+end
+let trim_residual_steps = (production[trim_code]/target - 1)*(trim_base + trim_code)
+let i0_trim_na = 1e9*production[trim_code]
+let i0_target_na = 1e9*target
+
+* ladder against the tool's: current at code 8 over current at each code
+* against the resistor over its nominal, (trim_base + code)/(trim_base + 8)
+let ladder_monotonic = 1
+let code = 0
+while code le trim_top
+  let error = 100*(production[trim_nominal]/production[code]*(trim_base + trim_nominal)/(trim_base + code) - 1)
+  if abs(error) gt abs(ladder_error_max_pct)
+    let ladder_error_max_pct = error
+  end
+  if code gt 0
+    if production[code] ge production[code - 1]
+      let ladder_monotonic = 0
+    end
+  end
+  let code = code + 1
+end
+let ladder_error_0_pct = 100*(production[trim_nominal]/production[0]*(trim_base + trim_nominal)/trim_base - 1)
+let ladder_error_7_pct = 100*(production[trim_nominal]/production[7]*(trim_base + trim_nominal)/(trim_base + 7) - 1)
+let ladder_error_9_pct = 100*(production[trim_nominal]/production[9]*(trim_base + trim_nominal)/(trim_base + 9) - 1)
+let ladder_error_15_pct = 100*(production[trim_nominal]/production[trim_top]*(trim_base + trim_nominal)/(trim_base + trim_top) - 1)
+
+* corner's own supply and temperature, every code
+alter vbias dc = supply
+dc vcode 0 $&trim_top 1
+foreach collector_emitter $collector_emitter_list
+  let candidate = vecmax($collector_emitter)
+  if candidate > vce_max_v
+    let vce_max_v = candidate
+  end
+end
+let i0_corner = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
+let i0_code8_na = i0_corner[trim_nominal]
+let i0_na = i0_corner[trim_code]
+
+* each output over I_0 at the trimmed code against its planned ratio, and
+* the worst
+let output_total = 0
+let slot = 0
+foreach output $output_list
+  let sweep = 1e9*i(vout_$output)
+  let measured = sweep[trim_code]
+  let output_total = output_total + measured
+  let error = 100*(measured/i0_na/planned[slot] - 1)
+  let ratio_error_{$output}_pct = error
+  if abs(error) gt abs(ratio_error_max_pct)
+    let ratio_error_max_pct = error
+  end
+  let slot = slot + 1
+end
+let sweep = -1e9*i(vbias)
+let iq_bias_na = sweep[trim_code] - output_total
+let iq_bias_over_i0 = iq_bias_na/i0_na
+
+* I_0 from -20 to 85 C against absolute temperature, code held
+alter vcode dc = trim_code
+dc temp -20 85 105
+let i0_sweep = 0.5*(i(vout_iol_p) + i(vout_iol_n))
+let ptat_exponent = ln(i0_sweep[1]/i0_sweep[0])/ln((85 + 273.15)/(-20 + 273.15))
+foreach collector_emitter $collector_emitter_list
+  let candidate = vecmax($collector_emitter)
+  if candidate > vce_max_v
+    let vce_max_v = candidate
+  end
+end
+
+* I_0 from 1.5 to 2.0 V, code held
+dc vbias 1.5 2.0 0.5
+let i0_sweep = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
+let supply_change_pct = 100*(i0_sweep[1] - i0_sweep[0])/i0_na
+foreach collector_emitter $collector_emitter_list
+  let candidate = vecmax($collector_emitter)
+  if candidate > vce_max_v
+    let vce_max_v = candidate
+  end
+end
+
+print i0_code8_na
+print i0_na
+print i0_trim_na
+print i0_target_na
+print trim_code
+print trim_residual_steps
+print ratio_error_isplit_pct
+print ratio_error_ior_p_pct
+print ratio_error_iol_p_pct
+print ratio_error_ibias_p_pct
+print ratio_error_ior_n_pct
+print ratio_error_iol_n_pct
+print ratio_error_ibias_n_pct
+print ratio_error_max_pct
+print iq_bias_na
+print iq_bias_over_i0
+print iq_core_na
+print ptat_exponent
+print supply_change_pct
+print ladder_error_0_pct
+print ladder_error_7_pct
+print ladder_error_9_pct
+print ladder_error_15_pct
+print ladder_error_max_pct
+print ladder_monotonic
+print vce_max_v
+.endc
+
+.end
