@@ -14,6 +14,13 @@ Etrim1      trim1       0           vdd_bias    0       0
 Etrim2      trim2       0           vdd_bias    0       0
 Etrim3      trim3       0           vdd_bias    0       1
 
+* running state of the reference as the first guess of the operating point
+* The start-up latch holds no current once it has flipped, so at DC both of
+* its states solve, and from the default guess 3 to 4 of 40 mismatch samples
+* at tt rested in the zero-current state of the loop. The ramps of
+* ptat_startup show the start-up itself.
+.nodeset v(xdut.pgate)={vdd-0.6}
+
 * device under test
 Xdut        out_isplit out_ior_p out_iol_p out_ibias_p out_ior_n out_iol_n out_ibias_n vdd_bias 0 trim0 trim1 trim2 trim3 ptat_bias
 
