@@ -32,7 +32,7 @@ Vcode       code        0           {{trim_nominal}}
 .nodeset v(xdut.pgate)={vdd-0.6}
 
 * device under test, each output into a source at its core pin voltage
-Xdut        out_isplit out_ior_p out_iol_p out_ibias_p out_ior_n out_iol_n out_ibias_n vdd_bias 0 trim0 trim1 trim2 trim3 ptat_bias
+Xdut        {{dut_outputs}} vdd_bias 0 trim0 trim1 trim2 trim3 ptat_bias
 Vout_isplit  out_isplit  0  1
 Vout_ior_p   out_ior_p   0  1
 Vout_iol_p   out_iol_p   0  1
@@ -40,6 +40,7 @@ Vout_ibias_p out_ibias_p 0  1
 Vout_ior_n   out_ior_n   0  1
 Vout_iol_n   out_iol_n   0  1
 Vout_ibias_n out_ibias_n 0  1
+{{extra_loads}}
 
 .control
 * collector-emitter voltage of every npn13G2 of the reference

@@ -8,11 +8,8 @@ ptat_startup bench of the PTAT reference and bias mirrors
 * supply, ramped from 0 in the transients
 Vbias       vdd_bias    0           dc {vdd} pwl(0 0 {ramp} {vdd})
 
-* trim code 8
-Etrim0      trim0       0           vdd_bias    0       0
-Etrim1      trim1       0           vdd_bias    0       0
-Etrim2      trim2       0           vdd_bias    0       0
-Etrim3      trim3       0           vdd_bias    0       1
+* nominal trim code
+{{trim_sources}}
 
 * running state of the reference as the first guess of the operating point
 * The start-up latch holds no current once it has flipped, so at DC both of
@@ -22,7 +19,7 @@ Etrim3      trim3       0           vdd_bias    0       1
 .nodeset v(xdut.pgate)={vdd-0.6}
 
 * device under test
-Xdut        out_isplit out_ior_p out_iol_p out_ibias_p out_ior_n out_iol_n out_ibias_n vdd_bias 0 trim0 trim1 trim2 trim3 ptat_bias
+Xdut        {{dut_outputs}} vdd_bias 0 trim0 trim1 trim2 trim3 ptat_bias
 
 * core input replicas, diode-connected npn13G2 of ten emitters
 * Each pin of the core is a two-V_BE node of its loop, or one V_BE for

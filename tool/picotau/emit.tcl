@@ -223,6 +223,32 @@ proc picotau::ptat_resistor_lines {plan} {
     join $lines \n
 }
 
+# Output nets of the device under test in the PTAT benches, every section
+proc picotau::bias_output_nets {plan} {
+    join [lmap pin [bias_pins $plan] {string cat out_ $pin}]
+}
+
+# Loads of the outputs of the second and later sections, which the ptat
+# bench holds at 1 V, as it holds the first section's before it reads the
+# core's pins
+proc picotau::bias_extra_loads {plan} {
+    set lines {}
+    foreach pin [lrange [bias_pins $plan] 7 end] {
+        lappend lines [format "%-13s %-13s 0  1" Vout_$pin out_$pin]
+    }
+    join $lines \n
+}
+
+# Trim sources of the start-up bench, held at the nominal code
+proc picotau::trim_nominal_sources {} {
+    set code [constant trim_nominal_code]
+    set lines {}
+    for {set bit 0} {$bit < [constant trim_bits]} {incr bit} {
+        lappend lines [format "%-11s %-11s %-11s vdd_bias    0       %d" Etrim$bit trim$bit 0 [expr {($code >> $bit) & 1}]]
+    }
+    join $lines \n
+}
+
 # Trim pins driven from the code source at the reference's supply, bit 0
 # first. The 0.01 keeps an exact integer code off the floor's edge.
 proc picotau::trim_bit_sources {} {
@@ -236,9 +262,12 @@ proc picotau::trim_bit_sources {} {
 
 # Diode loads of the start-up bench: two V_BE for the loop inputs, one for
 # ibias, each behind its ammeter
-proc picotau::startup_loads {} {
+proc picotau::startup_loads {plan} {
     set lines {}
-    foreach {output stages} {isplit 2 ior_p 2 iol_p 2 ibias_p 1 ior_n 2 iol_n 2 ibias_n 1} {
+    set depths [dict create isplit 2 ior_p 2 iol_p 2 ibias_p 1 ior_n 2 iol_n 2 ibias_n 1]
+    foreach output [bias_pins $plan] {
+        regsub {_[0-9]+$} $output {} kind
+        set stages [dict get $depths $kind]
         lappend lines [format "%-13s %-13s %-13s 0" Vsense_$output out_$output load_$output]
         set node load_$output
         for {set stage 1} {$stage <= $stages} {incr stage} {
@@ -312,8 +341,10 @@ proc picotau::template_values {plan} {
         units_bias [dict get $plan bias_units_bias] units_split [dict get $plan bias_units_split] \
         trim_base [constant trim_base_lsb] trim_nominal [constant trim_nominal_code] \
         trim_top [expr {2 ** [constant trim_bits] - 1}] i0 [number [dict get $plan i0_a]] \
-        trim_bits [trim_bit_sources]]
-    dict set values benches/ptat_startup.sp [dict create loads [startup_loads]]
+        trim_bits [trim_bit_sources] dut_outputs [bias_output_nets $plan] \
+        extra_loads [bias_extra_loads $plan]]
+    dict set values benches/ptat_startup.sp [dict create loads [startup_loads $plan] \
+        dut_outputs [bias_output_nets $plan] trim_sources [trim_nominal_sources]]
 
     set layout [dict create]
     foreach name {units_splitter fold_splitter units_leaf_lossy units_leaf_lossless units_left units_right units_ptat

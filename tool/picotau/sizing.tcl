@@ -123,6 +123,9 @@ proc picotau::ptat_resistor {resistor} {
             break
         }
     }
+    if {$length > [constant rppd_segment]} {
+        refuse "an LSB of [number $lsb] ohm needs more than 1000 rppd segments"
+    }
     if {$length < 2.0 * $width} {
         refuse "an LSB of [number $lsb] ohm is too short for one rppd segment"
     }
@@ -835,7 +838,7 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
         cap_footprint_um2 [dict get $array footprint] \
         area_um2         $area \
         clip_peak_a      $clip \
-        noise_a_a        [input_noise $bias_ratio $current $sections] \
+        noise_a_a        [input_noise $bias_ratio $current $sections $splitter] \
         thd_start_a      [expr {$clip / sqrt(2.0) * [cold_share $temperature]
                                 * 10.0 ** (-[constant thd_start_db] / 20.0)}] \
         dr_db            $range \
