@@ -3,18 +3,10 @@ ptat bench of the PTAT reference and bias mirrors
 * ptat.sp    PTAT current, trim, mirror ratios, drift and V_CE
 * ----------------------------------------------------------------------------
 
-.options klu
-
-* ideal-bias all-pass core, whose bias pins give the load voltages
-{{bias}}
-{{gtrim_sources}}
-Iinput      0           iin         dc 0
-Xcore       iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} allpass_core
-Vload       load        0           {vdd/2}
-Vsense      iout        load        0
-
-* unit capacitance of the corner over typical, as a node
+* unit capacitance of the corner over typical, and the temperature, as nodes
+{{share}}
 Bshare      share       0           v={share_cap}
+Bcelsius    celsius     0           v=temper
 
 * supply and trim code of the reference
 * The code is a source whose bits drive the trim pins at the reference's
@@ -24,23 +16,11 @@ Vbias       vdd_bias    0           {vdd}
 Vcode       code        0           {{trim_nominal}}
 {{trim_bits}}
 
-* running state of the reference as the first guess of the operating point
-* The start-up latch holds no current once it has flipped, so at DC both of
-* its states solve, and from the default guess 3 to 4 of 40 mismatch samples
-* at tt rested in the zero-current state of the loop. The ramps of
-* ptat_startup show the start-up itself.
-.nodeset v(xdut.pgate)={vdd-0.6}
-
-* device under test, each output into a source at its core pin voltage
+* device under test
 Xdut        {{dut_outputs}} vdd_bias 0 trim0 trim1 trim2 trim3 ptat_bias
-Vout_isplit  out_isplit  0  1
-Vout_ior_p   out_ior_p   0  1
-Vout_iol_p   out_iol_p   0  1
-Vout_ibias_p out_ibias_p 0  1
-Vout_ior_n   out_ior_n   0  1
-Vout_iol_n   out_iol_n   0  1
-Vout_ibias_n out_ibias_n 0  1
-{{extra_loads}}
+
+* loads, replicas of the core's bias-pin inputs at its unit counts
+{{loads}}
 
 .control
 * collector-emitter voltage of every npn13G2 of the reference
@@ -60,13 +40,25 @@ let planned[6] = {{units_bias}}/{{units_ol}}
 * Every vector that outlives one analysis is made here, in the constants
 * plot, because each analysis opens a plot of its own.
 let supply = @vbias[dc]
+
+* Each sweep of the reference starts at 85 C and continues to its
+* temperature in ten steps, for every code. The start-up latch holds no
+* current once it has flipped, so at DC both of its states solve, and a
+* fresh operating point at 27 C and below rested in the zero-current state
+* of the loop in 3 to 4 of 40 mismatch samples at tt. From 85 C every run
+* of the bias data sheet found the running state. The ramps of
+* ptat_startup show the start-up itself.
+let supply = @vbias[dc]
+let corner_temp = 0
+let temp_start = 85
+let temp_step = 1
 let trim_base = {{trim_base}}
 let trim_nominal = {{trim_nominal}}
 let trim_top = {{trim_top}}
 let vce_max_v = 0
 let target = 0
-let iq_core_na = 0
 let production = vector(trim_top + 1)
+let production_all = vector(2*(trim_top + 1))
 let trim_code = 0
 let trim_residual_steps = 0
 let i0_trim_na = 0
@@ -82,25 +74,31 @@ let i0_na = 0
 let ratio_error_max_pct = 0
 foreach output $output_list
   let ratio_error_{$output}_pct = 0
+  let pin_{$output}_v = 0
 end
 let iq_bias_na = 0
 let iq_bias_over_i0 = 0
 let ptat_exponent = 0
 let supply_change_pct = 0
 
-* load voltages from the core's operating point
+* corner temperature and target
 op
-let target = {{i0}}*v(share)
-foreach output $output_list
-  let level = v($output)
-  alter vout_$output dc = $&level
+let corner_temp = v(celsius)
+if abs(corner_temp - 85) lt 0.01
+  let temp_start = 86
 end
-let iq_core_na = -1e9*i(vsupply)
+let temp_step = (corner_temp - temp_start)/10
+let target = {{i0}}*v(share)
 
 * production trim at 27 C and 1.8 V: every code, then the nearest
 alter vbias dc = 1.8
-dc vcode 0 $&trim_top 1 temp 27 27 1
-let production = 0.5*(i(vout_iol_p) + i(vout_iol_n))
+dc temp 85 27 -5.8 vcode 0 $&trim_top 1
+let production_all = 0.5*(i(vout_iol_p) + i(vout_iol_n))
+let code = 0
+while code le trim_top
+  let production[code] = production_all[11*code + 10]
+  let code = code + 1
+end
 foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
@@ -144,7 +142,7 @@ let ladder_error_15_pct = 100*(production[trim_nominal]/production[trim_top]*(tr
 
 * corner's own supply and temperature, every code
 alter vbias dc = supply
-dc vcode 0 $&trim_top 1
+dc temp $&temp_start $&corner_temp $&temp_step vcode 0 $&trim_top 1
 foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
@@ -152,8 +150,8 @@ foreach collector_emitter $collector_emitter_list
   end
 end
 let i0_corner = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
-let i0_code8_na = i0_corner[trim_nominal]
-let i0_na = i0_corner[trim_code]
+let i0_code8_na = i0_corner[11*trim_nominal + 10]
+let i0_na = i0_corner[11*trim_code + 10]
 
 * each output over I_0 at the trimmed code against its planned ratio, and
 * the worst
@@ -161,24 +159,26 @@ let output_total = 0
 let slot = 0
 foreach output $output_list
   let sweep = 1e9*i(vout_$output)
-  let measured = sweep[trim_code]
+  let measured = sweep[11*trim_code + 10]
   let output_total = output_total + measured
   let error = 100*(measured/i0_na/planned[slot] - 1)
   let ratio_error_{$output}_pct = error
+  let pins = v(out_$output)
+  let pin_{$output}_v = pins[11*trim_code + 10]
   if abs(error) gt abs(ratio_error_max_pct)
     let ratio_error_max_pct = error
   end
   let slot = slot + 1
 end
 let sweep = -1e9*i(vbias)
-let iq_bias_na = sweep[trim_code] - output_total
+let iq_bias_na = sweep[11*trim_code + 10] - output_total
 let iq_bias_over_i0 = iq_bias_na/i0_na
 
 * I_0 from -20 to 85 C against absolute temperature, code held
 alter vcode dc = trim_code
-dc temp -20 85 105
+dc temp 85 -20 -10.5
 let i0_sweep = 0.5*(i(vout_iol_p) + i(vout_iol_n))
-let ptat_exponent = ln(i0_sweep[1]/i0_sweep[0])/ln((85 + 273.15)/(-20 + 273.15))
+let ptat_exponent = ln(i0_sweep[0]/i0_sweep[10])/ln((85 + 273.15)/(-20 + 273.15))
 foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
@@ -187,9 +187,9 @@ foreach collector_emitter $collector_emitter_list
 end
 
 * I_0 from 1.5 to 2.0 V, code held
-dc vbias 1.5 2.0 0.5
+dc temp $&temp_start $&corner_temp $&temp_step vbias 1.5 2.0 0.5
 let i0_sweep = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
-let supply_change_pct = 100*(i0_sweep[1] - i0_sweep[0])/i0_na
+let supply_change_pct = 100*(i0_sweep[21] - i0_sweep[10])/i0_na
 foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
@@ -213,7 +213,6 @@ print ratio_error_ibias_n_pct
 print ratio_error_max_pct
 print iq_bias_na
 print iq_bias_over_i0
-print iq_core_na
 print ptat_exponent
 print supply_change_pct
 print ladder_error_0_pct
@@ -222,6 +221,9 @@ print ladder_error_9_pct
 print ladder_error_15_pct
 print ladder_error_max_pct
 print ladder_monotonic
+foreach output $output_list
+  print pin_{$output}_v
+end
 print vce_max_v
 .endc
 

@@ -8,30 +8,25 @@ ptat_startup bench of the PTAT reference and bias mirrors
 * supply, ramped from 0 in the transients
 Vbias       vdd_bias    0           dc {vdd} pwl(0 0 {ramp} {vdd})
 
+* temperature as a node
+Bcelsius    celsius     0           v=temper
+
 * nominal trim code
 {{trim_sources}}
-
-* running state of the reference as the first guess of the operating point
-* The start-up latch holds no current once it has flipped, so at DC both of
-* its states solve, and from the default guess 3 to 4 of 40 mismatch samples
-* at tt rested in the zero-current state of the loop. The ramps of
-* ptat_startup show the start-up itself.
-.nodeset v(xdut.pgate)={vdd-0.6}
 
 * device under test
 Xdut        {{dut_outputs}} vdd_bias 0 trim0 trim1 trim2 trim3 ptat_bias
 
-* core input replicas, diode-connected npn13G2 of ten emitters
-* Each pin of the core is a two-V_BE node of its loop, or one V_BE for
-* ibias, so the loads fall to zero with the current as the core's do. At
-* ten emitters against 26 to 80 units they sit up to about 0.1 V above
-* the core's pins.
+* loads, replicas of the core's bias-pin inputs at its unit counts
 {{loads}}
 
 .control
 set collector_emitter_list = ( v(xdut.collector)-v(xdut.emitter) v(xdut.stack) )
 set output_list = ( isplit ior_p iol_p ibias_p ior_n iol_n ibias_n )
 let supply = @vbias[dc]
+let corner_temp = 0
+let temp_start = 85
+let temp_step = 1
 let vce_max_v = 0
 let rest = vector(7)
 let ramps = vector(2)
@@ -47,15 +42,28 @@ let step = 0
 let late = 0
 let worst = 0
 
-* operating point the transients must reach
+* operating point the transients must reach, by continuation from 85 C
+* The start-up latch holds no current once it has flipped, so at DC both
+* of its states solve, and a fresh operating point at 27 C and below
+* rested in the zero-current state of the loop in 3 to 4 of 40 mismatch
+* samples at tt. From 85 C in ten steps every run of the bias data sheet
+* found the running state.
 op
+let corner_temp = v(celsius)
+if abs(corner_temp - 85) lt 0.01
+  let temp_start = 86
+end
+let temp_step = (corner_temp - temp_start)/10
+
+dc temp $&temp_start $&corner_temp $&temp_step
 let slot = 0
 foreach output $output_list
-  let rest[slot] = i(vsense_$output)
+  let current = i(vsense_$output)
+  let rest[slot] = current[length(current) - 1]
   let slot = slot + 1
 end
 foreach collector_emitter $collector_emitter_list
-  let candidate = $collector_emitter
+  let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
     let vce_max_v = candidate
   end

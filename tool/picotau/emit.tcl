@@ -228,17 +228,6 @@ proc picotau::bias_output_nets {plan} {
     join [lmap pin [bias_pins $plan] {string cat out_ $pin}]
 }
 
-# Loads of the outputs of the second and later sections, which the ptat
-# bench holds at 1 V, as it holds the first section's before it reads the
-# core's pins
-proc picotau::bias_extra_loads {plan} {
-    set lines {}
-    foreach pin [lrange [bias_pins $plan] 7 end] {
-        lappend lines [format "%-13s %-13s 0  1" Vout_$pin out_$pin]
-    }
-    join $lines \n
-}
-
 # Trim sources of the start-up bench, held at the nominal code
 proc picotau::trim_nominal_sources {} {
     set code [constant trim_nominal_code]
@@ -260,23 +249,42 @@ proc picotau::trim_bit_sources {} {
     join $lines \n
 }
 
-# Diode loads of the start-up bench: two V_BE for the loop inputs, one for
-# ibias, each behind its ammeter
-proc picotau::startup_loads {plan} {
+# Replicas of the core's bias-pin inputs as the loads of the ptat benches:
+# each pin is a two-V_BE node of its loop, or one V_BE for ibias, at the
+# core's unit count, so it sits at the core's voltage and falls to zero
+# with its current. The units are npn13G2 of up to ten emitters behind the
+# ammeter Vout_PIN.
+proc picotau::bias_loads {plan} {
+    set shape [dict create isplit {2 units_splitter} ior_p {2 units_right} iol_p {2 units_left} \
+                   ibias_p {1 units_left} ior_n {2 units_right} iol_n {2 units_left} ibias_n {1 units_left}]
     set lines {}
-    set depths [dict create isplit 2 ior_p 2 iol_p 2 ibias_p 1 ior_n 2 iol_n 2 ibias_n 1]
     foreach output [bias_pins $plan] {
         regsub {_[0-9]+$} $output {} kind
-        set stages [dict get $depths $kind]
-        lappend lines [format "%-13s %-13s %-13s 0" Vsense_$output out_$output load_$output]
+        lassign [dict get $shape $kind] stages count
+        set units [dict get $plan $count]
+        lappend lines [format "%-13s %-13s %-13s 0" Vout_$output out_$output load_$output]
         set node load_$output
         for {set stage 1} {$stage <= $stages} {incr stage} {
             set below [expr {$stage == $stages ? "0" : "load_${output}_$stage"}]
-            lappend lines [format "%-13s %-13s %-13s %-13s 0 npn13G2 Nx=10" XQload_${output}_$stage $node $node $below]
+            set left $units
+            set index 0
+            while {$left > 0} {
+                set emitters [expr {min(10, $left)}]
+                incr index
+                lappend lines [format "%-15s %-13s %-13s %-13s 0 npn13G2 Nx=%d" \
+                    XQload_${output}_${stage}_$index $node $node $below $emitters]
+                incr left -$emitters
+            }
             set node $below
         }
     }
     join $lines \n
+}
+
+# Unit capacitance of the corner over typical, as the ideal bias of the
+# core benches takes it
+proc picotau::share_params {plan} {
+    join [lrange [split [core_bias $plan] \n] 0 1] \n
 }
 
 # Values each output takes, its template, and the unit array it needs
@@ -335,15 +343,13 @@ proc picotau::template_values {plan} {
         thd_start [number [dict get $plan thd_start_a]]]]
 
     # PTAT benches
-    dict set values benches/ptat.sp [dict create bias [core_bias $plan] gtrim_pins $pins \
-        gtrim_sources [gtrim_sources $plan] \
+    dict set values benches/ptat.sp [dict create share [share_params $plan] loads [bias_loads $plan] \
         units_ol [dict get $plan bias_units_ol] units_or [dict get $plan bias_units_or] \
         units_bias [dict get $plan bias_units_bias] units_split [dict get $plan bias_units_split] \
         trim_base [constant trim_base_lsb] trim_nominal [constant trim_nominal_code] \
         trim_top [expr {2 ** [constant trim_bits] - 1}] i0 [number [dict get $plan i0_a]] \
-        trim_bits [trim_bit_sources] dut_outputs [bias_output_nets $plan] \
-        extra_loads [bias_extra_loads $plan]]
-    dict set values benches/ptat_startup.sp [dict create loads [startup_loads $plan] \
+        trim_bits [trim_bit_sources] dut_outputs [bias_output_nets $plan]]
+    dict set values benches/ptat_startup.sp [dict create loads [bias_loads $plan] \
         dut_outputs [bias_output_nets $plan] trim_sources [trim_nominal_sources]]
 
     set layout [dict create]
