@@ -40,8 +40,11 @@ is not built yet say so, and the part has a row in signoff/pending.
        corner, with the integrator inputs falling to zero at 1.98 V
        (ff_hot) and 2.0 V. The rows splitter_vce_unbiased,
        lossy_vce_unbiased and lossless_vce_unbiased hold the same limit with the bias currents at
-       zero and fail at the hot corners (listed in signoff/pending). The
-       delay_line benches and the start-up fault are not built yet.
+       zero and fail at the hot corners (listed in signoff/pending). In
+       ptat_bias, Q_big is cascoded by M_cascode and the collector of
+       Q_unit is bounded by its follower loop: rows ptat_vce, ptat_vce_2v,
+       ptat_startup_vce and ptat_startup_vce_2v (bias data sheet,
+       Section 3). The delay_line benches are not built yet.
    * - 2
      - critical
      - Each npn13G2 instance has its own 10 % area sigma, so single-device
@@ -118,7 +121,11 @@ is not built yet say so, and the part has a row in signoff/pending.
        the run's own final value.
      - settle_ms from vdd at 90 % and iq_error_pct against the op bench,
        both binding.
-     - Not built yet (ptat_bias, startup bench).
+     - On the cell: ptat_startup prints the settle time from vdd at 90 %
+       and the final current against its own operating point, and the
+       entry startup_removed_ptat (Mkick removed) fails
+       ptat_startup_current (bias data sheet, Section 5). The line's
+       startup bench is not built yet.
    * - 7
      - major
      - With unit arrays and the real capacitance the area reaches 0.27 to
@@ -163,7 +170,9 @@ is not built yet say so, and the part has a row in signoff/pending.
      - Trim code 8 of a 0.75 + code/30 ladder gave 1.017 times nominal.
      - Code 8 nominal, step 3.45 %, range 0.724 to 1.241.
      - Tests trim-ends, trim-step and trim-bad-* in tests/tool.test. The
-       trim emulation of the benches needs ptat_bias (not built yet).
+       drawn ladder is whole LSB, (21 + code)/29, and rows
+       ptat_ladder_error and ptat_ladder_monotonic hold it at tt, and
+       ptat_trim_residual holds the trim emulation at every corner.
 
 2 Second review of the plan
 ===========================
@@ -932,3 +941,93 @@ Section 7).
      - Findings 47 and 48. The 2-core CI of commit a4843f6 took 29.4
        minutes, with the tool faults running again.
      - doc/ci_times.rst.
+
+12 Findings from the PTAT reference
+===================================
+
+The cases below were found while ptat_bias and its benches were built
+(bias data sheet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 51
+     - major
+     - With Q_unit as a diode, the base currents of the 32 units of Q_big
+       came out of Q_unit's branch. At a few pA a unit the npn13G2 beta
+       falls near 1, and the loop gain 8/(1 + 9/beta) reached 1 at ss: the
+       loop settled at 43 pA in a DC solution at ss and 27 C, and at
+       0.03 nA after the 10 us ramp at ss_cold without the start-up
+       device, with stack at 0.91 V, where the latch's sense device M_off
+       is already on. The dc sweep of the codes fell into that state at
+       ss_cold (ladder -99.9 % at codes 0 and 7).
+     - M_follow, an hv NMOS source follower from the collector of Q_unit,
+       drives the bases of the pair, so no base current is taken from
+       Q_unit's branch.
+     - Rows ptat_ladder_monotonic and ptat_trim_residual; the corner and
+       mismatch runs of the bias data sheet, Section 7.
+   * - 52
+     - major
+     - The start-up latch draws no current once it has flipped, so at DC
+       both of its states solve. From the default guess, the operating
+       point of ptat_startup rested in the zero-current state in 4 and 3
+       of 40 samples at tt (default seed and seed 2612), and a nodeset of
+       the running mirror gate sent ss_cold and ss_cold_highv there. A
+       single step from 85 C to 27 C fell there as well.
+     - Every analysis of the reference in the ptat benches starts at 85 C
+       and continues to its temperature in ten steps. A supply that dips
+       while the loop has stopped and the latch is flipped is not covered
+       by the latch and is not simulated.
+     - The 80 mismatch samples of each bench and the corner runs (bias
+       data sheet, Section 7).
+   * - 53
+     - minor
+     - The first start-up sensed the running loop with a PMOS copy of the
+       mirror. During the 10 us ramp at ss_cold the copy lifted sense at
+       0.04 nA, before the loop ran, and the loop stayed there.
+     - A latch of M_on and an inverter, set by C_kick and C_sense while
+       the supply comes up, released by M_off on stack.
+     - Row ptat_startup_current at every corner.
+   * - 54
+     - major
+     - With M_follow at 1/10 um the collector of Q_unit sat at 1.23 V at
+       ss_cold_highv and peaked at 1.48 to 1.51 V in the 10 us ramp. A
+       weaker M_kick (1/20 um) cut the peak but let the outputs reach half
+       their current only at 1.61 V.
+     - M_follow at 40/0.5 um and M_kick at 1/4 um: 1.36 V peak and 1.22 V
+       at half current (ptat_startup at ss_cold_highv).
+     - Rows ptat_startup_vce and ptat_startup_vdd.
+   * - 55
+     - minor
+     - The ptat bench loaded the outputs at the bias pins of the
+       ideal-bias core, solved in the same deck. Every sweep point then
+       solved the core as well, and one corner took more than 10 minutes.
+     - The outputs are loaded by replicas of the core's input stacks at
+       its unit counts, within 13 mV of ac_core's pin voltages at tt
+       (bias data sheet, Section 7.1).
+     - The pin voltages that the ptat bench prints at every corner.
+   * - 56
+     - minor
+     - The tool holds 2.22 I_0 for the PTAT with its start-up and 5 I_0
+       for a distribution, and the reference draws 2.00 I_0 with no
+       distribution branch.
+     - None yet: with the measured constants the tool would spend the
+       difference on I_0, and the larger capacitors pass the area row.
+     - Pending row picotau:bias-current-model.
+   * - 57
+     - minor
+     - The tool chooses I_bias/I_0 against its 58 dB goal before the
+       mirror counts are rounded, so between 1.356 and 1.362 uA a raised
+       sixth ends at 57.96 to 57.99 dB, and a rounded ratio can leave its
+       sixth (22/19 for 7/6).
+     - None: the plan holds the 56 dB floor after rounding, and the goal
+       only sets where I_bias stops rising.
+     - Tests model-bias-raised and bad-range-just-past in
+       tests/tool.test.
+

@@ -78,7 +78,13 @@ Section 4.2), the PTAT core with its start-up, and the bias distribution.
 At b = 2/3 and r = 1.168 the coefficient is 40.81. The first estimate of
 the plan, 34.89 or 942 nA at 27 nA, left out the input copies and two of
 the three Y branches of each half (design review finding 22). The op
-bench that will measure the current is not built yet. I_0 is set so that the
+bench that will measure the current is not built yet. The last two terms
+are the allowance of architecture Section 3 for the bias. The ptat bench
+reads 2.00 I_0 for the built reference, which has no distribution branch
+(bias data sheet, Section 6), and the allowance is kept until the tool
+holds I_0 by the area row (signoff/pending, picotau:bias-current-model).
+The I_0 is set with the coefficient before the mirror counts are rounded,
+and the printed current takes the rounded ratios. I_0 is set so that the
 worst-corner current with a 10 % margin fills the budget. The corner
 factor is 1.10 (cap_cmim wcs, followed by the trim) x 1.017 (half a trim
 step) x 358.15 K / 300.15 K / (1 + 170 ppm/K x 58 K) = 1.322 at a design
@@ -198,10 +204,23 @@ where dr_core read 57.33 dB against 58.26 dB predicted.
 7 Trim
 ======
 
-The PTAT resistor carries a 4-bit binary trim. Code 8 is the nominal
-resistor and each code moves it by 3.45 % of nominal, so the codes span
-0.724 (code 0) to 1.2415 (code 15) times nominal. The delay follows the
-resistor.
+The PTAT resistor carries a 4-bit binary trim in whole LSB of identical
+rppd segments. The fixed part is 21 LSB and code 8 adds 8, so the
+resistor is (21 + code)/29 of nominal, 0.724 (code 0) to 1.241 (code 15),
+3.45 % of nominal a code. The delay follows the resistor. The tool takes
+the fewest segments an LSB whose length stays within 20 um, from the
+kit's rppd model: 8 segments of 0.5/17.7 um an LSB of 73.88 kohm, 288 in
+all, for the 110 us plan (bias data sheet, Section 4).
+
+The bias mirrors are whole units of one hv PMOS of 2/10 um. The tool takes
+the least I_ol count from 4 to 40 whose I_or, I_bias and I_splitter counts
+all lie within 1 % of their ratios, and every later figure, the predicted
+curve and current among them, takes the rounded ratios. The 110 us plan
+has 15, 16, 10 and 27 units for I_ol, I_or, I_bias and I_splitter (I_or
+16/15 against 1.0591 before rounding, 0.75 % worst), and the PTAT pair
+runs at I_0 on 15 units a side. The bias area is every unit with its
+spacing plus 900 um^2 for the cascode, follower, start-up latch and trim
+switches, 5,904 um^2, and the resistor 6,250 um^2.
 
 The band-pass gain g of every section carries the gain trim, binary
 cells beside M_right (all-pass data sheet, Section 9). The magnitude at
@@ -241,13 +260,13 @@ switches) to the MOS area of the area model.
 8 Plans of the products
 =======================
 
-The figures below come from the tool at the commit of this data sheet, at
+The figures below come from the tool at commit a6aa56b, at
 1.8 V and 27 C, with the gain trim. ``tclsh tool/picotau.tcl size --delay
 110u --budget 1.5u`` prints the 110 us plan. The tool refuses the other
 two at 1.5 uA in one line each,
 
+    picotau: predicted dynamic range 52.54 dB is under 56 dB at I_bias/I_0 = 1.172
     picotau: predicted dynamic range 52.49 dB is under 56 dB at I_bias/I_0 = 1.167
-    picotau: predicted dynamic range 52.48 dB is under 56 dB at I_bias/I_0 = 1.167
 
 for 150 us and 220 us, so their columns come from the package's plan
 with the dynamic-range floor, the MIM limit and the area limit lifted.
@@ -257,8 +276,10 @@ Value                     110 us, 1.5 uA   150 us, 1.5 uA   220 us, 1.5 uA
 ========================  ===============  ===============  ===============
 sections                  1                2                2
 I_0 a section             25.55 nA         8.85 nA          8.83 nA
-I_bias/I_0                2/3              7/6              7/6
-I_splitter                46.35 nA         28.10 nA         28.01 nA
+I_bias/I_0                2/3              34/29            7/6
+I_splitter                46.00 nA         28.09 nA         27.95 nA
+bias mirror units, I_ol,  15, 16, 10, 27   29, 25, 34, 92   12, 11, 14, 38
+I_or, I_bias, I_split
 C_l, C_r a half           50.04, 16.68 pF  6.14, 2.05 pF    11.96, 3.99 pF
 capacitor units           32 of 52.67 um   16 of 36.89 um   16 of 51.51 um
 left, right, splitter     80, 26, 32       222, 10, 64      222, 10, 64
@@ -266,18 +287,18 @@ units
 gain trim                 6 bits, 9.96 %,  6 bits, 9.36 %,  7 bits, 9.36 %,
                           0.050 dB         0.065 dB         0.047 dB
 gain trim area            1,426 um2        2,136 um2        3,715 um2
-I_q at tt, worst          1.032, 1.364 uA  1.032, 1.364 uA  1.032, 1.364 uA
+I_q at tt, worst          1.028, 1.359 uA  1.032, 1.364 uA  1.031, 1.362 uA
 MIM area                  95,473 um2       25,025 um2       46,873 um2
 npn13G2 arrays            108,453 um2      379,987 um2      379,987 um2
-predicted area            297,609 um2      556,726 um2      593,356 um2
-predicted DR              58.31 dB         52.49 dB         52.48 dB
+predicted area            298,821 um2      588,121 um2      609,832 um2
+predicted DR              58.35 dB         52.54 dB         52.49 dB
 worst of 40, trimmed      0.89 dB          1.00 dB          1.00 dB
 worst of 40, untrimmed    1.47 dB          2.66 dB          2.66 dB
 node delay a section      3.27 us          9.43 us          9.46 us
-4 kHz over DC             0.8219           0.9649           0.8575
+4 kHz over DC             0.8184           0.9637           0.8528
 ========================  ===============  ===============  ===============
 
-The 110 us plan lies 0.8 % under the area row. The two plans of two
+The 110 us plan lies 0.4 % under the area row. The two plans of two
 sections are refused on dynamic range first, because their sections add
 their noise at less I_0 each. With one code for both sections their flat
 parts add as they are, so the trimmed worst of 40 samples needs 222 left

@@ -58,7 +58,7 @@ let temp_step = (corner_temp - temp_start)/10
 dc temp $&temp_start $&corner_temp $&temp_step
 let slot = 0
 foreach output $output_list
-  let current = i(vsense_$output)
+  let current = i(vout_$output)
   let rest[slot] = current[length(current) - 1]
   let slot = slot + 1
 end
@@ -94,11 +94,11 @@ while run lt 2
   let worst = 0
   let slot = 0
   foreach output $output_list
-    let current = i(vsense_$output)
+    let current = i(vout_$output)
     let half = 0.5*rest[slot]
     let level = 9.99
     if vecmax(current) ge half
-      meas tran crossing find v(vdd_bias) when i(vsense_$output)=half rise=1
+      meas tran crossing find v(vdd_bias) when i(vout_$output)=half rise=1
       let level = crossing
     end
     if level gt vdd_half[run]

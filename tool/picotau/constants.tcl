@@ -36,8 +36,8 @@ foreach {name value source} {
     current_integrators   4.0           {I_0 into the loop top and through the follower Q3, per I_or and per I_ol, both halves}
     current_bias_branches 4.0           {I_bias into each lossless input and X = I_bias through each lossy follower}
     current_combiner      2.0           {output combiner, the two unipolar sums 2 X + I_in (allpass_core netlist)}
-    current_ptat          2.2222222222  {PTAT core and start-up, 60 nA at 27 nA (architecture Section 3)}
-    current_distribution  5.0           {bias distribution reference branches, 135 nA at 27 nA (architecture Section 3)}
+    current_ptat          2.2222222222  {allowance for the PTAT core and start-up, 60 nA at 27 nA (architecture Section 3); ptat_bias draws 2.00 I_0 with its start-up, 51.8 nA at tt in the ptat bench of commit a6aa56b (bias data sheet, Section 6)}
+    current_distribution  5.0           {allowance for bias distribution branches, 135 nA at 27 nA (architecture Section 3); ptat_bias has none, its outputs come off the loop's mirror gate, and the allowance stays until the tool holds I_0 by the area row (signoff/pending, picotau:bias-current-model)}
 
     corner_cap_spread     1.10          {cap_cmim wcs, trim follows C (cornerCAP)}
     corner_trim_step      1.017         {half a trim step of residual after trim (architecture Section 3)}
