@@ -39,13 +39,12 @@ let planned[6] = {{units_bias}}/{{units_ol}}
 
 * Every vector that outlives one analysis is made here, in the constants
 * plot, because each analysis opens a plot of its own.
-let supply = @vbias[dc]
 
-* Each sweep of the reference starts at 85 C and continues to its
+* Each sweep of the reference starts at 85 C or above and continues to its
 * temperature in ten steps, for every code. The start-up latch holds no
 * current once it has flipped, so at DC both of its states solve, and a
 * fresh operating point at 27 C and below rested in the zero-current state
-* of the loop in 3 to 4 of 40 mismatch samples at tt. From 85 C every run
+* of the loop in 3 to 4 of 40 mismatch samples at tt. From there every run
 * of the bias data sheet found the running state. The ramps of
 * ptat_startup show the start-up itself.
 let supply = @vbias[dc]
@@ -59,6 +58,8 @@ let vce_max_v = 0
 let target = 0
 let production = vector(trim_top + 1)
 let production_all = vector(2*(trim_top + 1))
+let points = 0
+let last = 0
 let trim_code = 0
 let trim_residual_steps = 0
 let i0_trim_na = 0
@@ -84,19 +85,23 @@ let supply_change_pct = 0
 * corner temperature and target
 op
 let corner_temp = v(celsius)
-if abs(corner_temp - 85) lt 0.01
-  let temp_start = 86
+
+* whole-degree steps, so that the sweep ends on the corner exactly
+let temp_step = -ceil((85 - corner_temp)/10 - 0.001)
+if temp_step gt -1
+  let temp_step = -1
 end
-let temp_step = (corner_temp - temp_start)/10
+let temp_start = corner_temp - 10*temp_step
 let target = {{i0}}*v(share)
 
 * production trim at 27 C and 1.8 V: every code, then the nearest
 alter vbias dc = 1.8
-dc temp 85 27 -5.8 vcode 0 $&trim_top 1
+dc temp 87 27 -6 vcode 0 $&trim_top 1
 let production_all = 0.5*(i(vout_iol_p) + i(vout_iol_n))
+let points = length(production_all)/(trim_top + 1)
 let code = 0
 while code le trim_top
-  let production[code] = production_all[11*code + 10]
+  let production[code] = production_all[points*code + points - 1]
   let code = code + 1
 end
 foreach collector_emitter $collector_emitter_list
@@ -150,8 +155,12 @@ foreach collector_emitter $collector_emitter_list
   end
 end
 let i0_corner = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
-let i0_code8_na = i0_corner[11*trim_nominal + 10]
-let i0_na = i0_corner[11*trim_code + 10]
+* The temperature steps are counted in floating point, so the points of
+* each code are counted from the sweep.
+let points = length(i0_corner)/(trim_top + 1)
+let last = points*trim_code + points - 1
+let i0_code8_na = i0_corner[points*trim_nominal + points - 1]
+let i0_na = i0_corner[last]
 
 * each output over I_0 at the trimmed code against its planned ratio, and
 * the worst
@@ -159,26 +168,26 @@ let output_total = 0
 let slot = 0
 foreach output $output_list
   let sweep = 1e9*i(vout_$output)
-  let measured = sweep[11*trim_code + 10]
+  let measured = sweep[last]
   let output_total = output_total + measured
   let error = 100*(measured/i0_na/planned[slot] - 1)
   let ratio_error_{$output}_pct = error
   let pins = v(out_$output)
-  let pin_{$output}_v = pins[11*trim_code + 10]
+  let pin_{$output}_v = pins[last]
   if abs(error) gt abs(ratio_error_max_pct)
     let ratio_error_max_pct = error
   end
   let slot = slot + 1
 end
 let sweep = -1e9*i(vbias)
-let iq_bias_na = sweep[11*trim_code + 10] - output_total
+let iq_bias_na = sweep[last] - output_total
 let iq_bias_over_i0 = iq_bias_na/i0_na
 
 * I_0 from -20 to 85 C against absolute temperature, code held
 alter vcode dc = trim_code
 dc temp 85 -20 -10.5
 let i0_sweep = 0.5*(i(vout_iol_p) + i(vout_iol_n))
-let ptat_exponent = ln(i0_sweep[0]/i0_sweep[10])/ln((85 + 273.15)/(-20 + 273.15))
+let ptat_exponent = ln(i0_sweep[0]/i0_sweep[length(i0_sweep) - 1])/ln((85 + 273.15)/(-20 + 273.15))
 foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
@@ -189,7 +198,8 @@ end
 * I_0 from 1.5 to 2.0 V, code held
 dc temp $&temp_start $&corner_temp $&temp_step vbias 1.5 2.0 0.5
 let i0_sweep = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
-let supply_change_pct = 100*(i0_sweep[21] - i0_sweep[10])/i0_na
+let points = length(i0_sweep)/2
+let supply_change_pct = 100*(i0_sweep[2*points - 1] - i0_sweep[points - 1])/i0_na
 foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v

@@ -42,18 +42,21 @@ let step = 0
 let late = 0
 let worst = 0
 
-* operating point the transients must reach, by continuation from 85 C
+* operating point the transients must reach, by continuation from 85 C or above
 * The start-up latch holds no current once it has flipped, so at DC both
 * of its states solve, and a fresh operating point at 27 C and below
 * rested in the zero-current state of the loop in 3 to 4 of 40 mismatch
-* samples at tt. From 85 C in ten steps every run of the bias data sheet
+* samples at tt. In ten steps from there every run of the bias data sheet
 * found the running state.
 op
 let corner_temp = v(celsius)
-if abs(corner_temp - 85) lt 0.01
-  let temp_start = 86
+
+* whole-degree steps, so that the sweep ends on the corner exactly
+let temp_step = -ceil((85 - corner_temp)/10 - 0.001)
+if temp_step gt -1
+  let temp_step = -1
 end
-let temp_step = (corner_temp - temp_start)/10
+let temp_start = corner_temp - 10*temp_step
 
 dc temp $&temp_start $&corner_temp $&temp_step
 let slot = 0

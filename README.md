@@ -15,8 +15,12 @@ bias and a 6-bit gain trim, and its ac_core bench (which finds the gain
 code first), its latch_core bench and its dr_core bench (A-weighted noise
 and the input at 7 % THD, with the spec script spec/figures.py as its post
 script) run at every corner on the schematic, with 40 mismatch samples of
-ac_core; its layout, the PTAT bias and the delay_line top are not built
-yet.
+ac_core. The PTAT reference (ptat_bias, with its start-up latch, 4-bit
+trimmed rppd resistor and bias mirrors) is built as a netlist from the
+tool, and its ptat bench (trim emulation, mirror ratios, drift, trim
+ladder) and ptat_startup bench (10 us and 10 ms supply ramps) run at
+every corner on the schematic. The layouts of the core and the reference
+and the delay_line top are not built yet.
 
 ## 1 Set-up and use
 
@@ -72,6 +76,6 @@ The folders are listed below.
 | benches/ | cell testbenches and the deck runner used while designing |
 | layout/ | Magic Tcl layout scripts and their device library |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | tool, cell, all-pass and mismatch data sheets, design review, crossings, CI times |
+| doc/ | tool, cell, all-pass, mismatch and bias data sheets, design review, crossings, CI times |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures, tests/faults |
 | build/ | everything generated, never committed |
