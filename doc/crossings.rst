@@ -97,3 +97,36 @@ tl_lossless exceeds 1.5 V at both 2.0 V hot crossings, as for tl_lossy.
 The delay_line benches, ptat_bias and the mismatch runs are not built, so
 the crossings of the line and its bias are still open (signoff/pending row
 picotau:crossings).
+
+3 Crossings of ptat_bias
+========================
+
+The ptat and ptat_startup benches were run once outside CI at the same
+crossings, on the schematic of ptat_bias of commit c22b8d2 (the netlist
+emitted by the tool), with benches/run.tcl, one ngspice thread a run. The
+start-up bench ran with its figures renamed as in the next commit
+(final_10us_pct, final_10ms_pct), because run.tcl takes a line that starts
+with "error" for an ngspice error. Every figure holds the limit of its row
+at every crossing. The results are listed below (trim residual in steps,
+errors and changes in percent, V_CE and vdd in volts, settling in ms).
+
+===================  =====  ========  =======  ========  ======  =====  ========  =======  ======  ======
+Crossing             code   residual  ratio    exponent  supply  V_CE   vdd at    settle   final   V_CE
+                                      error                             half                       ramps
+===================  =====  ========  =======  ========  ======  =====  ========  =======  ======  ======
+slow_cold_1v5        3      0.224     0.181    0.991     0.278   1.178  1.165     0.052    0.0001  1.335
+slow_hot             3      0.224     0.067    0.990     0.127   1.170  1.095     0.043    0.0003  1.086
+fast_cold_2v0        15     0.199     0.096    0.964     0.223   1.018  1.143     0.057    0.0005  1.208
+fast_hot_1v5         15     0.199     0.069    0.970     0.002   1.006  0.951     0.037    -0.0001 0.905
+fast_hot_2v0         15     0.199     0.049    0.964     0.002   0.997  1.004     0.035    0.0002  0.922
+mos_sf               8      0.320     0.084    0.983     0.214   1.113  1.119     0.038    0.0004  1.196
+mos_fs               8      0.315     0.084    0.975     0.202   1.050  1.082     0.047    0.0003  1.144
+slow_mos_fast_rest   15     0.180     0.068    0.986     0.053   1.133  1.086     0.038    0.0001  1.052
+fast_mos_slow_rest   3      0.242     0.181    0.981     0.253   1.051  1.157     0.036    0.0003  1.205
+typical_cold_1v5     8      0.317     0.174    0.982     0.262   1.101  1.149     0.056    0.0002  1.259
+typical_hot_2v0      8      0.317     0.049    0.977     0.092   1.078  1.071     0.039    0.0000  1.015
+===================  =====  ========  =======  ========  ======  =====  ========  =======  ======  ======
+
+The largest V_CE, 1.335 V in the 10 us ramp of slow_cold_1v5, is the
+collector of Q_unit while M_kick holds the mirror gate down (bias data
+sheet, Section 3).

@@ -142,8 +142,8 @@ let vdd_half_10us_v = vdd_half[0]
 let vdd_half_10ms_v = vdd_half[1]
 let settle_10us_ms = settle[0]
 let settle_10ms_ms = settle[1]
-let error_10us_pct = final_error[0]
-let error_10ms_pct = final_error[1]
+let final_10us_pct = final_error[0]
+let final_10ms_pct = final_error[1]
 let vdd_half_v = vdd_half[0]
 if vdd_half[1] gt vdd_half[0]
   let vdd_half_v = vdd_half[1]
@@ -163,8 +163,8 @@ print vdd_half_v
 print settle_10us_ms
 print settle_10ms_ms
 print settle_ms
-print error_10us_pct
-print error_10ms_pct
+print final_10us_pct
+print final_10ms_pct
 print final_error_pct
 print vce_max_v
 .endc
