@@ -229,6 +229,12 @@ final against op, %        0.0004    -0.0000   0.0001    0.0001       0.0002    
 V_CE largest, ramps, V     1.171     1.341     0.921     0.913        1.359          1.186     0.922
 =========================  ========  ========  ========  ===========  =============  ========  ========
 
+The replica loads of commit c22b8d2 carried the npn13G2 default of
+self-heating. The next commits hold it off in the loads, as in every
+cell, because it stopped two stand-in runs of the tests from converging.
+At ss_cold that moves the residual from 0.224 to 0.204 steps (own signoff
+sim run), and the figures of this section were not run again.
+
 The settling of the 10 ms ramp reads 0 because every output is within
 1 % of its operating point when vdd passes 90 %. The exponent lies under
 1 because the rppd temperature coefficient, 170 ppm/K, raises R by 1.8 %

@@ -162,6 +162,12 @@ let last = points*trim_code + points - 1
 let i0_code8_na = i0_corner[points*trim_nominal + points - 1]
 let i0_na = i0_corner[last]
 
+* a reference that does not run voids the run: the vector printed below
+* does not exist
+if i0_na lt 0.01e9*target
+  print reference_not_running
+end
+
 * each output over I_0 at the trimmed code against its planned ratio, and
 * the worst
 let output_total = 0

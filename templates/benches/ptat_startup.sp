@@ -81,6 +81,12 @@ while run lt 2
   alter @vbias[pwl] = [ 0 0 $&ramp $&supply ]
   tran $&step $&stop 0 10u
 
+  * a transient that stopped short voids the run: the vector printed below
+  * does not exist
+  if time[length(time) - 1] lt 0.999*stop
+    print transient_stopped_short
+  end
+
   * npn13G2 collector-emitter voltage over the whole ramp
   foreach collector_emitter $collector_emitter_list
     let candidate = vecmax($collector_emitter)

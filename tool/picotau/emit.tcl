@@ -271,7 +271,7 @@ proc picotau::bias_loads {plan} {
             while {$left > 0} {
                 set emitters [expr {min(10, $left)}]
                 incr index
-                lappend lines [format "%-15s %-13s %-13s %-13s 0 npn13G2 Nx=%d" \
+                lappend lines [format "%-15s %-13s %-13s %-13s 0 npn13G2 Nx=%d selft=0" \
                     XQload_${output}_${stage}_$index $node $node $below $emitters]
                 incr left -$emitters
             }
