@@ -5,6 +5,40 @@ picotau CI times
 1 Measured step times
 =====================
 
+The run of commit 74770b2, with ptat_bias and its two benches and the
+start-up fault, ran in a clean clone with an empty HOME on 2026-12-23,
+held to cores 0 and 1 with taskset. For its first 4 minutes cores 4 to 7
+ran tests/ptat.test, and the machine was quiet after that. The steps are
+listed below.
+
+=============================================  ============
+Step                                           74770b2,
+                                               2 cores
+=============================================  ============
+build (tool emit, netlists, Magic layouts)     6.7 s
+signoff run (drc, lvs, pex, spec, 12 faults)   3,248.8 s
+of it: spec group                              2,915 s
+of it: faults group                            332 s
+unit tests (467 cases)                        228.4 s
+whole .ci/run                                  3,496.7 s   
+=============================================  ============
+
+The decks of the spec group took the times below (file times of each
+deck and its log, one ngspice thread each, two at a time): dr_core
+3,027 s over five corners (957 s at ss_cold_highv), ptat 1,095 s over
+seven runs (up to 280 s a run), ac_core 1,028 s over 47 runs, latch_core
+447 s and ptat_startup 108 s. The ptat bench sweeps every code at ten
+temperature steps twice, 352 points with the continuation from 85 C, and
+is the first lever on it: fewer steps or one code sweep at the corner
+from a single continuation. dr_core took about twice its time of commit
+a4843f6, which was not analysed. The run ended SIGNOFF OPEN with every
+failure on the pending list and 11 of 12 faults caught
+(cap_ratio_one_half listed). The whole run is near the 60 minutes of the
+specification on 2 cores: 58.3 minutes, 467 of 467 unit cases passed.
+
+1.1 Earlier runs
+----------------
+
 The times below were measured on .ci/run in clean clones with an empty
 HOME on 2026-12-23. The runs of commit a4843f6 ran side by side, held to
 cores 0 to 1 and 2 to 7 with taskset; for the first 12 minutes the cores

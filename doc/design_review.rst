@@ -1030,4 +1030,24 @@ The cases below were found while ptat_bias and its benches were built
        only sets where I_bias stops rising.
      - Tests model-bias-raised and bad-range-just-past in
        tests/tool.test.
+   * - 58
+     - minor
+     - ptat_startup printed error_10us_pct and error_10ms_pct, and
+       benches/run.tcl takes any line that starts with "error" for an
+       ngspice error, so every start-up run of the tests and the
+       crossings was voided while signoff read the figures.
+     - The figures are final_10us_pct and final_10ms_pct.
+     - The start-up tests in tests/ptat.test; the crossings of
+       doc/crossings.rst, Section 3.
+   * - 59
+     - minor
+     - A start-up transient that ngspice cut short (timestep too small)
+       was still measured, and read a final error of 1.04e10 % on a
+       stand-in; a reference at zero voided the ptat bench only through a
+       division by zero.
+     - The start-up bench voids a run whose transient ends before its stop
+       time, and the ptat bench one whose trimmed I_0 is under 1 % of its
+       target.
+     - Tests ptat_startup-aborted-ramp and ptat-dead-reference in
+       tests/ptat.test.
 
