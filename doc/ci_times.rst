@@ -19,8 +19,8 @@ build (tool emit, netlists, Magic layouts)     6.7 s
 signoff run (drc, lvs, pex, spec, 12 faults)   3,248.8 s
 of it: spec group                              2,915 s
 of it: faults group                            332 s
-unit tests (467 cases)                        228.4 s
-whole .ci/run                                  3,496.7 s   
+unit tests (467 cases)                         228.4 s
+whole .ci/run                                  3,496.7 s
 =============================================  ============
 
 The decks of the spec group took the times below (file times of each
