@@ -47,6 +47,18 @@ proc picotau::capacitor_lines {plan} {
     join $lines \n
 }
 
+# Unit capacitance of the corner over typical (share_cap, from cap_carea
+# and cap_cpara of the kit's capacitor corners), which the delay trim
+# follows
+proc picotau::share_params {plan} {
+    set side [number [dict get $plan cap_unit_side_um]]
+    join [list \
+        [format ".param cap_unit=%s cap_side_um=%s cap_perimeter=%s temp_plan=%s" \
+            [number [dict get $plan cap_unit_f]] $side \
+            [number [constant cap_perimeter_density]] [number [dict get $plan temp_c]]] \
+        ".param share_cap={(cap_carea*cap_side_um*cap_side_um + cap_cpara*4*cap_perimeter*cap_side_um)/cap_unit}"] \n
+}
+
 # Ideal trimmed PTAT bias of the core benches. Every current follows
 # absolute temperature, as the PTAT reference does, and the unit capacitance
 # of the corner (cap_carea and cap_cpara of the kit's capacitor corners), as
@@ -57,13 +69,8 @@ proc picotau::capacitor_lines {plan} {
 # would, because a clamp with a kink at vdd stopped the overload transient
 # of latch_core (timestep too small at the loop top).
 proc picotau::core_bias {plan} {
-    set side [number [dict get $plan cap_unit_side_um]]
-    set lines [list \
-        [format ".param cap_unit=%s cap_side_um=%s cap_perimeter=%s temp_plan=%s" \
-            [number [dict get $plan cap_unit_f]] $side \
-            [number [constant cap_perimeter_density]] [number [dict get $plan temp_c]]] \
-        ".param share_cap={(cap_carea*cap_side_um*cap_side_um + cap_cpara*4*cap_perimeter*cap_side_um)/cap_unit}" \
-        [format "%-11s %-11s %-11s %s" Vsupply vdd 0 "{vdd}"]]
+    set lines [split [share_params $plan] \n]
+    lappend lines [format "%-11s %-11s %-11s %s" Vsupply vdd 0 "{vdd}"]
     foreach {name node key} {Bsplit isplit i_splitter_a  Bor_p ior_p i_or_a  Bor_n ior_n i_or_a
                              Bol_p iol_p i_ol_a  Bol_n iol_n i_ol_a  Bbias_p ibias_p i_bias_a
                              Bbias_n ibias_n i_bias_a} {
@@ -281,11 +288,6 @@ proc picotau::bias_loads {plan} {
     join $lines \n
 }
 
-# Unit capacitance of the corner over typical, as the ideal bias of the
-# core benches takes it
-proc picotau::share_params {plan} {
-    join [lrange [split [core_bias $plan] \n] 0 1] \n
-}
 
 # Values each output takes, its template, and the unit array it needs
 proc picotau::template_values {plan} {

@@ -118,7 +118,7 @@ proc picotau::ptat_resistor {resistor} {
     set heads [expr {2.0 * [constant rppd_head_ohm] / $width}]
     set grid  [constant mos_grid]
     for {set per_lsb 1} {$per_lsb <= 1000} {incr per_lsb} {
-        set length [expr {([expr {$lsb / $per_lsb}] - $heads) * $weff / [constant rppd_sheet]}]
+        set length [expr {($lsb / $per_lsb - $heads) * $weff / [constant rppd_sheet]}]
         if {$length <= [constant rppd_segment]} {
             break
         }
