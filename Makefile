@@ -23,7 +23,7 @@ TEMPLATES  := $(wildcard templates/*/*)
 NETLISTS   := $(sort $(CELLS:%=$(EMIT)/cells/%.spice) $(CORE_CELLS:%=$(EMIT)/cells/%.spice))
 LAYOUTS    := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all emit netlists layouts check-tool check-guard signoff unit-tests test crossings study clean
+.PHONY: all emit netlists layouts check-tool check-guard signoff unit-tests misses test crossings study clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -92,11 +92,25 @@ signoff: all
 	@time signoff run signoff/delay_line.toml
 
 # The summary line is repeated after the time so that it stays last.
+# The ptat stand-in cases take about half the time, so they run in a
+# process of their own beside the other files.
 unit-tests:
 	@echo "== unit tests"
 	@mkdir -p build
-	@status=0; time tclsh tests/all.tcl > build/unit-tests.txt 2>&1 || status=1; \
-	head -n -1 build/unit-tests.txt; tail -n 1 build/unit-tests.txt; exit $$status
+	@status=0; time { \
+	    tclsh tests/all.tcl -file ptat.test > build/unit-tests-ptat.txt 2>&1 & ptat=$$!; \
+	    tclsh tests/all.tcl -notfile ptat.test > build/unit-tests.txt 2>&1 || status=1; \
+	    wait $$ptat || status=1; }; \
+	head -n -1 build/unit-tests.txt; head -n -1 build/unit-tests-ptat.txt; \
+	tail -q -n 1 build/unit-tests.txt build/unit-tests-ptat.txt | awk \
+	    '/^[0-9]+ passed, [0-9]+ failed$$/ {passed += $$1; failed += $$3; lines++} \
+	     END {if (lines != 2) {print "unit tests: a process ended without its totals"; exit 1} \
+	          print passed " passed, " failed " failed"}' || status=1; \
+	exit $$status
+
+# cases of known weaknesses, which fail until they are mended
+misses:
+	PICOTAU_MISSES=1 tclsh tests/all.tcl
 
 # The test summary is printed last, after sign-off and the pending list.
 test: all

@@ -207,8 +207,8 @@ proc study::sample_figures {folder sample} {
         if {[string match *no_grid_bracket_for_target* $line]} {
             lappend problems "sample $sample: the bench found no grid bracket for a delay target in $path"
         }
-        if {[string match *gtrim_search_failed* $line]} {
-            lappend problems "sample $sample: the gain-trim search of the bench broke off in $path"
+        if {[string match *trim_search_failed* $line]} {
+            lappend problems "sample $sample: the trim search of the bench broke off in $path"
         }
     }
     set values {}

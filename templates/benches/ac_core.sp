@@ -14,8 +14,11 @@ Iinput      0           iin         dc 0 ac 1
 * gain-trim gates, set by the code search below
 {{gtrim_sources}}
 
+* flat trim, at the code of the parameter ftrim_code
+{{ftrim_sources}}
+
 * device under test
-Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} allpass_core
+Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} {{ftrim_pins}} allpass_core
 
 * load held at vdd/2, output current out of iout through Vsense
 Vload       load        0           {vdd/2}
@@ -45,6 +48,8 @@ let gtrim_runs = 0
 let gtrim_broken = 0
 let mag_dev_untrimmed_db = 0
 let gain_200hz_db = 0
+let gain_200hz_untrimmed_db = 0
+let lf_gain_untrimmed = 0
 let vce_max_v = 0
 let dead_halves = 0
 let iout_offset_na = 0
@@ -54,13 +59,45 @@ let iout_offset_na = 0
 * analysis itself.
 save i(vsense)
 
-while gtrim_phase lt 9
+* flat-trim search, judged at the chosen gain code
+* The scale of both input copies is linear in the flat code, so the code
+* that brings 200 Hz to 0 dB follows from the 200 Hz magnitude and the
+* planned step, computed from the mid-code response where the gain code
+* moves and otherwise from the response at the chosen gain code. One
+* response at both codes confirms it, and past half a step the neighbour
+* towards 0 dB is measured too.
+let ftrim_mid = {{ftrim_mid}}
+let ftrim_top = {{ftrim_top}}
+let ftrim_step = {{ftrim_step}}
+let ftrim_step_db = {{ftrim_step_db}}
+let ftrim_seen = vector(ftrim_top + 1)*0
+let ftrim_value = vector(ftrim_top + 1)*0
+let ftrim_next = ftrim_mid
+let ftrim_phase = 0
+let ftrim_code = ftrim_mid
+let ftrim_runs = 0
+let final_residual = 0
+
+* The flat code moves the gain criterion by up to half a step, through the
+* rest currents that it scales. Where the confirming response reads the
+* gain residual past half a step, the neighbouring gain code is measured at
+* the flat code and the nearer of the two kept.
+let touch_phase = 0
+let touch_residual = 0
+
+while (gtrim_phase lt 9) | (ftrim_phase lt 9) | (touch_phase lt 9)
   let code = gtrim_next
 {{gtrim_setting}}
+  let flat_code = ftrim_next
+{{ftrim_setting}}
 
   * response, 40 points a decade
   ac dec 40 20 20k
-  let gtrim_runs = gtrim_runs + 1
+  if (gtrim_phase lt 9) | (touch_phase eq 1) | (touch_phase eq 2)
+    let gtrim_runs = gtrim_runs + 1
+  else
+    let ftrim_runs = ftrim_runs + 1
+  end
   let hertz = real(frequency)
   let gain_db = 20*log10(mag(i(vsense)) + 1e-30)
   let count = length(hertz)
@@ -88,18 +125,25 @@ while gtrim_phase lt 9
   end
   let residual = edge_db[1] - edge_db[0]
   let gain_200hz_db = edge_db[0]
-  let gtrim_seen[code] = 1
-  let gtrim_value[code] = residual
+  let final_residual = residual
+  let searching = gtrim_phase lt 9
+  if searching
+    let gtrim_seen[code] = 1
+    let gtrim_value[code] = residual
+  end
 
-  * a missing or broken response ends the search
+  * a missing or broken response ends both searches
   let sound = (edge_found[0] gt 0.5) & (edge_found[1] gt 0.5) & (abs(residual) lt 100) & (abs(edge_db[0]) lt 100)
   if sound lt 0.5
     let gtrim_broken = 1
     let gtrim_phase = 9
+    let ftrim_phase = 9
   end
 
-  * mid code: untrimmed flatness and the computed code
+  * mid codes: untrimmed figures and the computed gain code
   if gtrim_phase eq 0
+    let gain_200hz_untrimmed_db = edge_db[0]
+    let lf_gain_untrimmed = real(i(vsense)[0])
     let index = 0
     while index < count
       if hertz[index] >= 199.9999
@@ -119,6 +163,17 @@ while gtrim_phase lt 9
     if computed ne code
       let gtrim_next = computed
       let gtrim_phase = 1
+
+      * The gain code moves 200 Hz by about 0.1 dB per unit of gain, a few
+      * thousandths of a dB over the range, so the flat code is computed
+      * here too and the gain confirmation confirms both.
+      let flat_computed = ftrim_mid + floor((10^(-edge_db[0]/20) - 1)/ftrim_step + 0.5)
+      let flat_computed = flat_computed*(flat_computed ge 0)
+      let flat_computed = flat_computed - (flat_computed - ftrim_top)*(flat_computed gt ftrim_top)
+      if flat_computed ne ftrim_mid
+        let ftrim_next = flat_computed
+        let ftrim_phase = 1
+      end
     end
   end
 
@@ -193,14 +248,104 @@ while gtrim_phase lt 9
   if gtrim_runs ge 12
     let gtrim_broken = 1
     let gtrim_phase = 9
+    let ftrim_phase = 9
+  end
+
+  * flat code from the response at the chosen gain code
+  if (gtrim_phase eq 9) & (ftrim_phase lt 9)
+    let gtrim_next = gtrim_code
+    let ftrim_seen[flat_code] = 1
+    let ftrim_value[flat_code] = edge_db[0]
+  end
+  if (gtrim_phase eq 9) & (ftrim_phase eq 0)
+    let computed = ftrim_mid + floor((10^(-edge_db[0]/20) - 1)/ftrim_step + 0.5)
+    let computed = computed*(computed ge 0)
+    let computed = computed - (computed - ftrim_top)*(computed gt ftrim_top)
+    let ftrim_code = flat_code
+    let ftrim_phase = 9
+    if computed ne flat_code
+      let ftrim_next = computed
+      let ftrim_phase = 1
+    end
+  end
+  * A carry can step by more than its plan under mismatch, so a neighbour
+  * measured before, the mid code, competes with the confirmed code.
+  if (gtrim_phase eq 9) & (ftrim_phase eq 1) & (flat_code ne ftrim_mid)
+    let ftrim_code = flat_code
+    let ftrim_phase = 9
+    if abs(edge_db[0]) gt ftrim_step_db/2
+      let neighbour = flat_code + (edge_db[0] lt 0) - (edge_db[0] gt 0)
+      if (neighbour ge 0) & (neighbour le ftrim_top)
+        if ftrim_seen[neighbour] lt 0.5
+          let ftrim_next = neighbour
+          let ftrim_phase = 2
+        else
+          if abs(ftrim_value[neighbour]) lt abs(edge_db[0])
+            let ftrim_code = neighbour
+            let ftrim_next = neighbour
+            let ftrim_phase = 3
+          end
+        end
+      end
+    end
+  end
+  if (gtrim_phase eq 9) & (ftrim_phase eq 2) & (flat_code eq ftrim_next) & (flat_code ne ftrim_code)
+    let ftrim_phase = 9
+    if abs(ftrim_value[flat_code]) lt abs(ftrim_value[ftrim_code])
+      let ftrim_code = flat_code
+    else
+      let ftrim_next = ftrim_code
+      let ftrim_phase = 3
+    end
+  end
+  if (gtrim_phase eq 9) & (ftrim_phase eq 3) & (flat_code eq ftrim_code)
+    let ftrim_phase = 9
+  end
+  if ftrim_runs ge 4
+    let gtrim_broken = 1
+    let ftrim_phase = 9
+  end
+
+  * gain touch-up at the flat code
+  if touch_phase eq 2
+    let touch_phase = 9
+  end
+  if touch_phase eq 1
+    let touch_phase = 9
+    if abs(residual) gt abs(touch_residual)
+      let gtrim_code = gtrim_next + (touch_residual gt 0) - (touch_residual lt 0)
+      let gtrim_next = gtrim_code
+      let touch_phase = 2
+    else
+      let gtrim_code = code
+    end
+  end
+  if (gtrim_phase eq 9) & (ftrim_phase eq 9) & (touch_phase eq 0)
+    let touch_phase = 9
+    if (abs(residual) gt gtrim_slope/2) & (gtrim_broken lt 0.5)
+      let neighbour = gtrim_code - (residual gt 0) + (residual lt 0)
+      if (neighbour ge 0) & (neighbour le gtrim_top)
+        let touch_residual = residual
+        let gtrim_next = neighbour
+        let touch_phase = 1
+      end
+    end
+  end
+  if gtrim_broken gt 0.5
+    let touch_phase = 9
   end
 end
 if gtrim_broken gt 0.5
-  print gtrim_search_failed
+  print trim_search_failed
 end
-let gtrim_residual_db = gtrim_value[gtrim_code]
+
+* residuals of both trims on the last response, at the chosen codes
+let gtrim_residual_db = final_residual
 let gtrim_residual_steps = gtrim_residual_db/gtrim_slope
 let gtrim_gain_pct = 100*{{gtrim_step}}*(gtrim_code - gtrim_mid)
+let ftrim_residual_db = gain_200hz_db
+let ftrim_residual_steps = ftrim_residual_db/ftrim_step_db
+let ftrim_gain_pct = 100*ftrim_step*(ftrim_code - ftrim_mid)
 set ac_plot = $curplot
 
 * operating point at the chosen code, every node saved for the V_CE list
@@ -340,6 +485,13 @@ print gtrim_residual_steps
 print gtrim_gain_pct
 print gain_200hz_db
 print mag_dev_untrimmed_db
+print gain_200hz_untrimmed_db
+print lf_gain_untrimmed
+print ftrim_code
+print ftrim_runs
+print ftrim_residual_db
+print ftrim_residual_steps
+print ftrim_gain_pct
 print iout_offset_na
 .endc
 

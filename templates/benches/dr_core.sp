@@ -12,8 +12,11 @@ Iinput      0           iin         dc 0 ac 1 sin(0 1n 1k)
 * gain trim at the mid code
 {{gtrim_sources}}
 
+* flat trim, at the code of the parameter ftrim_code
+{{ftrim_sources}}
+
 * device under test
-Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} allpass_core
+Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} {{ftrim_pins}} allpass_core
 
 * load held at vdd/2, output current out of iout through Vsense
 Vload       load        0           {vdd/2}
@@ -39,6 +42,7 @@ set wr_vecnames
 
 op
 set book = $curplot
+let ftrim_applied = {{ftrim_read}}
 let vce_max_v = 0
 set vce_worst = "none"
 foreach collector_emitter $collector_emitter_list
@@ -76,21 +80,25 @@ let noise_a_pa = 1e12*noise1.noise_rms
 * ----------------------------------------------------------------------------
 
 * Each run settles for 1 ms and records one cycle in 64 points. The grid
-* rises in 1 dB steps from the start level, at most 24 of them, to the first
-* input whose THD reaches 7 %. Three bisections in dB then narrow that
-* bracket, so the figure is the lower crossing even where THD dips again
-* at larger inputs.
+* rises in 3 dB steps from the start level, at most 8 of them, to the first
+* input whose THD reaches 7 %. Five bisections in dB then narrow that
+* bracket to 0.094 dB, so the figure is the lower crossing even where THD
+* dips again at larger inputs, unless the dip lies inside one 3 dB step.
 *
 * When the loops clip, the excess input current drives the Q2 and Q5 arrays
 * of the lossy loop into deep saturation, where trapezoidal steps collapse
 * (timestep too small at 83 nA peak at tt). Gear steps with tight tolerances
 * carry the transient through, and the charge tolerance must sit far below
-* the femtocoulombs of the loop nodes to control their step.
-option method=gear reltol=1e-4 chgtol=1e-18 abstol=1e-15
+* the femtocoulombs of the loop nodes to control their step. At these
+* tolerances the transient's operating point failed at ss_cold_highv with
+* the flat trim at its top code (gmin and source stepping both failed),
+* so every node gets 1 Tohm to ground, under 2 pA against 20 nA of I_0.
+option method=gear reltol=1e-4 chgtol=1e-18 abstol=1e-15 rshunt=1e12
 
 let start = {{thd_start}}
-let grid_steps = 24
-let bisections = 3
+let grid_steps = 8
+let grid_db = 3
+let bisections = 5
 let limit_pct = 7
 let found = 0
 let halved = 0
@@ -110,7 +118,7 @@ while iteration < grid_steps + bisections
     if iteration >= grid_steps
       break
     end
-    let level = start*10^(iteration/20)
+    let level = start*10^(grid_db*iteration/20)
   end
   let peak = level*sqrt(2)
   alter @iinput[sin] = [ 0 $&peak 1k ]
@@ -194,6 +202,7 @@ print dr_db
 print iin_below_na
 print thd_below_pct
 print vce_max_v
+print ftrim_applied
 .endc
 
 .end

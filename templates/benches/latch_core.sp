@@ -14,8 +14,11 @@ Binput      0           iin         i={{overload}}*sin(2*pi*1k*(time-4m))*u(time
 * gain trim at the mid code
 {{gtrim_sources}}
 
+* flat trim, at the code of the parameter ftrim_code
+{{ftrim_sources}}
+
 * device under test
-Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} allpass_core
+Xdut        iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd 0 {{gtrim_pins}} {{ftrim_pins}} allpass_core
 
 * load held at vdd/2, output current out of iout through Vsense
 Vload       load        0           {vdd/2}
@@ -29,13 +32,17 @@ set capacitor_list = ( v(xdut.cap_r_p) v(xdut.cap_l_p) v(xdut.cap_r_n) v(xdut.ca
 op
 set rest_plot = $curplot
 
-* supply and bias switched on at zero with every node at 0 V
+* supply and bias switched on at zero with every node at 0 V, the supply
+* in 1 us
 * Past clipping the trapezoidal steps collapse, so Gear is used. The step
 * is held to 5 us and abstol to 10 fA, five decades under the branch
 * currents, because with 20 us and 1 fA the burst stopped the core of 80
 * left units at up to four corners (timestep too small at the loop top).
+* The supply ramps in 1 us from 0 V, and the print step of 1 us also
+* sets the first step: a supply step with a 5 us print step left the
+* first timepoint unsolved at three corners once the flat trim was in.
 option method=gear reltol=1e-4 chgtol=1e-18 abstol=1e-14
-tran 5u 12m 0 5u uic
+tran 1u 12m 0 5u uic
 set run_plot = $curplot
 
 * largest distance from the rest state before and after the burst

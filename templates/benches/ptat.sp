@@ -145,9 +145,21 @@ let ladder_error_7_pct = 100*(production[trim_nominal]/production[7]*(trim_base 
 let ladder_error_9_pct = 100*(production[trim_nominal]/production[9]*(trim_base + trim_nominal)/(trim_base + 9) - 1)
 let ladder_error_15_pct = 100*(production[trim_nominal]/production[trim_top]*(trim_base + trim_nominal)/(trim_base + trim_top) - 1)
 
-* corner's own supply and temperature, every code
+* corner's own supply and temperature, at code 8 and then at the trimmed
+* code; the other codes are swept at 27 C and 1.8 V only
 alter vbias dc = supply
-dc temp $&temp_start $&corner_temp $&temp_step vcode 0 $&trim_top 1
+alter vcode dc = trim_nominal
+dc temp $&temp_start $&corner_temp $&temp_step
+let i0_corner = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
+let i0_code8_na = i0_corner[length(i0_corner) - 1]
+foreach collector_emitter $collector_emitter_list
+  let candidate = vecmax($collector_emitter)
+  if candidate > vce_max_v
+    let vce_max_v = candidate
+  end
+end
+alter vcode dc = trim_code
+dc temp $&temp_start $&corner_temp $&temp_step
 foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
@@ -155,11 +167,7 @@ foreach collector_emitter $collector_emitter_list
   end
 end
 let i0_corner = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
-* The temperature steps are counted in floating point, so the points of
-* each code are counted from the sweep.
-let points = length(i0_corner)/(trim_top + 1)
-let last = points*trim_code + points - 1
-let i0_code8_na = i0_corner[points*trim_nominal + points - 1]
+let last = length(i0_corner) - 1
 let i0_na = i0_corner[last]
 
 * a reference that does not run voids the run: the vector printed below
@@ -190,7 +198,6 @@ let iq_bias_na = sweep[last] - output_total
 let iq_bias_over_i0 = iq_bias_na/i0_na
 
 * I_0 from -20 to 85 C against absolute temperature, code held
-alter vcode dc = trim_code
 dc temp 85 -20 -10.5
 let i0_sweep = 0.5*(i(vout_iol_p) + i(vout_iol_n))
 let ptat_exponent = ln(i0_sweep[0]/i0_sweep[length(i0_sweep) - 1])/ln((85 + 273.15)/(-20 + 273.15))

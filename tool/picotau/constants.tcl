@@ -64,8 +64,6 @@ foreach {name value source} {
 
     npn_sigma             0.10          {area sigma of every npn13G2 instance whatever its Nx (kit mismatch models)}
     sigma_ptat            0.030         {PTAT-pair share of the 8 % untrimmed delay sigma that keeps samples in the delay-trim range}
-    sigma_loss_single     0.20          {sigma of the loss of tl_lossless at one unit a device, Q1, Q3, Q5 and Q7 at 10 % each by hand, 0.18 to 0.22 from lf_gain at 8 to 32 units}
-    sigma_loss            0.0354        {loss sigma at which 40 samples of ac_core at tt held lf_gain and latched no half, 32 units (mismatch data sheet, Section 5)}
     halves                2             {class-AB halves averaged in the flatness}
     units_min             4             {smallest even count of the common-centroid rows}
     units_leaf_lossy      4             {tl_lossy as a leaf cell keeps 4 units until the core takes its device capacitance into C_r}
@@ -86,7 +84,7 @@ foreach {name value source} {
     gtrim_step_db_max     0.1           {largest gain-trim step of the 4 kHz magnitude against the 200 Hz magnitude (architecture Section 1.4)}
     gtrim_sigmas          3             {gain-trim range in sigmas of the line's untrimmed gain error, on top of its systematic part (architecture Section 1.4)}
     gtrim_sigma_a         0.0122        {sigma^2 of the band-pass gain a section needs over 1/N_right: 0.202 dB of 4 kHz against 200 Hz at 78 units with only the right loops mismatched, at 16.2 dB a unit of gain (mismatch data sheet, Section 7)}
-    gtrim_sigma_b         5.25e-4       {part of that sigma^2 that no right-loop count removes: 40 samples of the 110 us core at 28 right units spread the chosen code by 6.3 codes of 0.079 dB (3.1 % of gain), less gtrim_sigma_a/28; the NMOS input mirror and the left loops give 0.173 and 0.136 dB of it by the single-group runs}
+    gtrim_sigma_b         3.87e-4       {part of that sigma^2 that no right-loop count removes: three 40-sample draws of ac_core at tt at 26 right and 78 left units (signoff's fixed seed and seeds 2412 and 1224) spread the chosen code by 8.14, 10.16 and 9.78 codes of 0.311 %, 2.93 % of gain in power, less gtrim_sigma_a/26; 5.25e-4 before, from one draw at 28 right units}
     gtrim_systematic      0.005         {largest offset of the nominal code over the corners as a fraction of the band-pass gain: the chosen code spans one code either side of tt over the five corners, 0.49 % a code}
     gtrim_range_max       0.10          {largest gain-trim range: C_r x 3 in one half needs +14.7 % by hand to trim flat, so at 10 % it ends 9 steps out on the residual row (architecture Section 1.4, design review Section 5.1)}
     gtrim_count_span      40            {right-loop counts tried over the least whose trim range fits, for the least area with the trim cells}
@@ -105,14 +103,29 @@ foreach {name value source} {
     gtrim_switch_area     12.0          {one trim switch, 1/1 um hv NMOS with its spacing, in um2}
     mirror_diode_w        40.0          {width of the input mirror diode M_diode in um}
     mirror_l              10.0          {length of the input mirror devices in um}
-    copy_share            1.019         {M_copy over M_diode: at 1.0 the magnitude at 200 Hz read -0.18 to -0.29 dB over the five corners of commit bad2cc1 (mean -0.22 dB), and the mean of 40 samples sat 1.3 % over the nominal in seven runs of 40; 1.019 puts both about 0.06 dB either side of 0 dB}
-    right_share           1.0055        {M_right at the mid code over M_diode: at 1.020 the 110 us core read 4 kHz against 200 Hz 0.230 dB high at the mid code at tt (three codes), and 1.020 less 0.230/16.2 centres it}
+    right_share           0.98675       {M_right at the mid code over M_diode, which centres the gain code: 1.0055 against M_copy at 1.019 M_diode centred it at tt on the 110 us core, and the 1.019 lift of M_copy moved into the flat trim's mid code leaves 1.0055/1.019; the flat trim cannot do this, because it scales M_right and M_copy together}
 
-    trim_flat_left        5.0           {sigma^2 of the 200 Hz magnitude times the units of the left loops in dB^2, the mean of two 40-sample estimates: 6.00 (0.433 dB at 32 units with only the left loops mismatched) and 4.05 (0.273 dB on the product core at 80 units with all mismatched, less the splitter and MOS parts)}
+    trim_flat_left        5.53          {sigma^2 of the 200 Hz magnitude at the mid codes times the units of the left loops in dB^2: the same three draws read 0.310, 0.245 and 0.358 dB at 78 left units (0.308 dB in power), less the splitter and MOS parts; 5.0 before, from two draws at 32 and 80 units}
     trim_flat_splitter    0.252         {the same for the splitter units: 0.251 dB at 4 units with only the splitter mismatched}
     trim_flat_fixed       0.0160        {sigma^2 of the 200 Hz magnitude from the MOS mirrors in dB^2: NMOS input mirror 0.093 dB, output mirror 0.030 dB, PMOS input mirror 0.160 dB at 20/2 um halved at 40/4 um}
-    trim_flat_systematic  0.11          {mean 200 Hz magnitude of 40 samples of the 110 us core at tt, -0.111 dB with copy_share 1.019}
-    flat_goal_db          0.90          {trimmed worst of 40 samples that the unit counts are sized to, 0.1 dB under the row for the error of the fits}
+    trim_flat_systematic  0.39          {mean loss of the 200 Hz magnitude of one section at the mid codes with M_copy equal to M_diode, in dB, which the flat trim's mid code lifts: -0.15 to -0.28 dB (mean -0.23 dB) over the five corners and 2.0 V of ac_core at 78 left units with M_copy at 1.019 M_diode, less the 0.16 dB of that lift}
+    trim_flat_corner      0.07          {half the spread of that loss over the corners in dB, the systematic part that the mid code leaves}
+    ftrim_sigmas          3             {flat-trim range in sigmas of the line's 200 Hz magnitude, on top of its systematic part (architecture Section 1.5)}
+    ftrim_step_db_max     0.1           {largest flat-trim step of the 200 Hz magnitude, at the low end of the range (architecture Section 1.5)}
+    ftrim_bits_max        8             {largest flat-trim word}
+    ftrim_depth           3             {cells in series of the lowest flat-trim bit as a power of two, as in the gain trim}
+    ftrim_cell_w          2.0           {least width of a flat-trim cell in um}
+    ftrim_cell_share      1.0           {current of an hv PMOS cell over its W/L share against the 40/4 um M_input at 46 nA, tt, drain at 0.6 V: 0.999 at 2.9/4.8 um, 1.030 at 2.42/4 um, 0.961 at 4/6.6 um, 1.005 for two 2.9/4.8 um cells in series}
+    ftrim_dnl_db          0.025         {largest threshold-mismatch sigma of the top flat-trim bit in dB, a quarter of the largest step}
+    pmos_avt              4.5           {hv PMOS threshold mismatch in mV um (kit mismatch models)}
+    feed_w                40.0          {width of M_input in um; M_feed with its flat-trim cells at the mid code is ftrim_centre times as wide}
+    feed_l                4.0           {length of M_input and M_feed in um}
+    trim_shape_systematic 0.043         {mean of the magnitude at f0 over the magnitude at 200 Hz of one section after both trims in dB, the shape that neither trim moves: 0.0429, 0.0444 and 0.0420 dB in the same three draws}
+    trim_shape_sigma      0.032         {sigma of that shape error in dB, 0.0355, 0.0278 and 0.0342 dB in the same draws, 0.0324 dB in all}
+    units_left_shown      80            {left units a device at which dr_core met core_dynamic_range_cold (59.45 dB) and core_dr_thd (7.01 to 7.30 %) at every corner, CI of commit 74770b2}
+    units_right_shown     26            {right units a device of the same runs; the right-loop search starts here}
+    units_splitter_shown  32            {splitter units a device of the same runs}
+    units_left_floor      78            {fewest left units at which dr_core at ss_cold_highv with the flat trim at its top code was run and met core_dynamic_range_cold and core_dr_thd: 57.49 dB and 7.06 % at code 31 (own signoff sim of the final 78-unit plan, 2 dB grid; 57.36 dB and 7.24 % on the plan before the refits); the area row needs the cut from 80}
     flat_limit_db         1.0           {flatness row of the specification; a plan predicted past it is refused}
 
     cap_area_density      1.5e-15       {cap_cmim F/um2, cap_carea of cornerCAP typ}

@@ -68,9 +68,9 @@ proc picotau::share_params {plan} {
 # exponential turns the current round, as the drain diode of the PMOS
 # would, because a clamp with a kink at vdd stopped the overload transient
 # of latch_core (timestep too small at the loop top).
-proc picotau::core_bias {plan} {
+proc picotau::core_bias {plan {supply "{vdd}"}} {
     set lines [split [share_params $plan] \n]
-    lappend lines [format "%-11s %-11s %-11s %s" Vsupply vdd 0 "{vdd}"]
+    lappend lines [format "%-11s %-11s %-11s %s" Vsupply vdd 0 $supply]
     foreach {name node key} {Bsplit isplit i_splitter_a  Bor_p ior_p i_or_a  Bor_n ior_n i_or_a
                              Bol_p iol_p i_ol_a  Bol_n iol_n i_ol_a  Bbias_p ibias_p i_bias_a
                              Bbias_n ibias_n i_bias_a} {
@@ -81,13 +81,33 @@ proc picotau::core_bias {plan} {
     join $lines \n
 }
 
-# Gain-trim pins of the core, bit 0 first
-proc picotau::gtrim_pins {plan} {
+# Pins of a trim of the core, bit 0 first
+proc picotau::trim_pins {plan trim} {
     set pins {}
-    for {set bit 0} {$bit < [dict get $plan gtrim_bits]} {incr bit} {
-        lappend pins gtrim$bit
+    for {set bit 0} {$bit < [dict get $plan ${trim}_bits]} {incr bit} {
+        lappend pins $trim$bit
     }
     join $pins
+}
+
+# gain-trim pins
+proc picotau::gtrim_pins {plan} {
+    trim_pins $plan gtrim
+}
+
+# Cells of one trim bit from node<bit> to the rail, series rows in each
+# parallel column, every gate on gate and every body on the rail
+proc picotau::trim_cell_lines {node bit series parallel gate rail device} {
+    set lines {}
+    for {set column 1} {$column <= $parallel} {incr column} {
+        for {set row 1} {$row <= $series} {incr row} {
+            set drain  [expr {$row == 1 ? "$node$bit" : "$node${bit}_${column}_[expr {$row - 1}]"}]
+            set source [expr {$row == $series ? $rail : "$node${bit}_${column}_$row"}]
+            set name   XM$node${bit}_[expr {$parallel > 1 ? $column : $row}]
+            lappend lines [format "%-12s %-8s %-8s %-8s %-4s %s" $name $drain $gate $source $rail $device]
+        }
+    }
+    return $lines
 }
 
 # Binary-weighted cells beside M_right, each bit behind its own switch. The
@@ -100,14 +120,7 @@ proc picotau::gain_trim_lines {plan} {
     foreach series [dict get $plan gtrim_series] parallel [dict get $plan gtrim_parallel] {
         lappend lines [format "%-12s %-8s %-8s %-8s %-4s sg13_hv_nmos w=%su l=%su ng=1" \
             XMswitch$bit right gtrim$bit trim${bit} vss [constant gtrim_switch_w] [constant gtrim_switch_l]]
-        for {set column 1} {$column <= $parallel} {incr column} {
-            for {set row 1} {$row <= $series} {incr row} {
-                set drain  [expr {$row == 1 ? "trim$bit" : "trim${bit}_${column}_[expr {$row - 1}]"}]
-                set source [expr {$row == $series ? "vss" : "trim${bit}_${column}_$row"}]
-                set name   XMtrim${bit}_[expr {$parallel > 1 ? $column : $row}]
-                lappend lines [format "%-12s %-8s %-8s %-8s %-4s %s" $name $drain feed $source vss $device]
-            }
-        }
+        lappend lines {*}[trim_cell_lines trim $bit $series $parallel feed vss $device]
         incr bit
     }
     join $lines \n
@@ -124,13 +137,112 @@ proc picotau::gtrim_sources {plan} {
     join $lines \n
 }
 
-# Lines that set the gate sources to the bits of the vector code
-proc picotau::gtrim_setting {plan} {
+# Lines that set the gate sources of a trim to the bits of a vector
+proc picotau::trim_setting {plan trim vector} {
     set lines {}
-    for {set bit 0} {$bit < [dict get $plan gtrim_bits]} {incr bit} {
+    for {set bit 0} {$bit < [dict get $plan ${trim}_bits]} {incr bit} {
         lappend lines \
-            "  let level = supply*(floor(code/[expr {2 ** $bit}]) - 2*floor(code/[expr {2 ** ($bit + 1)}]))" \
-            "  alter vgtrim$bit dc = \$&level"
+            "  let level = supply*(floor($vector/[expr {2 ** $bit}]) - 2*floor($vector/[expr {2 ** ($bit + 1)}]))" \
+            "  alter v$trim$bit dc = \$&level"
+    }
+    join $lines \n
+}
+
+# gain trim from the vector code
+proc picotau::gtrim_setting {plan} {
+    trim_setting $plan gtrim code
+}
+
+# flat-trim pins
+proc picotau::ftrim_pins {plan} {
+    trim_pins $plan ftrim
+}
+
+# Binary-weighted hv PMOS cells beside M_feed, gates on the input diode,
+# each bit behind an hv NMOS switch into feed. The switch sits on the drain,
+# so an open bit leaves its cells at vdd with no current.
+proc picotau::flat_trim_lines {plan} {
+    set device "sg13_hv_pmos w=[number [dict get $plan ftrim_cell_w_um]]u l=[number [dict get $plan ftrim_cell_l_um]]u ng=1"
+    set lines {}
+    set bit 0
+    foreach series [dict get $plan ftrim_series] parallel [dict get $plan ftrim_parallel] {
+        lappend lines [format "%-12s %-8s %-8s %-8s %-4s sg13_hv_nmos w=%su l=%su ng=1" \
+            XMfswitch$bit flat$bit ftrim$bit feed vss [constant gtrim_switch_w] [constant gtrim_switch_l]]
+        lappend lines {*}[trim_cell_lines flat $bit $series $parallel in vdd $device]
+        incr bit
+    }
+    join $lines \n
+}
+
+# Gate sources of the flat trim; benches that hold a code take it from the
+# parameter ftrim_code, the mid code unless a row sets another
+proc picotau::ftrim_sources {plan} {
+    set lines [list [format ".param ftrim_code=%d" [dict get $plan ftrim_mid]]]
+    for {set bit 0} {$bit < [dict get $plan ftrim_bits]} {incr bit} {
+        set level [format "{vdd*(floor(ftrim_code/%d) - 2*floor(ftrim_code/%d))}" [expr {2 ** $bit}] [expr {2 ** ($bit + 1)}]]
+        lappend lines [format "%-11s %-11s %-11s %s" Vftrim$bit ftrim$bit 0 $level]
+    }
+    join $lines \n
+}
+
+# flat trim from the vector flat_code
+proc picotau::ftrim_setting {plan} {
+    trim_setting $plan ftrim flat_code
+}
+
+# Codes of the ladder run and the pairs of responses that make each step:
+# every bit switched against the mid code, the top bit from code 0, and the
+# codes either side of the major carry, into the top bit. The first
+# response is at both mid codes.
+proc picotau::ladder_pairs {plan} {
+    set responses [list [list [dict get $plan gtrim_mid] [dict get $plan ftrim_mid]]]
+    set pairs {}
+    foreach trim {gtrim ftrim} {
+        set bits [dict get $plan ${trim}_bits]
+        set mid  [dict get $plan ${trim}_mid]
+        set steps {}
+        for {set bit 0} {$bit < $bits - 1} {incr bit} {
+            lappend steps [list bit$bit $mid [expr {$mid + 2 ** $bit}] [expr {2 ** $bit}]]
+        }
+        lappend steps [list bit[expr {$bits - 1}] 0 $mid $mid]
+        lappend steps [list carry$mid [expr {$mid - 1}] $mid 1]
+        foreach step $steps {
+            lassign $step name from to weight
+            set ends {}
+            foreach code [list $from $to] {
+                set key [expr {$trim eq "gtrim" ? [list $code [dict get $plan ftrim_mid]]
+                                                 : [list [dict get $plan gtrim_mid] $code]}]
+                set index [lsearch -exact $responses $key]
+                if {$index < 0} {
+                    lappend responses $key
+                    set index [expr {[llength $responses] - 1}]
+                }
+                lappend ends $index
+            }
+            lappend pairs [list ${trim}_${name}_steps {*}$ends $weight [expr {$trim eq "gtrim" ? 0 : 1}]]
+        }
+    }
+    list $responses $pairs
+}
+
+# compose lines of the ladder run
+proc picotau::ladder_codes {plan} {
+    lassign [ladder_pairs $plan] responses pairs
+    set lines [list "compose gain_codes values [lmap response $responses {lindex $response 0}]" \
+                   "compose flat_codes values [lmap response $responses {lindex $response 1}]"]
+    foreach {name column} {pair_from 1 pair_to 2 pair_weight 3 pair_trim 4} {
+        lappend lines "compose $name values [lmap pair $pairs {lindex $pair $column}]"
+    }
+    join $lines \n
+}
+
+# print lines of the step of every bit and carry
+proc picotau::ladder_names {plan} {
+    set lines {}
+    set index 0
+    foreach pair [lindex [ladder_pairs $plan] 1] {
+        lappend lines "let [lindex $pair 0] = steps\[$index\]" "print [lindex $pair 0]"
+        incr index
     }
     join $lines \n
 }
@@ -324,25 +436,43 @@ proc picotau::template_values {plan} {
 
     set units [dict get $plan units_right]
     set pins  [gtrim_pins $plan]
+    set flat_pins [ftrim_pins $plan]
     dict set values cells/ap_half.spice [dict create array tl_npn_array$units gtrim_pins $pins \
-        gain_trim [gain_trim_lines $plan] right_w [number [dict get $plan right_fixed_w_um]] \
-        copy_w [number [dict get $plan copy_w_um]]]
+        ftrim_pins $flat_pins gain_trim [gain_trim_lines $plan] flat_trim [flat_trim_lines $plan] \
+        right_w [number [dict get $plan right_fixed_w_um]] copy_w [number [dict get $plan copy_w_um]] \
+        feed_w [number [dict get $plan feed_fixed_w_um]] input_w [number [constant feed_w]] \
+        feed_l [number [constant feed_l]]]
     dict set prefix cells/ap_half.spice [npn_array $units]
-    dict set values cells/allpass_core.spice [dict create capacitors [capacitor_lines $plan] gtrim_pins $pins]
+    dict set values cells/allpass_core.spice [dict create capacitors [capacitor_lines $plan] gtrim_pins $pins \
+        ftrim_pins $flat_pins]
 
     # ideal-bias benches of the core
     set bench [dict create bias [core_bias $plan] collector_emitter [collector_emitter_list] \
-        gtrim_pins $pins gtrim_sources [gtrim_sources $plan]]
+        gtrim_pins $pins gtrim_sources [gtrim_sources $plan] ftrim_pins $flat_pins ftrim_sources [ftrim_sources $plan]]
     dict set values benches/ac_core.sp [dict merge $bench [dict create f0 [number [dict get $plan f0_hz]] \
         gtrim_mid [dict get $plan gtrim_mid] gtrim_top [dict get $plan gtrim_top] \
         gtrim_slope [number [expr {[dict get $plan gtrim_slope_db] * [dict get $plan gtrim_step]}]] \
         gtrim_step [number [dict get $plan gtrim_step]] \
-        gtrim_setting [gtrim_setting $plan]]]
-    dict set values benches/latch_core.sp [dict create bias [core_bias $plan] \
+        gtrim_setting [gtrim_setting $plan] \
+        ftrim_mid [dict get $plan ftrim_mid] ftrim_top [dict get $plan ftrim_top] \
+        ftrim_step [number [dict get $plan ftrim_step]] ftrim_step_db [number [dict get $plan ftrim_step_db]] \
+        ftrim_setting [ftrim_setting $plan]]]
+    # The start from zero ramps the supply in 1 us: a step left the first
+    # timepoint unsolved at three corners once the flat trim was in.
+    dict set values benches/latch_core.sp [dict create bias [core_bias $plan "dc {vdd} pwl(0 0 1u {vdd})"] \
         overload [number [expr {10.0 * [dict get $plan clip_peak_a]}]] \
-        gtrim_pins $pins gtrim_sources [gtrim_sources $plan]]
+        gtrim_pins $pins gtrim_sources [gtrim_sources $plan] ftrim_pins $flat_pins ftrim_sources [ftrim_sources $plan]]
+    dict set values benches/ladder_core.sp [dict create bias [core_bias $plan] \
+        gtrim_pins $pins gtrim_sources [gtrim_sources $plan] ftrim_pins $flat_pins ftrim_sources [ftrim_sources $plan] \
+        gtrim_setting [gtrim_setting $plan] ftrim_setting [ftrim_setting $plan] \
+        gtrim_step [number [dict get $plan gtrim_step]] ftrim_step [number [dict get $plan ftrim_step]] \
+        ladder_codes [ladder_codes $plan] ladder_names [ladder_names $plan]]
+    set weights {}
+    for {set bit 0} {$bit < [dict get $plan ftrim_bits]} {incr bit} {
+        lappend weights "[expr {2 ** $bit}]*v(ftrim$bit)"
+    }
     dict set values benches/dr_core.sp [dict merge $bench [dict create \
-        thd_start [number [dict get $plan thd_start_a]]]]
+        thd_start [number [dict get $plan thd_start_a]] ftrim_read "([join $weights " + "])/v(vdd)"]]
 
     # PTAT benches
     dict set values benches/ptat.sp [dict create share [share_params $plan] loads [bias_loads $plan] \

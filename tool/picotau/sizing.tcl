@@ -274,6 +274,20 @@ proc picotau::band_slope {sections tau_l tau_r {gain 1.0}} {
                        - [gain_slope $tau_l $tau_r [constant band_low_hz] $gain])}
 }
 
+# Cells of each bit of a binary trim word, in series below the depth and
+# in parallel above it, and the cell count
+proc picotau::trim_word {bits depth} {
+    set series   {}
+    set parallel {}
+    set cells 0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend series   [expr {$bit < $depth ? 2 ** ($depth - $bit) : 1}]
+        lappend parallel [expr {$bit > $depth ? 2 ** ($bit - $depth) : 1}]
+        incr cells [expr {[lindex $series end] * [lindex $parallel end]}]
+    }
+    list $series $parallel $cells
+}
+
 # Trim of the band-pass gain shared by every section. The range is the
 # sigmas of the line's untrimmed gain error plus its systematic part, and
 # the step the largest that leaves gtrim_step_db_max against it.
@@ -309,25 +323,13 @@ proc picotau::gain_trim {units_right sections tau_l tau_r} {
     set mirror [expr {[constant right_share] * [constant mirror_diode_w] / [constant mirror_l]}]
     set depth  [expr {min([constant gtrim_depth], $bits - 1)}]
     set ratio  [expr {2 ** $depth * $step * $mirror / [constant gtrim_cell_share]}]
-    set series   {}
-    set parallel {}
-    set cells 0
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend series   [expr {$bit < $depth ? 2 ** ($depth - $bit) : 1}]
-        lappend parallel [expr {$bit > $depth ? 2 ** ($bit - $depth) : 1}]
-        incr cells [expr {[lindex $series end] * [lindex $parallel end]}]
-    }
+    lassign [trim_word $bits $depth] series parallel cells
 
-    # cell width: the least, or wider where the threshold mismatch of the
-    # top bit would move the magnitude by more than gtrim_dnl_db
-    set area_top [expr {($mid * $step * $slope * [constant nmos_avt]
-                         / ([constant weak_slope] * [constant gtrim_dnl_db])) ** 2}]
-    set grid     [constant mos_grid]
-    set cell_w [expr {max([constant gtrim_cell_w], sqrt($area_top * $ratio / [lindex $parallel end]))}]
-    set cell_w [expr {ceil($cell_w / $grid - 1e-9) * $grid}]
-
-    # the length goes to its grid too, which can leave the top bit a hair
-    # over its limit, so the cell widens a grid step at a time
+    # cell width: the least that keeps the threshold mismatch of the top
+    # bit under gtrim_dnl_db, a grid step at a time, because the length
+    # goes to its grid too
+    set grid   [constant mos_grid]
+    set cell_w [constant gtrim_cell_w]
     while 1 {
         set cell_l [expr {round($cell_w / $ratio / $grid) * $grid}]
         set mismatch [expr {$mid * $step * $slope * [constant nmos_avt]
@@ -335,7 +337,7 @@ proc picotau::gain_trim {units_right sections tau_l tau_r} {
         if {$mismatch <= [constant gtrim_dnl_db]} {
             break
         }
-        set cell_w [expr {$cell_w + $grid}]
+        set cell_w [expr {(round($cell_w / $grid) + 1) * $grid}]
     }
     set area [expr {$cells * ($cell_w + [constant gtrim_finger_space]) * ($cell_l + [constant gtrim_finger_head])
                     + $bits * [constant gtrim_switch_area]}]
@@ -359,8 +361,85 @@ proc picotau::gain_trim {units_right sections tau_l tau_r} {
         gtrim_parallel     $parallel \
         gtrim_dnl_db       $mismatch \
         right_fixed_w_um   $fixed_w \
-        copy_w_um          [expr {[constant copy_share] * [constant mirror_diode_w]}] \
+        copy_w_um          [constant mirror_diode_w] \
         gtrim_area_um2     $area
+}
+
+# ----------------------------------------------------------------------------
+# Flat trim
+# ----------------------------------------------------------------------------
+
+# Trim of the whole input copy of every half, shared by every section. The
+# mid code lifts the mean flat loss of the line, and the range either side
+# is the sigmas of the line's 200 Hz magnitude plus the corner spread that
+# the mid code leaves. The step is the largest that leaves
+# ftrim_step_db_max at the low end of the range. The fingers are hv PMOS
+# cells beside M_feed, so the scale k of both copies is linear in the code.
+proc picotau::flat_trim {units_left units_splitter sections} {
+    whole_sections $sections
+    set centre [expr {10.0 ** ($sections * [constant trim_flat_systematic] / 20.0)}]
+    set sigma [expr {sqrt($sections) * [trimmed_sigma $units_left $units_splitter]}]
+    set range_db [expr {[constant ftrim_sigmas] * $sigma + $sections * [constant trim_flat_corner]}]
+    set range [expr {10.0 ** ($range_db / 20.0) - 1.0}]
+    if {$range >= 0.5} {
+        refuse "a flat-trim range of [format %.2f $range_db] dB leaves less than half the input copy at code 0"
+    }
+    set step_max [expr {(10.0 ** ([constant ftrim_step_db_max] / 20.0) - 1.0) * (1.0 - $range)}]
+    for {set bits 1} {$bits <= [constant ftrim_bits_max]} {incr bits} {
+        set mid [expr {2 ** ($bits - 1)}]
+        if {$range / $mid <= $step_max} {
+            break
+        }
+    }
+    if {$bits > [constant ftrim_bits_max]} {
+        refuse "a flat-trim range of [format %.2f $range_db] dB needs more than\
+            [constant ftrim_bits_max] bits at [constant ftrim_step_db_max] dB a step"
+    }
+    set step [expr {$range / $mid}]
+
+    # cells in series below the depth and in parallel above it, as in the
+    # gain trim; the cell length folds in the cell's share against M_input
+    set mirror [expr {$centre * [constant feed_w] / [constant feed_l]}]
+    set depth  [expr {min([constant ftrim_depth], $bits - 1)}]
+    set ratio  [expr {2 ** $depth * $step * $mirror / [constant ftrim_cell_share]}]
+    lassign [trim_word $bits $depth] series parallel cells
+
+    # cell width: the least that keeps the threshold mismatch of the top
+    # bit under ftrim_dnl_db in the 200 Hz magnitude, a grid step at a time
+    set top_db [expr {20.0 / log(10.0) * $mid * $step}]
+    set grid   [constant mos_grid]
+    set cell_w [constant ftrim_cell_w]
+    while 1 {
+        set cell_l [expr {round($cell_w / $ratio / $grid) * $grid}]
+        set mismatch [expr {$top_db * [constant pmos_avt]
+                            / ([constant weak_slope] * sqrt([lindex $parallel end] * $cell_w * $cell_l))}]
+        if {$mismatch <= [constant ftrim_dnl_db]} {
+            break
+        }
+        set cell_w [expr {(round($cell_w / $grid) + 1) * $grid}]
+    }
+    set area [expr {$cells * ($cell_w + [constant gtrim_finger_space]) * ($cell_l + [constant gtrim_finger_head])
+                    + $bits * [constant gtrim_switch_area]}]
+    set top [expr {2 * $mid - 1}]
+    dict create \
+        ftrim_bits         $bits \
+        ftrim_mid          $mid \
+        ftrim_top          $top \
+        ftrim_centre       $centre \
+        ftrim_sigma_db     $sigma \
+        ftrim_range_db     $range_db \
+        ftrim_range_down   [expr {$mid * $step}] \
+        ftrim_range_up     [expr {($top - $mid) * $step}] \
+        ftrim_step         $step \
+        ftrim_step_db      [expr {20.0 * log10(1.0 + $step)}] \
+        ftrim_step_db_low  [expr {20.0 * log10(1.0 + $step / (1.0 - $mid * $step))}] \
+        ftrim_cell_w_um    $cell_w \
+        ftrim_cell_l_um    $cell_l \
+        ftrim_series       $series \
+        ftrim_parallel     $parallel \
+        ftrim_dnl_db       $mismatch \
+        feed_fixed_w_um    [expr {$centre * [constant feed_w] * (1.0 - $mid * $step)}] \
+        ftrim_area_um2     $area
 }
 
 # ----------------------------------------------------------------------------
@@ -399,35 +478,27 @@ proc picotau::trim_range {units_right sections} {
           + [constant gtrim_systematic]}
 }
 
-# Sigma of the trimmed magnitude of one section in dB, from the flat part
-# that the trim cannot move: the loss devices of the left loops, the
-# splitter, and the MOS mirrors
+# Sigma of the 200 Hz magnitude of one section in dB at the mid codes, the
+# flat part that the gain trim cannot move: the loss devices of the left
+# loops, the splitter, and the MOS mirrors
 proc picotau::trimmed_sigma {units_left units_splitter} {
     expr {sqrt([constant trim_flat_left] / double($units_left)
                + [constant trim_flat_splitter] / double($units_splitter)
                + [constant trim_flat_fixed])}
 }
 
-# Worst trimmed magnitude of 40 samples of a line in dB. The sections share
-# one code, so their flat parts add as they are and half a step is left.
-proc picotau::trimmed_worst {units_left units_splitter sections} {
+# Worst trimmed magnitude of 40 samples of a line in dB. Both trims leave
+# the shape error that neither moves, which adds as it is over sections of
+# one f0, and half a step of each.
+proc picotau::trimmed_worst {sections gtrim_step_db ftrim_step_db} {
     whole_sections $sections
-    expr {$sections * [constant trim_flat_systematic]
-          + [constant flat_sigmas] * sqrt($sections) * [trimmed_sigma $units_left $units_splitter]
-          + [constant gtrim_step_db_max] / 2.0}
-}
-
-# npn13G2 area of the left loops of one half and of the splitter
-proc picotau::flat_area {units_left units_splitter} {
-    set left [npn_array_area [constant devices_lossless] $units_left [constant npn_side_integrator]]
-    set splitter [npn_array_area [constant devices_splitter] $units_splitter [constant npn_side_single]]
-    expr {[constant halves] * $left + $splitter}
+    expr {$sections * [constant trim_shape_systematic]
+          + [constant flat_sigmas] * sqrt($sections) * [constant trim_shape_sigma]
+          + ($gtrim_step_db + $ftrim_step_db) / 2.0}
 }
 
 # Counts of every group; given holds units_left or units_right to replace.
-# N_right keeps the gain-trim range within its largest at the least area,
-# and N_left and N_splitter are the pair of least area whose trimmed worst
-# of 40 samples meets the goal, or else the row.
+# N_right keeps the gain-trim range within its largest at the least area.
 proc picotau::unit_counts {sections tau_l tau_r {given {}}} {
     whole_sections $sections
     dict for {name text} $given {
@@ -446,7 +517,7 @@ proc picotau::unit_counts {sections tau_l tau_r {given {}}} {
         set right [dict get $given units_right]
     } else {
         set least {}
-        for {set count [constant units_min]} {$count <= 400} {incr count 2} {
+        for {set count [constant units_right_shown]} {$count <= 400} {incr count 2} {
             if {[trim_range $count $sections] > [constant gtrim_range_max]} {
                 continue
             }
@@ -470,50 +541,14 @@ proc picotau::unit_counts {sections tau_l tau_r {given {}}} {
         set right [lindex $best_right 0]
     }
 
-    # left loops and splitter from the trimmed flatness: the pair of least
-    # area that meets the goal, or else the limit
-    set least [units_for [constant sigma_loss_single] [constant sigma_loss]]
+    # Left loops and splitter at the counts where the dynamic-range and THD
+    # rows were shown; the plan cuts the left count to fit the area row.
     if {[dict exists $given units_left]} {
-        set lefts [list [dict get $given units_left]]
+        set left [dict get $given units_left]
     } else {
-        set lefts {}
-        for {set left $least} {$left <= 400} {incr left 2} {
-            lappend lefts $left
-        }
+        set left [constant units_left_shown]
     }
-    set best {}
-    set lowest {}
-    foreach target [list [constant flat_goal_db] [constant flat_limit_db]] {
-        foreach splitter {4 8 16 32 64} {
-            foreach left $lefts {
-                set worst [trimmed_worst $left $splitter $sections]
-                if {$lowest eq "" || $worst < [lindex $lowest 0]} {
-                    set lowest [list $worst $left $splitter]
-                }
-                if {$worst <= $target} {
-                    set area [flat_area $left $splitter]
-                    if {$best eq "" || $area < [lindex $best 0]} {
-                        set best [list $area $left $splitter]
-                    }
-                    break
-                }
-            }
-        }
-        if {$best ne ""} {
-            break
-        }
-    }
-
-    # a given left count is judged by the plan; otherwise no pair meets
-    if {$best eq "" && [dict exists $given units_left]} {
-        set best [concat {{}} [lrange $lowest 1 2]]
-    }
-    if {$best eq ""} {
-        refuse "predicted trimmed flatness [format %.2f [lindex $lowest 0]] dB worst of 40 samples at\
-            [lindex $lowest 1] left and [lindex $lowest 2] splitter units, the lowest of every count,\
-            is over [constant flat_limit_db] dB"
-    }
-    lassign [lrange $best 1 2] left splitter
+    set splitter [constant units_splitter_shown]
 
     dict create \
         units_splitter   $splitter \
@@ -604,7 +639,25 @@ proc picotau::npn_array_fold {devices units side} {
 # Plan
 # ----------------------------------------------------------------------------
 
+# Plan of a line. Without a given left count the plan starts at the count
+# shown in dr_core and cuts two units at a time until the area row is met,
+# never under the fewest left units shown at the top flat code.
 proc picotau::plan {delay budget vdd temperature {given {}}} {
+    if {[dict exists $given units_left]} {
+        return [plan_counts $delay $budget $vdd $temperature $given 1]
+    }
+    for {set left [constant units_left_shown]} {$left >= [constant units_left_floor]} {incr left -2} {
+        set plan [plan_counts $delay $budget $vdd $temperature [dict merge $given [list units_left $left]] 0]
+        if {[dict get $plan area_um2] <= [constant area_limit]} {
+            return $plan
+        }
+    }
+    refuse "predicted area [format %.0f [dict get $plan area_um2]] um2 at [dict get $plan units_left] left units,\
+        the fewest shown at the top flat code, is over the [constant area_limit] um2 limit"
+}
+
+# Plan at given unit counts; check_area refuses a plan over the area row
+proc picotau::plan_counts {delay budget vdd temperature given check_area} {
 
     # operating range
     if {$temperature < [constant temp_min] || $temperature > [constant temp_max]} {
@@ -748,18 +801,20 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
     set arrays [expr {$sections * ($area_splitter
                       + [constant halves] * ($area_right + $area_left + $area_copies)) + $area_ptat}]
     set trim     [gain_trim [dict get $units units_right] $sections $tau_l $tau_r]
+    set flat     [flat_trim [dict get $units units_left] [dict get $units units_splitter] $sections]
     set area_bias [bias_area $mirror $sections]
-    set mos      [expr {$sections * ([constant mos_section] + [constant halves] * [dict get $trim gtrim_area_um2])
+    set mos      [expr {$sections * ([constant mos_section] + [constant halves]
+                                     * ([dict get $trim gtrim_area_um2] + [dict get $flat ftrim_area_um2]))
                         + $area_bias}]
     set resistor_area [expr {$segments * ([dict get $ladder r_segment_um] + 2 * [constant rppd_head]) * [constant rppd_pitch]}]
     set area [expr {[constant wiring] * ([dict get $array footprint] + $arrays + $mos + $resistor_area)}]
-    if {$area > [constant area_limit]} {
+    if {$check_area && $area > [constant area_limit]} {
         refuse "predicted area [format %.0f $area] um2 is over the [constant area_limit] um2 limit"
     }
 
-    # flatness of 40 samples with and without the gain trim
+    # flatness of 40 samples without the trims and with both
     set untrimmed [flatness_worst [lrepeat $sections [section_flatness [dict get $units units_right]]]]
-    set trimmed   [trimmed_worst [dict get $units units_left] [dict get $units units_splitter] $sections]
+    set trimmed   [trimmed_worst $sections [dict get $trim gtrim_step_db_low] [dict get $flat ftrim_step_db_low]]
     if {$trimmed > [constant flat_limit_db]} {
         refuse "predicted trimmed flatness [format %.2f $trimmed] dB worst of 40 samples is over\
             [constant flat_limit_db] dB"
@@ -824,6 +879,7 @@ proc picotau::plan {delay budget vdd temperature {given {}}} {
         resistor_area_um2 $resistor_area \
         {*}$units \
         {*}$trim \
+        {*}$flat \
         iq_a_tt          $iq \
         corner_factor    $corner \
         iq_a_worst       [expr {$iq * $corner}] \
