@@ -212,6 +212,10 @@ test splitter-missing-cell "a missing cell voids the run" -body {
 # so delays are held to 0.3 % and the ratio to 0.003. At 20 Hz the all-pass
 # has turned 14 mrad, so lf_gain reads 0.9999 x gain. Flatness is 20 log10
 # gain, and the shelf values are listed in the stand-in.
+#
+# The stand-in's flat trim works at the plan's step by default and would
+# bring a gain set by hand back towards 0 dB, so the cases that read such a
+# gain hold it still with flat_step 0.
 
 set core_plan [file join $scratch ac_core_plan]
 file delete -force $core_plan
@@ -250,17 +254,17 @@ test core-delay-short "tau_l of 42 us reads past 85 us at 500 Hz" -body {
 } -result 1
 
 test core-flatness-low "a gain of 0.89 reads 1.012 dB, past 1 dB" -body {
-    set figures [core_figures core_flatness_low {gain 0.89}]
+    set figures [core_figures core_flatness_low {gain 0.89 flat_step 0}]
     list [near [dict get $figures mag_dev_db] 1.0122 0.001] \
          [near [dict get $figures lf_gain] 0.8899 0.001]
 } -result {1 1}
 
 test core-gain-low "a gain of 0.88 reads past 0.89" -body {
-    near [dict get [core_figures core_gain_low {gain 0.88}] lf_gain] 0.8799 0.001
+    near [dict get [core_figures core_gain_low {gain 0.88 flat_step 0}] lf_gain] 0.8799 0.001
 } -result 1
 
 test core-gain-high "a gain of 1.13 reads past 1.12 and 1.062 dB" -body {
-    set figures [core_figures core_gain_high {gain 1.13}]
+    set figures [core_figures core_gain_high {gain 1.13 flat_step 0}]
     list [near [dict get $figures lf_gain] 1.1299 0.001] \
          [near [dict get $figures mag_dev_db] 1.0616 0.001]
 } -result {1 1}
@@ -270,8 +274,8 @@ test core-inverted "an inverted all-pass reads a negative lf_gain" -body {
 } -result 1
 
 test core-flatness-orders "mag_dev_db takes the larger band edge in either order" -body {
-    set low [core_figures core_flatness_200 {gain 1.2 tilt -0.25}]
-    set high [core_figures core_flatness_4k {tilt 0.25}]
+    set low [core_figures core_flatness_200 {gain 1.2 tilt -0.25 flat_step 0}]
+    set high [core_figures core_flatness_4k {tilt 0.25 flat_step 0}]
     list [near [dict get $low mag_dev_db] 1.5099 0.001] \
          [near [dict get $high mag_dev_db] 1.8448 0.001]
 } -result {1 1}
@@ -296,8 +300,8 @@ test core-dead-just-past "a capacitor node at 0.09 V reads one dead half and 0.1
 # The magnitude at the centre frequency and at 4 kHz is 20 log10 gain,
 # 1.5836 dB at 1.2 and -1.0122 dB at 0.89, with the sign kept.
 test core-centre-gain "gain_f0_db and gain_4k_db read the signed gain by hand" -body {
-    set high [core_figures core_centre_high {gain 1.2}]
-    set low [core_figures core_centre_low {gain 0.89}]
+    set high [core_figures core_centre_high {gain 1.2 flat_step 0}]
+    set low [core_figures core_centre_low {gain 0.89 flat_step 0}]
     list [near [dict get $high gain_f0_db] 1.5836 0.001] [near [dict get $high gain_4k_db] 1.5836 0.001] \
          [near [dict get $low gain_f0_db] -1.0122 0.001] [near [dict get $low gain_4k_db] -1.0122 0.001]
 } -result {1 1 1 1}
@@ -412,6 +416,202 @@ test gtrim-broken "a response that breaks during the search voids the run" -body
 } -returnCodes error -match glob -result *
 
 # ----------------------------------------------------------------------------
+# Flat-trim search of ac_core
+# ----------------------------------------------------------------------------
+
+# The stand-in's flat scale is k = (1 + flat_error)(1 + step (code - 16)).
+# flat_figures sets 1 + flat_error = 1/(1 + step x offset), so that code
+# 16 + offset brings 200 Hz to exactly 0 dB, and at code 16 + n the
+# residual is 20 log10((1 + n step)/(1 + offset step)) over the step in dB,
+# with the plan's step of 0.757413 %:
+#
+#   offset   code   residual
+#   -5.3     11     +0.313 steps
+#   +4.3     20     -0.292 steps
+#   -18       0     +2.304 steps
+#   +17      31     -1.791 steps
+#
+# The last two lie past the 1 step of row core_ftrim_residual.
+#
+# At offset +7 the mid codes read 200 Hz at -20 log10(1 + 7 step) =
+# -0.4487 dB and lf_gain at 0.9999/(1 + 7 step) = 0.9496.
+
+set flat_step    [plan_value ftrim_step]
+set flat_mid     [plan_value ftrim_mid]
+set flat_top     [plan_value ftrim_top]
+
+proc flat_figures {folder offset {changes {}}} {
+    set error [expr {1.0 / (1 + $::flat_step * $offset) - 1}]
+    core_figures $folder [concat [list trim_step $::trim_step flat_step $::flat_step flat_error $error] $changes]
+}
+
+proc flat_codes {figures} {
+    list [expr {int([dict get $figures ftrim_code])}] [expr {int([dict get $figures ftrim_runs])}]
+}
+
+test ftrim-middle "no flat error keeps the mid code without a response of its own" -body {
+    set figures [flat_figures ftrim_middle 0]
+    list {*}[flat_codes $figures] [expr {abs([dict get $figures ftrim_residual_steps]) < 0.01}] \
+         [expr {int([dict get $figures gtrim_code])}]
+} -result [list $flat_mid 0 1 $trim_mid]
+
+test ftrim-low-end "a flat error of the whole lower range takes code 0" -body {
+    set figures [flat_figures ftrim_low [expr {-$flat_mid}]]
+    list {*}[flat_codes $figures] [expr {abs([dict get $figures ftrim_residual_steps]) < 0.5}]
+} -result {0 1 1}
+
+test ftrim-high-end "a flat error of the whole upper range takes the top code" -body {
+    set figures [flat_figures ftrim_high [expr {$flat_top - $flat_mid}]]
+    list {*}[flat_codes $figures] [expr {abs([dict get $figures ftrim_residual_steps]) < 0.5}]
+} -result [list $flat_top 1 1]
+
+test ftrim-past-low "two steps past the lower range stay at code 0, past one step" -body {
+    set figures [flat_figures ftrim_past_low [expr {-$flat_mid - 2}]]
+    list {*}[flat_codes $figures] [near [dict get $figures ftrim_residual_steps] 2.304 0.01]
+} -result {0 1 1}
+
+test ftrim-past-high "two steps past the upper range stay at the top code, past one step" -body {
+    set figures [flat_figures ftrim_past_high [expr {$flat_top - $flat_mid + 2}]]
+    list {*}[flat_codes $figures] [near [dict get $figures ftrim_residual_steps] -1.791 0.01]
+} -result [list $flat_top 1 1]
+
+test ftrim-signs "residuals of either sign read their hand values" -body {
+    set high [flat_figures ftrim_sign_high -5.3]
+    set low [flat_figures ftrim_sign_low 4.3]
+    list {*}[flat_codes $high] [near [dict get $high ftrim_residual_steps] 0.313 0.005] \
+         {*}[flat_codes $low] [near [dict get $low ftrim_residual_steps] -0.292 0.005]
+} -result [list [expr {$flat_mid - 5}] 1 1 [expr {$flat_mid + 4}] 1 1]
+
+test ftrim-untrimmed "the mid codes' level is printed as untrimmed, the chosen code's as trimmed" -body {
+    set figures [flat_figures ftrim_untrimmed 7]
+    list [expr {int([dict get $figures ftrim_code])}] \
+         [near [dict get $figures gain_200hz_untrimmed_db] -0.4487 0.001] \
+         [near [dict get $figures lf_gain_untrimmed] 0.9496 0.001] \
+         [expr {abs([dict get $figures gain_200hz_db]) < 0.001}] \
+         [near [dict get $figures ftrim_gain_pct] [expr {700 * $flat_step}] 0.001]
+} -result [list [expr {$flat_mid + 7}] 1 1 1 1]
+
+# At half the planned step the computed code 15 reads +0.505 steps, so the
+# neighbour 14, which trims exactly, is measured and kept.
+test ftrim-half-step "a step half the planned one measures the neighbour and keeps it" -body {
+    set figures [flat_figures ftrim_half -1 [list flat_step [expr {$flat_step / 2}]]]
+    list {*}[flat_codes $figures] [expr {abs([dict get $figures ftrim_residual_steps]) < 0.01}]
+} -result [list [expr {$flat_mid - 2}] 2 1]
+
+# At 1.5 times the planned step and offset 2.4 the computed code 18 reads
+# +0.591 steps and the neighbour 17 -0.891 steps, so 18 is measured again.
+test ftrim-worse-neighbour "a worse neighbour is dropped and the code measured again" -body {
+    set figures [flat_figures ftrim_worse 2.4 [list flat_step [expr {$flat_step * 1.5}]]]
+    list {*}[flat_codes $figures] [near [dict get $figures ftrim_residual_steps] 0.591 0.01]
+} -result [list [expr {$flat_mid + 2}] 3 1]
+
+# With bits 0 to 3 at 0.9 of their weight the carry from 16 to 15 is 2.5
+# planned steps. Offset -0.6 computes code 15, which reads -1.9 steps, and
+# the mid code, measured first at +0.6 steps, is the nearer neighbour, so
+# the search goes back to it.
+test ftrim-seen-neighbour "a nearer neighbour measured before is taken again" -body {
+    set figures [flat_figures ftrim_seen -0.6 {flat_weight0 0.9 flat_weight1 0.9 flat_weight2 0.9 flat_weight3 0.9}]
+    list {*}[flat_codes $figures] [near [dict get $figures ftrim_residual_steps] 0.6 0.02]
+} -result [list $flat_mid 2 1]
+
+# A step half the planned one with the best code 6 under mid computes
+# code 13, which reads +1.5 steps; the neighbour 12 reads +1.0 and the
+# search ends there, one step out, where a search on the measured slope
+# would reach code 10.
+test ftrim-slope-far-off "a step half the plan still reaches the best code" -constraints knownMiss -body {
+    set figures [flat_figures ftrim_far -3 [list flat_step [expr {$flat_step / 2}]]]
+    list {*}[flat_codes $figures] [expr {abs([dict get $figures ftrim_residual_steps]) < 0.5}]
+} -result [list [expr {$flat_mid - 6}] 3 1]
+
+test ftrim-broken "a response that breaks during the flat search voids the run" -body {
+    flat_figures ftrim_broken -3 {flat_output 0}
+} -returnCodes error -match glob -result *
+
+# The gain code moves, so the flat code is computed from the mid-code
+# response too and confirmed with the gain code, and the flat search adds
+# no response of its own.
+test trim-both "a gain error and a flat error each get their code" -body {
+    set figures [flat_figures trim_both -7 [list gain_error [expr {-5 * $trim_step}]]]
+    list [expr {int([dict get $figures gtrim_code])}] [expr {abs([dict get $figures gtrim_residual_steps]) < 0.5}] \
+         {*}[flat_codes $figures] [expr {abs([dict get $figures ftrim_residual_steps]) < 0.5}]
+} -result [list [expr {$trim_mid + 5}] 1 [expr {$flat_mid - 7}] 0 1]
+
+# With gain_error -5.3 steps the gain search keeps code 37 at -0.3 steps.
+# A coupling of 0.05 gain steps a flat code moves it to -0.65 steps at flat
+# code 9, where the gain confirmation already runs, so the touch-up
+# measures code 38 at +0.35 steps and keeps it, in three gain responses and
+# none of the flat search's own.
+test trim-touch-up "a gain residual moved past half a step by the flat code is touched up" -body {
+    set figures [flat_figures trim_touch -7 [list gain_error [expr {-5.3 * $trim_step}] flat_coupling 0.05]]
+    list [expr {int([dict get $figures gtrim_code])}] [near [dict get $figures gtrim_residual_steps] 0.35 0.05] \
+         [expr {int([dict get $figures gtrim_runs])}] {*}[flat_codes $figures]
+} -result [list [expr {$trim_mid + 6}] 1 3 [expr {$flat_mid - 7}] 0]
+
+# ----------------------------------------------------------------------------
+# ladder_core testbench
+# ----------------------------------------------------------------------------
+
+# Every step reads the stand-in's step over the planned one. A bit of
+# weight 1 + e reads an error e, and a carry into bit n reads 2^n e_n less
+# the sum of 2^b e_b over the bits under n; the ladder reads the major
+# carry, into the top bit. So a reversed gain bit 3 reads -1 step and its
+# carry an error of +16, and a dead flat bit 3 reads 0 steps and its carry
+# +8. Bit 0 at 0.1 and bit 1 at 1.4 read -0.9 first and +0.4 and +0.1
+# after it; bit 0 at 1.2 and bit 1 at 1.3 read +0.2 and +0.3 first and
+# -0.8 at the carry.
+
+set ladder_deck [file join $core_plan benches ladder_core.sp]
+
+proc ladder_figures {folder {changes {}}} {
+    set cell [stand_in allpass_core_ideal.spice $folder \
+        [concat [list trim_step $::trim_step flat_step $::flat_step] $changes]]
+    run_bench $::ladder_deck $folder --include $cell
+}
+
+proc ladder_errors {figures} {
+    list [dict get $figures gtrim_ladder_error_steps] [dict get $figures ftrim_ladder_error_steps]
+}
+
+test ladder-exact "an exact stand-in reads every step 1 and both ladders monotonic" -body {
+    set figures [ladder_figures ladder_exact]
+    set steps [dict filter $figures key {[gf]trim_bit*_steps} {[gf]trim_carry*_steps}]
+    list [dict size $steps] [lsort -unique [lmap value [dict values $steps] {near $value 1 0.01}]] \
+         [expr {int([dict get $figures gtrim_ladder_monotonic])}] [expr {int([dict get $figures ftrim_ladder_monotonic])}]
+} -result {13 1 1 1}
+
+test ladder-step-inside "steps of 0.6 of the plan read -0.4, inside the rows" -body {
+    set figures [ladder_figures ladder_inside [list trim_step [expr {0.6 * $trim_step}] flat_step [expr {0.4 * $flat_step}]]]
+    lassign [ladder_errors $figures] gain flat
+    list [near $gain -0.4 0.01] [near $flat -0.6 0.01]
+} -result {1 1}
+
+test ladder-step-past "steps of 0.4 of the plan read -0.6, past the rows" -body {
+    set figures [ladder_figures ladder_past [list trim_step [expr {0.4 * $trim_step}] flat_step [expr {0.6 * $flat_step}]]]
+    lassign [ladder_errors $figures] gain flat
+    list [near $gain -0.6 0.01] [near $flat -0.4 0.01]
+} -result {1 1}
+
+test ladder-broken-bit "a reversed gain bit 3 and a dead flat bit 3 read non-monotonic" -body {
+    set figures [ladder_figures ladder_broken {gain_weight3 -1 flat_weight3 0}]
+    lassign [ladder_errors $figures] gain flat
+    list [expr {int([dict get $figures gtrim_ladder_monotonic])}] [expr {int([dict get $figures ftrim_ladder_monotonic])}] \
+         [near [dict get $figures gtrim_bit3_steps] -1 0.01] [near [dict get $figures ftrim_bit3_steps] 0 0.01] \
+         [expr {abs($gain) > 0.5}] [expr {abs($flat) > 0.5}]
+} -result {0 0 1 1 1 1}
+
+test ladder-error-orders "the largest step error is taken whether it comes first or last" -body {
+    set first [ladder_figures ladder_first {gain_weight0 0.1 gain_weight1 1.4 flat_weight0 0.1 flat_weight1 1.4}]
+    set last [ladder_figures ladder_last {gain_weight0 1.2 gain_weight1 1.3 flat_weight0 1.2 flat_weight1 1.3}]
+    lassign [ladder_errors $first] gain_first flat_first
+    lassign [ladder_errors $last] gain_last flat_last
+    list [near $gain_first -0.9 0.01] [near $flat_first -0.9 0.01] [near $gain_last -0.8 0.01] [near $flat_last -0.8 0.01]
+} -result {1 1 1 1}
+
+test ladder-missing-cell "a missing cell voids the run" -body {
+    run_bench $ladder_deck ladder_missing
+} -returnCodes error -match glob -result *
+
+# ----------------------------------------------------------------------------
 # dr_core testbench
 # ----------------------------------------------------------------------------
 
@@ -420,11 +620,13 @@ test gtrim-broken "a response that breaks during the search voids the run" -body
 # of the THD grid of the emitted deck, so that the cases hold whatever the
 # tool predicts. With cubic 0.8 and quintic -0.25 THD passes 7 % at
 # u = -2.291 dB, so a scale 10 dB over the start puts the lower crossing at
-# 7.709 dB over the start, between grid points 7 and 8. THD falls back under
-# 7 % from 12.9 to 14.1 dB over the start. linearize interpolates between
-# the transient's own time points, which reads the harmonics about 1 % low,
-# so the simulated crossing lies about 0.12 dB over the hand one; the bracket
-# adds up to 0.125 dB more.
+# 7.709 dB over the start, between grid points 2 and 3 of the 3 dB grid (6
+# and 9 dB). THD falls back under 7 % from 12.9 to 14.1 dB over the start,
+# past grid point 3, where the grid stops.
+# linearize interpolates between the transient's own time points; the runs
+# read 6.90 % at 7.625 dB and 7.02 % at 7.75 dB over the start, so the
+# simulated crossing lies about 0.02 dB over the hand one, and the bracket
+# of five bisections adds up to 0.094 dB more.
 #
 # Hand noise of Rnoise = 10 Mohm at 300.15 K: 4 k T / R = 1.65762e-27 A^2/Hz,
 # times the A-weighted bandwidth of 12,467.86 Hz (partial fractions of the
@@ -484,11 +686,39 @@ test dr-no-crossing "a linear core that never reaches 7 % voids the run" -body {
     dr_figures dr_linear {}
 } -returnCodes error -match glob -result {*no_grid_point_reached_7_percent*}
 
-# The leap lies between grid points 7 and 8, so the last bracket ends on a
-# level whose THD is 12.9 %, past the 8 % of row core_dr_thd.
+# The leap lies between grid points 2 and 3 (6 and 9 dB), so the last
+# bracket ends on a level whose THD is about
+# 12.9 %, past the 8 % of row core_dr_thd.
 test dr-jump "THD that leaps past 8 % inside the last bracket is printed as the final THD" -body {
     set figures [dr_figures dr_jump [list jump 0.3 scale [dr_scale 7.5]]]
     list [expr {[dict get $figures thd_pct] > 8}] [expr {[dict get $figures thd_below_pct] < 6}]
+} -result {1 1}
+
+# deck copy holding another flat code
+proc dr_deck_at {folder code} {
+    set handle [open $::dr_deck]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line {^\.param ftrim_code=\d+$} $text ".param ftrim_code=$code" text]} {
+        error "no ftrim_code in $::dr_deck"
+    }
+    file mkdir [file join $::scratch $folder]
+    set path [file join $::scratch $folder dr_core.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# At the top code the stand-in's scale is 1 + 15 step, 0.903 dB, which moves
+# the lower crossing down to 6.806 dB over the start.
+test dr-flat-code "a flat code set in the deck is read back and scales the core" -body {
+    set deck [dr_deck_at dr_flat_deck $flat_top]
+    set cell [stand_in allpass_core_ideal.spice dr_flat_top [concat $bent flat_step $flat_step]]
+    set figures [run_bench $deck dr_flat_top --include $cell]
+    set over [expr {20 * log10([dict get $figures iin_7pct_na] * 1e-9 / [dr_start])}]
+    set hand [expr {7.709 - 20 * log10(1 + ($flat_top - $flat_mid) * $flat_step)}]
+    list [near [dict get $figures ftrim_applied] $flat_top 0.001] [expr {$over >= $hand - 0.05 && $over <= $hand + 0.3}]
 } -result {1 1}
 
 test dr-vce-orders "vce_max_v takes the highest device in either order" -body {

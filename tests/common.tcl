@@ -5,6 +5,10 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
+# Listed misses are cases of a known weakness that fail today. They run
+# only with PICOTAU_MISSES set (make misses), and all.tcl counts them.
+testConstraint knownMiss [info exists ::env(PICOTAU_MISSES)]
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests]
 file mkdir $scratch

@@ -109,13 +109,13 @@ proc garbled_cell {name} {
 # ptat testbench, trim
 # ----------------------------------------------------------------------------
 
-# Hand values of the plan: I_0 = 25.5542 nA, codes 0 to 15 with 8 nominal,
-# trim_base 21, and a unit capacitance of 1.5 fF/um2 x 52.67^2 um2
-# + 4 x 40 aF/um x 52.67 um = 4.16962 pF at typical, so share_cap = 1 and
+# Hand values of the plan: I_0 = 25.5521 nA, codes 0 to 15 with 8 nominal,
+# trim_base 21, and a unit capacitance of 1.5 fF/um2 x 52.69^2 um2
+# + 4 x 40 aF/um x 52.69 um = 4.17278 pF at typical, so share_cap = 1 and
 # the target is I_0. With I = I_0 x 29/(21 + code) the residual is linear,
 #   residual = 29 I_0 at code 8 / target - 21 - code = best code - code,
 # so a stand-in set to a best code of 11.2 reads code 11 and +0.2 steps,
-# and I_0 at code 11 of 25.5542 x 32.2/32 = 25.7139 nA.
+# and I_0 at code 11 of 25.5521 x 32.2/32 = 25.7118 nA.
 
 test ptat-trim_code-exact "an exact reference reads the nominal code and no residual" -body {
     set figures [ptat_figures ptat_exact {}]
@@ -130,7 +130,7 @@ test ptat-trim_residual_steps-offset "a best code of 11.2 reads code 11 and +0.2
     set figures [ptat_figures ptat_trim_offset [list i0 [i0_at 11.2]]]
     list [expr {int([dict get $figures trim_code])}] \
          [near [dict get $figures trim_residual_steps] 0.2 0.005] \
-         [near [dict get $figures i0_trim_na] 25.7139 0.002]
+         [near [dict get $figures i0_trim_na] 25.7118 0.002]
 } -result {11 1 1}
 
 test ptat-trim_code-nearest-orders "the nearest code is taken from either side" -body {

@@ -257,12 +257,16 @@ test collect-trim-garbled "gtrim_gain_pct = '2.0 %' fails" -body {
     refused_collect $run "study: sample 3: gtrim_gain_pct = '2.0 %' is not a number in *"
 } -result {1 1 0}
 
+# The bench prints trim_search_failed for either search; a log of the
+# older bench holds gtrim_search_failed, which matches too.
 test collect-trim-search-failed "a bench whose trim search broke off fails, though it printed every figure" -body {
-    set run [trim_run trim_broken]
-    edit_log $run 1 {^gtrim_code = .*$} "Warning from checkvalid: vector gtrim_search_failed\
-        is not available or has zero length.\ngtrim_code = 1.6000000000e+01"
-    refused_collect $run "study: sample 1: the gain-trim search of the bench broke off in *"
-} -result {1 1 0}
+    lmap vector {trim_search_failed gtrim_search_failed} {
+        set run [trim_run trim_broken]
+        edit_log $run 1 {^gtrim_code = .*$} "Warning from checkvalid: vector $vector\
+            is not available or has zero length.\ngtrim_code = 1.6000000000e+01"
+        refused_collect $run "study: sample 1: the trim search of the bench broke off in *"
+    }
+} -result {{1 1 0} {1 1 0}}
 
 test collect-no-target-bracket "a bench that found no grid bracket for a delay target fails" -body {
     set run [three_run no_target]

@@ -31,6 +31,19 @@
 * leaves the output at zero above the mid code, a response that breaks
 * during the gain-trim search.
 *
+* The flat-trim pins ftrim0 (bit 0) to ftrim4 scale the whole response by
+* k = (1 + flat_error)(1 + flat_step (flat code - flat_mid)), the form of
+* the core's k = centre (1 + ftrim_step (code - ftrim_mid)), so that a level
+* error does not change the step against the level. The default flat_step
+* is the ftrim_step of the plan for 110 us and 1.5 uA. flat_coupling adds
+* that many gain steps to g for each flat code from flat_mid, as the rest
+* currents that the core's flat trim scales move its gain. flat_output 0
+* leaves the output at zero below the mid flat code, a response that breaks
+* during the flat-trim search.
+*
+* Each trim bit counts gain_weight<bit> or flat_weight<bit> times its binary
+* weight, 1 by default, so that a ladder can be given a wrong or broken bit.
+*
 * Every node of the bench's V_CE list is held by a source. By default the
 * largest entry is vdd - rail = 0.8 V at 1.8 V. rail_n_level raises the left
 * rail of the n half, so rail - ibias_n reads rail_n_level - 0.3 V, and
@@ -43,6 +56,9 @@
 .param cap_r_p_level=0.6 cap_l_n_level=0.6
 .param scale=100n cubic=0 quintic=0 jump=0 rnoise=1e15
 .param gain_error=0 trim_step=0 trim_mid=32 trim_output=1
+.param flat_error=0 flat_step=7.30259e-3 flat_mid=16 flat_coupling=0 flat_output=1
+.param gain_weight0=1 gain_weight1=1 gain_weight2=1 gain_weight3=1 gain_weight4=1 gain_weight5=1
+.param flat_weight0=1 flat_weight1=1 flat_weight2=1 flat_weight3=1 flat_weight4=1
 
 * rail and collector4 of one integrator
 .subckt ideal_integrator vss params: rail=1.0
@@ -65,7 +81,7 @@ Vcollector  collector5  vss         {collector_level}
 .ends ideal_splitter
 
 .subckt allpass_core iin iout isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd vss
-+ gtrim0 gtrim1 gtrim2 gtrim3 gtrim4 gtrim5
++ gtrim0 gtrim1 gtrim2 gtrim3 gtrim4 gtrim5 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4
 
 * input and bias pins
 Vinput      iin         vss         {input_level}
@@ -93,10 +109,14 @@ Bleft       vss         lowpass     i=v(bandpass,vss)
 Cright      bandpass    vss         {tau_r}
 Bright      vss         bandpass    i=i(Vinput)-v(lowpass,vss)-v(bandpass,vss)
 
-* band-pass gain from the trim code
-Bcode       code        vss         v=(v(gtrim0,vss) > 0.5) + 2*(v(gtrim1,vss) > 0.5) + 4*(v(gtrim2,vss) > 0.5) + 8*(v(gtrim3,vss) > 0.5) + 16*(v(gtrim4,vss) > 0.5) + 32*(v(gtrim5,vss) > 0.5)
-Bgain       bandgain    vss         v=1 + {gain_error} + {trim_step}*(v(code,vss) - {trim_mid})
-Boutput_on  output_on   vss         v=1 - (1 - {trim_output})*(v(code,vss) > {trim_mid} + 0.5)
+* trim codes from the gates
+Bcode       code        vss         v=({gain_weight0})*(v(gtrim0,vss) > 0.5) + 2*({gain_weight1})*(v(gtrim1,vss) > 0.5) + 4*({gain_weight2})*(v(gtrim2,vss) > 0.5) + 8*({gain_weight3})*(v(gtrim3,vss) > 0.5) + 16*({gain_weight4})*(v(gtrim4,vss) > 0.5) + 32*({gain_weight5})*(v(gtrim5,vss) > 0.5)
+Bflat_code  flat_code   vss         v=({flat_weight0})*(v(ftrim0,vss) > 0.5) + 2*({flat_weight1})*(v(ftrim1,vss) > 0.5) + 4*({flat_weight2})*(v(ftrim2,vss) > 0.5) + 8*({flat_weight3})*(v(ftrim3,vss) > 0.5) + 16*({flat_weight4})*(v(ftrim4,vss) > 0.5)
+
+* band-pass gain, flat scale and breaks
+Bgain       bandgain    vss         v=1 + {gain_error} + {trim_step}*(v(code,vss) - {trim_mid}) + {trim_step*flat_coupling}*(v(flat_code,vss) - {flat_mid})
+Bflat       flatgain    vss         v=(1 + {flat_error})*(1 + {flat_step}*(v(flat_code,vss) - {flat_mid}))
+Boutput_on  output_on   vss         v=(1 - (1 - {trim_output})*(v(code,vss) > {trim_mid} + 0.5))*(1 - (1 - {flat_output})*(v(flat_code,vss) < {flat_mid} - 0.5))
 
 * shelf and output
 Cshelf      shelf       vss         {shelf_tau}
@@ -104,7 +124,7 @@ Bshelf      vss         shelf       i=i(Vinput)-2*v(bandgain,vss)*v(bandpass,vss
 
 * linear output in nA, then the static curve
 * ngspice's ^ takes the magnitude of a negative base, so powers are products.
-Blinear     linear      vss         v=1e9*{sign*gain}*v(output_on,vss)*((1+{tilt})*(i(Vinput)-2*v(bandgain,vss)*v(bandpass,vss))-{tilt}*v(shelf,vss))
+Blinear     linear      vss         v=1e9*{sign*gain}*v(output_on,vss)*v(flatgain,vss)*((1+{tilt})*(i(Vinput)-2*v(bandgain,vss)*v(bandpass,vss))-{tilt}*v(shelf,vss))
 Bshape      shape       vss         v=v(linear,vss)/(1e9*{scale})
 Boutput     vss         iout        i={scale}*(v(shape,vss) + {cubic}*v(shape,vss)*v(shape,vss)*v(shape,vss) + {quintic}*v(shape,vss)*v(shape,vss)*v(shape,vss)*v(shape,vss)*v(shape,vss) + {jump}*sgn(v(shape,vss))*(v(peak,vss) > 1))
 Rnoise      iout        vss         {rnoise}
