@@ -14,7 +14,7 @@ with I_in,p - I_in,n = I_in and I_in,p x I_in,n = I_splitter^2.
 In a half the splitter output sinks I_in,x at port in from the PMOS diode
 M_input. M_feed copies it into the NMOS diode M_diode, and M_right and
 M_copy draw it out of the input node of the right integrator and out of
-outin. The right integrator (tl_lossy_right, tl_lossy at 28 units a
+outin. The right integrator (tl_lossy_right, tl_lossy at 26 units a
 device) takes D_r = I_in,x - Y. Its output sinks X at out2x, and Q_double
 on the same capacitor node sinks a second X there, so out2x sinks 2 X.
 Q_copy draws X out of the input node of the left integrator (tl_lossless_left),
@@ -63,7 +63,7 @@ Port     Direction  Function
 =======  =========  =========================================================
 in       out        sources I_in,x to the splitter output, diode M_input
 out2x    in         sinks 2 X, cascoded by M4 and M_double
-outin    in         sinks I_in,x, drain of M_copy
+outin    in         sinks k I_in,x (Section 10), drain of M_copy
 ior      in         I_or sourced in, loop top of the right integrator
 iol      in         I_ol sourced in, loop top of the left integrator
 ibias    in         I_bias sourced in, left integrator input at one V_BE
@@ -75,68 +75,87 @@ gtrim0   in         gain-trim bit 0 (least), high at vdd closes the bit
 gtrim1   in         gain-trim bit 1
 gtrim2   in         gain-trim bit 2
 gtrim3   in         gain-trim bit 3
-gtrim4   in         gain-trim bit 4 (most), high alone at the mid code 16
+gtrim4   in         gain-trim bit 4
+gtrim5   in         gain-trim bit 5 (most), high alone at the mid code 32
+ftrim0   in         flat-trim bit 0 (least), high at vdd closes the bit
+ftrim1   in         flat-trim bit 1
+ftrim2   in         flat-trim bit 2
+ftrim3   in         flat-trim bit 3
+ftrim4   in         flat-trim bit 4 (most), high alone at the mid code 16
 =======  =========  =========================================================
 
 The ports of allpass_core are listed below.
 
-=======  =========  =========================================================
-Port     Direction  Function
-=======  =========  =========================================================
-iin      in         input current I_in, either sign, at one V_BE
-iout     out        output current I_out into a load held at vdd/2
-isplit   in         I_splitter sourced in, node at two V_BE
-ior_p    in         I_or of the p half
-ior_n    in         I_or of the n half
-iol_p    in         I_ol of the p half
-iol_n    in         I_ol of the n half
-ibias_p  in         I_bias of the p half
-ibias_n  in         I_bias of the n half
-vdd      supply     supply
-vss      ground     ground and substrate
-gtrim0   in         gain-trim bits 0 to 4, shared by both halves (Section 9)
-to
-gtrim4
-=======  =========  =========================================================
+================  =========  ===================================================
+Port              Direction  Function
+================  =========  ===================================================
+iin               in         input current I_in, either sign, at one V_BE
+iout              out        output current I_out into a load held at vdd/2
+isplit            in         I_splitter sourced in, node at two V_BE
+ior_p             in         I_or of the p half
+ior_n             in         I_or of the n half
+iol_p             in         I_ol of the p half
+iol_n             in         I_ol of the n half
+ibias_p           in         I_bias of the p half
+ibias_n           in         I_bias of the n half
+vdd               supply     supply
+vss               ground     ground and substrate
+gtrim0 to gtrim5  in         gain-trim bits 0 to 5, shared by both halves
+                             (Section 9)
+ftrim0 to ftrim4  in         flat-trim bits 0 to 4, shared by both halves
+                             (Section 10)
+================  =========  ===================================================
 
 3 Devices
 =========
 
 The devices of ap_half are listed below. In the netlist each name carries
-an X prefix and loses its underscore (XQdouble for Q_double), and the
-integrators are the instances Xright and Xleft.
+an X prefix and loses its underscore (XQdouble for Q_double), the cells
+and switches of the two trims carry their bit (XMtrim3_1, XMswitch3,
+XMflat3_1, XMfswitch3), and the integrators are the instances Xright and
+Xleft.
 
-================  ========================  ==============================
-Device            Size                      Connection (C B E, D G S or
-                                            in out i0 cap)
-================  ========================  ==============================
-M_input           hv PMOS 40/4 um           in in vdd
-M_feed            hv PMOS 40/4 um           feed in vdd
-M_diode           hv NMOS 40/10 um          feed feed vss
-M_right           hv NMOS 36.279/10 um      right feed vss
-M_trim            5 bits of hv NMOS         trimK feed vss, Section 9
-                  2.01/19.34 um cells
-M_switch          5 x hv NMOS 1/1 um        right gtrimK trimK
-M_copy            hv NMOS 40.76/10 um       outin feed vss
-right integrator  tl_lossy_right, 28 units  right out2x ior cap_r
-Q_double          28 units                  collector2x cap_r vss
-M_double          hv NMOS 10/1 um           out2x ior collector2x
-Q_copy            28 units                  ibias cap_r vss
-left integrator   tl_lossless_left, 80      ibias loop iol cap_l
-                  units
-M_loop            hv PMOS 20/10 um          loop loop vdd
-M_feedback        hv PMOS 20/10 um          right loop vdd
-================  ========================  ==============================
+================  ==========================  ==============================
+Device            Size                        Connection (C B E, D G S or
+                                              in out i0 cap)
+================  ==========================  ==============================
+M_input           hv PMOS 40/4 um             in in vdd
+M_feed            hv PMOS 36.7669/4 um        feed in vdd
+M_flat            5 bits of hv PMOS           flatK in vdd, Section 10
+                  2.97/4.69 um cells
+M_fswitch         5 x hv NMOS 1/1 um          flatK ftrimK feed
+M_diode           hv NMOS 40/10 um            feed feed vss
+M_right           hv NMOS 35.8078/10 um       right feed vss
+M_trim            6 bits of hv NMOS           trimK feed vss, Section 9
+                  2.00/20.42 um cells
+M_switch          6 x hv NMOS 1/1 um          right gtrimK trimK
+M_copy            hv NMOS 40/10 um            outin feed vss
+right integrator  tl_lossy_right, 26 units    right out2x ior cap_r
+Q_double          26 units                    collector2x cap_r vss
+M_double          hv NMOS 10/1 um             out2x ior collector2x
+Q_copy            26 units                    ibias cap_r vss
+left integrator   tl_lossless_left, 78 units  ibias loop iol cap_l
+M_loop            hv PMOS 20/10 um            loop loop vdd
+M_feedback        hv PMOS 20/10 um            right loop vdd
+================  ==========================  ==============================
 
 Q_double drives the output like Q4 and is cascoded in the same way, with
 the gate of M_double on the two-V_BE loop top. The collector of Q_copy is
 the one-V_BE input node of the left integrator and needs no cascode.
-The left integrator is the tl_lossless template at 80 units a device,
+The left integrator is the tl_lossless template at 78 units a device,
 emitted as tl_lossless_left, because its loss sets the flat gain and the
-dead state of a half (mismatch data sheet, Sections 3 and 7). At the mid
-code M_right with its trim bits is 1.0055 times M_diode and M_copy is
-1.019 times M_diode, which lifts the whole half against the flat loss of
-the core (Section 9.5). The sizes are the tool's for the 110 us plan.
+dead state of a half (mismatch data sheet, Sections 3 and 7).
+
+M_copy is equal to M_diode. At the mid gain code M_right with its trim
+bits is 0.98675 times M_diode, which keeps M_copy over M_right at 1.0134,
+the ratio that sets the band shape on which the gain code is centred. At
+the mid flat code M_feed with its trim cells is 1.04592 times M_input and
+lifts both copies of the half by 0.39 dB against the flat loss of the core
+(Section 10). Before the flat trim, M_copy at 1.019 times M_diode lifted
+the half and M_right at 1.0055 times M_diode kept the band shape (Section
+9.5). Its level part moved into the mid code of the flat trim, which
+scales M_right and M_copy together and cannot set their ratio, and its
+shape part stays in M_right. The sizes are the tool's for the 110 us plan.
 
 The devices that allpass_core places itself are listed below.
 
@@ -152,10 +171,11 @@ C_r       cap_units_r x cap_cmim  cap_r_p and cap_r_n to vss
 C_l       cap_units_l x cap_cmim  cap_l_p and cap_l_n to vss
 ========  ======================  ================================================
 
-The capacitors are cap_cmim instances, one a unit, written by the tool for
-each half (4 and 12 units of 52.87 um a side on the 110 us plan, 16.81 pF
-and 50.42 pF). The common-centroid cap_array replaces them with the
-layout step.
+The trim pins of both halves are joined to the gtrim and ftrim pins of
+allpass_core. The capacitors are cap_cmim instances, one a unit, written
+by the tool for each half (4 and 12 units of 52.69 um a side on the
+110 us plan, 16.69 pF and 50.07 pF). The common-centroid cap_array
+replaces them with the layout step.
 
 4 Unit counts and current
 =========================
@@ -167,8 +187,8 @@ The magnitude at f0 is H_0 = 2 gamma lambda g_in - g_out, with the lossy
 gain lambda = A3 A4 / (A1 A5), the 2 X path gain
 gamma = (A4 + A_double) / (2 A4) and the mirror gains
 g_in = A_right / A_diode and g_out = A_copy / A_diode (A is the size of a
-device). Q2 of the lossy loop cancels. The left loop (tl_lossless_left at 32
-units) and Q_copy set the loop gain, which moves f0, Q and the trimmed
+device). Q2 of the lossy loop cancels. The left loop (tl_lossless_left)
+and Q_copy set the loop gain, which moves f0, Q and the trimmed
 delay but not H_0. The relative error of H_0 is
 
     e = 2 (e3 + e_2X - e1 - e5 + e_right) - e_diode - e_copy
@@ -184,8 +204,8 @@ two halves average, which halves the variance.
 
 The target is twice the 1.8 % on lambda_r of architecture Section 7.2,
 because H(f0) = 2 lambda_r - 1. The bound holds from N = 72. The 78 units
-that the tool sets by 0.1 sqrt(5/2) / sqrt(N) <= 1.8 % (tool data sheet,
-Section 4) give 0.07/78 + 3 x 1.04e-4 = 1.21e-3, or sigma(e) = 3.48 %. The
+that the tool set by 0.1 sqrt(5/2) / sqrt(N) <= 1.8 % before the gain trim
+give 0.07/78 + 3 x 1.04e-4 = 1.21e-3, or sigma(e) = 3.48 %. The
 input copies are MOS mirrors because the threshold sigma of the kit gives
 0.34 % current mismatch on 3,700 um2, the area that 78 npn13G2 units need
 for 1.13 %. The output mirror M_sum and M_out is left out of the sum. Its
@@ -193,10 +213,13 @@ current mismatch of about 1 % enters H_0 at half weight and is not averaged
 over the halves, which brings sigma(e) to about 3.5 %.
 
 With the gain trim of Section 9 this count no longer sets the flatness.
-sigma(e) sets the range of the trim instead, and the right loops take the
-least count whose range stays within 10 % (26 units on the 110 us plan).
-The flat part of the gain, which the trim cannot move, sets the left-loop
-and splitter counts (mismatch data sheet, Section 7).
+sigma(e) sets the range of the trim instead. The right loops take the
+count of least area with the trim cells among those from 26 units up
+whose range stays within 10 %, which is 26 units on the 110 us plan. The
+flat part of the gain, which the gain trim cannot move, is taken by the
+flat trim of Section 10. The left-loop and splitter counts are those at
+which dr_core met the dynamic-range rows, with the left loops cut from 80
+to 78 units for the area row (tool data sheet, Section 4).
 
 4.2 Supply current
 ------------------
@@ -217,8 +240,13 @@ combiner, M_sum and M_out                          2 (2 b + s)           160.8
 core total                                         13 s + 2 b + 4 r + 4  847.1
 =================================================  ====================  ======
 
-The tool adds the PTAT core with its start-up (2.22 I_0) and the bias
-distribution (5 I_0), which brings the 110 us plan to 1.032 uA at tt. A
+At the mid flat code M_feed is 1.04592 times M_input (Section 10), so the
+input copies draw 2.09 s, which the table and the tool's current model
+leave at 2 s (design review finding 67). The tool adds the PTAT core with
+its start-up (2.22 I_0) and the bias distribution (5 I_0), which brings
+the 110 us plan to 1.032 uA at tt at these ratios. The tool prints
+1.028 uA, because it takes the rounded mirror ratios (tool data sheet,
+Section 3). A
 copy of the ac_core deck of commit 1c0d00e with the supply current printed
 after its operating point, run once at tt outside CI on the plan of that
 commit (I_0 = 21.64 nA, s = 7/3, 875.3 nA counted), drew 877.1 nA from
@@ -239,8 +267,8 @@ loop. In the first run of the core on the tool's plan, tau_r came out
 with free tau_l and tau_r and a constant delay to ac_core at tt on the
 five plans of the unit-count study (mismatch data sheet, Section 7.5):
 5.50 fF a left unit, 6.21 fF a right unit and 0.80 pF on the right node
-that no right unit carries. On the 110 us plan (80 left, 26 right units)
-that is 1.76 pF on C_l and 1.61 pF on C_r. The tool keeps the drawn
+that no right unit carries. On the 110 us plan (78 left, 26 right units)
+that is 1.72 pF on C_l and 1.61 pF on C_r. The tool keeps the drawn
 C_l/C_r at 3 and sets
 
     I_or/I_0 = 3 (C_r + C_dev,r) / (C_l + C_dev,l)
@@ -375,7 +403,8 @@ The figures below are from the signoff run of the 2-core CI of commit
 a4843f6 (the 110 us plan with the gain trim, 80 left, 26 right and 32
 splitter units, 6 trim bits), on the schematic of allpass_core, which has
 no layout yet, at the chosen gain code of each corner (Section 9). Every
-row holds at every corner.
+row holds at every corner. The same figures with both trims, on the plan
+of 78 left units, are in Section 10.4.
 
 =============  ==============  ==============  ===========  ==================  ===========  ===========  ===========
 Corner         delay_200hz_us  delay_500hz_us  delay_4k_us  delay_ratio_4k_200  mag_dev_db   lf_gain      vce_max_v
@@ -420,8 +449,9 @@ mean of two unequal all-passes, H = (H_1 + H_2)/2, whose magnitude is
 abs(cos(dphi/2)) for a phase difference dphi, lowest near 4 kHz. The
 gain search then raises g to bring the 4 kHz magnitude back to the 200 Hz
 magnitude. With C_r x 3 (tau_r x 2.82 with the device capacitance) it
-needs +16.5 % and stops on the top code, +9.65 %; with C_r / 3 (tau_r x
-0.39) it needs +1.55 %, five codes. The hand figures, on ideal integrators
+needs +16.5 % and stops on the top code, +9.65 % on the plan of the CI
+below and +8.99 % on the present plan. With C_r / 3 (tau_r x 0.39) it
+needs +1.55 %, five codes. The hand figures, on ideal integrators
 at g = 1 - 2 x band-pass per half as in the tool's gain_slope, and the
 faults check of the 2-core CI of commit a4843f6 at the five corners are
 listed below.
@@ -486,17 +516,26 @@ earlier run read 6.6629 % after 1 ms and 2 ms against 6.674 % after 3 ms
 at 83.5 nA rms. THD is the sum of
 harmonics 2 to 20 over the fundamental, computed in the control loop. The
 levels start at thd_start_a of the plan, 12 dB under the predicted 7 %
-point of the corner with least current, and rise in 1 dB steps, at most
-24, to the first input whose THD reaches 7 %. Three bisections in dB then
-narrow that bracket, and the figure is its upper end. The run fails when
-the first level is already over 7 % or when no level reaches 7 %, because
+point of the corner with least current, and rise in 3 dB steps, at most
+8, to the first input whose THD reaches 7 %. Five bisections in dB then
+narrow that bracket to 0.094 dB, under the 0.125 dB of the former grid of
+1 dB steps with three bisections, and the figure is its upper end. The
+coarser grid saves CI time. Where THD passes 7 % and falls back under it
+within one 3 dB step, the grid can now step over that crossing (design
+review finding 65). The figures of Section 10.5 were run on a grid of
+2 dB steps with four bisections, used between the two, and the 3 dB grid
+was run in CI only. The run fails when the first
+level is already over 7 % or when no level reaches 7 %, because
 it then has no figure. The THD at the figure is printed, and the row
 core_dr_thd holds it within 1 % of 7 %. A failed run is an error to
 signoff that no pending row can hold, while a missed row can be listed
 with its figure. All levels use Gear steps with
 reltol 1e-4, chgtol 1e-18 and abstol 1e-15, because trapezoidal steps
-collapse once the lossy loops clip (design review finding 27). The figures
-are listed below.
+collapse once the lossy loops clip (design review finding 27). At these
+tolerances the transient's operating point failed at ss_cold_highv with
+the flat trim at its top code, so the levels also put 1 Tohm from every
+node to ground (rshunt), under 2 pA against 20 nA of I_0 (design review
+finding 64). The figures are listed below.
 
 ==============  ====================================================  ===========
 Figure          Definition                                            Row limit
@@ -507,7 +546,8 @@ thd_pct         THD at iin_7pct_na                                    6 to 8 %
 dr_db           20 log10 of iin_7pct_na over noise_a_pa               56 dB or more
 iin_below_na    rms input at the lower end of the final bracket
 thd_below_pct   THD at iin_below_na
-vce_max_v       largest V_CE of the 35 devices over every run        1.5 V or less
+vce_max_v       largest V_CE of the 35 devices over every run         1.5 V or less
+ftrim_applied   flat code read back from the gates (Section 10.5)
 ==============  ====================================================  ===========
 
 spec/figures.py runs after each run as the bench's post script. It reads
@@ -575,7 +615,9 @@ to 1.15 I_0 and gives the 110 us plan I_0 = 25.28 nA and a predicted
 ---------------------------
 
 The figures below are from the dr_core runs of the 2-core CI of commit
-a4843f6, on the schematic, with 80 left, 26 right and 32 splitter units.
+a4843f6, on the schematic, with 80 left, 26 right and 32 splitter units,
+before the flat trim and on the grid of 1 dB steps. The runs of the plan
+of 78 left units with both trims are in Section 10.5.
 The dynamic range meets 56 dB and the final THD lies within 1 % of 7 % at
 every corner, and the V_CE limit is passed at tt, ff_hot and
 ss_cold_highv (Section 8.4). Each search took 19 to 22 transients. The
@@ -686,13 +728,14 @@ ss_cold_highv. With Q1 or Q3 at twice its units THD passes 7 % without
 the leap of the nominal core.
 
 The runs above are of the core of commit 4d54bb6 with 4-unit left loops.
-On the present core (80 left and 32 splitter units, Q1 at 64 units under
-the fault) the faults check of the 2-core CI of commit a4843f6 read
-53.56 dB at ss_cold_highv against 59.45 dB nominal, and that of commit
-8fb0a08 53.46 dB, so the fault moves the range by 5.9 dB there and is
-caught with 2.4 dB to spare. Why the move is larger than on the 4-unit
+On the core of 80 left and 32 splitter units, before the flat trim (Q1
+at 64 units under the fault), the faults check of the 2-core CI of
+commit a4843f6 read 53.56 dB at ss_cold_highv against 59.45 dB nominal,
+and that of commit 8fb0a08 53.46 dB, so the fault moves the range by
+5.9 dB there and is caught with 2.4 dB to spare. Why the move is larger than on the 4-unit
 core was not worked out by hand again, and the faulted core's noise and
-7 % point were not read apart.
+7 % point were not read apart. A faults check on the final plan of 78
+left units is not reported here.
 
 9 Gain trim
 ===========
@@ -715,15 +758,15 @@ gives the untrimmed design. The tool writes the bits, the cells and the
 fixed part. The devices of the 110 us plan are listed below.
 
 =========  =================================  ================================
-Bit        Cells (2.05/19.14 um hv NMOS)      Share of g at the mid code
+Bit        Cells (2.00/20.42 um hv NMOS)      Share of g at the mid code
 =========  =================================  ================================
-fixed      M_right 36.2143/10 um              0.9004
-gtrim0     8 in series                        0.00311 (one step)
-gtrim1     4 in series                        0.00622
-gtrim2     2 in series                        0.01245
-gtrim3     1                                  0.02490
-gtrim4     2 in parallel                      0.04980
-gtrim5     4 in parallel                      0.09959
+fixed      M_right 35.8078/10 um              0.90722
+gtrim0     8 in series                        0.00290 (one step)
+gtrim1     4 in series                        0.00580
+gtrim2     2 in series                        0.01160
+gtrim3     1                                  0.02320
+gtrim4     2 in parallel                      0.04639
+gtrim5     4 in parallel                      0.09278
 =========  =================================  ================================
 
 Every bit is built of one cell geometry, because the current of an hv
@@ -754,57 +797,65 @@ W/L share, and the step from code 15 to code 16 of its 5-bit word read
 binary search in 22 of 40 samples. Cells in series divide the current
 exactly in weak inversion, and cells of one geometry keep the binary
 weights to their mismatch. The cell length folds in the share of the
-cell (0.935), and the cell is widened where the threshold sigma of the
-top bit would move the 4 kHz magnitude by more than 0.025 dB (7 mV um
-over the square root of its area and over n V_T = 36 mV).
+cell (0.935, measured at 2.04/19.31 um). The cell width starts at the
+least, 2.0 um, and grows on the 0.01 um grid only where the threshold
+sigma of the top bit would move the 4 kHz magnitude by more than 0.025 dB
+(7 mV um over the square root of its area and over n V_T = 36 mV). On
+the 110 us plan it stays at 2.00 um with 0.0228 dB, and the trim takes
+1,484.5 um2 a half with its switches.
 
 9.2 Range and step
 ------------------
 
 The tool sets the range to three sigma of the band-pass gain that a line
-needs plus its systematic part, 3 sqrt(0.0122/N + 5.25e-4) + 0.5 %, which
-is 9.96 % at 26 right units. The right loops take the fewest units that
-keep the range within 10 %, because a wider range trims C_r x 3 in one
-half towards flat (Section 7). The word has the fewest bits whose step
-leaves at most 0.1 dB a code at the steepest point of the range, the low
-end, where the 4 kHz magnitude moves by 19.5 dB a unit of g against
-16.17 dB at g = 1. The 110 us plan has 6 bits, a step of 0.311 % (0.050 dB
-at the mid code, 0.061 dB at code 0), 9.96 % down and 9.65 % up.
+needs plus its systematic part, 3 sqrt(0.0122/N + 3.87e-4) + 0.5 %, which
+is 9.28 % at 26 right units. The constant 3.87e-4 was refitted from three
+draws of 40 samples, against 5.25e-4 from one draw at 28 right units
+before (mismatch data sheet, Section 8.2). The right-loop search starts
+at 26 units, the count of the dr_core runs that showed the dynamic range,
+and keeps the range within 10 %, because a wider range trims C_r x 3 in
+one half towards flat (Section 7). The word has the fewest bits whose
+step leaves at most 0.1 dB a code at the steepest point of the range, the
+low end, where the 4 kHz magnitude moves by 19.25 dB a unit of g against
+16.17 dB at g = 1. The 110 us plan has 6 bits, a step of 0.28995 %
+(0.0469 dB at the mid code, 0.0558 dB at code 0), 9.278 % down and
+8.988 % up.
 
 9.3 Code search
 ---------------
 
 ac_core emulates the production trim before anything else is measured.
-It runs the .ac at the mid code, takes the 4 kHz magnitude against the
-200 Hz magnitude (M), and computes the code from M and the planned slope
+It runs the .ac at the mid codes of both trims, takes the 4 kHz magnitude
+against the 200 Hz magnitude (M), and computes the code from M and the planned slope
 a code. One more .ac at that code confirms it. Past half a step the
 neighbour towards flat is measured too, and past one step a binary search
 over the whole word takes over. A code at an end of the word that leaves
 M on the same side as at the mid code cannot reach flat and ends the
-search. The chosen code's response is always the last, so every figure of
-Section 6.1 is taken at it, and the operating point (V_CE, dead halves,
-output at rest) is taken at it after the search. The figures of the
-search are listed below.
+search. The flat-trim search and the gain touch-up of Section 10.3
+follow. The response at both chosen codes is always the last, so every
+figure of Section 6.1 is taken at it, and the operating point (V_CE, dead
+halves, output at rest) is taken at it after the searches. The figures of
+the gain search are listed below.
 
 ====================  ======================================================  ==================
 Figure                Definition                                              Row
 ====================  ======================================================  ==================
 gtrim_code            chosen code, 0 to 63
-gtrim_runs            .ac runs of the search
-gtrim_residual_db     M at the chosen code
+gtrim_runs            .ac runs of the search and the touch-up
+gtrim_residual_db     M of the last response, at both chosen codes
 gtrim_residual_steps  the same over the planned step                          -1 to 1, every
                                                                               corner and sample
 gtrim_gain_pct        band-pass gain the code applies against the mid code
-gain_200hz_db         magnitude at 200 Hz at the chosen code
-mag_dev_untrimmed_db  mag_dev_db at the mid code                              1.0 dB, stretch
+gain_200hz_db         magnitude at 200 Hz at both chosen codes
+mag_dev_untrimmed_db  mag_dev_db at the mid codes of both trims               1.0 dB, stretch
 iout_offset_na        output current at rest into the load
 ====================  ======================================================  ==================
 
 mag_dev_db is the trimmed figure, and core_flatness and
 core_flatness_mismatch hold it. A part whose residual passes one step
 cannot be trimmed and is a reject. A response that is missing, zero or
-not a number ends the search, and the run prints no trim figures and an
-error line, which voids it. The search is tested on the behavioural
+not a number ends the search, and the run prints the error line
+trim_search_failed, which voids it. The search is tested on the behavioural
 stand-in with a band-pass gain set from its gtrim pins (tests gtrim-* in
 tests/benches.test): the mid code in one run, the best code at either end
 of the word, the untrimmed figure at the mid code, two steps past either
@@ -841,24 +892,24 @@ Code    M (dB)      Tool (dB)   Next step
 63      +1.467      +1.560
 ======  ==========  ==========  ============
 
-Every step lies between 0.041 and 0.059 dB (mean 0.0511 dB against the planned
-0.0503 dB), so the word is monotonic, and the step is largest at the low
-end as the tool's 0.061 dB foretells. The mid code reads +0.001 dB, so the
-fixed ratio centres the nominal core on it. The straight line of the tool
+Every step lies between 0.041 and 0.059 dB (mean 0.0511 dB against the
+planned 0.0503 dB), so the word is monotonic, and the step is largest at
+the low end, as the tool's 0.061 dB at code 0 for that plan foretells.
+The mid code reads +0.001 dB, so the fixed ratio centres the nominal core
+on it. The straight line of the tool
 misses by up to 0.145 dB at code 0, which the confirmation run of the
 search takes up.
 
 9.5 Flat loss and output at rest
 --------------------------------
 
-The trim cannot move a flat gain error. The nominal core read -0.18 to
--0.29 dB at 200 Hz over the five corners with M_copy equal to M_diode,
-and the mean of 40 samples lay about 1.3 % over the nominal in seven runs
-of 40. M_copy and M_right are therefore widened together, M_copy to 1.019
-times M_diode and M_right at the mid code to 1.0055 times, which lifts the
-whole half and keeps the code centred. The output at rest does not move,
-because the input copies of the two halves cancel at iout. The figures
-before and after, on the 110 us plan of commit a4843f6 with both ratios
+The gain trim cannot move a flat gain error. With M_copy equal to M_diode
+and the gain trim alone, the nominal core read -0.18 to -0.29 dB at
+200 Hz over the five corners, and the mean of 40 samples lay about 1.3 %
+over the nominal in seven runs of 40. Before the flat trim, M_copy was
+widened to 1.019 times M_diode and M_right at the mid code to 1.0055
+times, which lifted the whole half and kept the gain code centred. The
+figures before and after, on the 110 us plan of commit a4843f6 with both ratios
 set to 1.0 in a copy of the constants and as committed (ac_core at tt and
 its 40 samples, own signoff sim runs in two clones, /tmp/off_before and
 /tmp/off_after), are listed below.
@@ -879,16 +930,30 @@ mag_dev_untrimmed_db, worst of 40     1.087 dB           1.156 dB
 lf_gain, 40 samples                   0.929 to 1.026     0.946 to 1.044
 ====================================  =================  =================
 
-The output at rest moves by 0.004 nA and its spread by 2 %, within what
-a 40-sample sigma carries. The untrimmed worst rises because the mid code
-is then centred on the nominal core, and the nominal core without the
-ratios needed code 27 to reach flat.
+The output at rest moved by 0.004 nA and its spread by 2 %, within what
+a 40-sample sigma carries, because the input copies of the two halves
+cancel at iout. The untrimmed worst rose because the mid code was then
+centred on the nominal core, and the nominal core without the ratios
+needed code 27 to reach flat.
+
+The flat trim of Section 10 now takes the flat loss, and M_copy is back
+at M_diode. The level part of the 1.019 lift moved into the mid code of
+the flat trim, at which M_feed with its cells is 1.04592 times M_input,
+the 0.39 dB mean loss at 200 Hz at the mid codes with M_copy equal to
+M_diode (tool data sheet, Section 7). M_right at the mid code is 0.98675
+times M_diode, the former 1.0055 over 1.019, so M_copy over M_right stays
+at 1.0134. That ratio sets the band shape on which the gain code is
+centred, and the flat trim, which scales both copies together, cannot set
+it. The flat code scales the copies of both halves alike, so the input
+copies still cancel at iout at rest. The output at rest of the runs of
+Section 10.4 was not read out for this data sheet.
 
 9.6 Results
 -----------
 
 The search at the corners and at 2.0 V is listed below (same run as
-Section 6.2).
+Section 6.2). These runs hold the gain trim alone, on the plan of 80 left
+units. Section 10.4 gives the runs with both trims.
 
 =============  ==========  ======  ==============  ==============  ============  ===============  ===============
 Corner         gtrim_code  runs    residual        gtrim_gain_pct  gain_200hz    mag_dev_db (dB)  mag_dev_untrim-
@@ -909,3 +974,423 @@ At 40 samples, tt, the same run read the trimmed flatness 0.023 to
 every residual within 0.55 steps, and no dead half. The search took 2 to
 9 responses. The spread of the codes and the trimmed figures are in the
 mismatch data sheet, Section 7.4.
+
+10 Flat trim
+============
+
+10.1 Operation
+--------------
+
+The gain trim moves the band-pass gain g and leaves the level of the
+whole response where it is (Section 9.5). The flat trim scales that level
+with a second code, shared by both halves (architecture Section 1.5,
+design review Section 7). M_feed is split into a fixed part and five
+binary bits of hv PMOS cells beside it, with their gates on the input
+diode node in. Each bit reaches feed through a 1/1 um hv NMOS switch on
+its drain, whose gate is an ftrim pin, high at vdd to close the bit. An
+open bit leaves its cells at vdd with no current. The current into
+M_diode, and with it both copies of the half, into the right integrator
+through M_right and into outin through M_copy, is I_in,x times
+
+    k = ftrim_centre (1 + ftrim_step (code - 16))
+
+which is linear in the code. With both trims the response of a section is
+H = k (c - 2 g H_BP), where c is the gain of the direct copy through
+M_copy. The mid code 16 (ftrim4 alone high) gives the untrimmed design,
+at which k = 1.04592 lifts both copies by 0.39 dB against the mean flat
+loss of the core (Section 9.5). The tool writes the bits, the cells and
+the fixed part. The devices of the 110 us plan are listed below.
+
+=========  =================================  ================================
+Bit        Cells (2.97/4.69 um hv PMOS)       Share of k at the mid code
+=========  =================================  ================================
+fixed      M_feed 36.7669/4 um                0.87881
+ftrim0     8 in series                        0.00757 (one step)
+ftrim1     4 in series                        0.01515
+ftrim2     2 in series                        0.03030
+ftrim3     1                                  0.06059
+ftrim4     2 in parallel                      0.12119
+=========  =================================  ================================
+
+Every bit is built of one cell geometry, 17 cells a half, for the reasons
+given for the gain trim in Section 9.1. The cell length folds in the
+current share of the cell against M_input, taken as 1.0 (tool data sheet,
+Section 7). The cell width starts at the least, 2.0 um, and grows on the
+0.01 um grid where the threshold sigma of the top bit would move the
+200 Hz magnitude by more than 0.025 dB (4.5 mV um over the square root of
+its area and over n V_T = 36 mV). That sets 2.97 um, at which the sigma
+is 0.02493 dB. The trim takes 511.5 um2 a half with its switches.
+
+10.2 Range and step
+-------------------
+
+The tool sets the range either side of the mid code to three sigma of the
+line's 200 Hz magnitude at the mid codes plus the corner spread that the
+mid code leaves, 3 x 0.30785 dB + 0.07 dB = 0.99355 dB on the 110 us
+plan (tool data sheet, Section 7). The sigma comes from trim_flat_left,
+refitted from three draws of 40 samples (mismatch data sheet, Section
+8.2). The word has the fewest bits whose step leaves at most 0.1 dB a
+code at code 0, where the step in dB is largest. The figures of the
+110 us plan are listed below.
+
+=============================  ================================================
+Figure                         110 us plan
+=============================  ================================================
+bits, mid code, top code       5, 16, 31
+k at the mid code              1.04592, +0.39 dB
+sigma of the 200 Hz magnitude  0.30785 dB
+range either side              0.99355 dB
+range down, up                 12.12 %, 11.36 % of k at the mid code
+k against the mid code         -1.122 dB at code 0, +0.935 dB at code 31
+step                           0.757413 % of k at the mid code
+step in dB                     0.06554 dB at the mid code, 0.07454 dB at code 0
+cell                           2.97/4.69 um hv PMOS
+top-bit mismatch sigma         0.02493 dB
+area a half                    511.51 um2
+=============================  ================================================
+
+The range up from the mid code is one step short of the range down, as in
+the gain trim, so code 31 reaches +0.935 dB against the planned 0.994 dB
+(design review finding 62).
+
+10.3 Code search
+----------------
+
+ac_core runs the gain search of Section 9.3 first, from the mid codes of
+both trims. It takes the magnitude at 200 Hz, m200 in dB, and computes
+the flat code
+
+    code = 16 + round((10^(-m200/20) - 1) / ftrim_step)
+
+limited to 0 to 31. Where the gain code moves from the mid code, m200 is
+taken from the mid-code response, because the gain code moves 200 Hz by
+about 0.1 dB per unit of gain, a few thousandths of a dB over the range,
+and the gain confirmation runs at the computed flat code, so one response
+confirms both (design review finding 69). Where the gain code stays, m200
+is taken from that response and one more response confirms the flat
+code, and no response is run when the flat code is the mid code. Either
+way the flat code is judged on the response at the chosen gain code. Past half a step, where
+abs(m200) at that code passes half of 0.0655 dB, the neighbour towards
+0 dB competes with it. A neighbour not yet measured is measured, and one
+measured before, the mid code, is taken from its earlier response. The
+nearer of the two is kept, and where it is not the last response it is
+measured again. Under mismatch a carry can step by more than its plan,
+and the first form of the search, which tried only a neighbour not yet
+measured, left one sample of the draw of seed 2412 at -0.85 steps with
+the nearer mid code unused (design review finding 61).
+
+The flat code then moves the gain criterion M by up to about half a gain
+step, through the rest currents of the copies that it scales. A first
+form of the search without a touch-up read gain residuals up to 0.96
+steps in 40 samples with a fixed seed (design review finding 60). The
+gain touch-up therefore follows. Where the response at both chosen codes
+reads the gain residual past half a step, the neighbouring gain code is
+measured at the flat code and the nearer of the two is kept, with its
+response last. The gain
+residual is taken from the last response. A search that reaches 12 gain
+responses or 4 flat responses, or a response that is missing, zero or
+not a number, ends both searches with the error line trim_search_failed,
+which voids the run. The figures that the flat search adds are listed
+below.
+
+=======================  ====================================================  ==================
+Figure                   Definition                                            Row
+=======================  ====================================================  ==================
+ftrim_code               chosen flat code, 0 to 31
+ftrim_runs               .ac runs of the flat search after the gain search
+ftrim_residual_db        magnitude at 200 Hz of the last response, at both
+                         chosen codes
+ftrim_residual_steps     the same over the planned 0.0655 dB step              -1 to 1, every
+                                                                               corner and sample
+ftrim_gain_pct           k that the code applies against the mid code
+gain_200hz_untrimmed_db  magnitude at 200 Hz at the mid codes of both trims
+lf_gain_untrimmed        real part of H at 20 Hz at the mid codes of both
+                         trims
+=======================  ====================================================  ==================
+
+The residual rows are core_ftrim_residual at every corner and
+core_ftrim_residual_mismatch at 40 samples. A part whose flat residual
+passes one step cannot be trimmed and is a reject. The search is tested
+on the behavioural stand-in, whose response its ftrim pins scale by k
+(tests ftrim-* and the tests trim-both and trim-touch-up in
+tests/benches.test). The cases are no flat error, which keeps the mid
+code without a response of its own, a flat error of the whole range
+either way, two steps past either end, residuals of either sign against
+their hand values, the untrimmed figures at the mid codes, a step half
+the planned one, which takes the neighbour, a worse neighbour, which is
+dropped, a nearer neighbour measured before, which is taken again, a
+response that breaks, a gain and a flat error together, and a gain
+residual that the flat code moves past half a step, which the touch-up
+brings back within it. The search has no fallback for a step far from
+its plan. At half the planned step with the best code 6 under the mid
+code it ends one step out, which the listed miss ftrim-slope-far-off in
+tests/benches.test records (design review finding 63).
+
+10.4 Results
+------------
+
+The figures below are from own signoff sim runs of the working tree on
+2026-12-24, on the schematic of allpass_core at the final 110 us plan
+with 78 left, 26 right and 32 splitter units, with both trims at the
+codes of their final searches (commit d1c5728). The search before it,
+which computed the flat code only from the response at the chosen gain
+code, took one flat response more where the gain code moved and chose
+flat code 16 at ff_hot_lowv (0.0596 dB, -0.484 steps). The line figures at the corners and at 2.0 V are
+listed below.
+
+=============  ==============  ==================  ==========  =======  =========
+Corner         delay_500hz_us  delay_ratio_4k_200  mag_dev_db  lf_gain  vce_max_v
+=============  ==============  ==================  ==========  =======  =========
+tt             110.32          0.8190              0.0271      0.9988   0.955
+ss_cold        110.52          0.8108              0.0311      1.0029   1.156
+ff_hot         110.25          0.8301              0.0334      1.0013   1.210
+ff_hot_lowv    110.13          0.8185              0.0337      1.0036   0.834
+ss_cold_highv  111.27          0.8177              0.0372      1.0031   1.147
+tt 2.0 V       109.87          0.8235              0.0220      1.0010   0.960
+ff_hot 2.0 V   110.17          0.8307              0.0324      1.0015   1.230
+=============  ==============  ==================  ==========  =======  =========
+
+Every row of Section 6.1 holds. The searches of the same runs are listed
+below. The residuals are in steps of each trim, and the last three
+columns are taken at the mid codes of both trims.
+
+=============  =====  ====  ========  =====  ====  ========  ==============  ===========  ============
+Corner         gtrim  gain  gain      ftrim  flat  flat      gain_200hz_un-  lf_gain_un-  mag_dev_un-
+               code   runs  residual  code   runs  residual  trimmed_db      trimmed      trimmed_db
+=============  =====  ====  ========  =====  ====  ========  ==============  ===========  ============
+tt             32     1     +0.220    15     1     -0.151    +0.050          1.0057       0.057
+ss_cold        33     2     +0.122    17     0     +0.393    -0.035          0.9959       0.089
+ff_hot         30     2     -0.386    17     0     +0.170    -0.057          0.9934       0.057
+ff_hot_lowv    31     2     +0.060    17     0     +0.479    -0.033          0.9961       0.038
+ss_cold_highv  33     2     +0.222    17     0     +0.415    -0.033          0.9961       0.086
+tt 2.0 V       32     1     -0.272    15     1     +0.142    +0.069          1.0080       0.069
+ff_hot 2.0 V   30     2     -0.427    17     0     +0.206    -0.054          0.9937       0.055
+=============  =====  ====  ========  =====  ====  ========  ==============  ===========  ============
+
+Every residual lies within half a step of its trim. The untrimmed 200 Hz
+magnitude lies within -0.057 to +0.069 dB, so the mid code of the flat
+trim centres the nominal core, and the searches chose gain codes 30 to 33
+and flat codes 15 to 17. mag_dev_db reads 0.022 to 0.037 dB against 0.176
+to 0.307 dB with the gain trim alone on the plan of 80 left units
+(Section 9.6).
+
+Three draws of 40 samples at tt were run on the same plan, one on
+signoff's fixed seed, which CI runs, and two on seeds 2412 and 1224,
+outside CI (own signoff sim runs of the working tree on 2026-12-24). The
+mismatch data sheet, Section 8, holds them in full. Their main figures
+are listed below.
+
+================================  ================  ================  ================
+Figure                            Fixed seed        Seed 2412         Seed 1224
+================================  ================  ================  ================
+mag_dev_db (dB)                   0.0101 to 0.0701  0.0073 to 0.0759  0.0130 to 0.0735
+lf_gain                           0.9963 to 1.0030  0.9963 to 1.0030  0.9963 to 1.0037
+gtrim_code (sigma)                13 to 49 (8.77)   10 to 52 (10.86)  8 to 55 (10.36)
+ftrim_code (sigma)                6 to 26 (4.80)    6 to 23 (3.83)    2 to 25 (5.47)
+gtrim_residual_steps              -0.521 to 0.588   -0.415 to 0.493   -0.422 to 0.504
+ftrim_residual_steps              -0.481 to 0.407   -0.491 to 0.408   -0.485 to 0.492
+gtrim_runs, mean (largest)        3.30 (9)          3.18 (9)          3.15 (9)
+ftrim_runs, mean                  0.35              0.35              0.33
+gain_200hz_untrimmed_db, mean     0.059 dB          0.038 dB          0.144 dB
+gain_200hz_untrimmed_db, sigma    0.310 dB          0.245 dB          0.358 dB
+lf_gain_untrimmed                 0.924 to 1.083    0.951 to 1.072    0.936 to 1.114
+mag_dev_untrimmed_db, worst       0.905 dB          1.157 dB          1.130 dB
+samples past 1 dB untrimmed       0                 2                 2
+shape error, mean                 0.0451 dB         0.0486 dB         0.0451 dB
+shape error, sigma                0.0325 dB         0.0264 dB         0.0382 dB
+dead halves                       none              none              none
+================================  ================  ================  ================
+
+The shape error is gain_f0_db less gain_200hz_db after both trims, the
+magnitude at f0 over the magnitude at 200 Hz, which the tool takes as the
+part that neither trim moves (tool data sheet, Section 10). Every row
+held in every sample of every draw. The untrimmed figure is a stretch
+row, and it passed 1 dB in two samples of each draw on a chosen seed and
+in none of the fixed seed's draw. Every residual lies within 0.59 steps
+of its trim, inside the rows of one step. Over the three draws the gain codes 8 to 55 leave eight codes unused at
+either end of the word, and the flat codes 2 to 26 leave two at the
+bottom and five at the top.
+
+The tool's trim_flat_left, gtrim_sigma_b, trim_shape_systematic and
+trim_shape_sigma were refitted from the same three seeds run on the plan
+before the refits (mismatch data sheet, Section 8.2). On the final plan
+the shape error reads means of 0.0437 to 0.0486 dB against the tool's
+0.043 dB, and sigmas of 0.0264 to 0.0374 dB against its 0.032 dB. The
+tool's worst of 40 samples after both trims, 0.188 dB (tool data sheet,
+Section 10), lies over the worst sample of every draw. Before this change
+the fixed seed read mag_dev_db 0.023 to 0.537 dB and lf_gain 0.946 to
+1.044 (2-core CI of commit 74770b2).
+
+10.5 Top flat code and dynamic range
+------------------------------------
+
+dr_core and latch_core hold both trims at the mid codes, because ac_core
+chose gain codes 30 to 33 and flat codes 15 to 17 at the corners, within
+two codes of the mid codes. The dr_core runs at the mid codes (own signoff
+sim runs of the working tree on 2026-12-24, schematic, the final plan at
+78 left units, on the grid of 2 dB steps with rshunt of Section 8.1) are
+listed below.
+
+=============  ========  ===========
+Corner         dr_db     thd_pct
+=============  ========  ===========
+tt             59.53 dB  7.34 %
+ss_cold        59.34 dB  7.06 %
+ff_hot         59.80 dB  7.23 %
+ff_hot_lowv    60.58 dB  7.39 %
+ss_cold_highv  58.56 dB  7.11 %
+=============  ========  ===========
+
+The dynamic range meets 56 dB and the final THD lies within 1 % of 7 % at
+every corner. At ss_cold_highv the noise read 77.88 pA and the 7 % point
+66.0 nA. Before this change the same corner read 59.45 dB, on 80 left
+units without the flat trim and on the grid of 1 dB steps (CI of commit
+74770b2), so the range there fell 0.89 dB. Between the two runs the left
+count, the copies, the grid and rshunt all changed, and the runs do not
+separate their shares. At the five corners dr_core read V_CE of 1.32 to
+1.73 V, past the 1.5 V of core_dr_vce at three of them. That listed miss
+stays for a later issue (Section 8.4, design review finding 30).
+
+The top flat code raises both copies by 11.36 % over the mid code, or
+0.935 dB. One dr_core run at ss_cold_highv, the corner of least current
+and lowest range, therefore holds the flat trim at its top code 31. Its
+rows are core_dynamic_range_top (56 dB or more) and core_dr_thd_top (6 to
+8 %), which set the code through the deck parameter ftrim_code. dr_core
+prints ftrim_applied, the code read back from the gates, so a run at
+another code shows. The run of the final plan, from the same runs, is
+listed below against the mid code at the same corner.
+
+=============  ===============  ===============
+Figure         ss_cold_highv,   ss_cold_highv,
+               mid code 16      top code 31
+=============  ===============  ===============
+noise_a_pa     77.88 pA         75.24 pA
+iin_7pct_na    66.0 nA rms      56.34 nA rms
+thd_pct        7.11 %           7.06 %
+dr_db          58.56 dB         57.49 dB
+=============  ===============  ===============
+
+Both rows hold, and ftrim_applied read 31. At code 31 the 7 % point lies
+1.37 dB under that of the mid code, more than the 0.935 dB by which the
+code raises the copies, and the noise lies 0.30 dB under it, so the range
+falls 1.07 dB. The part of the fall past 0.935 dB was not worked out. The
+V_CE of the top-code run was not read out for this data sheet. On the
+plan before the refits, on the grid of 1 dB steps and without rshunt, the
+same run read 57.36 dB and a THD of 7.24 % (design review finding 7.3).
+The tool plans no fewer left units than the 78 of these runs (tool data
+sheet, Section 4). The test dr-flat-code in tests/benches.test sets the
+top code in a copy of the deck and checks ftrim_applied and the 7 % point
+of the stand-in against the hand figure.
+
+11 Trim ladders
+===============
+
+11.1 Bench and method
+---------------------
+
+ladder_core measures the step of every bit of both trims on the
+ideal-bias core at tt. The tool fills the deck from its template with the
+bias of ac_core (Section 6.1). The deck runs 14 responses from 20 Hz to
+20 kHz at 10 points a decade, a grid that holds 20 Hz, 200 Hz and
+5,024 Hz, the grid point next to f0 (5,012 Hz on the 110 us plan). A grid
+off those points voids the run. The first response is at the mid codes
+of both trims. The others switch each bit against the mid code, the top
+bit from code 0, and cross the major carry into the top bit, gain codes
+31 to 32 and flat codes 15 to 16, with the other trim at its mid code.
+The carries into the next bit (gain 15 to 16 and 47 to 48, flat 7 to 8
+and 23 to 24) were run as well while the bench was built, and were left
+out of it to keep CI within its 60 minutes.
+
+The response is linear in both codes, H = k (c - 2 g H_BP), so a step is
+read as the complex change of the response over its planned change. A
+gain step is read at 5,024 Hz against H(f0) - H(20 Hz), which is g times
+the change of H with g, because H_BP is near zero at 20 Hz. A flat step
+is read at 200 Hz against H(200 Hz). The projection of the change on that
+vector over the planned step times the weight of the bit or carry gives
+the step in planned steps, 1 where the ladder is exact. The deck prints
+the step of every bit and carry (gtrim_bit3_steps, ftrim_carry16_steps),
+the largest signed error of each trim and a monotonic flag, 1 when every
+step of the trim is positive.
+
+11.2 Results
+------------
+
+The steps at tt (own signoff sim run of the working tree on 2026-12-24,
+schematic, the final plan at 78 left units, with the carries into the
+next bit that the bench then ran) are listed below.
+
+=======  ==========  =========  ==========  =========
+Step     Gain codes  Gain trim  Flat codes  Flat trim
+                     (steps)                (steps)
+=======  ==========  =========  ==========  =========
+bit 0    32 to 33    1.0787     16 to 17    0.96321
+bit 1    32 to 34    0.99647    16 to 18    0.96957
+bit 2    32 to 36    0.98844    16 to 20    0.96269
+bit 3    32 to 40    0.97388    16 to 24    0.95597
+bit 4    32 to 48    0.97399    0 to 16     0.96258
+bit 5    0 to 32     0.9718
+carry    31 to 32    0.79314    15 to 16    0.90522
+carry    15 to 16    0.81035    7 to 8      0.91745
+carry    47 to 48    0.77749    23 to 24    0.89576
+=======  ==========  =========  ==========  =========
+
+Both ladders are monotonic (gtrim_ladder_monotonic and
+ftrim_ladder_monotonic read 1). With every carry of that run the largest
+errors were -0.22251 steps of the gain trim, at the carry from 47 to 48,
+and -0.10424 steps of the flat trim, at the carry from 23 to 24. With the
+major carries alone they are -0.20686 and -0.09478 steps, the carries
+from 31 to 32 and from 15 to 16. The bits read 0.97 to 1.08 steps of the
+gain trim and 0.96 to 0.97 steps of the flat trim. The carries read less,
+0.78 to 0.81 and 0.90 to 0.92 steps. The cause of the lower carries was
+not worked out.
+
+11.3 Rows and faults
+--------------------
+
+The rows of the bench are listed below. They apply at tt alone, because
+the ladder is a ratio of matched cells.
+
+===========================  ========================  ================
+Row                          Figure                    Limit
+===========================  ========================  ================
+core_gtrim_ladder_error      gtrim_ladder_error_steps  -0.5 to 0.5 step
+core_gtrim_ladder_monotonic  gtrim_ladder_monotonic    1
+core_ftrim_ladder_error      ftrim_ladder_error_steps  -0.5 to 0.5 step
+core_ftrim_ladder_monotonic  ftrim_ladder_monotonic    1
+===========================  ========================  ================
+
+The faults gtrim_bit_open and ftrim_bit_open tie the gate of the switch
+of bit 3 to vss in the netlist lines that the tool writes, so that bit
+does not close. Bit 3 is open at the mid codes, so no run at the mid
+codes sees the fault. By hand the ladder then reads bit 3 at 0 steps, so
+the monotonic row under test fails, and reads the major carry at an
+error of +8 steps. The bench is tested on the behavioural stand-in,
+whose bits can be given their own weights (tests ladder-* in
+tests/benches.test). An exact stand-in reads every step at 1, steps of
+0.6 and 0.4 of the plan read inside and past the error rows, a reversed
+gain bit 3 and a dead flat bit 3 read non-monotonic, the largest error is
+taken whether it comes first or last, and a missing cell voids the run.
+The two fault entries and the tests were read for this data sheet and
+not run.
+
+Four mutants of the review changed gain-trim cells that are off at the
+mid codes (design review finding 66). They were run on ladder_core with
+the plan before the refit of the gain trim, whose cells were 2.04/19.41 um
+and whose nominal bit 0 read 1.067 steps. Their readings are listed
+below.
+
+======================================================  ============================
+Mutant                                                  ladder_core at tt
+======================================================  ============================
+XMtrim0_7, one of the 8 cells of bit 0, at half width   bit 0 at 0.935 steps
+XMtrim0_8, one of the 8 cells of bit 0, at 0.8 width    bit 0 at 1.037 steps
+XMtrim0_5, drain and source swapped                     bit 0 at 1.066 steps
+XMtrim1_1, drain and source swapped                     bit 1 at 0.992 steps against
+                                                        0.993 nominal
+======================================================  ============================
+
+By hand the two narrow cells move bit 0 by -0.11 and -0.03 of a step,
+and the swaps move nothing, because the symmetric PSP model cannot tell
+drain from source. Every mutant lies within the half step of the error
+row, so the ladder rows do not catch them. The faults gtrim_bit_open and
+ftrim_bit_open above cover a bit that never closes instead.

@@ -5,36 +5,69 @@ picotau CI times
 1 Measured step times
 =====================
 
-The run of commit 74770b2, with ptat_bias and its two benches and the
-start-up fault, ran in a clean clone with an empty HOME on 2026-12-23,
-held to cores 0 and 1 with taskset. For its first 4 minutes cores 4 to 7
-ran tests/ptat.test, and the machine was quiet after that. The steps are
-listed below.
+The run of commit 053f2dd, with the flat trim, the ladder bench and its
+two faults, the top-code dynamic-range run and the 3 dB THD grid, ran in
+a clean clone with an empty HOME on 2026-12-24, held to cores 2 and 3
+with taskset. For its first 14 minutes the run of commit d1c5728
+ran beside it on cores 0 and 1, and the machine was quiet after that. The
+steps are listed below.
 
 =============================================  ============
-Step                                           74770b2,
+Step                                           053f2dd,
                                                2 cores
 =============================================  ============
-build (tool emit, netlists, Magic layouts)     6.7 s
-signoff run (drc, lvs, pex, spec, 12 faults)   3,248.8 s
-of it: spec group                              2,915 s
-of it: faults group                            332 s
-unit tests (467 cases)                         228.4 s
-whole .ci/run                                  3,496.7 s
+build (tool emit, netlists, Magic layouts)     3.1 s
+signoff run (drc, lvs, pex, spec, 14 faults)   3,500.1 s
+of it: spec group                              2,869 s
+of it: faults group                            630 s
+unit tests (509 cases, two processes)          104.3 s
+whole .ci/run                                  3,629 s
 =============================================  ============
 
-The decks of the spec group took the times below (file times of each
-deck and its log, one ngspice thread each, two at a time): dr_core
-3,027 s over five corners (957 s at ss_cold_highv), ptat 1,095 s over
-seven runs (up to 280 s a run), ac_core 1,028 s over 47 runs, latch_core
-447 s and ptat_startup 108 s. The ptat bench sweeps every code at ten
-temperature steps twice, 352 points with the continuation from 85 C, and
-is the first lever on it: fewer steps or one code sweep at the corner
-from a single continuation. dr_core took about twice its time of commit
-a4843f6, which was not analysed. The run ended SIGNOFF OPEN with every
-failure on the pending list and 11 of 12 faults caught
-(cap_ratio_one_half listed). The whole run is near the 60 minutes of the
-specification on 2 cores: 58.3 minutes, 467 of 467 unit cases passed.
+The run ended SIGNOFF OPEN with every failure on the pending list, and
+509 of 509 unit cases passed. At 60.5 minutes it is 29 s over the 60
+minutes of the specification, a miss: the levers left are in design
+review finding 69. The
+three runs before it, of the same change without the 3 dB grid, took
+longer than the 60 minutes of the specification, and are listed below.
+Commit 4f704ea computed the flat code from the response at the chosen
+gain code and measured three carries a trim; commit d1d2f6b differs from
+it only in its documents and the shared procs of the two trims; commit
+d1c5728 computes the flat code from the mid-code response where the gain
+code moves, measures the major carry alone and runs the ptat unit cases
+in a process of their own (design review finding 69). The runs of
+4f704ea and d1d2f6b ran side by side on cores 0 to 1 and 2 to 3, and
+the run of d1c5728 beside the last own mismatch draws (cores 2 to 7) for
+its first 15 minutes and beside the run of 053f2dd for its last 17.
+
+=============================================  ==========  ==========  ==========
+Step                                           4f704ea     d1d2f6b     d1c5728
+=============================================  ==========  ==========  ==========
+build                                          4.1 s       3.7 s       3.1 s
+signoff run                                    3,615.7 s   3,601.1 s   3,508.5 s
+of it: spec group                              2,942 s     2,934 s     2,918 s
+of it: faults group                            672 s       666 s       590 s
+unit tests                                     177.6 s     162.0 s     119.1 s
+whole .ci/run                                  3,824 s     3,790 s     3,656 s
+=============================================  ==========  ==========  ==========
+
+The decks of the spec group took the times below in the run of commit
+d1c5728 (file times of each deck and its log, one ngspice thread each,
+two at a time): ac_core 1,863 s over 47 runs (2,115 s in the run of
+commit 4f704ea, with 198 responses against 160), dr_core 1,963 s over six
+runs (the top-code run included), ptat 1,178 s over seven runs, latch_core
+530 s, ptat_startup 126 s and ladder_core 104 s (140 s with three carries
+a trim). The ptat bench sweeps the codes at its corner twice at two codes
+now, in place of all 16, and still took about as long as in the run of
+commit 74770b2 (1,095 s), which was not analysed. Every run ended SIGNOFF
+OPEN with every failure on the pending list and 13 of 14 faults caught
+(cap_ratio_one_half listed), and 509 of 509 unit cases passed with 2
+listed misses not run.
+
+The run of commit 74770b2, before the flat trim, took 3,496.7 s on
+cores 0 and 1, with a spec group of 2,915 s, a faults group of 332 s and
+unit tests of 228.4 s, and its decks took dr_core 3,027 s, ptat 1,095 s,
+ac_core 1,028 s, latch_core 447 s and ptat_startup 108 s.
 
 1.1 Earlier runs
 ----------------

@@ -1051,3 +1051,198 @@ The cases below were found while ptat_bias and its benches were built
      - Tests ptat_startup-aborted-ramp and ptat-dead-reference in
        tests/ptat.test.
 
+
+13 Review of the flat trim
+==========================
+
+The flat trim of the architecture (Section 1.5) was reviewed by hand from
+the reference's equations and the recorded runs (design review, Section
+7), and then built on the ideal-bias core (all-pass data sheet, Sections
+10 and 11). The figures below come from own signoff sim runs of the
+78-unit plan on 2026-12-24 unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 7.1
+     - critical
+     - In a 40-sample draw at review (commit fa44418, own seed) one
+       sample read lf_gain 0.882 and 1.154 dB worst deviation after the
+       gain trim, the band flat but low, which no gain code moves.
+     - ftrim, five hv PMOS bits beside M_feed that scale both copies of
+       each half, one code for all, criterion 0 dB at 200 Hz, searched
+       after the gain code. In three draws of 40 samples at tt (signoff's
+       fixed seed and seeds 2412 and 1224) every sample met every row:
+       worst deviation 0.070, 0.076 and 0.073 dB and lf_gain 0.9963 to
+       1.0037.
+     - Rows core_ftrim_residual at every corner,
+       core_ftrim_residual_mismatch, core_flatness_mismatch and
+       core_lf_gain_mismatch at 40 samples, and the two own-seed draws of
+       the mismatch data sheet, Section 8. The review draw's seed was not
+       recorded, so that sample was not run again. The pending row
+       picotau:mismatch-review-draw was removed once the three draws held
+       every sample.
+   * - 7.2
+     - medium
+     - The flat trim's cells do not fit the area row at the present
+       counts.
+     - The cells are sized for the threshold mismatch of their top bit
+       with the kit's hv PMOS figure (4.5 mV um), 2.97/4.69 um, 17 cells
+       and 5 switches a half, 511.5 um2 a half, a fifth of the review's
+       estimate at the gain trim's cell size. The plan at 80 left units
+       comes to 300,174 um2, so the tool cuts the left loops to 78 units
+       (299,134 um2).
+     - The tool's printed area; tests plan-left-cut, plan-left-floor and
+       flat-trim-one in tests/tool.test. The core layout does not exist
+       yet.
+   * - 7.3
+     - high
+     - At the top flat code the input-referred clip falls by up to
+       20 log k, and a least-area search would fall to 32 left and 4
+       splitter units.
+     - The counts stay at the shown 80 left, 26 right and 32 splitter
+       units (units_left_shown, units_right_shown, units_splitter_shown),
+       less the cut to 78, and never under units_left_floor, the fewest
+       left units run at the top code. dr_core at ss_cold_highv with the
+       flat code at 31 read 57.36 dB and 7.24 % on the plan before the
+       refits below, and 57.49 dB and 7.06 % on the final plan (58.56 dB
+       at the mid codes, against 59.45 dB before the change). The 7 %
+       point fell 1.37 dB from the mid code to the top, more than the
+       0.94 dB of 20 log k. The gain-trim
+       sigma was refitted at 78 left units from the three draws
+       (gtrim_sigma_b 3.87e-4), which leaves a range of 9.28 %, under the
+       10 % cap.
+     - Rows core_dynamic_range_top and core_dr_thd_top (ss_cold_highv,
+       ftrim_code 31).
+   * - 7.4
+     - medium
+     - A third code confirmed by its own response adds 7.9 minutes on 2
+       cores.
+     - The flat code is computed from the response at the chosen gain
+       code and confirmed by one response; a neighbour is measured only
+       past half a step. In the three draws the gain search, with the
+       confirmation of both codes, took 3.30, 3.18 and 3.15 responses a
+       sample and the flat search alone 0.35, 0.35 and 0.33 (finding 69).
+     - ftrim_runs and gtrim_runs of ac_core; tests ftrim-* in
+       tests/benches.test; step times in the CI times data sheet.
+   * - 60
+     - major
+     - The flat code scales the rest currents of the loops, which moves
+       the gain criterion: the first 40-sample run with the flat search
+       read the gain residual at up to 0.96 steps (fixed seed), against
+       half a step before.
+     - A touch-up after the flat search: where the last response reads
+       the gain residual past half a step, the neighbouring gain code is
+       measured at the flat code and the nearer kept. The same draw then
+       read -0.56 to +0.54 steps.
+     - Test trim-touch-up; row core_gtrim_residual_mismatch.
+   * - 61
+     - major
+     - Under mismatch a carry of the flat trim can step by more than its
+       plan. In the draw of seed 2412 (sample 24120039) the computed code
+       15 read -0.85 steps, and the mid code, measured before and nearer,
+       was not taken again, because only an unmeasured neighbour was
+       tried.
+     - A measured neighbour competes with the confirmed code, and the
+       nearer is taken and measured last. The draw run again on the final
+       plan read the flat residual within half a step in every sample.
+     - Test ftrim-seen-neighbour; row core_ftrim_residual_mismatch.
+   * - 62
+     - minor
+     - A binary word reaches one step less upwards than downwards: the
+       top flat code lifts 0.935 dB against a range of 0.994 dB, and the
+       gain trim does the same.
+     - None: the range is at most 3 sigma plus the systematic part, and a
+       part at the top of the range ends within one step, which the
+       residual row accepts.
+     - Listed miss flat-trim-reach in tests/tool.test (knownMiss, make
+       misses).
+   * - 63
+     - minor
+     - The flat search has no fallback for a step far from its plan: at
+       half the planned step with the best code 6 under mid it ends one
+       step out, at code 12 against 10.
+     - None: the ladder rows hold every flat step within half a step of
+       its plan at tt, so a step this far off is a broken part, which the
+       residual row rejects.
+     - Listed miss ftrim-slope-far-off in tests/benches.test.
+   * - 64
+     - minor
+     - The transient's operating point of dr_core failed at ss_cold_highv
+       with the flat code at 31 after the refits (gmin and source stepping
+       failed at reltol 1e-4 and abstol 1e-15, and at abstol 1e-14), while
+       the plan before the refits solved.
+     - rshunt of 1 Tohm on every node for the THD runs, under 2 pA
+       against 20 nA of I_0. Without reltol 1e-4, or with gmin at 1e-15,
+       the point also solved.
+     - The corner and top-code runs of dr_core.
+   * - 65
+     - minor
+     - The THD grid of dr_core rose in 1 dB steps, about 20 transients a
+       corner, which with the top-code run would pass the 60 minutes of
+       CI on 2 cores.
+     - The grid rises in 3 dB steps with five bisections, a final bracket
+       of 0.094 dB against 0.125 dB. A grid of 2 dB steps with four
+       bisections, run first, still left CI at 63.7 minutes (finding 69). A
+       THD curve that crosses 7 % and dips back within one 3 dB step is now
+       missed where the 1 dB grid could catch it.
+     - Tests dr-lower-crossing and dr-jump in tests/benches.test; the CI
+       times data sheet.
+   * - 66
+     - minor
+     - Four core mutants of the review changed gain-trim cells that are
+       off at the mid code. Two swap drain and source of a series cell,
+       which the symmetric PSP model cannot tell apart; two narrow one of
+       the eight series cells of bit 0, by hand -0.11 and -0.03 of a step.
+     - None: the ladder rows hold a bit within half a step, and these
+       parts lie within it. The ladder read bit 0 at 1.067 steps
+       nominal, 0.935 and 1.037 with the narrow cells, and 1.066 and
+       bit 1 at 0.992 with the swaps (plan before the gain refit).
+     - Faults gtrim_bit_open and ftrim_bit_open (a bit that never closes)
+       on the monotonic rows.
+   * - 67
+     - minor
+     - At the mid flat code M_feed is 1.046 times M_input, so the input
+       copies draw 2.09 I_splitter, and the tool's current model holds 2.
+     - None yet: the current model carries 5.2 I_0 of bias allowance
+       (pending row picotau:bias-current-model), and both move together
+       when the tool holds I_0 by the area row.
+     - Pending row picotau:bias-current-model.
+   * - 68
+     - major
+     - The flat trim must not hide C_r x 3 in one half (design review,
+       Section 7, and finding 5.1). By hand, with 2.82 tau_r in one half,
+       the line reads 2.95 dB low at 3990.5 Hz at the mid code and 1.28 dB
+       low at the top gain code (+8.99 %), 27 steps out, while 200 Hz
+       moves 0.008 dB, so the flat code stays near mid.
+     - None needed: the gain range after the refit (9.28 %) is narrower
+       than before. The patched core read core_flatness 1.20 to 1.34 dB,
+       the gain residual -25.6 to -29.2 steps and the flat residual -0.18
+       to +0.34 steps at the five corners (own signoff sim of the patched
+       copy); C_r / 3 in one half read 0.07 to 0.11 dB, so
+       cap_ratio_one_half stays listed.
+     - Fault entries cap_ratio_triple_flatness and
+       cap_ratio_triple_residual; the faults check of the CI.
+   * - 69
+     - major
+     - .ci/run on a clean clone of commit 4f704ea, held to 2 cores, took
+       63.7 minutes (spec 2,942 s, faults 672 s, unit tests 178 s),
+       against the 60 minutes of the specification. The flat search added
+       about one response a run to ac_core (2,115 s of deck time against
+       1,028 s before), and the ladder faults and the top-code run added
+       their own.
+     - The flat code is computed from the mid-code response where the gain
+       code moves, so one response confirms both codes (198 responses in
+       the 47 runs of ac_core before, 160 after). The ladder measures the
+       major carry of each trim alone (14 responses against 20). The ptat
+       stand-in cases run in a process of their own beside the other test
+       files. The levers left are a search on the measured slope in place
+       of the binary fallback of the gain search and a THD grid that starts
+       nearer the prediction, which finding 13 holds at 12 dB.
+     - The CI times data sheet.

@@ -530,3 +530,76 @@ cause of the rise, which these fits do not separate. With the old
 constants make check-tool failed on the product plan (+5.48 % against
 equation (2) at 3990.5 Hz); with the new ones it read -0.06 % against the
 tool and +2.49 % against equation (2) (tool data sheet, Section 9).
+
+8 Flat trim and three draws
+===========================
+
+8.1 Draws
+---------
+
+The flat trim (all-pass data sheet, Section 10) removes the flat error
+that the gain trim leaves, so the trimmed magnitude is set by the shape
+that neither trim moves and by half a step of each. The final 110 us plan
+(78 left, 26 right and 32 splitter units, 6 gain bits and 5 flat bits)
+was run in three draws of 40 samples at tt, one on signoff's fixed seed,
+which CI runs, and two on seeds chosen here, outside CI. The draws were
+own signoff sim runs of the working tree on 2026-12-24 (`signoff sim
+signoff/delay_line.toml ac_core --schematic --corner tt --samples 40
+--seed N`). Their figures are listed below.
+
+===========================  ====================  ====================  ====================
+Figure                       Fixed seed            Seed 2412             Seed 1224
+===========================  ====================  ====================  ====================
+mag_dev_db (both trims)      0.010 to 0.070 dB     0.007 to 0.076 dB     0.013 to 0.073 dB
+lf_gain                      0.9963 to 1.0030      0.9963 to 1.0030      0.9963 to 1.0037
+gtrim_residual_steps         -0.52 to +0.59        -0.42 to +0.49        -0.42 to +0.50
+ftrim_residual_steps         -0.48 to +0.41        -0.49 to +0.41        -0.48 to +0.49
+gtrim_code                   13 to 49 (8.8)        10 to 52 (10.9)       8 to 55 (10.4)
+ftrim_code                   6 to 26 (4.8)         6 to 23 (3.8)         2 to 25 (5.5)
+200 Hz at the mid codes      0.310 dB sigma        0.245 dB sigma        0.358 dB sigma
+lf_gain at the mid codes     0.924 to 1.083        0.951 to 1.072        0.936 to 1.114
+mag_dev_untrimmed_db         0.905 dB worst        1.157 dB worst        1.130 dB worst
+responses a sample           3.30 + 0.35           3.18 + 0.35           3.15 + 0.33
+dead halves                  none                  none                  none
+===========================  ====================  ====================  ====================
+
+The codes are given with their sigma in brackets, and the responses as
+those of the gain search (with its touch-up, and with the confirmation of
+the flat code where the gain code moves) plus those of the flat search
+alone. The draws were run again on that final search, which computes the
+flat code from the mid-code response where the gain code moves (design
+review, finding 69). The search before it chose the same codes in every
+sample of the first two draws and in 38 of the third, took 1.18, 0.95
+and 1.13 flat responses a sample, and on seed 1224 read 0.087 dB worst,
+in sample 12240033 at flat code 20 where the final search takes 21. Every sample of every draw met every row of the core. The
+untrimmed figure is a stretch row, missed by 2 samples in each own-seed
+draw. Before the flat trim the fixed seed read 0.023 to 0.537 dB and
+lf_gain 0.946 to 1.044 (Section 7.4), and the draw of the review (design
+review, finding 7.1) read one sample at 1.154 dB and lf_gain 0.882. The
+seed of that draw was not recorded, so it was not run again.
+
+8.2 Refits
+----------
+
+The three draws refitted four constants of the tool, each from all three
+draws together. The chosen gain code spread by 2.53 %, 3.16 % and 3.04 %
+of gain (in the steps of the plan before the refit), 2.93 % in power,
+which gives gtrim_sigma_b = 3.87e-4 at 26 right units, against 5.25e-4
+from one draw at 28 right units. The gain range falls from 9.96 % to
+9.28 %, under the 10 % cap that keeps C_r x 3 in one half caught. The
+200 Hz magnitude at the mid codes read 0.310, 0.245 and 0.358 dB, 0.308 dB
+in power, and trim_flat_left = 5.53 at 78 left units reproduces it with
+the splitter and MOS parts. The shape error after both trims, the
+magnitude at f0 over the magnitude at 200 Hz, read a mean of 0.043 dB
+and a sigma of 0.032 dB on the plan before the refits, and 0.045, 0.049
+and 0.045 dB with sigmas of 0.033, 0.026 and 0.038 dB on the final plan.
+
+8.3 Prediction
+--------------
+
+The tool predicts the worst of 40 samples after both trims as the shape's
+mean, 2.5 sigmas of it and half a step of each trim at the low end of its
+range, 0.043 + 0.080 + (0.0558 + 0.0745)/2 = 0.188 dB. The median of the
+three draws' worst samples is 0.073 dB, so the prediction lies over it
+and over every draw. The half steps are counted at their largest, which
+the samples do not reach together, and that is most of the margin.

@@ -33,6 +33,11 @@ budget giving I_0 under 5 nA a section         under the 5e-09 A floor
 dynamic range under 56 dB at every I_bias/I_0  predicted dynamic range under 56 dB
 MIM area over 174,800 um2                      over the limit of MIM.gR
 predicted area over 300,000 um2                predicted area over the limit
+predicted area over 300,000 um2 at 78 left     predicted area at the fewest left units
+units, the fewest run at the top flat code     shown at the top flat code over the limit
+flat-trim range of half the input copy or      leaves less than half the input copy, or
+more, or over 8 bits at 0.1 dB a step          needs more than 8 bits
+gain-trim range over 8 bits at 0.1 dB a step   needs more than 8 bits
 supply whose low corner (0.9 vdd) is under     leaves less than nothing for one V_SG and
 1.485 V, or supply above 2.0 V                 one V_BE, or above the top of the V_CE rows
 temperature outside -20 to 85 C                outside -20 to 85 C
@@ -79,7 +84,10 @@ At b = 2/3 and r = 1.168 the coefficient is 40.81. The first estimate of
 the plan, 34.89 or 942 nA at 27 nA, left out the input copies and two of
 the three Y branches of each half (design review finding 22). The op
 bench that will measure the current is not built yet. The last two terms
-are the allowance of architecture Section 3 for the bias. The ptat bench
+are the allowance of architecture Section 3 for the bias. At the mid flat
+code M_feed is 1.04592 times M_input (Section 7), so the input copies
+draw 2.09 I_splitter against the 2 of the model (design review finding
+67). The ptat bench
 reads 2.00 I_0 for the built reference, which has no distribution branch
 (bias data sheet, Section 6), and the allowance is kept until the tool
 holds I_0 by the area row (signoff/pending, picotau:bias-current-model).
@@ -95,35 +103,56 @@ temperature of 27 C.
 
 Every translinear device is a common-centroid array of repeated npn13G2
 units (Nx = 1), because the kit gives each instance a 10 % area sigma.
-With the gain trim of Section 7 the counts follow from four measured
-figures of the 40-sample runs (mismatch data sheet, Section 7) rather
-than from one budget a group. The rules are listed below.
+The rules are listed below.
 
 =================  ==============================================================  ==========
 Group              Rule                                                            110 us
 =================  ==============================================================  ==========
-right loops        least area with the trim cells among the counts whose trim      28
-                   range 3 sqrt(a/N + b)/sqrt(n) + 0.5 % stays within 10 %
-left loops and     least area whose trimmed worst of 40 samples meets 0.90 dB,     80 and 32
-splitter           else 1.0 dB, the left loops at least 32 units
+right loops        least area with the gain-trim cells among the counts from 26    26
+                   whose trim range 3 sqrt(a/N + b)/sqrt(n) + 0.5 % stays within
+                   10 %
+left loops         80, less the smallest cut in steps of two units that meets the  78
+                   area row, never under 78
+splitter           32                                                              32
 PTAT pair          10 % x sqrt(1 + 1/8) / ln 8 = 5.1 % a unit against 3.0 %        4
 =================  ==============================================================  ==========
 
-The range of the trim grows as the right loops shrink, and a range past
-about 10 % trims the one-half capacitor fault under 1 dB (design review,
-finding 5.1), so the least right-loop count keeps the range within 10 %.
-Counts up to 40 over it are tried with the area of the trim cells, which
-step in whole bits, and the 110 us plan takes 28 units at 5 bits where 26
-units would need 6. The left loops and the splitter carry the flat part
-of the gain, which no trim moves, and the search takes the splitter at 4,
-8, 16, 32 or 64 units with the least left-loop count for each and keeps
-the pair of least area. The left loops never fall under 32 units, the
-count at which their loss sigma (0.2/sqrt(N)) held lf_gain and latched no
-half. The core's left loops are emitted as tl_lossless_left from the
-tl_lossless template, and the leaf cell tl_lossless keeps 4 units a
-device and its layout, as tl_lossy does beside tl_lossy_right. --units-left
-and --units-right replace the two counts of the core for a study (even, 2
-to 400).
+The range of the gain trim grows as the right loops shrink, and a range
+past about 10 % trims the one-half capacitor fault under 1 dB (design
+review, finding 5.1), so every count tried keeps the range within 10 %.
+The search starts at units_right_shown, 26, the right units of the
+dr_core runs that showed the dynamic range, and tries counts up to 40
+over the first that fits with the area of the trim cells, which step in
+whole bits. The 110 us plan takes 26 units at 6 bits, with a range of
+9.28 %. By the range alone 20 units would fit (9.97 %) at less area, but
+the search does not go under the shown count (test units-right-start in
+tests/tool.test).
+
+The flat trim (Section 7) takes the flat part of the gain, which the gain
+trim cannot move, so the left-loop and splitter counts no longer follow
+from the flatness. They stay at the counts at which dr_core met the
+dynamic-range rows and core_dr_thd at every corner, 80 left and 32
+splitter units (units_left_shown and units_splitter_shown, 59.45 dB at
+ss_cold_highv and a final THD of 7.01 to 7.30 % in the CI of commit
+74770b2), less the smallest cut of left units that pays for the area of
+the flat trim. At 80 left units the 110 us plan comes to 300,174 um2,
+over the 300,000 um2 row, so the plan cuts to 78 left units and
+299,134 um2. It does not go under units_left_floor, 78, the fewest left
+units at which dr_core at ss_cold_highv was run with the flat trim at its
+top code. On the final plan that run read 57.49 dB and a THD of 7.06 %,
+and the mid codes read 58.56 to 60.58 dB over the five corners (own
+signoff sim runs of the working tree on 2026-12-24, all-pass data sheet,
+Section 10.5). A plan still over the area row at 78 left units is refused
+with the count named. The core's left loops are emitted as
+tl_lossless_left from the tl_lossless template, and the leaf cell
+tl_lossless keeps 4 units a device and its layout, as tl_lossy does
+beside tl_lossy_right. --units-left and --units-right replace the two
+counts of the core for a study (even, 2 to 400). A given --units-left is
+planned once at that count, without the floor, and refused over the area
+row. The tests units-shown, units-right-start, plan-left-cut,
+plan-left-floor and plan-left-given in tests/tool.test check the shown
+counts, the start of the right search, the cut, the floor and a given
+count (read for this data sheet, not run).
 
 5 Capacitors, resistor and area
 ===============================
@@ -137,7 +166,7 @@ many columns as rows, with a 5 um dummy MIM ring at 2 um.
 
 The npn13G2 units on a capacitor node add 5.50 fF each on the left node
 and 6.21 fF each on the right node, with 0.80 pF on the right node that
-no right unit carries (1.76 pF and 1.61 pF on the 110 us plan), and the
+no right unit carries (1.72 pF and 1.61 pF on the 110 us plan), and the
 one-V_BE nodes of the loops add a delay of 3.17 pF n_F V_T / I_0 at every
 frequency. The constants come from fits of the transistor core at tt on
 the five plans of the unit-count study (all-pass data sheet, Section 5.1,
@@ -232,79 +261,190 @@ the sections, from H = 1 - 2 g H_BP of the ideal section.
 The range is gtrim_sigmas (3) times the sigma of the gain a line needs,
 sqrt(a/N_right + b)/sqrt(n), plus the systematic part. The word is the
 fewest bits whose step, range over the mid code, leaves at most 0.1 dB a
-code. The values are listed below.
+code at the low end of the range, where the slope is steepest. The values
+are listed below.
 
 =====================  ==========  ==============================================================
 Constant               Value       Source
 =====================  ==========  ==============================================================
 gtrim_sigma_a          0.0122      0.202 dB of M at 78 right units, right loops alone mismatched
-gtrim_sigma_b          5.25e-4     code spread of 40 samples of the 110 us core (6.3 codes of
-                                   0.079 dB at 28 right units) less a/28
+gtrim_sigma_b          3.87e-4     code spread of three 40-sample draws of ac_core at tt at 26
+                                   right and 78 left units, 2.93 % of gain in power, less a/26
+                                   (5.25e-4 before, from one draw at 28 right units)
 gtrim_systematic       0.005       chosen codes one code either side of tt over the corners
 gtrim_range_max        0.10        range at which C_r x 3 in one half is still 9 steps out
 gtrim_step_db_max      0.1 dB      architecture Section 1.4
+gtrim_cell_w           2.0 um      least width of a gain-trim cell
+gtrim_cell_share       0.935       current of a 2.04/19.31 um hv NMOS over its W/L share
+                                   against a 40/10 um one at 58 nA, tt
+gtrim_dnl_db           0.025 dB    largest threshold sigma of the top bit, a quarter of the
+                                   largest step
+right_share            0.98675     M_right at the mid code over M_diode, 1.0055/1.019, which
+                                   keeps the band shape that centred the gain code when
+                                   M_copy was 1.019 times M_diode
 =====================  ==========  ==============================================================
 
-For the 110 us plan the range is 9.80 % (down 9.80 %, up 9.19 %), the
-step 0.612 % or 0.099 dB, and the word 5 bits with the mid code 16. Every
-bit is built of one cell, a 2.01/19.34 um hv NMOS, four and two in series
-for bits 0 and 1 and two and four in parallel for bits 3 and 4, because
-the current share of an hv NMOS moves by 10 % and more with its width and
-length (Section 9 of the all-pass data sheet lists the measured shares).
-The cell length folds in the share of its geometry (0.948 at 2/23.7 um).
-The cell is widened where the threshold sigma of the top bit would pass
-0.25 of a step, 7 mV um over the square root of its area and over
-n V_T = 36 mV. The trim adds 895 um^2 a half (cells with spacing and
-switches) to the MOS area of the area model.
+For the 110 us plan the range is 9.278 % (down 9.278 %, up 8.988 %), the
+step 0.28995 % or 0.0469 dB (0.0558 dB at code 0), and the word 6 bits
+with the mid code 32. Every bit is built of one cell, a 2.00/20.42 um hv
+NMOS, eight, four and two in series for bits 0 to 2 and two and four in
+parallel for bits 4 and 5, because the current share of an hv NMOS moves
+by 10 % and more with its width and length (Section 9 of the all-pass
+data sheet lists the measured shares). The cell length folds in the share
+of the cell. The cell width starts at the least, 2.0 um, and grows a
+0.01 um grid step at a time, with the length on its grid, while the
+threshold sigma of the top bit, 7 mV um over the square root of its area
+and over n V_T = 36 mV, passes 0.025 dB. On the 110 us plan it stays at
+2.00 um with 0.0228 dB. The fixed part of M_right is 35.8078/10 um, and
+M_copy is equal to M_diode, 40/10 um. The gain trim adds 1,484.46 um^2 a
+half (cells with spacing and switches) to the MOS area of the area model.
+The test trim-width-least in tests/tool.test checks that the search keeps
+the least width where the rounded length just meets the limit.
+
+The flat trim scales both input copies of every half, M_feed with binary
+hv PMOS cells beside it, with one code shared by every section (all-pass
+data sheet, Section 10). Its mid code lifts the mean flat loss of the
+line. Its range either side of the mid code is ftrim_sigmas (3) times the
+sigma of the line's 200 Hz magnitude at the mid codes plus the corner
+spread that the mid code leaves. For n sections the tool sets
+
+    centre   = 10^(n x 0.39 dB / 20)
+    sigma_t  = sqrt(5.53/N_left + 0.252/N_splitter + 0.016) dB
+    range_dB = 3 sqrt(n) sigma_t + n x 0.07 dB
+    range    = 10^(range_dB / 20) - 1
+    step     = range / mid
+    k        = centre (1 + step (code - mid))
+
+and the word is the fewest bits, up to 8, whose step stays within
+(10^(0.1/20) - 1)(1 - range), so that the step at code 0 is at most
+0.1 dB. A range of half the copy or more, or one that needs more than 8
+bits, is refused. k runs from centre (1 - range) at code 0 to
+centre (1 + (mid - 1) step) at the top code. The cells follow the rule
+of the gain trim, eight, four and two in series for bits 0 to 2, one for
+bit 3 and two in parallel for bit 4 at 5 bits. The cell W/L is
+8 x step x centre x 40/4 over the cell share. The cell width starts at
+2.0 um and grows as in the gain trim while the threshold sigma of the top
+bit, 20 log10(e) x mid x step x 4.5 mV um over the square root of its
+area and over 36 mV, passes 0.025 dB. The fixed part of M_feed is
+centre x 40 um x (1 - mid x step) at 4 um. The area is every cell with
+1 um of space beside it and 2 um of heads, and 12 um^2 a switch. The
+constants are listed below.
+
+=====================  ==========  ==============================================================
+Constant               Value       Source
+=====================  ==========  ==============================================================
+trim_flat_systematic   0.39 dB     mean 200 Hz loss of a section at the mid codes with M_copy
+                                   equal to M_diode: -0.23 dB mean over the five corners and
+                                   2.0 V of ac_core at 78 left units with M_copy at 1.019
+                                   M_diode, and the 0.16 dB of that lift
+trim_flat_corner       0.07 dB     half the spread of that loss over the corners
+ftrim_sigmas           3           architecture Section 1.5
+trim_flat_left         5.53 dB^2   200 Hz sigma^2 at the mid codes times the left units: 0.310,
+                                   0.245 and 0.358 dB in three 40-sample draws at 78 left units,
+                                   0.308 dB in power, less the splitter and MOS parts (5.0
+                                   before, from two draws at 32 and 80 units)
+trim_flat_splitter     0.252 dB^2  the same for the splitter units, 0.251 dB at 4 units
+trim_flat_fixed        0.016 dB^2  NMOS and output mirrors, PMOS input mirror at 40/4 um
+ftrim_step_db_max      0.1 dB      architecture Section 1.5
+ftrim_bits_max         8           largest word
+ftrim_depth            3           cells in series of bit 0 as a power of two
+ftrim_cell_w           2.0 um      least cell width
+ftrim_cell_share       1.0         current of an hv PMOS cell over its W/L share against M_input
+                                   at 46 nA, tt, 0.961 to 1.030 over three geometries and a
+                                   pair in series
+ftrim_dnl_db           0.025 dB    largest threshold sigma of the top bit, a quarter of the
+                                   largest step
+pmos_avt               4.5 mV um   kit mismatch models
+feed_w, feed_l         40, 4 um    M_input, and the base of M_feed
+=====================  ==========  ==============================================================
+
+The figures that the tool prints for the flat trim of the 110 us plan are
+listed below.
+
+=================  ==============  =======================================
+Printed value      110 us          Meaning
+=================  ==============  =======================================
+ftrim_bits         5               bits of the word
+ftrim_mid          16              mid code, bit 4 alone on
+ftrim_top          31              top code
+ftrim_centre       1.04592         k at the mid code, +0.39 dB
+ftrim_sigma_db     0.30785 dB      sigma of the line's 200 Hz magnitude
+ftrim_range_db     0.99355 dB      range either side
+ftrim_range_down   12.12 %         range below the mid code, of k at mid
+ftrim_range_up     11.36 %         range above the mid code
+ftrim_step         0.757413 %      step, of k at the mid code
+ftrim_step_db      0.06554 dB      step at the mid code
+ftrim_step_db_low  0.07454 dB      step at code 0
+ftrim_cell_w_um    2.97 um         cell width
+ftrim_cell_l_um    4.69 um         cell length
+ftrim_series       8 4 2 1 1       cells in series, bits 0 to 4
+ftrim_parallel     1 1 1 1 2       cells in parallel, bits 0 to 4
+ftrim_dnl_db       0.02493 dB      threshold sigma of the top bit
+feed_fixed_w_um    36.7669 um      fixed part of M_feed, at 4 um
+ftrim_area_um2     511.51 um^2     area a half, with the switches
+=================  ==============  =======================================
+
+With sigma_t = sqrt(5.53/78 + 0.252/32 + 0.016) = 0.30785 dB the range
+is 3 x 0.30785 dB + 0.07 dB = 0.99355 dB. The tests flat-trim-* in
+tests/tool.test check the flat trim of one and two sections against hand
+values, the edges of the word, the cell width and the refusals (read for
+this data sheet, not run). The three draws of 40 samples at tt on the
+final plan chose flat codes 6 to 26, 6 to 23 and 2 to 25 (all-pass data
+sheet, Section 10.4, and mismatch data sheet, Section 8).
 
 8 Plans of the products
 =======================
 
-The figures below come from the tool at commit a6aa56b, at
-1.8 V and 27 C, with the gain trim. ``tclsh tool/picotau.tcl size --delay
-110u --budget 1.5u`` prints the 110 us plan. The tool refuses the other
-two at 1.5 uA in one line each,
+The figures below come from the tool in the working tree on 2026-12-24,
+at 1.8 V and 27 C, with the gain trim and the flat trim, after the refits
+of the three mismatch draws (design review, Section 13). ``tclsh
+tool/picotau.tcl size --delay 110u --budget 1.5u`` prints the 110 us
+plan, which is listed below.
 
-    picotau: predicted dynamic range 52.54 dB is under 56 dB at I_bias/I_0 = 1.172
-    picotau: predicted dynamic range 52.49 dB is under 56 dB at I_bias/I_0 = 1.167
-
-for 150 us and 220 us, so their columns come from the package's plan
-with the dynamic-range floor, the MIM limit and the area limit lifted.
-
-========================  ===============  ===============  ===============
-Value                     110 us, 1.5 uA   150 us, 1.5 uA   220 us, 1.5 uA
-========================  ===============  ===============  ===============
-sections                  1                2                2
-I_0 a section             25.55 nA         8.85 nA          8.83 nA
-I_bias/I_0                2/3              34/29            7/6
-I_splitter                46.00 nA         28.09 nA         27.95 nA
-bias mirror units, I_ol,  15, 16, 10, 27   29, 25, 34, 92   12, 11, 14, 38
+========================  ================================
+Value                     110 us, 1.5 uA
+========================  ================================
+sections                  1
+I_0 a section             25.55 nA
+I_bias/I_0                2/3
+I_splitter                45.99 nA
+bias mirror units, I_ol,  15, 16, 10, 27
 I_or, I_bias, I_split
-C_l, C_r a half           50.04, 16.68 pF  6.14, 2.05 pF    11.96, 3.99 pF
-capacitor units           32 of 52.67 um   16 of 36.89 um   16 of 51.51 um
-left, right, splitter     80, 26, 32       222, 10, 64      222, 10, 64
+C_l, C_r a half           50.07, 16.69 pF
+capacitor units           32 of 52.69 um
+left, right, splitter     78, 26, 32
 units
-gain trim                 6 bits, 9.96 %,  6 bits, 9.36 %,  7 bits, 9.36 %,
-                          0.050 dB         0.065 dB         0.047 dB
-gain trim area            1,426 um2        2,136 um2        3,715 um2
-I_q at tt, worst          1.028, 1.359 uA  1.032, 1.364 uA  1.031, 1.362 uA
-MIM area                  95,473 um2       25,025 um2       46,873 um2
-npn13G2 arrays            108,453 um2      379,987 um2      379,987 um2
-predicted area            298,821 um2      588,121 um2      609,832 um2
-predicted DR              58.35 dB         52.54 dB         52.49 dB
-worst of 40, trimmed      0.89 dB          1.00 dB          1.00 dB
-worst of 40, untrimmed    1.47 dB          2.66 dB          2.66 dB
-node delay a section      3.27 us          9.43 us          9.46 us
-4 kHz over DC             0.8184           0.9637           0.8528
-========================  ===============  ===============  ===============
+gain trim                 6 bits, 9.28 %, 0.0469 dB
+gain trim area            1,484 um2
+flat trim                 5 bits, 0.994 dB, 0.0655 dB
+flat trim area            512 um2
+I_q at tt, worst          1.028, 1.359 uA
+MIM area                  95,542 um2
+npn13G2 arrays            107,499 um2
+predicted area            299,134 um2
+predicted DR              58.35 dB
+worst of 40, trimmed      0.188 dB
+worst of 40, untrimmed    1.47 dB
+node delay a section      3.27 us
+4 kHz over DC             0.8188
+========================  ================================
 
-The 110 us plan lies 0.4 % under the area row. The two plans of two
-sections are refused on dynamic range first, because their sections add
-their noise at less I_0 each. With one code for both sections their flat
-parts add as they are, so the trimmed worst of 40 samples needs 222 left
-units a section to come to 1.0 dB, and the plans would be refused on area
-next. The node delay of 3.17 pF (Section 9) at under 9 nA takes 9.4 us of
-each section. The pending row of the 220 us line holds this.
+The trim areas are a half, and the trims give the bits, the range either
+side of the mid code and the step at the mid code. The flat trim prints
+the figures of Section 7. At 80 left units the plan came to 300,174 um2,
+so it takes 78 left units and lies 0.3 % under the area row (Section 4).
+
+The two products of two sections were not sized again for this data
+sheet after the refits. For 220 us at 1.5 uA the test sections-220-range
+in tests/tool.test holds the refusal on dynamic range, 52.40 dB predicted
+against 56 dB at I_bias/I_0 = 7/6 and I_0 = 8.654 nA a section, with 28
+right units, because its two sections add their noise at less I_0 each.
+With the range row lifted the plan would be refused on area next, at
+425,102 um2 with 78 left units (pending row picotau:line-220us). Before
+the refits the tool refused 150 us at 1.5 uA on dynamic range as well,
+and that plan was not sized again. The columns of the two plans that
+this table held before the refits are left out, because they no longer
+match the tool.
 
 9 Cross-check with ngspice
 ==========================
@@ -359,49 +499,58 @@ own test wrong-quality on written curves.
 ==========================
 
 The tool predicts the worst magnitude deviation of 40 mismatch samples of
-a line with and without the gain trim. Without it (flatness_untrimmed_db)
-one section contributes its mean magnitude at 4 kHz (flat_systematic_db)
-and a sigma from the fit sigma^2 = a/N + b over the right-loop units N
-(flat_sigma_a, flat_sigma_b). The sections of a line share f0, so their
-mean parts add and their random parts add in power, and the worst of 40
-is taken 2.5 sigma from the mean.
+a line without the trims and with both. Without them
+(flatness_untrimmed_db) one section contributes its mean magnitude at
+4 kHz (flat_systematic_db) and a sigma from the fit sigma^2 = a/N + b over
+the right-loop units N (flat_sigma_a, flat_sigma_b). The sections of a
+line share f0, so their mean parts add and their random parts add in
+power, and the worst of 40 is taken 2.5 sigma from the mean.
 
-    worst = |sum of means| + 2.5 sqrt(sum of sigma^2)
+    worst = abs(sum of means) + 2.5 sqrt(sum of sigma^2)
 
 These constants were fitted to the unit-count study at 32 left units
 (mismatch data sheet, Section 5). For the 110 us plan at 78 right units
 the model gave 1.29 dB against 1.10 dB read.
 
-With the trim (flatness_trimmed_db) the random gain near f0 is removed,
-and what is left is the flat part at 200 Hz, which the code cannot move,
-and half a step. The sections share one code, so their flat means add,
-and the plan is refused when the prediction passes 1 dB.
+With both trims (flatness_trimmed_db) the gain trim removes the random
+gain near f0 and the flat trim the level at 200 Hz. What is left is the
+shape error that neither trim moves and half a step of each, taken at
+code 0, where the steps are largest. The sections share f0 and both
+codes, so their mean shape errors add as they are, and the plan is
+refused when the prediction passes 1 dB.
 
-    worst = n x 0.11 dB + 2.5 sqrt(n) sigma_t + 0.05 dB
-    sigma_t^2 = 5.0/N_left + 0.252/N_splitter + 0.016 dB^2
+    worst = n x 0.043 dB + 2.5 sqrt(n) x 0.032 dB + (gain step + flat step at code 0)/2
 
-=====================  ===============  ==========================================
-Constant               Value            Source
-=====================  ===============  ==========================================
-trim_flat_left         5.0 dB^2         mean of 6.00 (left loops alone, 32 units)
-                                        and 4.05 (110 us core, 80 units)
-trim_flat_splitter     0.252 dB^2       0.251 dB at 4 units, splitter alone
-trim_flat_fixed        0.016 dB^2       NMOS and output mirrors, PMOS input mirror
-                                        at 40/4 um
-trim_flat_systematic   0.11 dB          mean 200 Hz magnitude of 40 samples
-flat_goal_db           0.90 dB          the counts are sized to it
-flat_limit_db          1.0 dB           flatness row, refusal
-=====================  ===============  ==========================================
+The constants are listed below.
 
-For the 110 us plan the model gives 0.11 + 2.5 x 0.294 + 0.05 = 0.89 dB,
-and the 40-sample run of the same plan in the 2-core CI of commit
-a4843f6 read 0.537 dB; the plan before the refit of Section 9 read
-0.517 dB, and with 28 right units and 5 bits 0.737 dB (mismatch data
-sheet, Section 7.4). The model holds at 80 left units only: at 128 left
-units it predicted 0.79 dB against 1.001 dB read, because the nominal
-flat loss grows with the left count (mismatch data sheet, Section 7.5,
-pending row picotau:flat-loss-left-count). The tests
-flatness-*, gain-slope-*, band-slope-hand, gain-trim-*, trim-range-*,
-trimmed-worst-*, units-* and plan-flatness-row in tests/tool.test hold the
-models to hand values, unequal sections in both orders, a missing or
-garbled constant, and the refusal just inside and just outside 1 dB.
+=======================  ========  ===============================================
+Constant                 Value     Source
+=======================  ========  ===============================================
+trim_shape_systematic    0.043 dB  mean of the magnitude at f0 over the magnitude
+                                   at 200 Hz of a section after both trims: 0.0429,
+                                   0.0444 and 0.0420 dB in three 40-sample draws
+trim_shape_sigma         0.032 dB  sigma of that shape error: 0.0355, 0.0278 and
+                                   0.0342 dB in the same draws, 0.0324 dB in all
+flat_sigmas              2.5       worst of 40 samples as sigmas from the mean
+flat_limit_db            1.0 dB    flatness row, refusal
+=======================  ========  ===============================================
+
+The two shape constants come from the same three draws as
+trim_flat_left and gtrim_sigma_b (Section 7), run on the plan before the
+refits (mismatch data sheet, Section 8.2). For the 110 us plan the model gives
+0.043 + 2.5 x 0.032 + (0.0558 + 0.0745)/2 = 0.188 dB (flatness_trimmed_db
+0.188181). The three draws of the final plan read worst samples of 0.0701,
+0.0759 and 0.0735 dB after both trims (own signoff sim runs of the
+working tree on 2026-12-24, all-pass data sheet, Section 10.4, and
+mismatch data sheet, Section 8), under the model. Their shape error read
+means of 0.0451, 0.0486 and 0.0451 dB and sigmas of 0.0325, 0.0264 and
+0.0382 dB. With the gain trim alone the fixed seed's draw read 0.537 dB
+(2-core CI of commit 74770b2). The mid code of the flat trim is centred
+on 78 left units. The nominal flat loss grows with the left count
+(mismatch data sheet, Section 7.5), so plans off 78 left units wait for a
+model of the flat loss against the left count (pending row
+picotau:flat-loss-left-count). The tests flatness-*, gain-slope-*,
+band-slope-hand, gain-trim-*, trim-range-*, trimmed-worst-* and
+plan-flatness-row in tests/tool.test check the models against hand
+values, a missing or garbled constant, and the refusal just inside and
+just outside 1 dB. They were read for this data sheet and not run.

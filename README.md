@@ -11,11 +11,13 @@ it fills, the current splitter (tl_splitter), the lossy integrator
 Magic layout, extraction and their unit testbenches, with the project's
 own checks and the faults that guard them. The all-pass core
 (allpass_core, with two ap_half halves) is built as a netlist with ideal
-bias and a 6-bit gain trim, and its ac_core bench (which finds the gain
-code first), its latch_core bench and its dr_core bench (A-weighted noise
-and the input at 7 % THD, with the spec script spec/figures.py as its post
-script) run at every corner on the schematic, with 40 mismatch samples of
-ac_core. The PTAT reference (ptat_bias, with its start-up latch, 4-bit
+bias, a 6-bit gain trim and a 5-bit flat trim, and its ac_core bench
+(which finds the gain code first, then the flat code), its latch_core
+bench and its dr_core bench (A-weighted noise and the input at 7 % THD,
+with the spec script spec/figures.py as its post script, and one run at
+the top flat code) run at every corner on the schematic, with 40 mismatch
+samples of ac_core, and its ladder_core bench measures the step of every
+trim bit at tt. The PTAT reference (ptat_bias, with its start-up latch, 4-bit
 trimmed rppd resistor and bias mirrors) is built as a netlist from the
 tool, and its ptat bench (trim emulation, mirror ratios, drift, trim
 ladder) and ptat_startup bench (10 us and 10 ms supply ramps) run at
@@ -40,7 +42,9 @@ and of the transistor core with ideal bias at tt, and with equation (2). `make c
 unless each npn13G2 unit array lies inside a closed p+ guard ring tied to
 vss. `make crossings` runs the cell testbenches once at
 the crossings of doc/crossings.rst, outside CI. The test command ends with
-a line "N passed, N failed".
+a line "N passed, N failed", after a line that counts the listed misses,
+cases of known weaknesses that fail today and run only under `make
+misses`.
 
 ## 2 Tools
 
