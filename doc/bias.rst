@@ -139,16 +139,26 @@ gates see the whole supply through an inverter of the bit, and a switch
 of 4/0.45 um is about 1 % of an LSB at 1.5 V.
 
 Production trim is emulated in the ptat bench at 27 C and 1.8 V with the
-corner's process and passives. The bench measures I_0 at every code in one
-dc sweep and takes the code whose I_0 over the corner's unit capacitance
-is nearest the tool's I_0 over the typical unit capacitance. Its residual
+corner's process and passives. The target is the tool's I_0 scaled by the
+corner's unit capacitance over the typical one, and the residual of a code
 in steps is
 
     trim_residual_steps = (I_0(code)/I_target - 1)(21 + code)
 
-because one code moves I_0 by 1/(21 + code). The code is then held at the
-corner's own temperature and supply. The ladder is the ratio I_0(8)/I_0(code)
-against (21 + code)/29 at every code, also at 27 C and 1.8 V.
+because one code moves I_0 by 1/(21 + code). The bench measures code 8,
+then the code the ladder predicts from it, round(29 I_0(8)/I_target - 21)
+within 0 to 15, then one code at a time towards the target until the sign
+of I_0 - I_target turns or the range ends, and takes the measured code of
+least residual. I_0 falls with the code, so the last two codes bracket the
+target and the nearest of them is the nearest of all 16. At the five
+corners and both 2.0 V points it took 2 or 3 codes and chose the same code
+as a sweep of all 16, within 0.0001 steps of its residual (own signoff sim
+runs of both benches). The code is then held at the corner's own
+temperature and supply.
+
+The ladder is measured by the ptat_ladder bench, at tt only, as its rows
+are: I_0 at all 16 codes at 27 C and 1.8 V in one dc sweep, and the ratio
+I_0(8)/I_0(code) against (21 + code)/29 at every code.
 
 5 Start-up
 ==========
@@ -168,7 +178,7 @@ and a nodeset of the running mirror gate sent ss_cold there. The benches
 therefore reach every operating point of the reference by continuation
 in temperature: each sweep starts 60 to 110 C above, at 85 C or more,
 and comes down to its temperature in ten whole-degree steps, for every
-code. From there every run below found the running state. The ramps of
+code that a bench measures. From there every run below found the running state. The ramps of
 ptat_startup show the start-up itself. A supply that dips while the loop has stopped, with the latch
 still flipped, is not covered by the latch and is not simulated.
 

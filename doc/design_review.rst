@@ -1246,3 +1246,77 @@ the reference's equations and the recorded runs (design review, Section
        of the binary fallback of the gain search and a THD grid that starts
        nearer the prediction, which finding 13 holds at 12 dB.
      - The CI times data sheet.
+
+14 Findings from the CI time
+============================
+
+The cases below were found while the 2-core CI time was brought under
+the 60 minutes of the specification (finding 69). The figures come from
+own timed ngspice runs and own signoff sim runs on 2026-12-24, each named
+with its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - 70
+     - major
+     - The ptat bench took about 170 s a run, 1,178 s over its seven
+       runs in the CI run of commit d1c5728. Its production sweep started
+       each of the 16 codes from a fresh operating point at 87 C, with 2
+       to 26 s of gmin stepping a code: 194 of the 204 s of a tt run
+       (timed ngspice run). Sweeping the code inside the temperature, or
+       the code up and down inside it, took 49 and 135 s but read code 0
+       in the zero-current state with itl2 at 300.
+     - The ptat bench measures code 8, the code that the ladder predicts
+       from it and then one code at a time towards the target until the
+       sign of the error turns, and takes the nearest measured code; the
+       ptat_ladder bench sweeps all 16 codes at tt alone, where its rows
+       are. At the five corners and both 2.0 V points the search took 2
+       or 3 codes and chose the codes of the full sweep, with residuals
+       within 0.0001 steps of it. The seven runs took 145 s on one core
+       and ptat_ladder 182 s (signoff sim runs of both benches). The
+       search has no code to fall back on where the ladder is not
+       monotonic; ptat_ladder_monotonic holds that at tt.
+     - Tests ptat-production_runs-estimate, ptat-trim_code-walk-up,
+       ptat-trim_code-walk-down and ptat_ladder-* in tests/ptat.test; rows
+       ptat_trim_residual, ptat_ladder_error and ptat_ladder_monotonic;
+       the CI times data sheet.
+   * - 71
+     - minor
+     - Each response of ac_core solved its operating point afresh, and
+       dynamic gmin stepping took 11 of its 12 s; the .ac itself took
+       0.25 s (timed ngspice run of sample 3 of the fixed draw).
+     - ac_core lets dynamic gmin stepping divide gmin by up to 30 a step
+       (gminfactor=30) in place of 10. The 40 samples took 1,515 s of
+       core time against 1,807 s, and every sample kept its codes, with
+       its worst deviation within 0.0001 dB and its residuals within
+       0.0011 steps (signoff sim runs of both decks). At
+       ff_hot_lowv the flat residual sat at +0.479 steps and the search
+       now takes the neighbouring code at -0.485 steps (flatness 0.060
+       dB). A factor of 1000 failed the operating point. The option is
+       not used in ladder_core, where it took longer (111 s against
+       95 s) and moved the gain-trim ladder error from -0.207 to -0.177
+       steps, nor in latch_core, whose time it did not change.
+     - Every row of ac_core at the corners and in 40 samples; the CI
+       times data sheet.
+   * - 72
+     - major
+     - In sample 17 of the fixed 40-sample draw at tt the reference's
+       operating point at 87 C fails (dynamic and true gmin stepping,
+       source stepping and the transient operating point all fail), with
+       the sweep of all 16 codes of the earlier bench as with the code
+       search, so the sample voids the ptat bench after about 15 minutes.
+       The draws of the bias data sheet (Section 7.2) ran on commit
+       c22b8d2, before self-heating was held off in the replica loads,
+       and were not repeated since.
+     - None yet: the ptat bench runs no mismatch samples in CI. A start
+       at another temperature or a second path where the first fails are
+       the candidates, not tried.
+     - Pending row picotau:ptat-mismatch-convergence; own signoff sim run
+       with 40 samples at tt.

@@ -12,6 +12,7 @@ set plan [file join $scratch ptat_emit]
 file delete -force $plan
 run_program tclsh [file join $root tool picotau.tcl] emit --delay 110u --budget 1.5u --out $plan
 set ptat_deck    [file join $plan benches ptat.sp]
+set ladder_deck  [file join $plan benches ptat_ladder.sp]
 set startup_deck [file join $plan benches ptat_startup.sp]
 
 proc deck_value {deck pattern} {
@@ -58,6 +59,10 @@ proc bench_figures {deck folder changes options} {
 
 proc ptat_figures {folder changes args} {
     bench_figures $::ptat_deck $folder $changes $args
+}
+
+proc ladder_figures {folder changes args} {
+    bench_figures $::ladder_deck $folder $changes $args
 }
 
 proc startup_figures {folder changes args} {
@@ -159,6 +164,33 @@ test ptat-trim_residual_steps-bottom-inside "a best code of -0.48 reads code 0, 
     set figures [ptat_figures ptat_bottom_inside [list i0 [i0_at -0.48]]]
     list [expr {int([dict get $figures trim_code])}] [near [dict get $figures trim_residual_steps] -0.48 0.005]
 } -result {0 1}
+
+# The search measures code 8, the code the ladder predicts from it,
+# round(29 I(8)/target - 21), then one code at a time towards the target
+# until the sign of the error turns. With I(c)/target = (21 + best)/(21 + c)
+# and code 8 off by e alone:
+#   best 11.2, exact     estimate 11, then 12 below: codes 8, 11, 12
+#   best 13.2, e -10 %   I(8)/target 1.06138, estimate 10, then 11, 12, 13
+#                        over and 14 under: six codes, 13 at +0.2 steps
+#   best 4.8, e +10 %    I(8)/target 0.97862, estimate 7, then 6, 5 under
+#                        and 4 over: five codes, 5 at -0.2 steps
+
+test ptat-production_runs-estimate "a best code of 11.2 measures codes 8, 11 and 12" -body {
+    set figures [ptat_figures ptat_trim_offset [list i0 [i0_at 11.2]]]
+    expr {int([dict get $figures production_runs])}
+} -result 3
+
+test ptat-trim_code-walk-up "code 8 10 % low sends the estimate to 10 and the search up to 13" -body {
+    set figures [ptat_figures ptat_walk_up [list i0 [i0_at 13.2] ladder_code 8 ladder_error -0.1]]
+    list [expr {int([dict get $figures trim_code])}] [near [dict get $figures trim_residual_steps] 0.2 0.005] \
+         [expr {int([dict get $figures production_runs])}]
+} -result {13 1 6}
+
+test ptat-trim_code-walk-down "code 8 10 % high sends the estimate to 7 and the search down to 5" -body {
+    set figures [ptat_figures ptat_walk_down [list i0 [i0_at 4.8] ladder_code 8 ladder_error 0.1]]
+    list [expr {int([dict get $figures trim_code])}] [near [dict get $figures trim_residual_steps] -0.2 0.005] \
+         [expr {int([dict get $figures production_runs])}]
+} -result {5 1 5}
 
 # ----------------------------------------------------------------------------
 # ptat testbench, mirror ratios and quiescent current
@@ -285,7 +317,7 @@ test ptat-i0_na-high-supply "at 2.0 V the trim stays at 1.8 V and I_0 reads the 
 } -result [list $trim_nominal 1 1 1]
 
 # ----------------------------------------------------------------------------
-# ptat testbench, ladder
+# ptat_ladder testbench
 # ----------------------------------------------------------------------------
 
 # Hand values: the ladder error of a code whose current is off by e alone is
@@ -297,35 +329,35 @@ test ptat-i0_na-high-supply "at 2.0 V the trim stays at 1.8 V and I_0 reads the 
 # 29/21 x 0.954 = 1.31743 under I(1) = 1.31818, and +5 % at code 15 puts
 # 29/36 x 1.05 = 0.84583 over I(14) = 0.82857.
 
-test ptat-ladder-exact "an exact ladder reads no error and falls at every code" -body {
-    set figures [ptat_figures ptat_ladder_exact {}]
+test ptat_ladder-exact "an exact ladder reads no error and falls at every code" -body {
+    set figures [ladder_figures ptat_ladder_exact {}]
     concat [lmap code {0 7 9 15 max} {near [dict get $figures ladder_error_${code}_pct] 0 0.01}] \
            [expr {int([dict get $figures ladder_monotonic])}]
 } -result {1 1 1 1 1 1}
 
-test ptat-ladder_error_7_pct-past-high "code 7 1.05 % low reads +1.061 %" -body {
-    set figures [ptat_figures ptat_ladder_7_low {ladder_code 7 ladder_error -0.0105}]
+test ptat_ladder-ladder_error_7_pct-past-high "code 7 1.05 % low reads +1.061 %" -body {
+    set figures [ladder_figures ptat_ladder_7_low {ladder_code 7 ladder_error -0.0105}]
     list [near [dict get $figures ladder_error_7_pct] 1.0611 0.005] \
          [near [dict get $figures ladder_error_max_pct] 1.0611 0.005] \
          [expr {int([dict get $figures ladder_monotonic])}]
 } -result {1 1 1}
 
-test ptat-ladder_error_7_pct-past-low "code 7 1.05 % high reads -1.039 %" -body {
-    set figures [ptat_figures ptat_ladder_7_high {ladder_code 7 ladder_error 0.0105}]
+test ptat_ladder-ladder_error_7_pct-past-low "code 7 1.05 % high reads -1.039 %" -body {
+    set figures [ladder_figures ptat_ladder_7_high {ladder_code 7 ladder_error 0.0105}]
     list [near [dict get $figures ladder_error_7_pct] -1.0391 0.005] \
          [near [dict get $figures ladder_error_max_pct] -1.0391 0.005]
 } -result {1 1}
 
-test ptat-ladder_error_max_pct-orders "the largest ladder error is taken with its sign in either order" -body {
-    set later [ptat_figures ptat_ladder_later {ladder_code 7 ladder_error -0.0105 second_code 12 second_error 0.02}]
-    set earlier [ptat_figures ptat_ladder_earlier {ladder_code 7 ladder_error -0.02 second_code 12 second_error 0.0105}]
+test ptat_ladder-ladder_error_max_pct-orders "the largest ladder error is taken with its sign in either order" -body {
+    set later [ladder_figures ptat_ladder_later {ladder_code 7 ladder_error -0.0105 second_code 12 second_error 0.02}]
+    set earlier [ladder_figures ptat_ladder_earlier {ladder_code 7 ladder_error -0.02 second_code 12 second_error 0.0105}]
     list [near [dict get $later ladder_error_max_pct] -1.9608 0.005] \
          [near [dict get $earlier ladder_error_max_pct] 2.0408 0.005]
 } -result {1 1}
 
-test ptat-ladder_error-ends "codes 0, 9 and 15 read on their own figures" -body {
-    set low [ptat_figures ptat_ladder_0_9 {ladder_code 0 ladder_error 0.0105 second_code 9 second_error -0.0105}]
-    set high [ptat_figures ptat_ladder_15_7 {ladder_code 15 ladder_error -0.0105 second_code 7 second_error 0.0105}]
+test ptat_ladder-ladder_error-ends "codes 0, 9 and 15 read on their own figures" -body {
+    set low [ladder_figures ptat_ladder_0_9 {ladder_code 0 ladder_error 0.0105 second_code 9 second_error -0.0105}]
+    set high [ladder_figures ptat_ladder_15_7 {ladder_code 15 ladder_error -0.0105 second_code 7 second_error 0.0105}]
     list [near [dict get $low ladder_error_0_pct] -1.0391 0.005] \
          [near [dict get $low ladder_error_9_pct] 1.0611 0.005] \
          [near [dict get $low ladder_error_max_pct] 1.0611 0.005] \
@@ -334,18 +366,38 @@ test ptat-ladder_error-ends "codes 0, 9 and 15 read on their own figures" -body 
          [near [dict get $high ladder_error_max_pct] 1.0611 0.005]
 } -result {1 1 1 1 1 1}
 
-test ptat-ladder_monotonic-past "a code 7 at -3.5 % reads 0 and at -3.4 % reads 1" -body {
-    set past [ptat_figures ptat_monotonic_past {ladder_code 7 ladder_error -0.035}]
-    set inside [ptat_figures ptat_monotonic_inside {ladder_code 7 ladder_error -0.034}]
+test ptat_ladder-ladder_monotonic-past "a code 7 at -3.5 % reads 0 and at -3.4 % reads 1" -body {
+    set past [ladder_figures ptat_monotonic_past {ladder_code 7 ladder_error -0.035}]
+    set inside [ladder_figures ptat_monotonic_inside {ladder_code 7 ladder_error -0.034}]
     list [expr {int([dict get $past ladder_monotonic])}] [near [dict get $past ladder_error_7_pct] 3.6269 0.005] \
          [expr {int([dict get $inside ladder_monotonic])}]
 } -result {0 1 1}
 
-test ptat-ladder_monotonic-ends "a rise at the first or the last step reads 0" -body {
-    set first [ptat_figures ptat_monotonic_first {ladder_code 0 ladder_error -0.046}]
-    set last [ptat_figures ptat_monotonic_last [list ladder_code $trim_top ladder_error 0.05]]
+test ptat_ladder-ladder_monotonic-ends "a rise at the first or the last step reads 0" -body {
+    set first [ladder_figures ptat_monotonic_first {ladder_code 0 ladder_error -0.046}]
+    set last [ladder_figures ptat_monotonic_last [list ladder_code $trim_top ladder_error 0.05]]
     list [expr {int([dict get $first ladder_monotonic])}] [expr {int([dict get $last ladder_monotonic])}]
 } -result {0 0}
+
+# A code at 1 % of its current reads 100 (1/0.01 - 1) = 9900 % and breaks
+# the fall at that code; a reference dead at every code voids the run.
+
+test ptat_ladder-dead-code "code 7 at 1 % of its current reads +9900 % and no fall" -body {
+    set figures [ladder_figures ptat_ladder_dead_7 {ladder_code 7 ladder_error -0.99}]
+    list [near [dict get $figures ladder_error_max_pct] 9900 1] [expr {int([dict get $figures ladder_monotonic])}]
+} -result {1 0}
+
+test ptat_ladder-dead-reference "a reference with every output at zero voids the run" -body {
+    ladder_figures ptat_ladder_dead {i0 0}
+} -returnCodes error -match glob -result *
+
+test ptat_ladder-missing-cell "a missing reference voids the run" -body {
+    run_bench $ladder_deck ptat_ladder_missing_cell
+} -returnCodes error -match glob -result {*unknown subckt*ptat_bias*}
+
+test ptat_ladder-garbled-cell "a garbled reference voids the run" -body {
+    run_bench $ladder_deck ptat_ladder_garbled --include [garbled_cell ptat_ladder_garbled]
+} -returnCodes error -match glob -result *
 
 # ----------------------------------------------------------------------------
 # ptat testbench, V_CE

@@ -56,20 +56,17 @@ let trim_nominal = {{trim_nominal}}
 let trim_top = {{trim_top}}
 let vce_max_v = 0
 let target = 0
-let production = vector(trim_top + 1)
-let production_all = vector(2*(trim_top + 1))
+let production = 0*vector(trim_top + 1)
+let measured = 0*vector(trim_top + 1)
+let production_runs = 0
+let production_code = 0
+let searching = 0
 let points = 0
 let last = 0
 let trim_code = 0
 let trim_residual_steps = 0
 let i0_trim_na = 0
 let i0_target_na = 0
-let ladder_error_0_pct = 0
-let ladder_error_7_pct = 0
-let ladder_error_9_pct = 0
-let ladder_error_15_pct = 0
-let ladder_error_max_pct = 0
-let ladder_monotonic = 0
 let i0_code8_na = 0
 let i0_na = 0
 let ratio_error_max_pct = 0
@@ -94,29 +91,66 @@ end
 let temp_start = corner_temp - 10*temp_step
 let target = {{i0}}*v(share)
 
-* production trim at 27 C and 1.8 V: every code, then the nearest
+* production trim at 27 C and 1.8 V: the nominal code, the code the ladder
+* predicts from it, then one code at a time towards the target until the
+* sign of the error turns or the range ends; the nearest measured code is
+* taken. The current falls with the code, so the last two codes bracket the
+* target and the nearest of them is the nearest of all codes. The ladder
+* itself is measured at every code by the ptat_ladder bench.
 alter vbias dc = 1.8
-dc temp 87 27 -6 vcode 0 $&trim_top 1
-let production_all = 0.5*(i(vout_iol_p) + i(vout_iol_n))
-let points = length(production_all)/(trim_top + 1)
-let code = 0
-while code le trim_top
-  let production[code] = production_all[points*code + points - 1]
-  let code = code + 1
-end
-foreach collector_emitter $collector_emitter_list
-  let candidate = vecmax($collector_emitter)
-  if candidate > vce_max_v
-    let vce_max_v = candidate
+let production_code = trim_nominal
+let searching = 1
+while searching gt 0
+  alter vcode dc = production_code
+  dc temp 87 27 -6
+  let sweep = 0.5*(i(vout_iol_p) + i(vout_iol_n))
+  let production[production_code] = sweep[length(sweep) - 1]
+  let measured[production_code] = 1
+  let production_runs = production_runs + 1
+  foreach collector_emitter $collector_emitter_list
+    let candidate = vecmax($collector_emitter)
+    if candidate > vce_max_v
+      let vce_max_v = candidate
+    end
+  end
+  * next code: the ladder's estimate after the nominal code, else the
+  * neighbour towards the target while it is in range and not measured
+  let searching = 0
+  let step = 1
+  if production[production_code] lt target
+    let step = -1
+  end
+  let next = production_code + step
+  if production_runs eq 1
+    let estimate = floor((trim_base + production_code)*production[production_code]/target - trim_base + 0.5)
+    if estimate lt 0
+      let estimate = 0
+    end
+    if estimate gt trim_top
+      let estimate = trim_top
+    end
+    if estimate ne production_code
+      let next = estimate
+    end
+  end
+  if next ge 0
+    if next le trim_top
+      if measured[next] eq 0
+        let production_code = next
+        let searching = 1
+      end
+    end
   end
 end
 let best = 1e30
 let code = 0
 while code le trim_top
-  let distance = abs(production[code]/target - 1)*(trim_base + code)
-  if distance lt best
-    let best = distance
-    let trim_code = code
+  if measured[code] gt 0
+    let distance = abs(production[code]/target - 1)*(trim_base + code)
+    if distance lt best
+      let best = distance
+      let trim_code = code
+    end
   end
   let code = code + 1
 end
@@ -124,29 +158,8 @@ let trim_residual_steps = (production[trim_code]/target - 1)*(trim_base + trim_c
 let i0_trim_na = 1e9*production[trim_code]
 let i0_target_na = 1e9*target
 
-* ladder against the tool's: current at code 8 over current at each code
-* against the resistor over its nominal, (trim_base + code)/(trim_base + 8)
-let ladder_monotonic = 1
-let code = 0
-while code le trim_top
-  let error = 100*(production[trim_nominal]/production[code]*(trim_base + trim_nominal)/(trim_base + code) - 1)
-  if abs(error) gt abs(ladder_error_max_pct)
-    let ladder_error_max_pct = error
-  end
-  if code gt 0
-    if production[code] ge production[code - 1]
-      let ladder_monotonic = 0
-    end
-  end
-  let code = code + 1
-end
-let ladder_error_0_pct = 100*(production[trim_nominal]/production[0]*(trim_base + trim_nominal)/trim_base - 1)
-let ladder_error_7_pct = 100*(production[trim_nominal]/production[7]*(trim_base + trim_nominal)/(trim_base + 7) - 1)
-let ladder_error_9_pct = 100*(production[trim_nominal]/production[9]*(trim_base + trim_nominal)/(trim_base + 9) - 1)
-let ladder_error_15_pct = 100*(production[trim_nominal]/production[trim_top]*(trim_base + trim_nominal)/(trim_base + trim_top) - 1)
-
 * corner's own supply and temperature, at code 8 and then at the trimmed
-* code; the other codes are swept at 27 C and 1.8 V only
+* code; the other codes are measured at 27 C and 1.8 V only
 alter vbias dc = supply
 alter vcode dc = trim_nominal
 dc temp $&temp_start $&corner_temp $&temp_step
@@ -238,12 +251,7 @@ print iq_bias_na
 print iq_bias_over_i0
 print ptat_exponent
 print supply_change_pct
-print ladder_error_0_pct
-print ladder_error_7_pct
-print ladder_error_9_pct
-print ladder_error_15_pct
-print ladder_error_max_pct
-print ladder_monotonic
+print production_runs
 foreach output $output_list
   print pin_{$output}_v
 end

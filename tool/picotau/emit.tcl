@@ -481,6 +481,10 @@ proc picotau::template_values {plan} {
         trim_base [constant trim_base_lsb] trim_nominal [constant trim_nominal_code] \
         trim_top [expr {2 ** [constant trim_bits] - 1}] i0 [number [dict get $plan i0_a]] \
         trim_bits [trim_bit_sources] dut_outputs [bias_output_nets $plan]]
+    dict set values benches/ptat_ladder.sp [dict create loads [bias_loads $plan] \
+        trim_base [constant trim_base_lsb] trim_nominal [constant trim_nominal_code] \
+        trim_top [expr {2 ** [constant trim_bits] - 1}] \
+        trim_bits [trim_bit_sources] dut_outputs [bias_output_nets $plan]]
     dict set values benches/ptat_startup.sp [dict create loads [bias_loads $plan] \
         dut_outputs [bias_output_nets $plan] trim_sources [trim_nominal_sources]]
 

@@ -19,9 +19,10 @@ the top flat code) run at every corner on the schematic, with 40 mismatch
 samples of ac_core, and its ladder_core bench measures the step of every
 trim bit at tt. The PTAT reference (ptat_bias, with its start-up latch, 4-bit
 trimmed rppd resistor and bias mirrors) is built as a netlist from the
-tool, and its ptat bench (trim emulation, mirror ratios, drift, trim
-ladder) and ptat_startup bench (10 us and 10 ms supply ramps) run at
-every corner on the schematic. The layouts of the core and the reference
+tool, and its ptat bench (trim emulation, mirror ratios, drift) and
+ptat_startup bench (10 us and 10 ms supply ramps) run at every corner on
+the schematic, and its ptat_ladder bench measures I_0 at every trim code
+at tt. The layouts of the core and the reference
 and the delay_line top are not built yet.
 
 ## 1 Set-up and use
