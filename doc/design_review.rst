@@ -1319,4 +1319,44 @@ with its bench.
        at another temperature or a second path where the first fails are
        the candidates, not tried.
      - Pending row picotau:ptat-mismatch-convergence; own signoff sim run
-       with 40 samples at tt.
+       with 40 samples at tt, stopped at sample 30 because each failing
+       sample took about 15 minutes.
+   * - 73
+     - major
+     - The operating points of the reference are not unique to the
+       figures' precision. In sample 18 of the fixed draw at tt the search
+       read code 8 at 26.149 nA, after gmin stepping failed and source
+       stepping solved, and code 9 at 24.980 nA, and chose code 9 at
+       -0.672 steps, outside ptat_trim_residual; the sweep of all 16 codes
+       of the earlier bench read code 8 at 25.840 nA (+0.326 steps), with
+       a ladder error of -1.47 %, outside ptat_ladder_error. The mirror
+       gate of the two code-8 solutions differed by 0.5 mV (1.22395 and
+       1.22446 V), with the latch's kick node at 0 V in both. With node
+       voltages converged to 1e-5 in place of 1e-3 the same sample read a
+       ladder error of -0.066 % and code 8 at +0.353 steps, but the sweep
+       of all codes at tt read code 9 1.26 % off after source stepping,
+       outside ptat_ladder_error (own ngspice and signoff sim runs).
+     - None yet: at the corners both benches read the same codes at the
+       default tolerance, and the ptat benches run no mismatch samples in
+       CI. The tighter tolerance is not taken, because it failed the
+       ladder row at tt. Candidates are a path to every code that never
+       falls back on source stepping and a check of each solution against
+       its neighbours, not tried.
+     - Pending row picotau:ptat-mismatch-convergence; own runs of samples
+       17 and 18.
+   * - 74
+     - major
+     - A dc analysis of the ptat benches that stops at a point it cannot
+       solve leaves its figures to be read from a shorter plot: sample 25
+       of the fixed draw at tt printed supply_change_pct -9.63 % from a
+       supply sweep whose operating point failed at 2.0 V (own signoff sim
+       run). By reading the deck, an analysis that cannot start leaves an
+       empty plot, from which no vector is read, so a figure keeps its
+       initial value, 0.
+     - Every dc analysis of ptat and ptat_ladder checks that it opened a
+       plot of its own with all of its points, and otherwise prints a
+       vector that does not exist, which voids the run. The stand-in's
+       Bfail has no operating point over a set supply or at a set
+       temperature.
+     - Tests ptat-analysis-stopped-short, ptat-analysis-not-run and
+       ptat_ladder-analysis-not-run in tests/ptat.test.

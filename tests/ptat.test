@@ -449,6 +449,34 @@ test ptat-dead-reference "a reference with every output at zero voids the run" -
     ptat_figures ptat_dead {i0 0}
 } -returnCodes error -match glob -result *
 
+# A supply over 1.95 V leaves the last sweep one supply short (11 of 22
+# points); 85 C stops the drift sweep at its first point, which leaves an
+# empty plot, and 87 C the ladder's sweep. ngspice reports the failed
+# operating point first, so each case also reads the check's vector in the
+# run's log.
+
+proc log_has {folder text} {
+    set handle [open [file join $::scratch $folder run.log]]
+    set log [read $handle]
+    close $handle
+    string match "*$text*" $log
+}
+
+test ptat-analysis-stopped-short "a sweep that stops short of its points voids the run" -body {
+    set outcome [refusal {ptat_figures ptat_fail_supply {fail_above 1.95}}]
+    list [expr {$outcome ne "ran"}] [log_has ptat_fail_supply analysis_stopped_short]
+} -result {1 1}
+
+test ptat-analysis-not-run "a sweep that cannot start voids the run" -body {
+    set outcome [refusal {ptat_figures ptat_fail_hot {fail_temp 85}}]
+    list [expr {$outcome ne "ran"}] [log_has ptat_fail_hot analysis_stopped_short]
+} -result {1 1}
+
+test ptat_ladder-analysis-not-run "a sweep that cannot start voids the run" -body {
+    set outcome [refusal {ladder_figures ptat_ladder_fail_hot {fail_temp 87}}]
+    list [expr {$outcome ne "ran"}] [log_has ptat_ladder_fail_hot analysis_stopped_short]
+} -result {1 1}
+
 test ptat-wrong-kit "a kit folder that does not exist voids the run" -setup {
     set kit $env(PDK_ROOT)
     set env(PDK_ROOT) [file join $scratch nokit]

@@ -57,10 +57,11 @@ let trim_top = {{trim_top}}
 let vce_max_v = 0
 let target = 0
 let production = 0*vector(trim_top + 1)
-let measured = 0*vector(trim_top + 1)
+let production_seen = 0*vector(trim_top + 1)
 let production_runs = 0
 let production_code = 0
 let searching = 0
+let analysis_points = 0
 let points = 0
 let last = 0
 let trim_code = 0
@@ -97,15 +98,30 @@ let target = {{i0}}*v(share)
 * taken. The current falls with the code, so the last two codes bracket the
 * target and the nearest of them is the nearest of all codes. The ladder
 * itself is measured at every code by the ptat_ladder bench.
+* Every dc analysis below must open a plot of its own with all of its
+* points. One that stops at a point it cannot solve leaves a shorter or an
+* empty plot, and one that leaves the previous plot current would have its
+* vectors read as its own; each voids the run, as the vectors printed by
+* the checks do not exist.
 alter vbias dc = 1.8
 let production_code = trim_nominal
 let searching = 1
 while searching gt 0
   alter vcode dc = production_code
+  let analysis_points = 0
+  set plot_before = $curplot
   dc temp 87 27 -6
+  strcmp plot_same $curplot $plot_before
+  if $plot_same eq 0
+    print analysis_did_not_run
+  end
+  let analysis_points = length(v(celsius))
+  if analysis_points lt 11
+    print analysis_stopped_short
+  end
   let sweep = 0.5*(i(vout_iol_p) + i(vout_iol_n))
   let production[production_code] = sweep[length(sweep) - 1]
-  let measured[production_code] = 1
+  let production_seen[production_code] = 1
   let production_runs = production_runs + 1
   foreach collector_emitter $collector_emitter_list
     let candidate = vecmax($collector_emitter)
@@ -135,7 +151,7 @@ while searching gt 0
   end
   if next ge 0
     if next le trim_top
-      if measured[next] eq 0
+      if production_seen[next] eq 0
         let production_code = next
         let searching = 1
       end
@@ -145,7 +161,7 @@ end
 let best = 1e30
 let code = 0
 while code le trim_top
-  if measured[code] gt 0
+  if production_seen[code] gt 0
     let distance = abs(production[code]/target - 1)*(trim_base + code)
     if distance lt best
       let best = distance
@@ -162,7 +178,17 @@ let i0_target_na = 1e9*target
 * code; the other codes are measured at 27 C and 1.8 V only
 alter vbias dc = supply
 alter vcode dc = trim_nominal
+let analysis_points = 0
+set plot_before = $curplot
 dc temp $&temp_start $&corner_temp $&temp_step
+strcmp plot_same $curplot $plot_before
+if $plot_same eq 0
+  print analysis_did_not_run
+end
+let analysis_points = length(v(celsius))
+if analysis_points lt 11
+  print analysis_stopped_short
+end
 let i0_corner = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
 let i0_code8_na = i0_corner[length(i0_corner) - 1]
 foreach collector_emitter $collector_emitter_list
@@ -172,7 +198,17 @@ foreach collector_emitter $collector_emitter_list
   end
 end
 alter vcode dc = trim_code
+let analysis_points = 0
+set plot_before = $curplot
 dc temp $&temp_start $&corner_temp $&temp_step
+strcmp plot_same $curplot $plot_before
+if $plot_same eq 0
+  print analysis_did_not_run
+end
+let analysis_points = length(v(celsius))
+if analysis_points lt 11
+  print analysis_stopped_short
+end
 foreach collector_emitter $collector_emitter_list
   let candidate = vecmax($collector_emitter)
   if candidate > vce_max_v
@@ -211,7 +247,17 @@ let iq_bias_na = sweep[last] - output_total
 let iq_bias_over_i0 = iq_bias_na/i0_na
 
 * I_0 from -20 to 85 C against absolute temperature, code held
+let analysis_points = 0
+set plot_before = $curplot
 dc temp 85 -20 -10.5
+strcmp plot_same $curplot $plot_before
+if $plot_same eq 0
+  print analysis_did_not_run
+end
+let analysis_points = length(v(celsius))
+if analysis_points lt 11
+  print analysis_stopped_short
+end
 let i0_sweep = 0.5*(i(vout_iol_p) + i(vout_iol_n))
 let ptat_exponent = ln(i0_sweep[0]/i0_sweep[length(i0_sweep) - 1])/ln((85 + 273.15)/(-20 + 273.15))
 foreach collector_emitter $collector_emitter_list
@@ -222,7 +268,17 @@ foreach collector_emitter $collector_emitter_list
 end
 
 * I_0 from 1.5 to 2.0 V, code held
+let analysis_points = 0
+set plot_before = $curplot
 dc temp $&temp_start $&corner_temp $&temp_step vbias 1.5 2.0 0.5
+strcmp plot_same $curplot $plot_before
+if $plot_same eq 0
+  print analysis_did_not_run
+end
+let analysis_points = length(v(celsius))
+if analysis_points lt 22
+  print analysis_stopped_short
+end
 let i0_sweep = 0.5e9*(i(vout_iol_p) + i(vout_iol_n))
 let points = length(i0_sweep)/2
 let supply_change_pct = 100*(i0_sweep[2*points - 1] - i0_sweep[points - 1])/i0_na

@@ -31,12 +31,25 @@ let ladder_error_9_pct = 0
 let ladder_error_15_pct = 0
 let ladder_error_max_pct = 0
 let ladder_monotonic = 0
+let analysis_points = 0
 
 * every code at 27 C and 1.8 V
 * Each code starts at 87 C and continues to 27 C in ten steps, as in the
 * ptat bench, because a fresh operating point at 27 C can rest in the
 * zero-current state of the loop. The sweep of the code is the outer one.
+* The sweep must open a plot of its own with all of its points; a shorter
+* or an empty plot, or the previous plot left current, voids the run, as
+* the vectors printed by the checks do not exist.
+set plot_before = $curplot
 dc temp 87 27 -6 vcode 0 $&trim_top 1
+strcmp plot_same $curplot $plot_before
+if $plot_same eq 0
+  print analysis_did_not_run
+end
+let analysis_points = length(i(vout_iol_p))
+if analysis_points lt 11*(trim_top + 1)
+  print analysis_stopped_short
+end
 let production_all = 0.5*(i(vout_iol_p) + i(vout_iol_n))
 let points = length(production_all)/(trim_top + 1)
 let code = 0

@@ -27,6 +27,9 @@
 *                  the supply is over 1.7 V in the first 1 ms
 * The output numbered fault_output (1 isplit to 7 ibias_n, 0 none) takes
 * fault_level in place of on_level and adds fault_offset.
+* Bfail has no operating point while the supply is over fail_above or the
+* temperature within 1 C of fail_temp: it feeds 1 mA into its 1 kohm only
+* while its node is under 0.5 V.
 
 .subckt ptat_bias isplit ior_p iol_p ibias_p ior_n iol_n ibias_n vdd vss
 + trim0 trim1 trim2 trim3
@@ -43,6 +46,7 @@
 .param stuck=0 hold_time=0 on_level=-1 kick_time=0 drift=0 drift_time=0.2m
 .param early_offset=0 late_offset=0 offset_time=6m runaway_time=0
 .param fault_output=0 fault_level=-1 fault_offset=0
+.param fail_above=10 fail_temp=-300
 
 * output currents
 * Each output is computed from the pins alone, with no node in between,
@@ -71,6 +75,10 @@ Bibias_p    vdd         ibias_p     i=output({ratio_ibias}, {error_ibias_p}, 4, 
 Bior_n      vdd         ior_n       i=output({ratio_ior}, {error_ior_n}, 5, v(vdd,vss), v(vdd,ior_n), code(v(trim0,vss), v(trim1,vss), v(trim2,vss), v(trim3,vss), v(vdd,vss)))
 Biol_n      vdd         iol_n       i=output(1, {error_iol_n}, 6, v(vdd,vss), v(vdd,iol_n), code(v(trim0,vss), v(trim1,vss), v(trim2,vss), v(trim3,vss), v(vdd,vss)))
 Bibias_n    vdd         ibias_n     i=output({ratio_ibias}, {error_ibias_n}, 7, v(vdd,vss), v(vdd,ibias_n), code(v(trim0,vss), v(trim1,vss), v(trim2,vss), v(trim3,vss), v(vdd,vss)))
+
+* analysis failure
+Bfail       vss         fail        i=(((v(vdd,vss) > fail_above) + (abs(temper - fail_temp) < 1)) > 0.5)*(v(fail,vss) < 0.5)*1m
+Rfail       fail        vss         1k
 
 * quiescent current
 Bquiescent  vdd         vss         i={quiescent}*(1 - exp(-v(vdd,vss)/0.026))
