@@ -154,7 +154,9 @@ target and the nearest of them is the nearest of all 16. At the five
 corners and both 2.0 V points it took 2 or 3 codes and chose the same code
 as a sweep of all 16, within 0.0001 steps of its residual (own signoff sim
 runs of both benches). The code is then held at the corner's own
-temperature and supply.
+temperature and supply. Every dc analysis of the bench checks that it
+opened a plot of its own with all of its points, and a run whose analysis
+stopped short is void (design review finding 74).
 
 The ladder is measured by the ptat_ladder bench, at tt only, as its rows
 are: I_0 at all 16 codes at 27 C and 1.8 V in one dc sweep, and the ratio
@@ -315,6 +317,43 @@ has a sigma of about 1.1 %. The row holds the corners, where the ratio is
 systematic, and the random part belongs to the line's mismatch rows,
 where its effect on the flatness and the range is measured. The miss is
 listed in signoff/pending (picotau:ptat-ratio-mismatch).
+
+7.3 Mismatch with the code search
+---------------------------------
+
+One draw of 40 samples at tt with the fixed seed of signoff was run
+outside CI on the ptat bench of commit 4bca203, with the code search of
+Section 4 and before the analysis checks of design review finding 74,
+``signoff sim signoff/delay_line.toml ptat --schematic --corner tt
+--samples 40``. Its figures are listed below, with the samples that
+stand apart named.
+
+==========================  ==============================================
+Figure                      fixed seed, code search
+==========================  ==============================================
+samples run                 39 of 40; sample 17 voided (no operating point
+                            at 87 C)
+I_0 at code 8, nA           24.24 to 28.10
+codes measured a sample     2 in 31 samples, 3 in 9
+trim code                   7 to 11
+residual, steps             -0.464 to +0.355; sample 18 -0.672
+I_0 trimmed, nA             24.98 to 25.87
+worst ratio error, %        -2.60 to 1.89
+iq_bias over I_0            1.980 to 2.025
+exponent, -20 to 85 C       0.927 to 1.012
+I_0 from 1.5 to 2.0 V, %    0.183 to 0.209 in 35 samples; 1.56 to 1.58 in
+                            samples 28, 33 and 35; -9.63 in sample 25
+==========================  ==============================================
+
+Every figure that stands apart comes from a point that gmin stepping
+could not solve. In samples 18, 28, 33 and 35 source stepping solved it,
+and I_0 there reads 1.2 to 1.4 % off the point that continuation in
+temperature reaches; in sample 25 the supply sweep stopped at 2.0 V and
+its figure was read from the shorter plot, which the analysis checks now
+refuse. The ladder of sample 18 read -1.47 % on the bench before the
+search. These misses are listed in signoff/pending
+(picotau:ptat-mismatch-convergence, design review findings 72 to 74); the
+second draw of Section 7.2 was not run again.
 
 8 Row limits
 ============

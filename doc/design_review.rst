@@ -1289,22 +1289,23 @@ with its bench.
        the CI times data sheet.
    * - 71
      - minor
-     - Each response of ac_core solved its operating point afresh, and
+     - Each response of ac_core solves its operating point afresh, and
        dynamic gmin stepping took 11 of its 12 s; the .ac itself took
        0.25 s (timed ngspice run of sample 3 of the fixed draw).
-     - ac_core lets dynamic gmin stepping divide gmin by up to 30 a step
-       (gminfactor=30) in place of 10. The 40 samples took 1,515 s of
-       core time against 1,807 s, and every sample kept its codes, with
-       its worst deviation within 0.0001 dB and its residuals within
-       0.0011 steps (signoff sim runs of both decks). At
-       ff_hot_lowv the flat residual sat at +0.479 steps and the search
-       now takes the neighbouring code at -0.485 steps (flatness 0.060
-       dB). A factor of 1000 failed the operating point. The option is
-       not used in ladder_core, where it took longer (111 s against
-       95 s) and moved the gain-trim ladder error from -0.207 to -0.177
-       steps, nor in latch_core, whose time it did not change.
-     - Every row of ac_core at the corners and in 40 samples; the CI
-       times data sheet.
+     - None kept. Letting dynamic gmin stepping divide gmin by up to 30 a
+       step (gminfactor=30) in place of 10 ran that sample in 29 s against
+       41 s beside other runs, and a factor of 1000 failed its operating
+       point. In the CI run of commit 4bca203, which carried the option,
+       ac_core took 1,830 s of deck time against 1,863 s in the run of
+       commit d1c5728 without it; the 40 samples of an own run with it
+       kept every code, but at ff_hot_lowv, where the flat residual sat at
+       +0.479 steps, the search took the neighbouring code at -0.485
+       steps (flatness 0.060 dB). For a saving of that size, within the
+       spread of the machine, against a change of code at a corner, the
+       option was taken out again (CI times data sheet, Section 1).
+       The earlier comparison of 1,515 s against 1,807 s was of runs that
+       shared one core two at a time against two cores, and does not hold.
+     - The CI times data sheet.
    * - 72
      - major
      - In sample 17 of the fixed 40-sample draw at tt the reference's
@@ -1319,8 +1320,7 @@ with its bench.
        at another temperature or a second path where the first fails are
        the candidates, not tried.
      - Pending row picotau:ptat-mismatch-convergence; own signoff sim run
-       with 40 samples at tt, stopped at sample 30 because each failing
-       sample took about 15 minutes.
+       with 40 samples at tt (bias data sheet, Section 7.3).
    * - 73
      - major
      - The operating points of the reference are not unique to the
@@ -1335,13 +1335,20 @@ with its bench.
        voltages converged to 1e-5 in place of 1e-3 the same sample read a
        ladder error of -0.066 % and code 8 at +0.353 steps, but the sweep
        of all codes at tt read code 9 1.26 % off after source stepping,
-       outside ptat_ladder_error (own ngspice and signoff sim runs).
+       outside ptat_ladder_error (own ngspice and signoff sim runs). In
+       the same fixed draw samples 28, 33 and 35 read supply_change_pct
+       1.56 to 1.58 % against 0.18 to 0.21 % in the others: each of these
+       points, like code 8 of sample 18, was solved by source stepping
+       after gmin stepping failed, and reads I_0 1.2 to 1.4 % off the
+       point that continuation in temperature reaches (bias data sheet,
+       Section 7.3).
      - None yet: at the corners both benches read the same codes at the
        default tolerance, and the ptat benches run no mismatch samples in
        CI. The tighter tolerance is not taken, because it failed the
        ladder row at tt. Candidates are a path to every code that never
        falls back on source stepping and a check of each solution against
-       its neighbours, not tried.
+       its neighbours, not tried; holding source stepping off would void
+       these samples in place of reading them off.
      - Pending row picotau:ptat-mismatch-convergence; own runs of samples
        17 and 18.
    * - 74

@@ -3,11 +3,7 @@ ac_core bench of the ideal-bias all-pass core
 * ac_core.sp    All-pass core delay, flatness and V_CE, ideal bias
 * ----------------------------------------------------------------------------
 
-* KLU, and dynamic gmin stepping that may divide gmin by up to 30 a step
-* in place of 10: the operating point of each response took 11 of its 12 s
-* in gmin steps, and 30 took about 30 % less time in a sample of ac_core;
-* a factor of 1000 failed there.
-.options klu gminfactor=30
+.options klu
 
 * ideal trimmed PTAT bias
 {{bias}}
