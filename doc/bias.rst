@@ -321,39 +321,53 @@ listed in signoff/pending (picotau:ptat-ratio-mismatch).
 7.3 Mismatch with the code search
 ---------------------------------
 
-One draw of 40 samples at tt with the fixed seed of signoff was run
-outside CI on the ptat bench of commit 4bca203, with the code search of
-Section 4 and before the analysis checks of design review finding 74,
-``signoff sim signoff/delay_line.toml ptat --schematic --corner tt
---samples 40``. Its figures are listed below, with the samples that
-stand apart named.
+Two draws of 40 samples at tt were run outside CI on the ptat bench with
+the code search of Section 4: the fixed seed of signoff on commit 4bca203,
+before the analysis checks of design review finding 74, and ``--seed
+2612`` on commit 4f4dd2e, with them, each as ``signoff sim
+signoff/delay_line.toml ptat --schematic --corner tt --samples 40``. The
+figures of the other samples are listed below, with those of sample 25 of
+the fixed draw that came before its failed sweep, and the samples that
+stand apart are named after the table.
 
-==========================  ==============================================
-Figure                      fixed seed, code search
-==========================  ==============================================
-samples run                 39 of 40; sample 17 voided (no operating point
-                            at 87 C)
-I_0 at code 8, nA           24.24 to 28.10
-codes measured a sample     2 in 31 samples, 3 in 9
-trim code                   7 to 11
-residual, steps             -0.464 to +0.355; sample 18 -0.672
-I_0 trimmed, nA             24.98 to 25.87
-worst ratio error, %        -2.60 to 1.89
-iq_bias over I_0            1.980 to 2.025
-exponent, -20 to 85 C       0.927 to 1.012
-I_0 from 1.5 to 2.0 V, %    0.183 to 0.209 in 35 samples; 1.56 to 1.58 in
-                            samples 28, 33 and 35; -9.63 in sample 25
-==========================  ==============================================
+==========================  ======================  ======================
+Figure                      fixed seed              seed 2612
+==========================  ======================  ======================
+samples with a failed       17, 25                  17, 24, 28, 31, 33
+analysis
+I_0 at code 8, nA           24.24 to 28.10          24.86 to 27.38
+codes measured a sample     2 in 30, 3 in 9         2 in 27, 3 in 8
+trim code                   7 to 11                 7 to 10
+residual, steps             -0.464 to +0.355,       -0.495 to +0.479,
+                            -0.672 in sample 18     +0.549 in sample 39
+I_0 trimmed, nA             24.98 to 25.87          25.12 to 26.02
+worst ratio error, %        -2.60 to 1.89           -1.74 to 2.03
+iq_bias over I_0            1.980 to 2.025          1.985 to 2.032,
+                                                    2.052 and 2.061 in
+                                                    samples 39 and 4
+exponent, -20 to 85 C       0.927 to 1.012          0.959 to 0.998, 0.939
+                                                    and 0.945 in samples
+                                                    35 and 37
+I_0 from 1.5 to 2.0 V, %    0.183 to 0.209,         0.190 to 0.210,
+                            1.56 to 1.58 in         1.57 in sample 13
+                            samples 28, 33, 35,
+                            -9.63 in sample 25
+==========================  ======================  ======================
 
-Every figure that stands apart comes from a point that gmin stepping
-could not solve. In samples 18, 28, 33 and 35 source stepping solved it,
-and I_0 there reads 1.2 to 1.4 % off the point that continuation in
-temperature reaches; in sample 25 the supply sweep stopped at 2.0 V and
-its figure was read from the shorter plot, which the analysis checks now
-refuse. The ladder of sample 18 read -1.47 % on the bench before the
-search. These misses are listed in signoff/pending
-(picotau:ptat-mismatch-convergence, design review findings 72 to 74); the
-second draw of Section 7.2 was not run again.
+In the fixed draw sample 17 has no operating point at 87 C and voids the
+run, and in sample 25 the supply sweep stopped at 2.0 V and its figure
+was read from the shorter plot. In the draw of seed 2612 an analysis
+failed in samples 17, 24, 28, 31 and 33, the checks of finding 74
+printed analysis_stopped_short in each, and signoff sim reported the 5
+of 40 runs as failed. Every other
+figure that stands apart comes from a point that gmin stepping could not
+solve and source stepping did: code 8 of sample 18, the supply sweeps of
+samples 28, 33 and 35 of the fixed draw, and samples 4, 13, 35, 37 and 39
+of seed 2612. There I_0 reads 1.2 to 1.4 % off the point that
+continuation in temperature reaches. The ladder of sample 18 read -1.47 %
+on the bench before the search. These misses are listed in
+signoff/pending (picotau:ptat-mismatch-convergence, design review
+findings 72 to 74).
 
 8 Row limits
 ============

@@ -5,6 +5,39 @@ picotau CI times
 1 Measured step times
 =====================
 
+The runs below are of .ci/run in clean clones with an empty HOME on
+2026-12-24, each held to two cores with taskset. Commit 4bca203 searches
+the PTAT trim code in the ptat bench and sweeps every code in the new
+ptat_ladder bench at tt alone (design review finding 70), and carried a
+gmin-stepping factor of 30 in ac_core; commit 4f4dd2e adds the analysis
+checks of the ptat benches (finding 74); commit 6edf664 takes the
+gmin-stepping factor out again (finding 71) and differs from 4f4dd2e
+otherwise only in documents and the text of a pending row. The run of
+4bca203 ran on cores 0 and 1 beside own ngspice and signoff sim runs on
+cores 2 to 7 and, for its last 9 minutes, the run of 4f4dd2e on cores 2
+and 3. The run of 4f4dd2e ran beside the run of 6edf664 on cores 0 and 1
+from its 14th minute and an own 40-sample ptat run on cores 4 and 5.
+
+CI2_CI3_TABLE
+
+The run of commit 4bca203 ended SIGNOFF OPEN with every failure on the
+pending list and 13 of 14 faults caught (cap_ratio_one_half listed), and
+516 of 516 unit cases passed with 2 listed misses not run. Its decks took
+the times below (file times of each deck and its log, one ngspice thread
+each, two at a time): ac_core 1,830 s over 47 runs, dr_core 1,692 s over
+six, latch_core 479 s, ptat_ladder 141 s, ptat 136 s over seven runs,
+ladder_core 96 s, ptat_startup 86 s and the leaf cells 47 s. Against the
+run of commit d1c5728 the ptat bench fell from 1,178 s to 136 s, and
+with ptat_ladder the PTAT benches from 1,178 to 277 s.
+
+The commits 4f704ea to bcce735 named in this data sheet and in the design
+review were made in the session of issue 21, whose hand-in did not land;
+its final tree was recovered as uncommitted changes and committed again as
+10295ff, 8ce4c00 and d328db4.
+
+1.1 Earlier runs
+----------------
+
 The run of commit 053f2dd, with the flat trim, the ladder bench and its
 two faults, the top-code dynamic-range run and the 3 dB THD grid, ran in
 a clean clone with an empty HOME on 2026-12-24, held to cores 2 and 3
@@ -59,7 +92,8 @@ runs (the top-code run included), ptat 1,178 s over seven runs, latch_core
 530 s, ptat_startup 126 s and ladder_core 104 s (140 s with three carries
 a trim). The ptat bench sweeps the codes at its corner twice at two codes
 now, in place of all 16, and still took about as long as in the run of
-commit 74770b2 (1,095 s), which was not analysed. Every run ended SIGNOFF
+commit 74770b2 (1,095 s): its production sweep of all 16 codes took most
+of it (design review finding 70). Every run ended SIGNOFF
 OPEN with every failure on the pending list and 13 of 14 faults caught
 (cap_ratio_one_half listed), and 509 of 509 unit cases passed with 2
 listed misses not run.
@@ -69,8 +103,8 @@ cores 0 and 1, with a spec group of 2,915 s, a faults group of 332 s and
 unit tests of 228.4 s, and its decks took dr_core 3,027 s, ptat 1,095 s,
 ac_core 1,028 s, latch_core 447 s and ptat_startup 108 s.
 
-1.1 Earlier runs
-----------------
+1.2 Runs of 2026-12-23
+----------------------
 
 The times below were measured on .ci/run in clean clones with an empty
 HOME on 2026-12-23. The runs of commit a4843f6 ran side by side, held to
