@@ -16,13 +16,32 @@ otherwise only in documents and the text of a pending row. The run of
 4bca203 ran on cores 0 and 1 beside own ngspice and signoff sim runs on
 cores 2 to 7 and, for its last 9 minutes, the run of 4f4dd2e on cores 2
 and 3. The run of 4f4dd2e ran beside the run of 6edf664 on cores 0 and 1
-from its 14th minute and an own 40-sample ptat run on cores 4 and 5.
+from its 14th minute and an own 40-sample ptat run on cores 4 and 5. The
+steps are listed below.
 
-CI2_CI3_TABLE
+=============================================  ==========  ==========  ==========
+Step                                           4bca203     4f4dd2e     6edf664
+=============================================  ==========  ==========  ==========
+build (tool emit, netlists, Magic layouts)     3.8 s       2.3 s       2.6 s
+signoff run (drc, lvs, pex, spec, 14 faults)   2,823.8 s   3,002.9 s   3,235.4 s
+of it: spec group                              2,277 s     2,267 s     2,596 s
+of it: faults group                            546 s       736 s       639 s
+unit tests (two processes)                     77.3 s      127.4 s     130.6 s
+unit cases passed                              516         519         519
+whole .ci/run                                  2,930 s     3,159 s     3,393 s
+=============================================  ==========  ==========  ==========
 
-The run of commit 4bca203 ended SIGNOFF OPEN with every failure on the
-pending list and 13 of 14 faults caught (cap_ratio_one_half listed), and
-516 of 516 unit cases passed with 2 listed misses not run. Its decks took
+Every run ended SIGNOFF OPEN with every failure on the pending list and
+13 of 14 faults caught (cap_ratio_one_half listed), and every unit case
+passed with 2 listed misses not run. The run of 6edf664 took 56.6 minutes,
+under the 60 of the specification, beside the run of 4f4dd2e for its
+first 38 minutes and an own ptat draw for its first 18. Its decks took
+longer than those of 4bca203 alike, dr_core, which never carried the
+gmin-stepping factor, by 19 % (2,010 s against 1,692 s) and ac_core by
+13 % (2,059 s against 1,830 s), so the factor's share is not told apart
+from the load of the machine (design review finding 71).
+
+The decks of the run of commit 4bca203 took
 the times below (file times of each deck and its log, one ngspice thread
 each, two at a time): ac_core 1,830 s over 47 runs, dr_core 1,692 s over
 six, latch_core 479 s, ptat_ladder 141 s, ptat 136 s over seven runs,
