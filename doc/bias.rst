@@ -400,7 +400,9 @@ ptat_ladder_error       within 1 %         1 % of I_0 is under a third of a trim
 ptat_ladder_monotonic   1                  a step that does not move I_0 down leaves parts
                                            that the search cannot trim
 ptat_startup_vdd        at most 1.5 V      the leaf cells pass 1.5 V of V_CE with their bias
-                                           at zero once vdd is above about 1.6 V at ff_hot
+                                           at zero once vdd is above about 1.6 V at ff_hot;
+                                           it does not keep the core's left loop under
+                                           1.5 V on the 10 us ramp (row vce_startup)
 ptat_startup_settle     at most 1 ms       a fifth of the line's 5 ms start-up row, which the
                                            integrators need after the bias
 ptat_startup_current    within 1 %         a fifth of the line's 5 % start-up current row; a

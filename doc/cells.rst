@@ -347,7 +347,9 @@ the common offset.
 
 The three unbiased rows miss at the hot corners and stay in signoff/pending.
 They hold only if ptat_bias raises the bias before vdd passes about 1.5 V
-(design review finding 16).
+(design review finding 16). That is not enough for tl_lossless in the
+core. On the 10 us ramp at ff_hot and ss_cold_highv, its followers fail
+the limit while C_l charges (row vce_startup, listed).
 
 6 Layout
 ========

@@ -267,10 +267,12 @@ simulated.
        collector loads are referred to vdd.
      - None in the cells yet: a vss-referenced limit saturates the
        followers at ss and -20 C. ptat_bias must bring the bias up before
-       vdd passes about 1.5 V, which its start-up bench will show.
+       vdd passes about 1.5 V, which its start-up bench will show. The
+       early bias is no fix for tl_lossless in the core, which fails on
+       the 10 us ramp at ff_hot and ss_cold_highv.
      - Rows splitter_vce_unbiased, lossy_vce_unbiased and
        lossless_vce_unbiased, listed in signoff/pending; the startup bench
-       is not built yet.
+       is not built yet. Row vce_startup, listed.
    * - 17
      - minor
      - In tl_lossless the follower Q3 supplies the base currents of Q4
